@@ -1,0 +1,96 @@
+Primitives
+==========
+
+The primitives are the drawn devices that every block of tiara-pairs is built from. Each generator is a Python function that returns a gdstk cell and the SPICE subcircuit of the same device, written from the same parameters, so the layout and the schematic that LVS compares cannot drift apart.
+
+This page covers ``fet`` and ``guard``. The pair, mirror, MiM and resistor generators are not built yet.
+
+Using a generator
+-----------------
+
+Call the generator and write both views::
+
+    from tiara.layout.fet import fet
+
+    cell, subcircuit = fet("fet_n", "n", w=2.5, l=1, fingers=8)
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds("fet_n.gds")
+    open("fet_n.spice", "w").write(subcircuit.render())
+
+To add a cell to the library, give it a line in ``CELLS`` of ``tiara/build.py`` and in ``signoff/primitives.toml``, then run ``make cells`` so that its netlist is committed in ``cells/``.
+
+fet
+---
+
+``fet(name, kind, w, l, fingers, ring=True)`` draws one transistor as a row of vertical gate fingers over a single diffusion. Sources and drains alternate, starting with a source at the left end. The fingers are joined by a poly bar below the diffusion, which is contacted along its length and strapped on li to a met1 gate pad at the left. Each drain strip rises on met1 to a drain bar above the device, and each source strip falls to a source bar below it. The threshold marker (lvtn) covers the whole diffusion.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - ``kind``
+     - ``n`` for sky130_fd_pr__nfet_01v8_lvt, ``p`` for sky130_fd_pr__pfet_01v8_lvt
+     - one of the two
+   * - ``w``
+     - width of one finger, um
+     - 0.42 um or more, on the 0.005 um grid
+   * - ``l``
+     - gate length, um
+     - 0.35 um or more, on the 0.005 um grid
+   * - ``fingers``
+     - number of gate fingers, a whole number
+     - 1 or more
+   * - ``ring``
+     - draw the device's own guard ring
+     - 
+
+A parameter outside its limit raises ``ValueError`` with the parameter's name, its value and the limit. The floors of ``w`` and ``l`` are the smallest sizes that the kit's binned models cover. The nfet model reaches down to 0.15 um, but both types take the pfet's 0.35 um floor, so that a cell and its complementary dual can keep the same lengths.
+
+The subcircuit holds one device with ``W`` equal to ``w`` times ``fingers`` and ``nf`` equal to ``fingers``. Magic extracts one device a finger, and the sign-off LVS merges them.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - D
+     - met1
+     - drain bar above the diffusion
+   * - G
+     - met1
+     - gate pad left of the diffusion
+   * - S
+     - met1
+     - source bar below the gate bar
+   * - B
+     - met1
+     - bottom side of the guard ring
+
+guard
+-----
+
+``draw_guard(cell, kind, inner)`` draws a closed ring of tap around a box, with li and met1 over the whole ring and contacts on a pitch along each side. ``guard(name, kind, width, height)`` returns a lone ring with its (empty) subcircuit.
+
+.. list-table:: Ring kinds
+   :header-rows: 1
+
+   * - Kind
+     - Ring
+     - Used around
+   * - ``p``
+     - p+ tap, tied to the bulk port, which is VSS in a block
+     - NMOS devices
+   * - ``n``
+     - n+ tap in an n-well that covers the ring and everything inside it, tied to the bulk port, which is VDD in a block
+     - PMOS devices
+
+Only VSS taps the substrate. A PMOS cell on its own therefore leaves the substrate untied, and Magic's extraction reports it as ``untied_substrate``.
+
+Kit facts
+---------
+
+``tiara/kit.py`` reads every layer number, rule and size floor from the kit's own files under ``$PDK_ROOT``, and fails with ``KitError`` when a file, a layer or a rule is missing or cannot be parsed. The file of each number is given at the top of that module, and each rule is named there by the tag that the kit's decks give it (for example ``licon.11``).

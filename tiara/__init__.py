@@ -1,0 +1,1 @@
+"""tiara-pairs: matched-device primitives and micropower op-amps on SKY130."""

@@ -1,0 +1,47 @@
+"""Build every primitive layout and netlist."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+
+from tiara.layout.fet import fet
+
+CELLS = {
+    "fet_n": lambda: fet("fet_n", "n", w=2.5, l=1, fingers=8),
+    "fet_p": lambda: fet("fet_p", "p", w=2.5, l=1, fingers=8),
+    "fet_n_min": lambda: fet("fet_n_min", "n", w=0.42, l=0.35, fingers=1),
+    "fet_p_min": lambda: fet("fet_p_min", "p", w=0.42, l=0.35, fingers=1),
+}
+
+
+def write_cell(name, out):
+    cell, subcircuit = CELLS[name]()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    gds = out / "gds" / f"{name}.gds"
+    spice = out / "cells" / f"{name}.spice"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(gds)
+    spice.write_text(subcircuit.render())
+    return gds, spice
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", default="build", help="output folder")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
+    for name in args.cells or CELLS:
+        gds, spice = write_cell(name, Path(args.out))
+        print(f"built {name}: {gds} {spice}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Layout generators of the matched-device primitives."""

@@ -1,0 +1,41 @@
+# tiara-pairs
+
+tiara-pairs is a library of matched-device layout generators for SKY130 and, built from them, two micropower two-stage Miller op-amps (an NMOS-input one and its PMOS-input dual) for the housekeeping ASIC of a LEO satellite. The op-amps draw under 8 uA from 1.2 V, drive 5 pF, and must keep their gain and bandwidth while total ionizing dose shifts the transistor thresholds.
+
+Every layout is drawn by the project's own Python generators (gdstk) and netlisted from the same parameters. Nothing is copied from the kit's cells or PCells.
+
+| Generator | Draws | State |
+|---|---|---|
+| `fet` | one nfet_01v8_lvt or pfet_01v8_lvt, multi-finger, with its own ring | signed off (fet_n, fet_p, fet_n_min, fet_p_min) |
+| `guard` | p-tap ring, or n-well with n-tap ring | used by every cell |
+| `pair`, `mirror`, `mim`, `resistor` | ABBA pair, interdigitated mirror, MiM array, poly string | not built yet |
+
+The open items, with their reasons, are listed in `signoff/pending`.
+
+## Set-up and use
+
+You need a `chip` machine: Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project needs `signoff` as a tool. It is not part of this repository.
+
+| Command | Does |
+|---|---|
+| `make test` | installs the Python dependencies (gdstk, jinja2, numpy, scipy, klayout, pytest) and runs the tests |
+| `make` | builds every layout and netlist under `build/` from source and runs `signoff run` on each configuration in `signoff/` |
+
+A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this library until its last block is built.
+
+`make cells` copies the netlists of a fresh build into `cells/`, where they are committed. Sign-off compares the two copies.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| `tiara/kit.py` | layers, rules and size floors, read from the kit's own files |
+| `tiara/layout/` | one module for each generator |
+| `tiara/netlist/` | the subcircuit writer and its jinja2 template |
+| `tiara/build.py` | the list of cells and their parameters |
+| `cells/` | generated netlists, committed |
+| `signoff/` | sign-off configurations, the locked specification and `pending` |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest, with own inputs in `tests/cases/` |
+
+See `doc/primitives.rst` for the generators' parameters and ports.
