@@ -11,7 +11,14 @@ from tiara.netlist import Device, Subcircuit
 
 IMPLANT = {"n": "nsdm", "p": "psdm"}
 RING = {"n": "p", "p": "n"}
+
+# clearances beyond the kit's minimum, in nm
 RING_CLEARANCE = 400
+CONTACT_MARGIN = 60
+STRAP_GAP = 200
+BAR_WIDTH = 400
+DRAIN_BAR_GAP = 450
+PAD_EXTENSION = 100
 
 
 @dataclass
@@ -62,7 +69,7 @@ def draw_fet(cell, kind, w, l, fingers, origin=(0, 0)):
     add(cell, "lvtn", diff.grown(rule("lvtn_gate")))
 
     # gate fingers joined by a poly bar below the diffusion
-    licon_top = oy - rule("pc_diff_space") - 60
+    licon_top = oy - rule("pc_diff_space") - CONTACT_MARGIN
     bar = Box(ox + strip, licon_top - licon - rule("poly_licon"), ox + strip + (fingers - 1) * pitch + length,
               licon_top + rule("poly_licon"))
     gates = []
@@ -75,16 +82,17 @@ def draw_fet(cell, kind, w, l, fingers, origin=(0, 0)):
     contact_row = Box(bar.x0, licon_top - licon, bar.x1, licon_top)
     poly_cuts = cut_array(cell, "licon", contact_row, licon, rule("licon_space"), rule("poly_licon_end"), 0)
     add(cell, "npc", bounds(poly_cuts).grown(rule("npc_licon")))
-    pad_x1 = ox - 200
+    pad_x1 = ox - STRAP_GAP
     gate_mcon = Box(pad_x1 - rule("met1_mcon_end") - mcon, contact_row.y0, pad_x1 - rule("met1_mcon_end"), contact_row.y1)
     add(cell, "li", Box(gate_mcon.x0, contact_row.y0, bounds(poly_cuts).x1 + rule("li_licon_end"), contact_row.y1))
     add(cell, "mcon", gate_mcon)
-    gate_pad = add(cell, "met1", gate_mcon.grown(rule("met1_mcon_end"), rule("met1_mcon") + 100))
+    # pad made taller than the contact to meet the met1 area rule
+    gate_pad = add(cell, "met1", gate_mcon.grown(rule("met1_mcon_end"), rule("met1_mcon") + PAD_EXTENSION))
 
     # source and drain strips on li and met1
-    drain_bar = Box(diff.x0, oy + width + 450, diff.x1, oy + width + 850)
-    source_top = min(gate_pad.y0, bar.y0) - 200
-    source_bar = Box(diff.x0, source_top - 400, diff.x1, source_top)
+    drain_bar = Box(diff.x0, oy + width + DRAIN_BAR_GAP, diff.x1, oy + width + DRAIN_BAR_GAP + BAR_WIDTH)
+    source_top = min(gate_pad.y0, bar.y0) - STRAP_GAP
+    source_bar = Box(diff.x0, source_top - BAR_WIDTH, diff.x1, source_top)
     for region in range(fingers + 1):
         x = ox + region * pitch + (strip - licon) // 2
         column = Box(x, oy, x + licon, oy + width)

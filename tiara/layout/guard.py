@@ -39,7 +39,8 @@ def draw_guard(cell, kind, inner, net="B"):
 
     # implant on both edges of the tap
     grow = rule("implant_diff")
-    for side in _sides(outer.grown(grow), width + 2 * grow)[0] + _sides(outer.grown(grow), width + 2 * grow)[1]:
+    implant_rows, implant_columns = _sides(outer.grown(grow), width + 2 * grow)
+    for side in implant_rows + implant_columns:
         add(cell, implant, side)
 
     # contacts, kept clear of the corners on the columns
