@@ -1,0 +1,242 @@
+Design review
+=============
+
+Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
+
+At present the repository holds the ``fet`` and ``guard`` generators and the primitives sign-off configuration, ``signoff/primitives.toml``, with the cells fet_n, fet_p, fet_n_min and fet_p_min. The sizing script, the benches, the op-amps and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A load mirror held at gm3/gm1 = 0.35 for offset caps gm6 near 2.3 gm1 through the systematic-offset rule. The second pole then falls to about 0.56 GB and the phase margin reads 41 to 52 deg at tt_room, under the 55 deg row.
+     - high
+     - gm6 is sized first, for p2 of at least 1.2 GB (gm6 of 5 gm1 or more). The load mirror runs near weak inversion (gm3/gm1 about 0.6) and gets its matching from 80 to 100 um2 of gate per side. The phase budget counts the mirror doublet and the spread of Rz against 1/gm6.
+     - Planned: the p2 / GB column of the sizing script at every corner (release 0.2), and the phase_margin row of the ac bench (schematic in release 0.2, extracted in release 0.3).
+   * - 2
+     - At sf_cold, an nfet shift of -100 mV together with a pfet shift of +100 mV raises the tail node and lowers the first-stage output by 100 mV each. With VSG3 near 0.9 V, VDS1 is left at 7 to 46 mV and the gain drops to 26 dB, against the 50 dB grid row.
+     - high
+     - The weak-inversion mirror of row 1 brings VSG3 down to about 0.77 V at sf_cold. The headroom table holds the combined point at sf_cold, ss_cold and sf_room, and the sizing code rejects a design whose VDS1 is under 80 mV at the worst grid point of any corner.
+     - Planned: the VDS1 check of the sizing script (release 0.2), and the tid_dc_gain row of the tid bench (release 0.3).
+   * - 3
+     - On a pfet_01v8_lvt 2/2 at tt_room and VDS = 0.6 V, a delvto of -100 mV and a gate-series source of +100 mV differ by 7.7 mV at 10 nA, 16.5 mV at 1 uA and about 30 mV at 10 uA. The kit's BSIM4 models use mobMod = 0, so a delvto change also moves the pfet mobility, and the grid would have applied only 70 to 92 percent of each pfet shift.
+     - high
+     - The grid is applied through gate-series sources placed by the netlist reader, which move the threshold and leave the mobility alone. The vth_shift rows keep comparing both methods. fet_n is drawn wide enough that 10 uA stays out of strong inversion. The pfet row is attempted with a mulu0 correction and stays printed as unmet, with its best figure, if three recorded attempts do not reach 2 mV.
+     - ``tests/test_inversion.py`` requires gm/Id above 15 /V for fet_n and above 10 /V for fet_p at 10 uA (19.9 and 11.7 /V at tt in ``make test``). Planned: the vth_shift_error_n and vth_shift_error_p rows, and a unit test of the source polarity for each device type (release 0.1, threshold-shift proof).
+   * - 4
+     - ngspice 45 in batch mode exits 0 when an ``alter`` matches no device, when an operating point does not converge and when a measure fails. A deck writer that lost the instance prefix printed the unshifted sf_cold result (63.7 dB, 1.47 MHz) at all 35 points with grid_points = 35, while the real worst point is at 26 dB.
+     - high
+     - The tid command exits non-zero when it inserts no source or a different number of sources than there are fets, when a read-back source value is more than 1 mV from its grid value, when the log holds an error or a failed measure, and when an operating point fails. grid_points counts only fully measured points. vth_shift uses the same writer.
+     - Planned: tid bench failure tests (release 0.3), which patch a copy of the writer with a dropped prefix and with a flipped pfet sign and expect the command to fail.
+   * - 5
+     - Extraction renumbers the devices, so an ``alter`` with a fixed instance path in a plain deck matches nothing on fet_n or fet_p. The run is void and both vth_shift rows fail at every corner.
+     - medium
+     - vth_shift is a command bench with cell = fet_n and fet_p, built on the same netlist reader as tid.
+     - Planned: the vth_shift rows in every ``signoff run`` of ``signoff/primitives.toml`` (release 0.1). The cells and the configuration are being built now, and the bench is not written yet.
+   * - 6
+     - With the earlier typical total of 6.3 uA, a doubled tail draws 17 Iref, 7.65 uA at tt_room. Because the corners move the healthy total by only -8 to +6 percent, the fault crossed 8 uA only at sf_hot and by about 1 percent, so a 1.3 percent lower Iref would hide it.
+     - medium
+     - Iref is raised to about 0.49 uA, for 6.9 uA typical and about 7.3 uA at the worst corner, so the doubled tail reads about 8.3 uA already at tt_room. The sizing script prints the doubled-tail total at every corner.
+     - Planned: the tail_double fault of opamp_nmos (release 0.3), and a sizing test that fails when the doubled-tail total at tt_room is less than 2 percent above 8 uA (release 0.2).
+   * - 7
+     - A res_high_po_0p35 string of 200.0 kohm at tt_room reads 187.9 kohm at ss_cold and 219.6 kohm at ff_hot, a spread of 1.168. The former window of 185 to 215 kohm allows only 1.162, so no string could pass at both ends.
+     - medium
+     - The resistance row judges the drawn value at tt_room, within 3 percent (194 to 206 kohm), and the resistance_corners row prints the value at every corner.
+     - Planned: the resistance and resistance_corners rows of the passive bench on res_200k (release 0.1).
+   * - 8
+     - The THD stretch row drives a 0.4 V peak sine around vcm = 0.6 V, so the input swings from 0.2 to 1.0 V. The NMOS pair only works from about 0.5 to 0.85 V at 1.2 V.
+     - low
+     - None. This design has no rail-to-rail input, so the row stays printed as a miss. Rail-to-rail operation belongs to the class-AB variant of the next phase.
+     - Planned: the thd figure of the tran bench (release 0.2).
+   * - 9
+     - About 85 bench runs and 70 fault runs for each op-amp at about 6 s each, plus DRC, LVS and extraction, add up to about 45 minutes on 2 cores against the 60 minute limit.
+     - low
+     - ``.ci/run`` prints the minutes taken by each stage, and the benches are merged further once the total passes 45 minutes on 2 cores.
+     - ``.ci/run`` prints the minutes of each stage and the total on every run. The benches it will time are not written yet.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Case
+     - What was run
+     - Result
+   * - Issue 7, case 1. The plan's total of 14 Iref rises with the supply, because Iref = (VDD - VGS8) / Rref, and neither the locked corners nor the listed crossings use 1.32 V.
+     - A schematic-level run of the bias branch alone. M8 is an nfet_01v8_lvt diode of W = 36 um and L = 4 um, fed from vdd through one sky130_fd_pr__res_high_po_0p35 of L = 1708 um (1.70 Mohm at tt and 27 C). vdd is set to 1.08, 1.2 and 1.32 V at -40, 27 and 125 C, for the kit's tt, ss, ff, sf and fs sections, each with its own resistance and with the kit's low resistance. The total is taken as 14 Iref with exact mirror ratios. Made by ``benches/review/iref_supply.sh``, which runs ``benches/review/iref_supply.sp`` ten times with ngspice 45 on one thread. ``tests/test_review_runs.py`` compares Iref at tt_room and 1.2 V with (VDD - VGS8) / Rref worked out from 325 ohm per square.
+     - The case holds. At tt_room the total goes from 6.87 uA at 1.2 V to 7.82 uA at 1.32 V. At 1.32 V with nominal resistance it is over 8 uA at sf_room (8.03 uA), ss_hot (8.06 uA) and sf_hot (8.15 uA). With low resistance every point at 1.32 V is over 8 uA (8.58 to 9.50 uA), and seven points are over it already at 1.2 V. One of them is the listed crossing of ss with low resistance at 27 C and 1.2 V (8.08 uA).
+
+Bias branch runs
+~~~~~~~~~~~~~~~~
+
+You can repeat every figure of this section from the project root. ``ngspice -b benches/review/iref_supply.sp`` runs the tt section alone, and ``benches/review/iref_supply.sh`` runs all ten library settings and prints one line a point. An optional argument sets the Rref length in um, and the ``CORNERS`` variable picks the settings (for example ``CORNERS="tt sf:low"``).
+
+The kit has no ff, ss, fs or sf section with low resistance. The driver reads the kit's low-resistance parameter file (``continuous/parameters_res_low.spice``) after the transistor section, which lowers the high_po sheet resistance from 325 to 277 ohm per square. At tt this gives exactly the figures of the kit's own ll section (``CORNERS="ll tt:low" benches/review/iref_supply.sh``). The high-resistance corners lower the current and were not run.
+
+The table gives the total, 14 Iref, from ``benches/review/iref_supply.sh``. Every point at -40 C is lower than the same point at 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 13 13 13 13 13 13
+
+   * - Section
+     - Resistance
+     - 27 C, 1.08 V (uA)
+     - 27 C, 1.2 V (uA)
+     - 27 C, 1.32 V (uA)
+     - 125 C, 1.08 V (uA)
+     - 125 C, 1.2 V (uA)
+     - 125 C, 1.32 V (uA)
+   * - tt
+     - nominal
+     - 5.93
+     - 6.87
+     - 7.82
+     - 6.18
+     - 7.06
+     - 7.95
+   * - ss
+     - nominal
+     - 5.96
+     - 6.94
+     - 7.91
+     - 6.23
+     - 7.14
+     - 8.06
+   * - ff
+     - nominal
+     - 5.88
+     - 6.79
+     - 7.71
+     - 6.12
+     - 6.97
+     - 7.83
+   * - sf
+     - nominal
+     - 6.14
+     - 7.08
+     - 8.03
+     - 6.38
+     - 7.26
+     - 8.15
+   * - fs
+     - nominal
+     - 5.72
+     - 6.66
+     - 7.60
+     - 5.98
+     - 6.86
+     - 7.75
+   * - tt
+     - low
+     - 6.90
+     - 8.00
+     - 9.11
+     - 7.19
+     - 8.22
+     - 9.26
+   * - ss
+     - low
+     - 6.94
+     - 8.08
+     - 9.22
+     - 7.25
+     - 8.31
+     - 9.39
+   * - ff
+     - low
+     - 6.85
+     - 7.91
+     - 8.99
+     - 7.12
+     - 8.12
+     - 9.13
+   * - sf
+     - low
+     - 7.14
+     - 8.25
+     - 9.36
+     - 7.42
+     - 8.46
+     - 9.50
+   * - fs
+     - low
+     - 6.65
+     - 7.75
+     - 8.86
+     - 6.96
+     - 7.99
+     - 9.03
+
+At tt_room, Iref is 0.4906 uA at 1.2 V and 0.5582 uA at 1.32 V. VGS8 rises by 5 mV (0.3658 to 0.3708 V), so the voltage across Rref grows by 0.115 V. Of the five transistor sections, sf gives the lowest VGS8 for nfet_01v8_lvt, and with its nominal Rref it gives the highest current.
+
+These runs leave out the mirrors and the rest of the op-amp, mismatch, and the unit heads of a series string (Rref is one piece of resistor). M8 has the width that puts Iref at 0.49 uA with 1.70 Mohm at tt_room, and the sizing script will choose its own.
+
+Rref for the 1.32 V points
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same driver was run with longer resistors (``benches/review/iref_supply.sh 1745``, ``1760`` and ``2050``). The doubled-tail figures are 17 Iref, worked out from the simulated Iref, and the highest locked corner is sf_hot at 1.2 V with nominal resistance in all four runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 16 16 16 16
+
+   * - Rref length (um)
+     - Rref at tt, 27 C (Mohm)
+     - Total at tt_room (uA)
+     - Doubled tail at tt_room (uA)
+     - Doubled tail at sf_hot (uA)
+     - Highest total at 1.32 V, nominal resistance (uA)
+     - Highest total at 1.32 V, low resistance (uA)
+   * - 1708
+     - 1.700
+     - 6.87
+     - 8.34
+     - 8.82
+     - 8.15
+     - 9.50
+   * - 1745
+     - 1.737
+     - 6.73
+     - 8.17
+     - 8.64
+     - 7.99
+     - 9.31
+   * - 1760
+     - 1.752
+     - 6.68
+     - 8.11
+     - 8.57
+     - 7.92
+     - 9.23
+   * - 2050
+     - 2.041
+     - 5.77
+     - 7.01
+     - 7.41
+     - 6.85
+     - 7.98
+
+All the highest totals at 1.32 V are at sf_hot.
+
+Proposed fix
+~~~~~~~~~~~~
+
+The 1.32 V crossings should be added as the case proposes, at 125 C for tt, ss and sf with nominal resistance and for ss, ff and sf with low resistance. The sizing script should print the total at 1.32 V for every corner. No limit is changed by this.
+
+With the present reference, a longer Rref can bring the nominal-resistance points at 1.32 V within 8 uA, but the window is very narrow. At 1.737 Mohm the highest total is 7.99 uA and the doubled tail reads 8.17 uA at tt_room, just over the sizing test's 2 percent margin. At 1.752 Mohm the doubled tail already falls inside that margin. Interpolating between the runs, only lengths from about 1742 to 1748 um meet both, a window of about 0.3 percent in Rref. Mirror ratio errors and mismatch of that size would use it up, so Rref alone is not a robust fix.
+
+The low-resistance points at 1.32 V need about 2.04 Mohm. The doubled tail then reads 7.41 uA at sf_hot, so tail_double would pass the supply_current row at every locked corner and escape. The healthy total can stay within 8 uA at every run while the fault is still caught only if the highest healthy Iref of all runs stays below 17/14 (1.21) times the highest Iref at the locked corners. The present reference gives 1.31 with the low-resistance points at 1.32 V, 1.12 with nominal resistance at 1.32 V and 1.16 with low resistance at 1.2 V. To keep the sizing test's 2 percent margin at tt_room as well, the highest Iref must stay below 1.190 times the tt_room value. The present reference gives 1.187 at 1.32 V with nominal resistance.
+
+The recommendation for the sizing work is therefore a reference whose current depends only weakly on vdd, for example a self-biased current reference with a start-up circuit, or Rref fed from a regulated node instead of vdd. That removes the rise of 12 to 15 percent in Iref from 1.2 to 1.32 V. It does not remove the resistor corner. If the new reference keeps the present behaviour at 1.2 V, the low-resistance points still reach 1.23 times the tt_room current, above the 1.190 that the 2 percent margin allows. Note that a self-biased reference in weak inversion gives a current that rises with absolute temperature, so its hot corners need their own run. None of these alternatives has been simulated.
