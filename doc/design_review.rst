@@ -80,7 +80,7 @@ Cases from the second review
 Bias branch runs
 ~~~~~~~~~~~~~~~~
 
-You can repeat every figure of this section from the project root. ``ngspice -b benches/review/iref_supply.sp`` runs the tt section alone, and ``benches/review/iref_supply.sh`` runs all ten library settings and prints one line a point. An optional argument sets the Rref length in um, and the ``CORNERS`` variable picks the settings (for example ``CORNERS="tt sf:low"``).
+The figures of this section were made at commit 81902f4, and the same runs at that commit give the same figures to the last printed digit. You can repeat every figure of this section from the project root. ``ngspice -b benches/review/iref_supply.sp`` runs the tt section alone, and ``benches/review/iref_supply.sh`` runs all ten library settings and prints one line a point. An optional argument sets the Rref length in um, and the ``CORNERS`` variable picks the settings (for example ``CORNERS="tt sf:low"``).
 
 The kit has no ff, ss, fs or sf section with low resistance. The driver reads the kit's low-resistance parameter file (``continuous/parameters_res_low.spice``) after the transistor section, which lowers the high_po sheet resistance from 325 to 277 ohm per square. At tt this gives exactly the figures of the kit's own ll section (``CORNERS="ll tt:low" benches/review/iref_supply.sh``). The high-resistance corners lower the current and were not run.
 

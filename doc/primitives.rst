@@ -70,6 +70,47 @@ The subcircuit holds one device with ``W`` equal to ``w`` times ``fingers`` and 
      - met1
      - bottom side of the guard ring
 
+Signed-off cells
+~~~~~~~~~~~~~~~~
+
+The library signs off four instances of ``fet``. fet_n and fet_p have 20 um of width in all, so that 10 uA stays out of strong inversion, which the threshold-shift comparison needs. The two ``_min`` cells are the smallest device the generator accepts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Fingers x W / L (um)
+     - Area (um2)
+     - Wiring (fF)
+     - gm/Id at 10 uA, tt (1/V)
+   * - fet_n
+     - nfet_01v8_lvt
+     - 8 x 2.5 / 1
+     - 82.6
+     - 10.0
+     - 19.9
+   * - fet_p
+     - pfet_01v8_lvt
+     - 8 x 2.5 / 1
+     - 84.8
+     - 23.5
+     - 11.7
+   * - fet_n_min
+     - nfet_01v8_lvt
+     - 1 x 0.42 / 0.35
+     - 14.1
+     - 1.0
+     - 
+   * - fet_p_min
+     - pfet_01v8_lvt
+     - 1 x 0.42 / 0.35
+     - 15.0
+     - 3.8
+     - 
+
+Area and wiring capacitance are the figures of ``signoff run signoff/primitives.toml`` at commit 81902f4, which passed drc, lvs and pex for all four cells. The gm/Id figures are printed by ``tests/test_inversion.py`` in ``make test`` at the same commit, at vds = 0.6 V.
+
 guard
 -----
 
