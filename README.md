@@ -21,7 +21,7 @@ You need a `chip` machine: Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayou
 | `make test` | installs the Python dependencies (gdstk, jinja2, numpy, scipy, klayout, pytest) and runs the tests |
 | `make` | builds every layout and netlist under `build/` from source and runs `signoff run` on each configuration in `signoff/` |
 
-A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this library until its last block is built.
+Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this library until its last block is built.
 
 `make cells` copies the netlists of a fresh build into `cells/`, where they are committed. Sign-off compares the two copies.
 
