@@ -12,7 +12,8 @@ from tiara.layout.guard import draw_guard, guard
 from tiara.layout.shapes import Box
 from layout_reader import area_um2, encloses, labels, load, region
 
-SIZES = {name: build.CELLS[name]()[1].parameters for name in build.CELLS}
+SIZES = {name: subcircuit.parameters for name, subcircuit in
+         ((name, build.CELLS[name]()[1]) for name in build.CELLS) if subcircuit.generator == "tiara.layout.fet"}
 
 
 @pytest.mark.parametrize("name", sorted(SIZES))

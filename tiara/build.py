@@ -7,12 +7,18 @@ from pathlib import Path
 import gdstk
 
 from tiara.layout.fet import fet
+from tiara.layout.mirror import mirror
+from tiara.layout.pair import pair
 
 CELLS = {
     "fet_n": lambda: fet("fet_n", "n", w=2.5, l=1, fingers=8),
     "fet_p": lambda: fet("fet_p", "p", w=2.5, l=1, fingers=8),
     "fet_n_min": lambda: fet("fet_n_min", "n", w=0.42, l=0.35, fingers=1),
     "fet_p_min": lambda: fet("fet_p_min", "p", w=0.42, l=0.35, fingers=1),
+    "pair_n": lambda: pair("pair_n", "n", w=2, l=2, fingers=4),
+    "pair_p": lambda: pair("pair_p", "p", w=2, l=2, fingers=4),
+    "mirror_n": lambda: mirror("mirror_n", "n", w=2, l=2, ratio=(1, 4)),
+    "mirror_p": lambda: mirror("mirror_p", "p", w=2, l=2, ratio=(1, 4)),
 }
 
 

@@ -1,0 +1,139 @@
+"""Interdigitated current-mirror generator."""
+
+import gdstk
+
+from tiara import kit
+from tiara.layout.fet import RING, RING_CLEARANCE, check_parameters
+from tiara.layout.guard import draw_guard, ring_width
+from tiara.layout.row import BAR_GAP, STRAP_OVERRUN, Frame, Island, draw_bar, draw_row, head_depth, row_width, strap_width
+from tiara.layout.shapes import Box, label, to_nm
+from tiara.netlist import Device, Subcircuit
+
+RING_NET = "S"
+GATE = "IN"
+OUTWARD_GAP = 300
+UNIT_FINGERS = 2
+
+
+def branch_nets(count):
+    """Drain net of each branch: the diode first, then the outputs."""
+    return ["IN"] + [f"OUT{index}" for index in range(1, count)]
+
+
+def check_ratio(ratio):
+    """Refuse a ratio that is not 1:k or 1:k:m in positive whole numbers."""
+    if isinstance(ratio, (str, bytes)) or not hasattr(ratio, "__len__"):
+        raise ValueError(f"ratio = {ratio!r} must be a sequence such as (1, 4) or (1, 3, 10)")
+    if len(ratio) not in (2, 3):
+        raise ValueError(f"ratio = {tuple(ratio)!r} must have two or three terms (1:k or 1:k:m)")
+    for term in ratio:
+        if isinstance(term, bool) or not isinstance(term, int):
+            raise ValueError(f"ratio term {term!r} of {tuple(ratio)!r} is not a whole number")
+        if term < 1:
+            raise ValueError(f"ratio term {term} of {tuple(ratio)!r} is not a positive whole number")
+    if ratio[0] != 1:
+        raise ValueError(f"ratio = {tuple(ratio)!r} must start with 1, the diode's single unit")
+
+
+def arrange(ratio):
+    """Branch of every unit from left to right, the diode in the middle and each output spread about it."""
+    check_ratio(ratio)
+    count = sum(ratio)
+    centre = (count - 1) // 2
+    order = [None] * count
+    order[centre] = 0
+
+    # symmetric slot pairs from the centre outward, then any slot left over at the right end
+    pairs = [(centre - step, centre + step) for step in range(1, centre + 1)]
+    singles = list(range(2 * centre + 1, count))
+    remaining = {branch: ratio[branch] for branch in range(1, len(ratio))}
+
+    # give each pair to the branch furthest behind its share, so that the branches interleave
+    wanted = {branch: remaining[branch] // 2 for branch in remaining}
+    given = {branch: 0 for branch in remaining}
+    total = sum(wanted.values())
+    for index, slots in enumerate(pairs[:total]):
+        branch = max(wanted, key=lambda b: (wanted[b] * (index + 1) / total - given[b], -b))
+        given[branch] += 1
+        for slot in slots:
+            order[slot] = branch
+        remaining[branch] -= 2
+
+    # odd units fill a single slot or share the outermost pair
+    leftover = [slot for slots in pairs[total:] for slot in slots] + singles
+    odd = [branch for branch in remaining for _ in range(remaining[branch])]
+    if len(odd) != len(leftover):
+        raise AssertionError(f"arrangement of {ratio} left {len(leftover)} slots for {len(odd)} units")
+    for slot, branch in zip(sorted(leftover, key=lambda s: (abs(s - centre), s)), odd):
+        order[slot] = branch
+    return order
+
+
+def mirror_island(order):
+    """One diffusion: a dummy, two fingers a unit with the drain between them, a dummy."""
+    drains = branch_nets(max(order) + 1)
+    gates = [RING_NET] + [GATE] * (UNIT_FINGERS * len(order)) + [RING_NET]
+    regions = [RING_NET, RING_NET]
+    for branch in order:
+        regions += [drains[branch], RING_NET]
+    regions.append(RING_NET)
+    ties = [(0, 0), (len(gates) - 1, len(regions) - 1)]
+    diode = order.index(0)
+    ties += [(1 + 2 * diode, 2 + 2 * diode), (2 + 2 * diode, 2 + 2 * diode)]
+    return Island(gates=gates, regions=regions, ties=ties)
+
+
+def check_mirror(kind, w, l, ratio):
+    check_ratio(ratio)
+    if isinstance(w, bool) or not isinstance(w, (int, float)):
+        raise ValueError(f"w = {w!r} must be a number in um")
+    try:
+        check_parameters(kind, w / UNIT_FINGERS, l, UNIT_FINGERS)
+    except ValueError as error:
+        raise ValueError(f"unit w = {w} um is drawn as {UNIT_FINGERS} fingers of w / {UNIT_FINGERS}: {error}") from None
+
+
+def draw_mirror(cell, kind, w, l, ratio):
+    """Draw the row, its bars and ring; return the ring's outer box."""
+    check_mirror(kind, w, l, ratio)
+    order = arrange(ratio)
+    island = mirror_island(order)
+    finger = w / UNIT_FINGERS
+    bar, gap = strap_width(), BAR_GAP
+    drains = branch_nets(len(ratio))
+
+    # gate bar inward, output bars outward; the diode's drain reaches the gate bar through its tie
+    gate_bar = Box(0, -(head_depth() + gap + bar), 0, -(head_depth() + gap))
+    outward = {}
+    y = to_nm(finger) + OUTWARD_GAP
+    for net in drains[1:]:
+        outward[net] = Box(0, y, 0, y + bar)
+        y += bar + gap
+    top = y - gap + STRAP_OVERRUN
+    length = row_width([island], l)
+    inner = Box(-bar, gate_bar.y0 - STRAP_OVERRUN, length + bar, top).grown(RING_CLEARANCE)
+
+    region_reach = {net: box.y1 + STRAP_OVERRUN for net, box in outward.items()}
+    region_reach[RING_NET] = inner.y1 + ring_width() // 2
+    gate_reach = {GATE: gate_bar.y0 - STRAP_OVERRUN}
+    plan = draw_row(cell, kind, finger, l, [island], 0, Frame(0, False), region_reach, gate_reach)
+
+    # bars and port labels
+    label(cell, "met2_label", GATE, draw_bar(cell, GATE, gate_bar.y0, plan.gates))
+    for net, box in outward.items():
+        label(cell, "met2_label", net, draw_bar(cell, net, box.y0, plan.regions))
+    return draw_guard(cell, RING[kind], inner, net=RING_NET)
+
+
+def mirror(name, kind, w, l, ratio):
+    """An interdigitated 1:k or 1:k:m mirror of units W/L with end dummies; returns the cell and its subcircuit."""
+    check_mirror(kind, w, l, ratio)
+    cell = gdstk.Cell(name)
+    draw_mirror(cell, kind, w, l, ratio)
+    model = kit.DEVICES[kind]
+    nets = branch_nets(len(ratio))
+    devices = [Device(f"M{index + 1}", model, [net, GATE, RING_NET, RING_NET], w * units, l, UNIT_FINGERS * units)
+               for index, (net, units) in enumerate(zip(nets, ratio))]
+    parameters = dict(kind=kind, w=w, l=l, ratio=":".join(str(term) for term in ratio))
+    ports = nets + [RING_NET]
+    return cell, Subcircuit(name, ports, devices, generator="tiara.layout.mirror", parameters=parameters)
