@@ -19,6 +19,11 @@ CELLS = {
     "pair_p": lambda: pair("pair_p", "p", w=2, l=2, fingers=4),
     "mirror_n": lambda: mirror("mirror_n", "n", w=2, l=2, ratio=(1, 4)),
     "mirror_p": lambda: mirror("mirror_p", "p", w=2, l=2, ratio=(1, 4)),
+    "pair_n_min": lambda: pair("pair_n_min", "n", w=0.42, l=0.35, fingers=2),
+    "pair_p_min": lambda: pair("pair_p_min", "p", w=0.42, l=0.35, fingers=2),
+    "mirror_n_min": lambda: mirror("mirror_n_min", "n", w=0.84, l=0.35, ratio=(1, 1)),
+    "mirror_p_min": lambda: mirror("mirror_p_min", "p", w=0.84, l=0.35, ratio=(1, 3)),
+    "mirror3_n": lambda: mirror("mirror3_n", "n", w=2, l=2, ratio=(1, 3, 10)),
 }
 
 

@@ -66,6 +66,40 @@ def arrange(ratio):
         raise AssertionError(f"arrangement of {ratio} left {len(leftover)} slots for {len(odd)} units")
     for slot, branch in zip(sorted(leftover, key=lambda s: (abs(s - centre), s)), odd):
         order[slot] = branch
+    return balance(order)
+
+
+def centroid_errors(order):
+    """Offset of each output branch's centroid from the middle of the row, in units."""
+    middle = (len(order) - 1) / 2
+    branches = sorted(set(order) - {0})
+    return [sum(slot for slot, b in enumerate(order) if b == branch) / order.count(branch) - middle
+            for branch in branches]
+
+
+def balance(order):
+    """Swap output units while that lowers the worst centroid error, then the sum of squares.
+
+    An odd unit count cannot sit symmetrically about the diode, and this moves it inward.
+    """
+    def cost(candidate):
+        errors = centroid_errors(candidate)
+        return (round(max(map(abs, errors), default=0), 9), round(sum(e * e for e in errors), 9))
+
+    order, best = list(order), cost(order)
+    improved = True
+    while improved:
+        improved = False
+        for first in range(len(order)):
+            for second in range(first + 1, len(order)):
+                if 0 in (order[first], order[second]) or order[first] == order[second]:
+                    continue
+                order[first], order[second] = order[second], order[first]
+                trial = cost(order)
+                if trial < best:
+                    best, improved = trial, True
+                else:
+                    order[first], order[second] = order[second], order[first]
     return order
 
 

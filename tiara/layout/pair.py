@@ -46,6 +46,9 @@ def check_pair(kind, w, l, fingers):
     check_parameters(kind, w, l, fingers)
     if fingers < 2:
         raise ValueError(f"fingers = {fingers} per side is below the limit 2 of a common-centroid pair")
+    # an odd count puts more of one side in the top row, which moves its centroid in y
+    if fingers % 2:
+        raise ValueError(f"fingers = {fingers} per side must be even to keep both sides' centroids together")
 
 
 def draw_pair(cell, kind, w, l, fingers):

@@ -122,7 +122,10 @@ def draw_row(cell, kind, w, l, islands, x0, frame, region_reach, gate_reach):
         region_straps = []
 
         # source and drain strips, strapped outward on met1
+        tied = {region for _, region in island.ties}
         for index, net in enumerate(island.regions):
+            if net not in region_reach and index not in tied:
+                raise ValueError(f"region {index} on {net} has neither a strap reach nor a tie")
             centre = x + index * pitch + strip // 2
             column = Box(centre - licon // 2, 0, centre + licon // 2, width)
             cut_array(cell, "licon", frame.box(column.x0, column.y0, column.x1, column.y1), licon,
@@ -163,7 +166,7 @@ def draw_row(cell, kind, w, l, islands, x0, frame, region_reach, gate_reach):
             region_x = region_straps[region].x
             low, high = min(gate_x, region_x) - strap // 2, max(gate_x, region_x) + strap // 2
             add(cell, "met1", frame.box(low, -pad_bottom, high, -(mcon_top - rule("met1_mcon_end"))))
-            add(cell, "met1", frame.box(region_x - strap // 2, -pad_bottom, region_x + strap // 2, rule("diff_licon_end")))
+            add(cell, "met1", frame.box(region_x - strap // 2, -pad_bottom, region_x + strap // 2, width // 2))
 
         regions.extend(region_straps)
         x = diff.x1 + island_space()
