@@ -3,7 +3,7 @@ Primitives
 
 The primitives are the drawn devices that every block of tiara-pairs is built from. Each generator is a Python function that returns a gdstk cell and the SPICE subcircuit of the same device, written from the same parameters, so the layout and the schematic that LVS compares cannot drift apart.
 
-This page covers ``fet`` and ``guard``. The pair, mirror, MiM and resistor generators are not built yet.
+This page covers ``fet``, ``guard``, ``pair`` and ``mirror``. The MiM and resistor generators are not built yet.
 
 Using a generator
 -----------------
@@ -130,6 +130,145 @@ guard
      - PMOS devices
 
 Only VSS taps the substrate. A PMOS cell on its own therefore leaves the substrate untied, and Magic's extraction reports it as ``untied_substrate``.
+
+pair
+----
+
+``pair(name, kind, w, l, fingers)`` draws a differential pair as two rows of ``fingers`` gate fingers each. The top row runs A B B A A B B A and so on, and the bottom row is its complement, so both sides share one centroid in x and in y. Side A is M1 and side B is M2. A shorted dummy finger on its own diffusion closes each end of each row, and the whole pair sits in one ring.
+
+Every finger has its own contacted gate head on the side that faces the other row. The middle channel holds a met2 bar for G2, shared by both rows, and one G1 bar for each row. Sources and drains are strapped on met1 away from the middle to three met2 bars for each row (S, D1, D2). Met1 risers beside the rows join the two rows' bars, with D1 and G1 on the left and S and D2 on the right. The drains of the two sides therefore cross on met2. Adjacent fingers share a drain only when they belong to the same side, so each row begins and ends with a drain.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - ``kind``
+     - ``n`` or ``p``, as for ``fet``
+     - one of the two
+   * - ``w``, ``l``
+     - finger width and gate length, um
+     - as for ``fet``
+   * - ``fingers``
+     - fingers per side
+     - an even number, 2 or more
+
+An odd ``fingers`` is refused, because it would put more of one side in the top row and part the two centroids in y.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Meaning
+   * - D1, G1
+     - met2
+     - drain and gate of side A (M1)
+   * - D2, G2
+     - met2
+     - drain and gate of side B (M2)
+   * - S
+     - met2
+     - common source
+   * - B
+     - met1
+     - bulk, ring and every dummy terminal
+
+mirror
+------
+
+``mirror(name, kind, w, l, ratio)`` draws a current mirror of ``1:k`` or ``1:k:m`` units in one row. Each unit is two fingers of ``w / 2`` with their drain between them, so every unit starts and ends on a source and any order of units can share one diffusion. The diode unit is placed in the middle, and the output units are spread about it in mirrored pairs. Where an odd count cannot be mirrored, units are swapped until the worst centroid error of any output is as small as it can be (1:3:10 ends within 0.17 of a unit). A shorted dummy finger closes each end of the row.
+
+The sources, the bulk and the ring are one net (S), which is VSS for an NMOS mirror and VDD for a PMOS one. Every gate is strapped on met1 to a met2 bar below the row, and the diode's two gate heads are tied on met1 to its drain, which makes that bar the IN port. Each output has its own met2 bar above the row.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - ``w``
+     - width of one unit, um, drawn as two fingers
+     - 0.84 um or more, on a 0.01 um step
+   * - ``l``
+     - gate length, um
+     - as for ``fet``
+   * - ``ratio``
+     - ``(1, k)`` or ``(1, k, m)``
+     - whole numbers of 1 or more, starting with 1
+
+A ratio that is not a sequence of two or three positive whole numbers starting with 1 raises ``ValueError``, as does a float such as ``4.0``.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Meaning
+   * - IN
+     - met2
+     - diode drain and every gate
+   * - OUT1, OUT2
+     - met2
+     - output drains, ``k`` and ``m`` units
+   * - S
+     - met1
+     - common source, bulk, ring and every dummy terminal
+
+Signed-off matched cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Generator
+     - Size
+     - Area (um2)
+     - Wiring (fF)
+   * - pair_n
+     - ``pair``, n
+     - 4 fingers of 2 / 2 per side
+     - 229.8
+     - 23.6
+   * - pair_p
+     - ``pair``, p
+     - 4 fingers of 2 / 2 per side
+     - 233.2
+     - 55.5
+   * - pair_n_min, pair_p_min
+     - ``pair``
+     - 2 fingers of 0.42 / 0.35 per side
+     - 70.9, 72.7
+     - 8.0, 19.1
+   * - mirror_n
+     - ``mirror``, n
+     - 1:4, unit 2 / 2
+     - 141.1
+     - 12.3
+   * - mirror_p
+     - ``mirror``, p
+     - 1:4, unit 2 / 2
+     - 145.0
+     - 33.5
+   * - mirror_n_min
+     - ``mirror``, n
+     - 1:1, unit 0.84 / 0.35
+     - 26.7
+     - 1.6
+   * - mirror_p_min
+     - ``mirror``, p
+     - 1:3, unit 0.84 / 0.35
+     - 38.7
+     - 9.9
+   * - mirror3_n
+     - ``mirror``, n
+     - 1:3:10, unit 2 / 2
+     - 366.9
+     - 41.0
+
+The figures are those of ``signoff run signoff/primitives.toml --only drc,lvs,pex`` at commit c8046de, which passed drc, lvs and pex for every cell. The extracted pair_n puts 6.8 fF on D1 and 7.3 fF on D2, because the D2 bars are longer. The difference does not change the DC offset, but it is a small AC asymmetry to count where the pair drives a high impedance.
 
 Kit facts
 ---------

@@ -8,7 +8,9 @@ Every layout is drawn by the project's own Python generators (gdstk) and netlist
 |---|---|---|
 | `fet` | one nfet_01v8_lvt or pfet_01v8_lvt, multi-finger, with its own ring | signed off (fet_n, fet_p, fet_n_min, fet_p_min) |
 | `guard` | p-tap ring, or n-well with n-tap ring | used by every cell |
-| `pair`, `mirror`, `mim`, `resistor` | ABBA pair, interdigitated mirror, MiM array, poly string | not built yet |
+| `pair` | common-centroid ABBA pair with end dummies | drawn (pair_n, pair_p, pair_n_min, pair_p_min) |
+| `mirror` | interdigitated 1:k or 1:k:m mirror with end dummies | drawn (mirror_n, mirror_p, mirror_n_min, mirror_p_min, mirror3_n) |
+| `mim`, `resistor` | MiM array, poly string | not built yet |
 
 The open items, with their reasons, are listed in `signoff/pending`.
 
