@@ -43,6 +43,8 @@ LAYER_NAMES = {
     "met2": "met2.drawing",
     "met2_label": "met2.label",
     "met2_pin": "met2.pin",
+    "via2": "via2.drawing",
+    "met3": "met3.drawing",
     "boundary": "prBoundary.boundary",
 }
 

@@ -1,0 +1,1 @@
+"""Layout checks run on built GDS files."""
