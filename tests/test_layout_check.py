@@ -127,11 +127,12 @@ def primitive(name):
     return lambda: build.CELLS[name]()[0]
 
 
-# cells with matched rows and an end dummy at each row end; the pair cells join here once they are built
+# cells with matched rows and an end dummy at each row end
 MATCHED_CELLS = {
     "abba_n": lambda: draw_rows("abba_n", "n", [[DUMMY, ABBA, DUMMY], [DUMMY, BAAB, DUMMY]]),
     "abba_p": lambda: draw_rows("abba_p", "p", [[DUMMY, ABBA, DUMMY], [DUMMY, BAAB, DUMMY]]),
-    "mirror_n": lambda: draw_rows("mirror_n", "n", [[DUMMY, MIRROR, DUMMY]]),
+    "row_mirror_n": lambda: draw_rows("row_mirror_n", "n", [[DUMMY, MIRROR, DUMMY]]),
+    **{name: primitive(name) for name in build.CELLS if name.startswith(("pair_", "mirror"))},
 }
 
 CLEAN_CELLS = {
