@@ -270,6 +270,31 @@ Signed-off matched cells
 
 The figures are those of ``signoff run signoff/primitives.toml --only drc,lvs,pex`` at commit c8046de, which passed drc, lvs and pex for every cell. The extracted pair_n puts 6.8 fF on D1 and 7.3 fF on D2, because the D2 bars are longer. The difference does not change the DC offset, but it is a small AC asymmetry to count where the pair drives a high impedance.
 
+Layout check
+------------
+
+``python3 -m tiara.checks.layout FILE.gds ...`` checks that every device of a layout sits in its own ring and that every matched row ends in shorted dummies. It reads the GDS with KLayout, flattens it in memory and extracts the nets from poly and diffusion up to met3. A device is one polygon of poly over diffusion. An nfet must lie inside a closed p-tap ring and a pfet inside a closed n-tap ring in n-well, where closed means that the merged tap has a hole holding the whole gate. A gap of one grid step opens a ring.
+
+A row is the set of gates with the same bottom and top edge inside one ring. It is matched when its devices, leaving out dummies, are not all one transistor, as in a pair or a mirror row. A dummy has its gate, both diffusion sides and its ring on one net. Each matched row must start and end with one.
+
+.. list-table:: Results
+   :header-rows: 1
+
+   * - Exit
+     - Meaning
+     - Printed
+   * - 0
+     - every file is clean
+     - ``layout check clean:`` with the counts of devices, rings and matched rows
+   * - 1
+     - a problem was found
+     - one line for each problem, with ``guard ring missing`` or ``dummy missing`` and the place in um
+   * - 2
+     - a file cannot be checked
+     - ``cannot check:`` and the reason, for a missing, empty, garbled or truncated file, no or several top cells, no shapes, or no device
+
+Two faults of ``signoff/primitives.toml`` plant a problem in a built copy of pair_n and expect the check to name it. ``tests/faults/remove_guard.py`` deletes every tap shape, and ``tests/faults/remove_dummy.py`` deletes the poly of one end dummy (the left one, or the right one with ``--end right``).
+
 Kit facts
 ---------
 
