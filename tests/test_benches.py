@@ -1,0 +1,187 @@
+"""Pair and mirror benches against hand values."""
+
+import math
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from tiara.results import ResultError, read_printed, read_values, sigma_of_3sigma
+from conftest import CASES, ROOT
+
+CONFIG = ROOT / "signoff" / "primitives.toml"
+PAIR_DECK = ROOT / "benches" / "pair.sp"
+MIRROR_DECK = ROOT / "benches" / "mirror.sp"
+RESULTS = CASES / "results"
+
+SAMPLES = 40
+PELGROM_MV_UM = {"n": 5.456, "p": 10.89}
+GATE_AREA_UM2 = 4 * 2 * 2
+
+# Forty samples put the sample sigma within 0.65 to 1.38 of the true one in 999
+# draws of 1000 (chi-square, 39 degrees of freedom). Bounds of 0.65 and 1.4 keep
+# that spread in and still fail a sigma that is off by a factor of 2, which
+# lands at 0.5 or 2. The tighter 95 percent bounds (0.78 to 1.22) would fail the
+# fixed draw of seeds 1 to 40, whose pfet sigma is 0.73 of the hand value.
+SIGMA_LOW = 0.65
+SIGMA_HIGH = 1.4
+
+NFET_PAIR = "xpair_n drain1_n gate1 drain2_n gate2 source_n 0 pair_n"
+OUTPUT_N = "vsense_n follow_n out_n 0"
+OUTPUT_P = "vsense_p out_p follow_p 0"
+
+
+def simulate(config, benches, out, *options, check=True):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    command = ["signoff", "sim", str(config), *benches, "--corner", "tt_room", "--schematic",
+               "-j", "2", "--out", str(out), *options]
+    print("running", " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    print(result.stdout.strip())
+    if check and result.returncode:
+        pytest.fail(f"signoff sim exited {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result
+
+
+def edited_deck(source, target, edits):
+    text = source.read_text()
+    for old, new in edits.items():
+        if text.count(old) != 1:
+            pytest.fail(f"{source.name}: {old!r} is not found exactly once")
+        text = text.replace(old, new)
+    target.write_text(text)
+    return target
+
+
+def config_with(folder, benches):
+    # copy the configuration and add benches
+    text = CONFIG.read_text()
+    for name, deck in benches.items():
+        text += f'\n[[bench]]\nname = "{name}"\ndeck = "{deck}"\n'
+    config = folder / "primitives.toml"
+    config.write_text(text)
+    return config
+
+
+def printed(out, bench, names):
+    return read_printed(out / "spec" / bench / "tt_room" / "run.log", names)
+
+
+@pytest.fixture(scope="module")
+def mismatch_values(tmp_path_factory):
+    out = tmp_path_factory.mktemp("pair_mismatch")
+    simulate(CONFIG, ["pair"], out, "--samples", str(SAMPLES))
+    return out / "spec" / "values.csv"
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_pair_sigma_matches_pelgrom(mismatch_values, kind):
+    values = read_values(mismatch_values, f"pair_offset_{kind}")
+    simulated = sigma_of_3sigma(values)
+    hand = math.sqrt(2) * PELGROM_MV_UM[kind] / math.sqrt(GATE_AREA_UM2)
+    print(f"pair_{kind}: sigma {simulated:.3f} mV over {SAMPLES} samples, {hand:.3f} mV by Pelgrom, "
+          f"ratio {simulated / hand:.3f}, bounds {SIGMA_LOW} to {SIGMA_HIGH}")
+    assert SIGMA_LOW * hand < simulated < SIGMA_HIGH * hand
+
+
+def test_offset_sign_follows_gate1_source(tmp_path):
+    # Raising the G1 pin by 5 mV is balanced by a differential input 5 mV lower,
+    # so offset_n moves by -5 mV.
+    deck = edited_deck(PAIR_DECK, tmp_path / "pair_shifted.sp", {
+        NFET_PAIR: NFET_PAIR.replace(" gate1 ", " gate1_shifted ") + "\nvshift gate1_shifted gate1 5m"})
+    out = tmp_path / "out"
+    simulate(config_with(tmp_path, {"shifted": deck}), ["pair", "shifted"], out, "--samples", "0")
+
+    names = ["offset_n", "offset_p"]
+    plain, shifted = printed(out, "pair", names), printed(out, "shifted", names)
+    print(f"offset_n {plain['offset_n']:.4f} mV plain, {shifted['offset_n']:.4f} mV with 5 mV on G1")
+    print(f"offset_p {plain['offset_p']:.4f} mV plain, {shifted['offset_p']:.4f} mV with 5 mV on pair_n's G1")
+    assert shifted["offset_n"] - plain["offset_n"] == pytest.approx(-5, abs=0.1)
+    assert shifted["offset_p"] == pytest.approx(plain["offset_p"], abs=0.01)
+
+
+def test_balance_beyond_sweep_prints_no_offset(tmp_path):
+    # put 100 mV on G1, past the 60 mV sweep
+    deck = edited_deck(PAIR_DECK, tmp_path / "pair_far.sp", {
+        NFET_PAIR: NFET_PAIR.replace(" gate1 ", " gate1_shifted ") + "\nvshift gate1_shifted gate1 100m"})
+    out = tmp_path / "out"
+    result = simulate(config_with(tmp_path, {"far": deck}), ["far"], out, "--samples", "0", check=False)
+    print(f"signoff sim exited {result.returncode}")
+
+    with pytest.raises(ResultError, match="offset_n"):
+        printed(out, "far", ["offset_n"])
+    print("offset_n has no number, offset_p =", printed(out, "far", ["offset_p"])["offset_p"])
+
+
+def test_mirror_ratio_near_four(tmp_path):
+    simulate(CONFIG, ["mirror"], tmp_path)
+    for kind in ("n", "p"):
+        values = read_values(tmp_path / "spec" / "values.csv", f"mirror_ratio_{kind}")
+        print(f"mirror_{kind}: ratio {values} at tt_room, 4 by hand")
+        assert len(values) == 1
+        assert values[0] == pytest.approx(4, rel=0.02)
+
+
+def test_mirror_ratio_rises_with_output_voltage(tmp_path):
+    # hold each output drain 0.1 V further from its source
+    deck = edited_deck(MIRROR_DECK, tmp_path / "mirror_moved.sp", {
+        OUTPUT_N: "vsense_n follow_n out_n -0.1", OUTPUT_P: "vsense_p out_p follow_p -0.1"})
+    out = tmp_path / "out"
+    simulate(config_with(tmp_path, {"moved": deck}), ["mirror", "moved"], out)
+
+    names = ["ratio_n", "ratio_p"]
+    plain, moved = printed(out, "mirror", names), printed(out, "moved", names)
+    for name in names:
+        print(f"{name}: {plain[name]:.5f} at V(IN), {moved[name]:.5f} with 0.1 V more across the output")
+        assert moved[name] > plain[name] + 1e-4
+
+
+def test_values_of_one_row():
+    values = read_values(RESULTS / "values_pair.csv", "pair_offset_n")
+    print("pair_offset_n values", values)
+    assert values == [-7.20784380841806, 6.48026186841806]
+    assert sigma_of_3sigma(values) == pytest.approx(2.281, abs=1e-3)
+    assert read_values(RESULTS / "values_mirror.csv", "mirror_ratio_p") == [4.0, 4.0, 4.0]
+
+
+def test_row_missing_from_values_fails():
+    with pytest.raises(ResultError, match="no values of row pair_offset_n"):
+        read_values(RESULTS / "values_mirror.csv", "pair_offset_n")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ResultError, match="'6.48O26' is not a number"):
+        read_values(RESULTS / "values_garbled.csv", "pair_offset_n")
+
+
+def test_truncated_values_fail():
+    with pytest.raises(ResultError, match="values_truncated.csv"):
+        read_values(RESULTS / "values_truncated.csv", "pair_offset_n")
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(ResultError, match="file missing"):
+        read_values(tmp_path / "values.csv", "pair_offset_n")
+
+
+def test_wrong_header_fails():
+    with pytest.raises(ResultError, match="header"):
+        read_values(RESULTS / "run_no_balance.log", "pair_offset_n")
+
+
+def test_one_sided_3sigma_row_fails():
+    with pytest.raises(ResultError, match="2 values, not 1"):
+        sigma_of_3sigma([6.48])
+
+
+def test_failed_measure_prints_no_figure():
+    with pytest.raises(ResultError, match="offset_n.* is not a number"):
+        read_printed(RESULTS / "run_no_balance.log", ["offset_n"])
+
+
+def test_figure_never_printed_fails():
+    with pytest.raises(ResultError, match="nothing printed for ratio_n"):
+        read_printed(RESULTS / "run_no_balance.log", ["ratio_n"])

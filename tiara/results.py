@@ -1,0 +1,78 @@
+"""Readers of sign-off results."""
+
+import csv
+import math
+import re
+from pathlib import Path
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+
+
+class ResultError(Exception):
+    pass
+
+
+def _text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ResultError(f"{path}: file missing")
+    return path.read_text()
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ResultError(f"{where}: {text.strip()!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ResultError(f"{where}: {text.strip()!r} is not a finite number")
+    return value
+
+
+def read_values(path, row):
+    """Values of one row in the spec/values.csv of a signoff run or sim."""
+    lines = _text(path).splitlines()
+    if not lines:
+        raise ResultError(f"{path}: empty")
+    try:
+        table = list(csv.reader(lines, strict=True))
+    except csv.Error as error:
+        raise ResultError(f"{path}: {error}") from None
+    if table[0] != VALUES_HEADER:
+        raise ResultError(f"{path}: header {table[0]}, expected {VALUES_HEADER}")
+    values = []
+    for number, fields in enumerate(table[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise ResultError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
+        if fields[0] == row:
+            values.append(_number(fields[2], f"{path}:{number}"))
+    if not values:
+        raise ResultError(f"{path}: no values of row {row}")
+    return values
+
+
+def sigma_of_3sigma(values):
+    """Sigma from the mean-3sigma and mean+3sigma pair of a 3sigma row."""
+    if len(values) != 2:
+        raise ResultError(f"a 3sigma row holds 2 values, not {len(values)}")
+    low, high = sorted(values)
+    return (high - low) / 6
+
+
+def read_printed(path, names):
+    """Figures that a deck printed as "name = number" in its run.log."""
+    found = {}
+    for number, line in enumerate(_text(path).splitlines(), start=1):
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        value = _number(match.group(2), f"{path}:{number}: {name}")
+        if name in found and found[name] != value:
+            raise ResultError(f"{path}:{number}: {name} printed twice, {found[name]} and {value}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ResultError(f"{path}: nothing printed for {', '.join(missing)}")
+    return found
