@@ -3,7 +3,7 @@ Primitives
 
 The primitives are the drawn devices that every block of tiara-pairs is built from. Each generator is a Python function that returns a gdstk cell and the SPICE subcircuit of the same device, written from the same parameters, so the layout and the schematic that LVS compares cannot drift apart.
 
-This page covers ``fet`` and ``guard``. The pair, mirror, MiM and resistor generators are not built yet.
+This page covers ``fet`` and ``guard``, and the testbenches of the pair and mirror cells. The MiM and resistor generators are not built yet.
 
 Using a generator
 -----------------
@@ -135,3 +135,61 @@ Kit facts
 ---------
 
 ``tiara/kit.py`` reads every layer number, rule and size floor from the kit's own files under ``$PDK_ROOT``, and fails with ``KitError`` when a file, a layer or a rule is missing or cannot be parsed. The file of each number is given at the top of that module, and each rule is named there by the tag that the kit's decks give it (for example ``licon.11``).
+
+Benches
+-------
+
+The pair and mirror cells are measured by two ngspice testbenches in ``benches/``. Each deck instantiates both types of its cell by name and prints its figures as ``name = number``. Signoff supplies the models, the seed, the cell netlists and the corner's ``{vdd}`` and ``{vcm}``, so the decks include none of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Prints
+     - Unit
+   * - ``pair``
+     - ``benches/pair.sp``
+     - ``offset_n``, ``offset_p``
+     - mV
+   * - ``mirror``
+     - ``benches/mirror.sp``
+     - ``ratio_n``, ``ratio_p``
+     - none
+
+In the pair bench, each pair is fed from its own 1 uA tail, to ground for pair_n and from ``{vdd}`` for pair_p. The drains of pair_n are held at ``{vdd}`` and those of pair_p at ground, each drain by its own voltage source. One differential source drives the gates of both pairs to ``{vcm}`` plus and minus half its value. It is swept from -60 mV to 60 mV in steps of 0.1 mV, and the offset is the value at which the two drain currents are equal. The offset is therefore V(G1) minus V(G2) at balance, and a 5 mV source that raises the G1 pin reads as -5 mV. A sample whose balance lies outside the sweep makes the measure fail, which voids the run instead of printing a wrong offset.
+
+In the mirror bench, 1 uA flows into IN of mirror_n from ``{vdd}`` and out of IN of mirror_p to ground. A unity-gain controlled source holds OUT1 at V(IN), and the ratio is the output current over 1 uA. The mirror rows are run without mismatch, and the extracted unit fingers are identical, so the ratio reads 4 at every corner. Note that these rows therefore check the finger count and the wiring of the mirror, not its matching.
+
+While you work on a bench, you can run it alone, for example ``signoff sim signoff/primitives.toml pair --corner tt_room --samples 40``. ``tests/test_benches.py`` compares the pair's sigma from a 40-sample schematic run with the Pelgrom value of the kit's threshold mismatch, and checks the sign of the offset and the direction of the mirror ratio on edited copies of the decks.
+
+.. list-table:: Figures of the benches
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Sigma
+     - Where
+   * - pair_offset_n
+     - -8 to 8 mV
+     - -6.39 to 5.04 mV
+     - 1.91 mV
+     - tt_room, mean plus and minus 3 sigma of 40 samples
+   * - pair_offset_p
+     - -15 to 15 mV
+     - -9.80 to 10.37 mV
+     - 3.36 mV
+     - tt_room, mean plus and minus 3 sigma of 40 samples
+   * - mirror_ratio_n
+     - 3.92 to 4.08
+     - 4.0000
+     - 
+     - tt_room, ss_cold and ff_hot
+   * - mirror_ratio_p
+     - 3.92 to 4.08
+     - 4.0000
+     - 
+     - tt_room, ss_cold and ff_hot
+
+These are the figures of ``signoff run signoff/primitives.toml -j 2`` on the extracted netlists, run on branch ``benches`` at commit 9b85270. All four rows passed. The run ended ``SIGNOFF OPEN``, because the threshold-shift, MiM and resistance rows and the two layout faults are still pending.
