@@ -356,4 +356,4 @@ While you work on a bench, you can run it alone, for example ``signoff sim signo
      - 
      - tt_room, ss_cold and ff_hot
 
-These are the figures of ``signoff run signoff/primitives.toml -j 2`` on the extracted netlists, run on branch ``benches`` at commit 9b85270. All four rows passed. The run ended ``SIGNOFF OPEN``, because the threshold-shift, MiM and resistance rows and the two layout faults are still pending.
+These are the figures of ``signoff run signoff/primitives.toml -j 2`` on the extracted netlists at commit a5ae6ff. All four rows passed. The run ended ``SIGNOFF OPEN``, because the threshold-shift, MiM and resistance rows are still pending. The kit's threshold mismatch alone gives sigma = sqrt(2) A / sqrt(W L) for a pair, with A = 5.456 mV um for the nfet and 10.89 mV um for the pfet and W L = 16 um2 for one side. That is 1.93 mV for pair_n and 3.85 mV for pair_p, so the 40 extracted samples read 0.99 and 0.87 of it.
