@@ -5,13 +5,13 @@ import gdstk
 from tiara import kit
 from tiara.layout.fet import RING, RING_CLEARANCE, check_parameters
 from tiara.layout.guard import draw_guard, ring_width
-from tiara.layout.row import BAR_GAP, STRAP_OVERRUN, Frame, Island, draw_bar, draw_row, head_depth, row_width, strap_width
+from tiara.layout.row import (BAR_GAP, OUTWARD_GAP, STRAP_OVERRUN, Frame, Island, draw_bar, draw_row, head_depth,
+                              row_width, stack_bars, strap_width)
 from tiara.layout.shapes import Box, label, to_nm
 from tiara.netlist import Device, Subcircuit
 
 RING_NET = "S"
 GATE = "IN"
-OUTWARD_GAP = 300
 UNIT_FINGERS = 2
 
 
@@ -138,12 +138,7 @@ def draw_mirror(cell, kind, w, l, ratio):
 
     # gate bar inward, output bars outward; the diode's drain reaches the gate bar through its tie
     gate_bar = Box(0, -(head_depth() + gap + bar), 0, -(head_depth() + gap))
-    outward = {}
-    y = to_nm(finger) + OUTWARD_GAP
-    for net in drains[1:]:
-        outward[net] = Box(0, y, 0, y + bar)
-        y += bar + gap
-    top = y - gap + STRAP_OVERRUN
+    outward, top = stack_bars(drains[1:], to_nm(finger) + OUTWARD_GAP)
     length = row_width([island], l)
     inner = Box(-bar, gate_bar.y0 - STRAP_OVERRUN, length + bar, top).grown(RING_CLEARANCE)
 

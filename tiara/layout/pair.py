@@ -5,15 +5,14 @@ import gdstk
 from tiara import kit
 from tiara.layout.fet import RING, RING_CLEARANCE, check_parameters
 from tiara.layout.guard import draw_guard, ring_width
-from tiara.layout.row import (BAR_GAP, LINK_GAP, STRAP_OVERRUN, Frame, Island, draw_bar, draw_link, draw_row,
-                              head_depth, row_width, strap_width)
+from tiara.layout.row import (BAR_GAP, LINK_GAP, OUTWARD_GAP, STRAP_OVERRUN, Frame, Island, draw_bar, draw_link,
+                              draw_row, head_depth, row_width, stack_bars, strap_width)
 from tiara.layout.shapes import Box, label, to_nm
 from tiara.netlist import Device, Subcircuit
 
 PORTS = ["D1", "G1", "D2", "G2", "S", "B"]
 RING_NET = "B"
 SOURCE = "S"
-OUTWARD_GAP = 300
 
 
 def abba(fingers, first, second):
@@ -67,12 +66,7 @@ def draw_pair(cell, kind, w, l, fingers):
     base = g1_top.y1 + gap + head_depth()
 
     # outward bars of the top row; the bottom row mirrors them
-    outward = {}
-    y = base + width + OUTWARD_GAP
-    for net in ("S", "D1", "D2"):
-        outward[net] = Box(0, y, 0, y + bar)
-        y += bar + gap
-    top = y - gap + STRAP_OVERRUN
+    outward, top = stack_bars(("S", "D1", "D2"), base + width + OUTWARD_GAP)
 
     # risers beside the rows
     inner_left = -LINK_GAP - bar // 2
@@ -93,12 +87,11 @@ def draw_pair(cell, kind, w, l, fingers):
 
     # bars with their vias, reaching the risers
     bars = {}
-    for index, plan in enumerate(plans):
-        sign = 1 if index == 0 else -1
+    for plan, flipped in zip(plans, (False, True)):
         for net, box in outward.items():
-            y0 = box.y0 if sign > 0 else -box.y1
+            y0 = -box.y1 if flipped else box.y0
             bars.setdefault(net, []).append(draw_bar(cell, net, y0, plan.regions, reach_x(links.get(net))))
-        y0 = g1_top.y0 if sign > 0 else -g1_top.y1
+        y0 = -g1_top.y1 if flipped else g1_top.y0
         bars.setdefault("G1", []).append(draw_bar(cell, "G1", y0, plan.gates, reach_x(links["G1"])))
     bars["G2"] = [draw_bar(cell, "G2", g2.y0, plans[0].gates + plans[1].gates)]
     for net, x in links.items():

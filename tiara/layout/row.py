@@ -9,6 +9,7 @@ from tiara.layout.shapes import Box, add, cut_array, cuts_along, rule, to_nm
 HEAD_GAP = 60
 BAR_GAP = 200
 LINK_GAP = 300
+OUTWARD_GAP = 300
 STRAP_OVERRUN = 30
 
 
@@ -45,7 +46,7 @@ class Strap:
 
     net: str
     x: int
-    box: Box = None
+    box: Box
 
 
 @dataclass
@@ -54,8 +55,6 @@ class RowPlan:
 
     regions: list
     gates: list
-    diffusion: Box
-    heads: Box
 
 
 class Frame:
@@ -69,19 +68,26 @@ class Frame:
             return Box(x0, self.base - y0, x1, self.base - y1)
         return Box(x0, self.base + y0, x1, self.base + y1)
 
-    def y(self, local):
-        return self.base - local if self.flipped else self.base + local
 
-    def local(self, y):
-        return self.base - y if self.flipped else y - self.base
+def head_levels():
+    """Inward depths of a gate head's poly contact, its mcon and the bottom of its met1 pad."""
+    licon_top = rule("pc_diff_space") + HEAD_GAP
+    mcon_top = licon_top + rule("licon") + rule("li_licon_end")
+    return licon_top, mcon_top, mcon_top + rule("mcon") + rule("met1_mcon_end")
 
 
 def head_depth():
     """Inward depth of a gate head below the diffusion, to the bottom of its met1 pad."""
-    licon, mcon = rule("licon"), rule("mcon")
-    licon_top = rule("pc_diff_space") + HEAD_GAP
-    mcon_top = licon_top + licon + rule("li_licon_end")
-    return mcon_top + mcon + rule("met1_mcon_end")
+    return head_levels()[2]
+
+
+def stack_bars(nets, y):
+    """Horizontal bar boxes from y outward, one for each net, and the y just past the last."""
+    bar, boxes = strap_width(), {}
+    for net in nets:
+        boxes[net] = Box(0, y, 0, y + bar)
+        y += bar + BAR_GAP
+    return boxes, y - BAR_GAP + STRAP_OVERRUN
 
 
 def row_width(islands, l):
@@ -111,9 +117,7 @@ def draw_row(cell, kind, w, l, islands, x0, frame, region_reach, gate_reach):
     strap = strap_width()
     regions, gates, diffusions = [], [], []
 
-    licon_top = rule("pc_diff_space") + HEAD_GAP
-    mcon_top = licon_top + licon + rule("li_licon_end")
-    pad_bottom = head_depth()
+    licon_top, mcon_top, pad_bottom = head_levels()
     x = x0
     for island in islands:
         fingers = len(island.gates)
@@ -178,10 +182,15 @@ def draw_row(cell, kind, w, l, islands, x0, frame, region_reach, gate_reach):
     add(cell, IMPLANT[kind], whole.grown(rule("implant_diff")))
     add(cell, "lvtn", whole.grown(rule("lvtn_gate")))
     npc_local = Box(whole.x0, -(licon_top + licon + rule("npc_licon")), whole.x1, -(licon_top - rule("npc_licon")))
-    heads = frame.box(npc_local.x0 + strip - rule("npc_licon"), npc_local.y0, npc_local.x1 - strip + rule("npc_licon"),
-                      npc_local.y1)
-    add(cell, "npc", heads)
-    return RowPlan(regions=regions, gates=gates, diffusion=whole, heads=heads)
+    add(cell, "npc", frame.box(npc_local.x0 + strip - rule("npc_licon"), npc_local.y0,
+                               npc_local.x1 - strip + rule("npc_licon"), npc_local.y1))
+    return RowPlan(regions=regions, gates=gates)
+
+
+def draw_via(cell, x, y):
+    """Draw one via centred at (x, y)."""
+    half = rule("via") // 2
+    add(cell, "via", Box(x - half, y - half, x + half, y + half))
 
 
 def draw_bar(cell, net, y0, straps, x_range=None):
@@ -196,19 +205,16 @@ def draw_bar(cell, net, y0, straps, x_range=None):
     if x_range:
         low, high = min(low, x_range[0]), max(high, x_range[1])
     box = add(cell, "met2", Box(low, y0, high, y0 + bar))
-    centre = y0 + bar // 2
     for x in xs:
-        add(cell, "via", Box(x - size // 2, centre - size // 2, x + size // 2, centre + size // 2))
+        draw_via(cell, x, y0 + bar // 2)
     return box
 
 
 def draw_link(cell, x, bars):
     """Draw a met1 riser at x joining bars of one net, with a via on each."""
     strap = strap_width()
-    size = rule("via")
     low = min(bar.y0 for bar in bars)
     high = max(bar.y1 for bar in bars)
     add(cell, "met1", Box(x - strap // 2, low - STRAP_OVERRUN, x + strap // 2, high + STRAP_OVERRUN))
     for bar in bars:
-        centre = (bar.y0 + bar.y1) // 2
-        add(cell, "via", Box(x - size // 2, centre - size // 2, x + size // 2, centre + size // 2))
+        draw_via(cell, x, (bar.y0 + bar.y1) // 2)
