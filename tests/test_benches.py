@@ -1,4 +1,4 @@
-"""Pair and mirror benches against hand values."""
+"""Pair, mirror and passive benches against hand values."""
 
 import math
 import os
@@ -13,6 +13,7 @@ from conftest import CASES, ROOT
 CONFIG = ROOT / "signoff" / "primitives.toml"
 PAIR_DECK = ROOT / "benches" / "pair.sp"
 MIRROR_DECK = ROOT / "benches" / "mirror.sp"
+PASSIVE_DECK = ROOT / "benches" / "passive.sp"
 RESULTS = CASES / "results"
 
 SAMPLES = 40
@@ -27,15 +28,30 @@ GATE_AREA_UM2 = 4 * 2 * 2
 SIGMA_LOW = 0.65
 SIGMA_HIGH = 1.4
 
+# passive cells and the kit's nominal model values (continuous models, nominal res and cap)
+MIM_UNITS = 4
+MIM_SIZE_UM = 11
+MIM_FF_PER_UM2 = 2.0
+MIM_EDGE_UM = 0.15
+RES_UNITS = 10
+RES_LENGTH_UM = 19.135
+RES_OHM_PER_SQUARE = 325.0
+RES_HEAD_OHM_PER_SQUARE = 345.8312
+RES_WIDTH_UM = 0.35 - 0.001 - 0.0672 * (0.69 - 0.35)
+RES_HEAD_WIDTH_UM = RES_WIDTH_UM + 0.1558
+RES_LENGTH_GAIN_UM = 0.247
+RES_TC1, RES_TC2, RES_TNOM = 0.514e-3, 0.122e-5, 30.0
+
 NFET_PAIR = "xpair_n drain1_n gate1 drain2_n gate2 source_n 0 pair_n"
 OUTPUT_N = "vsense_n follow_n out_n 0"
 OUTPUT_P = "vsense_p out_p follow_p 0"
+PASSIVE_CAP = "xcap top bot 0 mim_1p"
 
 
-def simulate(config, benches, out, *options, check=True):
+def simulate(config, benches, out, *options, check=True, schematic=True):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", str(config), *benches, "--corner", "tt_room", "--schematic",
+    command = ["signoff", "sim", str(config), *benches, "--corner", "tt_room", *(["--schematic"] if schematic else []),
                "-j", "2", "--out", str(out), *options]
     print("running", " ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900,
@@ -185,3 +201,58 @@ def test_failed_measure_prints_no_figure():
 def test_figure_never_printed_fails():
     with pytest.raises(ResultError, match="nothing printed for ratio_n"):
         read_printed(RESULTS / "run_no_balance.log", ["ratio_n"])
+
+
+def hand_capacitance_pf():
+    side = MIM_SIZE_UM + MIM_EDGE_UM
+    return MIM_UNITS * MIM_FF_PER_UM2 * side * side / 1000
+
+
+def hand_resistance_kohm(temp=27.0):
+    squares = (RES_LENGTH_UM + RES_LENGTH_GAIN_UM) / RES_WIDTH_UM
+    rise = temp - RES_TNOM
+    body = RES_OHM_PER_SQUARE * squares * (1 + RES_TC1 * rise + RES_TC2 * rise * rise)
+    heads = RES_HEAD_OHM_PER_SQUARE / RES_HEAD_WIDTH_UM
+    return RES_UNITS * (body + heads) / 1000
+
+
+@pytest.fixture(scope="module")
+def passive_values(tmp_path_factory):
+    found = {}
+    for netlist in ("schematic", "extracted"):
+        out = tmp_path_factory.mktemp(f"passive_{netlist}")
+        simulate(CONFIG, ["passive"], out, schematic=netlist == "schematic")
+        found[netlist] = printed(out, "passive", ["capacitance", "resistance"])
+    return found
+
+
+def test_capacitance_matches_area(passive_values):
+    hand = hand_capacitance_pf()
+    schematic = passive_values["schematic"]["capacitance"]
+    extracted = passive_values["extracted"]["capacitance"]
+    print(f"mim_1p: {schematic:.4f} pF on the schematic, {extracted:.4f} pF extracted, {hand:.4f} pF by hand")
+    assert schematic == pytest.approx(hand, rel=0.005)
+
+    # wiring between the plates only adds
+    assert hand < extracted < 1.06 * hand
+
+
+def test_resistance_matches_squares(passive_values):
+    hand = hand_resistance_kohm()
+    for netlist, values in passive_values.items():
+        print(f"res_200k: {values['resistance']:.3f} kOhm on the {netlist} netlist, {hand:.3f} kOhm by hand")
+        assert values["resistance"] == pytest.approx(hand, rel=0.005)
+
+
+def test_capacitance_counts_only_the_plates(tmp_path):
+    # 100 fF across the plates must show, 100 fF from the top plate to ground must not
+    deck = PASSIVE_DECK
+    across = edited_deck(deck, tmp_path / "across.sp", {PASSIVE_CAP: PASSIVE_CAP + "\ncextra top bot 100f"})
+    grounded = edited_deck(deck, tmp_path / "grounded.sp", {PASSIVE_CAP: PASSIVE_CAP + "\ncextra top 0 100f"})
+    out = tmp_path / "out"
+    simulate(config_with(tmp_path, {"across": across, "grounded": grounded}), ["passive", "across", "grounded"], out)
+
+    plain, added, beside = (printed(out, bench, ["capacitance"])["capacitance"] for bench in ("passive", "across", "grounded"))
+    print(f"capacitance {plain:.4f} pF plain, {added:.4f} pF with 100 fF across, {beside:.4f} pF with 100 fF to ground")
+    assert added - plain == pytest.approx(0.1, abs=1e-4)
+    assert beside == pytest.approx(plain, abs=1e-6)

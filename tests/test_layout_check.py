@@ -127,6 +127,11 @@ def primitive(name):
     return lambda: build.CELLS[name]()[0]
 
 
+# the check covers transistor cells; capacitors and resistors have no gate to find
+PASSIVE_CELLS = sorted(name for name in build.CELLS if name.startswith(("mim", "res")))
+TRANSISTOR_CELLS = sorted(name for name in build.CELLS if name not in PASSIVE_CELLS)
+
+
 # cells with matched rows and an end dummy at each row end
 MATCHED_CELLS = {
     "abba_n": lambda: draw_rows("abba_n", "n", [[DUMMY, ABBA, DUMMY], [DUMMY, BAAB, DUMMY]]),
@@ -136,7 +141,7 @@ MATCHED_CELLS = {
 }
 
 CLEAN_CELLS = {
-    **{name: primitive(name) for name in build.CELLS},
+    **{name: primitive(name) for name in TRANSISTOR_CELLS},
     **MATCHED_CELLS,
     "single_n": lambda: draw_rows("single_n", "n", [[SINGLE]]),
 }
@@ -197,11 +202,18 @@ def test_matched_rows_are_counted(built_copy):
 
 
 def test_built_primitives_pass(built):
-    files = sorted((built / "gds").glob("*.gds"))
-    assert len(files) == len(build.CELLS)
+    files = [built / "gds" / f"{name}.gds" for name in TRANSISTOR_CELLS]
+    assert sorted((built / "gds").glob("*.gds")) == sorted(files + [built / "gds" / f"{name}.gds" for name in PASSIVE_CELLS])
     result = check(*files)
     assert result.returncode == 0
     assert f"checked in {len(files)} files" in result.stdout
+
+
+@pytest.mark.parametrize("name", PASSIVE_CELLS)
+def test_passive_cell_cannot_be_checked(built_copy, name):
+    result = check(built_copy(primitive(name)))
+    assert result.returncode == 2
+    assert "holds no device" in result.stdout + result.stderr
 
 
 def test_hierarchical_cell_passes(tmp_path):

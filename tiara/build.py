@@ -7,8 +7,10 @@ from pathlib import Path
 import gdstk
 
 from tiara.layout.fet import fet
+from tiara.layout.mim import mim
 from tiara.layout.mirror import mirror
 from tiara.layout.pair import pair
+from tiara.layout.resistor import resistor
 
 CELLS = {
     "fet_n": lambda: fet("fet_n", "n", w=2.5, l=1, fingers=8),
@@ -24,6 +26,12 @@ CELLS = {
     "mirror_n_min": lambda: mirror("mirror_n_min", "n", w=0.84, l=0.35, ratio=(1, 1)),
     "mirror_p_min": lambda: mirror("mirror_p_min", "p", w=0.84, l=0.35, ratio=(1, 3)),
     "mirror3_n": lambda: mirror("mirror3_n", "n", w=2, l=2, ratio=(1, 3, 10)),
+    "mim_1p": lambda: mim("mim_1p", size=11, count=4),
+    "res_200k": lambda: resistor("res_200k", length=19.135, count=10),
+    "mim_min": lambda: mim("mim_min", size=2, count=1),
+    "mim3": lambda: mim("mim3", size=5, count=3),
+    "res_min": lambda: resistor("res_min", length=0.51, count=1),
+    "res3_bare": lambda: resistor("res3_bare", length=2, count=3, dummies=False),
 }
 
 

@@ -4,11 +4,13 @@ Every number is read from the kit's own technology files under $PDK_ROOT:
 
 | Source | File |
 |---|---|
-| layer numbers | libs.tech/klayout/tech/sky130A.lyp |
+| layer numbers | libs.tech/klayout/tech/sky130A.lyp, and the DRC deck's inputs for layers the map lacks |
 | metal, via and implant rules | libs.tech/klayout/drc/sky130A_mr.drc |
 | front-end rules (diff, poly, licon, li, mcon, well) | libs.tech/magic/sky130A.tech, section drc |
 | implant and threshold-marker growth, grid | libs.tech/magic/sky130A.tech, style gdsii |
 | device length and width floors | libs.tech/combined/continuous/models_fet.spice |
+| passive unit limits | libs.tech/magic/sky130A.tcl, the device generator's defaults |
+| poly resistor contact slot | libs.tech/magic/sky130A.tech, style gdsii |
 """
 
 import functools
@@ -21,6 +23,11 @@ KITS = ("sky130A",)
 DEVICES = {
     "n": "sky130_fd_pr__nfet_01v8_lvt",
     "p": "sky130_fd_pr__pfet_01v8_lvt",
+}
+
+PASSIVES = {
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "res": "sky130_fd_pr__res_high_po_0p35",
 }
 
 LAYER_NAMES = {
@@ -45,7 +52,18 @@ LAYER_NAMES = {
     "met2_pin": "met2.pin",
     "via2": "via2.drawing",
     "met3": "met3.drawing",
+    "met3_label": "met3.label",
+    "via3": "via3.drawing",
+    "met4": "met4.drawing",
+    "met4_label": "met4.label",
+    "poly_res": "poly.res",
+    "rpm": "rpm.drawing",
     "boundary": "prBoundary.boundary",
+}
+
+# layers that the layer map does not name, read from the DRC deck's inputs
+DECK_LAYERS = {
+    "capm": "capm",
 }
 
 # rule name -> (deck, rule tag, leading layer fields or None)
@@ -92,6 +110,20 @@ RULE_SOURCES = {
     "nwell_ndiff_space": ("magic", "diff/tap.9", "*ndiff,*ndiode,nfet"),
     "nwell_ntap": ("magic", "diff/tap.10", "*nsd"),
     "nwell_ptap_space": ("magic", "diff/tap.11", "*psd"),
+    "met3_width": ("klayout", "m3.1", None),
+    "met4_width": ("klayout", "m4.1", None),
+    "via3": ("klayout", "via3.1_a", None),
+    "via3_space": ("klayout", "via3.2", None),
+    "met4_via3": ("klayout", "m4.3", None),
+    "capm_width": ("klayout", "capm.1", None),
+    "capm_space": ("klayout", "capm.2a", None),
+    "capm_plate_space": ("klayout", "capm.2b", None),
+    "met3_capm": ("klayout", "capm.3", None),
+    "capm_via3": ("klayout", "capm.4", None),
+    "rpm_width": ("klayout", "rpm.1a", None),
+    "res_width": ("magic", "P+ poly.1a", "xhrpoly"),
+    "res_space": ("magic", "poly.9", None),
+    "res_head": ("magic", "licon.1c + li.5", None),
 }
 
 # growth of a generated layer around its base, from style gdsii
@@ -99,6 +131,8 @@ GROWTH_SOURCES = {
     "implant_diff": "baseNSDM",
     "lvtn_gate": "LVTN",
     "npc_licon": "NPC",
+    "npc_res": "NPC xpc,xhrpoly,uhrpoly",
+    "rpm_res": "RPM",
 }
 
 
@@ -146,7 +180,16 @@ def _layers(folder):
     missing = [lyp for lyp in LAYER_NAMES.values() if lyp not in found]
     if missing:
         raise KitError(f"layer map lacks {', '.join(missing)}")
-    return {key: found[lyp] for key, lyp in LAYER_NAMES.items()}
+    layers = {key: found[lyp] for key, lyp in LAYER_NAMES.items()}
+
+    # read the rest from the deck's polygons() inputs
+    deck = _klayout_deck(folder)
+    for key, name in DECK_LAYERS.items():
+        match = re.search(rf"^{re.escape(name)}\s*=\s*polygons\((\d+),\s*(\d+)\)", deck, re.M)
+        if not match:
+            raise KitError(f"DRC deck has no input layer {name}")
+        layers[key] = (int(match.group(1)), int(match.group(2)))
+    return layers
 
 
 def _statements(text):
@@ -219,7 +262,7 @@ def _klayout_rule(folder, tag):
 
 def _growth(folder, layer):
     section = _magic_section(folder, "style gdsii", "style drc")
-    match = re.search(rf"^\s*(?:templayer|layer)\s+{layer}\b(.*?)(?=^\s*(?:templayer|layer)\s)", section, re.M | re.S)
+    match = re.search(rf"^\s*(?:templayer|layer)\s+{re.escape(layer)}(?=\s)(.*?)(?=^\s*(?:templayer|layer)\s)", section, re.M | re.S)
     if not match:
         raise KitError(f"Magic style gdsii has no layer {layer}")
     grow = re.search(r"^\s*(?:grow|bloat-or\s+\S+\s+\*)\s+(\d+)", match.group(1), re.M)
@@ -283,3 +326,49 @@ def floors(kit=None):
     """Length and width floors shared by both lvt types, so that a dual keeps its sizes."""
     sizes = [size_floor(kind, kit) for kind in DEVICES]
     return max(l for l, _ in sizes), max(w for _, w in sizes)
+
+
+def res_contact(kit=None):
+    """Poly resistor head contact as (enclosure, width, length) in um, from Magic's slots."""
+    return _res_contact(tech_dir(kit))
+
+
+@functools.lru_cache(maxsize=None)
+def _res_contact(folder):
+    section = _magic_section(folder, "style gdsii", "style drc")
+    match = re.search(r"^\s*layer\s+CONT\s+xpc\b(.*?)calma", section, re.M | re.S)
+    slots = match and re.search(r"^\s*slots\s+(\d+)\s+(\d+)\s+\d+\s+(\d+)\s+(\d+)\s+\d+", match.group(1), re.M)
+    if not slots:
+        raise KitError("Magic style gdsii has no slot rule for the poly resistor contact")
+    border_x, width, border_y, length = (int(value) / 1000.0 for value in slots.groups())
+    if border_x != border_y:
+        raise KitError(f"poly resistor contact borders differ: {border_x} and {border_y} um")
+    return border_x, width, length
+
+
+UNIT_LIMITS = {
+    "mim": ("w", "l", "wmin", "lmin", "wmax", "lmax"),
+    "res": ("w", "l", "wmin", "lmin"),
+}
+
+
+def unit_limits(device, kit=None):
+    """The kit's device generator defaults for a passive: w, l and their limits in um."""
+    if device not in PASSIVES:
+        raise KitError(f"passive {device!r} is not one of {', '.join(PASSIVES)}")
+    found = _unit_limits(tech_dir(kit), PASSIVES[device])
+    missing = [key for key in UNIT_LIMITS[device] if key not in found]
+    if missing:
+        raise KitError(f"device generator defaults for {PASSIVES[device]} lack {', '.join(missing)}")
+    return {key: found[key] for key in UNIT_LIMITS[device]}
+
+
+@functools.lru_cache(maxsize=None)
+def _unit_limits(folder, model):
+    text = _read(folder / "magic" / f"{folder.parent.name}.tcl")
+    match = re.search(rf"^proc\s+sky130::{re.escape(model)}_defaults\s*\{{\s*\}}\s*\{{\s*return\s*\{{(.*?)\}}\s*$", text, re.M | re.S)
+    if not match:
+        raise KitError(f"device generator has no defaults for {model}")
+    # drop nested lists, such as the compatible models, so that keys and values stay paired
+    words = re.sub(r"\{[^{}]*\}", "{}", match.group(1).replace("\\\n", " ")).split()
+    return {key: float(value) for key, value in zip(words[0::2], words[1::2]) if re.fullmatch(r"[0-9.]+", value)}

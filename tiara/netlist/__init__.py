@@ -16,12 +16,14 @@ def format_um(value):
 
 @dataclass
 class Device:
+    """One kit device; a resistor has no W and a passive no nf."""
+
     name: str
     model: str
     nets: list
-    w: float
+    w: float | None
     l: float
-    nf: int = 1
+    nf: int | None = 1
 
 
 @dataclass
