@@ -3,7 +3,7 @@ Design review
 
 Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
 
-At present the repository holds the ``fet`` and ``guard`` generators and the primitives sign-off configuration, ``signoff/primitives.toml``, with the cells fet_n, fet_p, fet_n_min and fet_p_min. The sizing script, the benches, the op-amps and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to.
+At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, and the pair, mirror and passive benches. The threshold-shift bench, the sizing script, the op-amps and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to.
 
 Findings of the first review
 ----------------------------
@@ -51,7 +51,7 @@ Findings of the first review
      - A res_high_po_0p35 string of 200.0 kohm at tt_room reads 187.9 kohm at ss_cold and 219.6 kohm at ff_hot, a spread of 1.168. The former window of 185 to 215 kohm allows only 1.162, so no string could pass at both ends.
      - medium
      - The resistance row judges the drawn value at tt_room, within 3 percent (194 to 206 kohm), and the resistance_corners row prints the value at every corner.
-     - Planned: the resistance and resistance_corners rows of the passive bench on res_200k (release 0.1).
+     - The resistance and resistance_corners rows of the passive bench on res_200k. At commit 5390af2 the string reads 200.015 kohm at tt_room, 188.244 kohm at ss_cold and 219.181 kohm at ff_hot (``signoff run signoff/primitives.toml``).
    * - 8
      - The THD stretch row drives a 0.4 V peak sine around vcm = 0.6 V, so the input swings from 0.2 to 1.0 V. The NMOS pair only works from about 0.5 to 0.85 V at 1.2 V.
      - low

@@ -4,19 +4,22 @@ tiara-pairs is a library of matched-device layout generators for SKY130 and, bui
 
 Every layout is drawn by the project's own Python generators (gdstk) and netlisted from the same parameters. Nothing is copied from the kit's cells or PCells.
 
-| Generator | Draws | State |
+| Generator | Draws | Cells |
 |---|---|---|
-| `fet` | one nfet_01v8_lvt or pfet_01v8_lvt, multi-finger, with its own ring | signed off (fet_n, fet_p, fet_n_min, fet_p_min) |
-| `guard` | p-tap ring, or n-well with n-tap ring | used by every cell |
-| `pair` | common-centroid ABBA pair with end dummies | drawn (pair_n, pair_p, pair_n_min, pair_p_min) |
-| `mirror` | interdigitated 1:k or 1:k:m mirror with end dummies | drawn (mirror_n, mirror_p, mirror_n_min, mirror_p_min, mirror3_n) |
-| `mim`, `resistor` | MiM array, poly string | not built yet |
+| `fet` | one nfet_01v8_lvt or pfet_01v8_lvt, multi-finger, with its own ring | fet_n, fet_p, fet_n_min, fet_p_min |
+| `guard` | p-tap ring, or n-well with n-tap ring | every cell |
+| `pair` | common-centroid ABBA pair with end dummies | pair_n, pair_p, pair_n_min, pair_p_min |
+| `mirror` | interdigitated 1:k or 1:k:m mirror with end dummies | mirror_n, mirror_p, mirror_n_min, mirror_p_min, mirror3_n |
+| `mim` | square array of cap_mim_m3_1 units, tops on met4 and bottoms on met3 | mim_1p, mim_min, mim3 |
+| `resistor` | res_high_po_0p35 units in series on li, with end dummies | res_200k, res_min, res3_bare |
+
+Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`.
 
 The open items, with their reasons, are listed in `signoff/pending`.
 
 ## Set-up and use
 
-You need a `chip` machine: Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project needs `signoff` as a tool. It is not part of this repository.
+You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project needs `signoff` as a tool. It is not part of this repository.
 
 | Command | Does |
 |---|---|
