@@ -6,7 +6,7 @@ import gdstk
 
 from tiara import kit
 from tiara.layout.guard import draw_guard
-from tiara.layout.shapes import Box, add, bounds, cut_array, cuts_along, label, rule, snap_up, to_nm
+from tiara.layout.shapes import Box, add, bounds, check_count, check_size, cut_array, cuts_along, label, rule, snap_up, to_nm
 from tiara.netlist import Device, Subcircuit
 
 IMPLANT = {"n": "nsdm", "p": "psdm"}
@@ -35,19 +35,10 @@ def check_parameters(kind, w, l, fingers):
     """Refuse a size the kit cannot model or draw."""
     if kind not in kit.DEVICES:
         raise ValueError(f"kind = {kind!r} is not one of {', '.join(kit.DEVICES)}")
-    if isinstance(fingers, bool) or not isinstance(fingers, int):
-        raise ValueError(f"fingers = {fingers!r} must be a whole number")
-    if fingers < 1:
-        raise ValueError(f"fingers = {fingers} is below the limit 1")
+    check_count("fingers", fingers)
     l_floor, w_floor = kit.floors()
-    step = kit.grid()
-    for name, value, floor in (("l", l, l_floor), ("w", w, w_floor)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ValueError(f"{name} = {value!r} must be a number in um")
-        if value < floor - 1e-9:
-            raise ValueError(f"{name} = {value} um is below the limit {floor} um")
-        if abs(value / step - round(value / step)) > 1e-6:
-            raise ValueError(f"{name} = {value} um is off the {step} um manufacturing grid")
+    check_size("l", l, l_floor)
+    check_size("w", w, w_floor)
 
 
 def sd_width():

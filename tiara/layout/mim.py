@@ -6,7 +6,7 @@ import gdstk
 
 from tiara import kit
 from tiara.layout.guard import draw_guard
-from tiara.layout.shapes import Box, add, bounds, cut_array, label, rule, to_nm
+from tiara.layout.shapes import Box, add, bounds, check_count, check_size, cut_array, label, rule, to_nm
 from tiara.netlist import Device, Subcircuit
 
 PORTS = ["TOP", "BOT", "B"]
@@ -22,19 +22,8 @@ def check_parameters(size, count):
     limits = kit.unit_limits("mim")
     floor = max(limits["wmin"], limits["lmin"], kit.rules()["capm_width"])
     ceiling = min(limits["wmax"], limits["lmax"])
-    if isinstance(size, bool) or not isinstance(size, (int, float)):
-        raise ValueError(f"size = {size!r} must be a number in um")
-    if size < floor - 1e-9:
-        raise ValueError(f"size = {size} um is below the limit {floor} um")
-    if size > ceiling + 1e-9:
-        raise ValueError(f"size = {size} um is above the limit {ceiling} um")
-    step = kit.grid()
-    if abs(size / step - round(size / step)) > 1e-6:
-        raise ValueError(f"size = {size} um is off the {step} um manufacturing grid")
-    if isinstance(count, bool) or not isinstance(count, int):
-        raise ValueError(f"count = {count!r} must be a whole number")
-    if count < 1:
-        raise ValueError(f"count = {count} is below the limit 1")
+    check_size("size", size, floor, ceiling)
+    check_count("count", count)
 
 
 def grid_shape(count):

@@ -4,7 +4,7 @@ import gdstk
 
 from tiara import kit
 from tiara.layout.guard import draw_guard
-from tiara.layout.shapes import Box, add, cut_array, label, rule, to_nm
+from tiara.layout.shapes import Box, add, check_count, check_size, cut_array, label, rule, to_nm
 from tiara.netlist import Device, Subcircuit
 
 PORTS = ["P", "M", "B"]
@@ -22,18 +22,8 @@ def length_floor():
 
 def check_parameters(length, count):
     """Refuse a unit shorter than the kit can draw, or no unit at all."""
-    floor = length_floor()
-    if isinstance(length, bool) or not isinstance(length, (int, float)):
-        raise ValueError(f"length = {length!r} must be a number in um")
-    if length < floor - 1e-9:
-        raise ValueError(f"length = {length} um is below the limit {floor} um")
-    step = kit.grid()
-    if abs(length / step - round(length / step)) > 1e-6:
-        raise ValueError(f"length = {length} um is off the {step} um manufacturing grid")
-    if isinstance(count, bool) or not isinstance(count, int):
-        raise ValueError(f"count = {count!r} must be a whole number")
-    if count < 1:
-        raise ValueError(f"count = {count} is below the limit 1")
+    check_size("length", length, length_floor())
+    check_count("count", count)
 
 
 def head_length():

@@ -29,6 +29,27 @@ def snap_down(value):
     return (value // step) * step
 
 
+def check_size(name, value, floor, ceiling=None):
+    """Refuse a size in um that is not a number, lies outside its limits or is off the grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} = {value!r} must be a number in um")
+    if value < floor - 1e-9:
+        raise ValueError(f"{name} = {value} um is below the limit {floor} um")
+    if ceiling is not None and value > ceiling + 1e-9:
+        raise ValueError(f"{name} = {value} um is above the limit {ceiling} um")
+    step = kit.grid()
+    if abs(value / step - round(value / step)) > 1e-6:
+        raise ValueError(f"{name} = {value} um is off the {step} um manufacturing grid")
+
+
+def check_count(name, value, floor=1):
+    """Refuse a count that is not a whole number or lies below its floor."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} = {value!r} must be a whole number")
+    if value < floor:
+        raise ValueError(f"{name} = {value} is below the limit {floor}")
+
+
 class Box:
     """Axis-aligned rectangle in nm."""
 
