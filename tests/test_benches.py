@@ -7,6 +7,7 @@ import subprocess
 
 import pytest
 
+from tiara import build
 from tiara.results import ResultError, read_printed, read_values, sigma_of_3sigma
 from conftest import CASES, ROOT
 
@@ -218,6 +219,9 @@ def hand_resistance_kohm(temp=27.0):
 
 @pytest.fixture(scope="module")
 def passive_values(tmp_path_factory):
+    # lay out both cells, since the extracted run reads build/gds
+    for name in ("mim_1p", "res_200k"):
+        print("built", *build.write_cell(name, ROOT / "build"))
     found = {}
     for netlist in ("schematic", "extracted"):
         out = tmp_path_factory.mktemp(f"passive_{netlist}")
