@@ -83,3 +83,21 @@ def test_missing_grid_and_growth_fail():
         kit._grid(GARBLED)
     with pytest.raises(kit.KitError, match="baseNSDM has no growth"):
         kit._growth(GARBLED, "baseNSDM")
+
+
+def test_kit_devices_know_the_lvt_fets():
+    devices = kit.kit_devices()
+    assert devices["sky130_fd_pr__nfet_01v8_lvt"].kind == "n"
+    assert devices["sky130_fd_pr__pfet_01v8_lvt"].kind == "p"
+    assert devices["sky130_fd_pr__pfet_01v8_lvt"].inner == "msky130_fd_pr__pfet_01v8_lvt"
+    assert devices["sky130_fd_pr__cap_mim_m3_1"].kind is None
+
+
+def test_kit_without_fets_fails():
+    with pytest.raises(kit.KitError, match="hold no fet"):
+        kit._kit_devices(GARBLED)
+
+
+def test_kit_without_model_files_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="no model files"):
+        kit._kit_devices(tmp_path)

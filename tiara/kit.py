@@ -11,11 +11,13 @@ Every number is read from the kit's own technology files under $PDK_ROOT:
 | device length and width floors | libs.tech/combined/continuous/models_fet.spice |
 | passive unit limits | libs.tech/magic/sky130A.tcl, the device generator's defaults |
 | poly resistor contact slot | libs.tech/magic/sky130A.tech, style gdsii |
+| device names, fet types and inner BSIM4 devices | libs.tech/combined, every subcircuit named sky130_fd_pr__* |
 """
 
 import functools
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 KITS = ("sky130A",)
@@ -372,3 +374,50 @@ def _unit_limits(folder, model):
     # drop nested lists, such as the compatible models, so that keys and values stay paired
     words = re.sub(r"\{[^{}]*\}", "{}", match.group(1).replace("\\\n", " ")).split()
     return {key: float(value) for key, value in zip(words[0::2], words[1::2]) if re.fullmatch(r"[0-9.]+", value)}
+
+
+@dataclass(frozen=True)
+class KitDevice:
+    """A device subcircuit of the kit: fet type ("n", "p" or None) and inner BSIM4 element."""
+
+    name: str
+    kind: str | None
+    inner: str | None
+
+
+def kit_devices(kit=None):
+    """Every sky130_fd_pr__ subcircuit of the combined models, by lower-case name."""
+    return _kit_devices(tech_dir(kit))
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_devices(folder):
+    combined = folder / "combined"
+    files = sorted(combined.rglob("*.spice"))
+    if not files:
+        raise KitError(f"kit has no model files under {combined}")
+    found = {}
+    for path in files:
+        text = path.read_text(errors="replace")
+        for match in re.finditer(r"^\.subckt\s+(sky130_fd_pr__\S+)(.*?)^\.ends", text, re.M | re.S | re.I):
+            name = match.group(1).lower()
+            if name in found:
+                continue
+            found[name] = KitDevice(name, _fet_kind(name), _inner_element(match.group(2)))
+    if not any(device.kind for device in found.values()):
+        raise KitError(f"kit model files under {combined} hold no fet")
+    return found
+
+
+def _fet_kind(name):
+    if "nfet" in name:
+        return "n"
+    if "pfet" in name:
+        return "p"
+    return None
+
+
+def _inner_element(body):
+    # the kit's wrappers name their BSIM4 element after the subcircuit
+    match = re.search(r"^(msky130_fd_pr__\S+)\s", body, re.M | re.I)
+    return match.group(1).lower() if match else None

@@ -1,0 +1,5 @@
+* a controlled source, which the reader cannot shift
+.subckt cell D G S B
+X0 D G S B sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+E1 D S G S 10
+.ends cell

@@ -1,0 +1,62 @@
+"""ngspice runs for the threshold-shift benches."""
+
+import os
+import re
+import shutil
+import subprocess
+
+# ngspice exits 0 after each of these, so the log is read instead
+FAILURES = [
+    (re.compile(r"\berror\b", re.I), "ngspice error"),
+    (re.compile(r"aborted", re.I), "analysis aborted"),
+    (re.compile(r"\bfailed\b", re.I), "failed step or measure"),
+    (re.compile(r"no convergence", re.I), "no convergence"),
+    (re.compile(r"singular matrix", re.I), "singular matrix"),
+    (re.compile(r"timestep too small", re.I), "time step too small"),
+    (re.compile(r"not available|no such", re.I), "missing vector or device"),
+]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(RuntimeError):
+    """A run failed, or its log does not prove what the bench needs."""
+
+
+def run(deck, log):
+    """Run one deck in batch mode on one thread and return its checked log."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    print(f"running ngspice on {deck.name}", flush=True)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = log.read_text(errors="replace")
+    if result.returncode:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+    check_log(text, log)
+    return text
+
+
+def check_log(text, where="log"):
+    for number, line in enumerate(text.splitlines(), 1):
+        for pattern, meaning in FAILURES:
+            if pattern.search(line):
+                raise BenchError(f"{where}:{number}: {meaning}: {line.strip()}")
+    if "Simulation executed from .control section" not in text and "Note: Simulation executed" not in text:
+        raise BenchError(f"{where}: the control section did not finish")
+
+
+def echoed(text, tag):
+    """Map the key of each 'tag key number' line to its number; a repeated key fails."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != tag:
+            continue
+        if len(words) != 3 or not re.fullmatch(NUMBER, words[2]):
+            raise BenchError(f"cannot read {tag} line: {line.strip()}")
+        if words[1] in found:
+            raise BenchError(f"{tag} {words[1]} printed twice")
+        found[words[1]] = float(words[2])
+    return found
