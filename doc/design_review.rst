@@ -3,7 +3,7 @@ Design review
 
 Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
 
-At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, and the pair, mirror and passive benches. The threshold-shift bench, the sizing script, the op-amps and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to.
+At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, and the netlist reader with the vth_shift command bench. The sizing script, the op-amps and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to.
 
 Findings of the first review
 ----------------------------
@@ -31,17 +31,17 @@ Findings of the first review
      - On a pfet_01v8_lvt 2/2 at tt_room and VDS = 0.6 V, a delvto of -100 mV and a gate-series source of +100 mV differ by 7.7 mV at 10 nA, 16.5 mV at 1 uA and about 30 mV at 10 uA. The kit's BSIM4 models use mobMod = 0, so a delvto change also moves the pfet mobility, and the grid would have applied only 70 to 92 percent of each pfet shift.
      - high
      - The grid is applied through gate-series sources placed by the netlist reader, which move the threshold and leave the mobility alone. The vth_shift rows keep comparing both methods. fet_n is drawn wide enough that 10 uA stays out of strong inversion. The pfet row is attempted with a mulu0 correction and stays printed as unmet, with its best figure, if three recorded attempts do not reach 2 mV.
-     - ``tests/test_inversion.py`` requires gm/Id above 15 /V for fet_n and above 10 /V for fet_p at 10 uA (19.9 and 11.7 /V at tt in ``make test``). Planned: the vth_shift_error_n and vth_shift_error_p rows, and a unit test of the source polarity for each device type (release 0.1, threshold-shift proof).
+     - ``tests/test_inversion.py`` requires gm/Id above 15 /V for fet_n and above 10 /V for fet_p at 10 uA (19.9 and 11.7 /V at tt in ``make test``). The vth_shift rows on fet_n and fet_p, where the first mulu0 attempt (the mobMod 0 denominator ratio in weak inversion) brought the worst error_p from -12.2 mV to 0.83 mV. At commit a1eb966 error_n reads at most 1.17 mV and error_p at most 0.83 mV over the three corners (``signoff run signoff/primitives.toml``, see the Threshold-shift method page). ``tests/test_tid_reader.py`` checks the source sense for each device type.
    * - 4
      - ngspice 45 in batch mode exits 0 when an ``alter`` matches no device, when an operating point does not converge and when a measure fails. A deck writer that lost the instance prefix printed the unshifted sf_cold result (63.7 dB, 1.47 MHz) at all 35 points with grid_points = 35, while the real worst point is at 26 dB.
      - high
      - The tid command exits non-zero when it inserts no source or a different number of sources than there are fets, when a read-back source value is more than 1 mV from its grid value, when the log holds an error or a failed measure, and when an operating point fails. grid_points counts only fully measured points. vth_shift uses the same writer.
-     - Planned: tid bench failure tests (release 0.3), which patch a copy of the writer with a dropped prefix and with a flipped pfet sign and expect the command to fail.
+     - ``tests/test_vth_shift.py`` patches a copy of the reader with a dropped instance prefix and with a flipped pfet sign, and the vth_shift command fails on each. It also feeds the log checks with hand-written logs of a failed operating point, an ngspice error and a failed measure. Planned: the same patches, and a grid that skips a point, on the tid bench (release 0.3).
    * - 5
      - Extraction renumbers the devices, so an ``alter`` with a fixed instance path in a plain deck matches nothing on fet_n or fet_p. The run is void and both vth_shift rows fail at every corner.
      - medium
      - vth_shift is a command bench with cell = fet_n and fet_p, built on the same netlist reader as tid.
-     - Planned: the vth_shift rows in every ``signoff run`` of ``signoff/primitives.toml`` (release 0.1). The cells and the configuration are being built now, and the bench is not written yet.
+     - The vth_shift rows in every ``signoff run`` of ``signoff/primitives.toml``. The command reads signoff's extracted netlist of both cells, so the renumbered fingers are found by the reader.
    * - 6
      - With the earlier typical total of 6.3 uA, a doubled tail draws 17 Iref, 7.65 uA at tt_room. Because the corners move the healthy total by only -8 to +6 percent, the fault crossed 8 uA only at sf_hot and by about 1 percent, so a 1.3 percent lower Iref would hide it.
      - medium

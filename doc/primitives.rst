@@ -430,7 +430,7 @@ Kit facts
 Benches
 -------
 
-The pair, mirror and passive cells are measured by three ngspice testbenches in ``benches/``. Each deck instantiates its cells by name and prints its figures as ``name = number``. Signoff supplies the models, the seed, the cell netlists and the corner's ``{vdd}`` and ``{vcm}``, so the decks include none of them.
+The pair, mirror and passive cells are measured by three ngspice testbenches in ``benches/``. A fourth, the ``vth_shift`` command bench on fet_n and fet_p, is described on the Threshold-shift method page. Each deck instantiates its cells by name and prints its figures as ``name = number``. Signoff supplies the models, the seed, the cell netlists and the corner's ``{vdd}`` and ``{vcm}``, so the decks include none of them.
 
 .. list-table::
    :header-rows: 1

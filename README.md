@@ -13,7 +13,7 @@ Every layout is drawn by the project's own Python generators (gdstk) and netlist
 | `mim` | square array of cap_mim_m3_1 units, tops on met4 and bottoms on met3 | mim_1p, mim_min, mim3 |
 | `resistor` | res_high_po_0p35 units in series on li, with end dummies | res_200k, res_min, res3_bare |
 
-Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`.
+Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`, and that configuration ends `SIGNOFF PASS`. Its benches measure pair offset, mirror ratio, MiM capacitance and resistance, and the `vth_shift` command bench proves on fet_n and fet_p that a gate-series source is the same threshold shift as the kit's delvto. The netlist reader behind it (`tiara.tid.reader`) puts a gate-series source on every fet of an extracted netlist, for the op-amps' threshold-shift grid.
 
 The open items, with their reasons, are listed in `signoff/pending`.
 
@@ -26,7 +26,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make test` | installs the Python dependencies (gdstk, jinja2, numpy, scipy, klayout, pytest) and runs the tests |
 | `make` | builds every layout and netlist under `build/` from source and runs `signoff run` on each configuration in `signoff/` |
 
-Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this library until its last block is built.
+Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff/pending` also lists the op-amp rows, which stay open until those blocks are built.
 
 `make cells` copies the netlists of a fresh build into `cells/`, where they are committed. Sign-off compares the two copies.
 
@@ -38,9 +38,11 @@ Sign-off compares the locked specification in `signoff/` with the one in `../sha
 | `tiara/layout/` | one module for each generator |
 | `tiara/netlist/` | the subcircuit writer and its jinja2 template |
 | `tiara/build.py` | the list of cells and their parameters |
+| `tiara/tid/` | the netlist reader and the vth_shift command bench |
+| `benches/` | ngspice testbenches and the vth_shift deck template |
 | `cells/` | generated netlists, committed |
 | `signoff/` | sign-off configurations, the locked specification and `pending` |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 
-See `doc/primitives.rst` for the generators' parameters and ports.
+The guides in `doc/` give the generators' parameters and ports (Primitives) and the threshold-shift method (Threshold-shift method).
