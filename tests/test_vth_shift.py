@@ -292,3 +292,12 @@ def test_model_cards_must_be_complete():
         vth_shift.read_model_cards(text, ["a", "b"])
     with pytest.raises(BenchError, match="lacks ub"):
         vth_shift.read_model_cards(text.replace("   ub   3e-18\n", ""), ["a"])
+
+
+def test_garbled_temperature_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(TID / "two_types.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "cold")
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP"):
+        vth_shift.environment()

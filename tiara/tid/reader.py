@@ -122,7 +122,7 @@ class Netlist:
                 if head not in DOT_CARDS:
                     raise ReaderError(f"{where}: cannot read card {words[0]}")
             else:
-                element = _element(words, where)
+                element = _element(words, where, number)
                 owner = current.elements if current is not None else self.top
                 if any(other.name.lower() == element.name.lower() for other in owner):
                     raise ReaderError(f"{where}: element {element.name} appears twice")
@@ -133,7 +133,7 @@ class Netlist:
     # check every instance against the kit and the netlist
     def _resolve(self):
         devices = kit.kit_devices()
-        for owner, elements in [(None, self.top)] + [(s, s.elements) for s in self.subckts.values()]:
+        for elements in [self.top] + [subckt.elements for subckt in self.subckts.values()]:
             for element in elements:
                 where = f"{self.source}:{element.line}"
                 letter = element.name[0].lower()
@@ -185,7 +185,7 @@ def _split_params(words, where):
     return nodes, params
 
 
-def _element(words, where):
+def _element(words, where, number):
     name = words[0]
     if not re.fullmatch(r"[A-Za-z][\w.]*", name):
         raise ReaderError(f"{where}: cannot read element name {name!r}")
@@ -193,10 +193,10 @@ def _element(words, where):
         nodes, params = _split_params(words[1:], where)
         if len(nodes) < 2:
             raise ReaderError(f"{where}: instance {name} lacks nodes or a subcircuit")
-        return Element(name, nodes[:-1], nodes[-1], params, int(where.rsplit(":", 1)[1]))
+        return Element(name, nodes[:-1], nodes[-1], params, number)
     if len(words) < 4 and name[0].lower() in PASSIVE_LETTERS:
         raise ReaderError(f"{where}: element {name} lacks nodes or a value")
-    return Element(name, words[1:3], None, words[3:], int(where.rsplit(":", 1)[1]))
+    return Element(name, words[1:3], None, words[3:], number)
 
 
 def _node(path, node, ports):

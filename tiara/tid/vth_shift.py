@@ -34,11 +34,13 @@ PLAN_DELVTO = {"n": +1, "p": -1}
 MODEL_PARAMS = ("lmin", "lmax", "wmin", "wmax", "mobmod", "tempmod", "tnom", "toxe", "ua", "ub", "uc", "ud", "ua1", "ub1", "uc1", "ud1",
                 "lua", "wua", "pua", "lub", "wub", "pub", "luc", "wuc", "puc", "lud", "wud", "pud")
 
+# instances and nets of the deck template
 CELLS = {
-    "n": {"cell": "fet_n", "delvto": "xnd", "source": "xns", "gate": "vngate",
-          "drains": ("vnd_delvto", "vnd_source"), "connections": ("nd_delvto", "ngate", "0", "0")},
-    "p": {"cell": "fet_p", "delvto": "xpd", "source": "xps", "gate": "vpgate",
-          "drains": ("vpd_delvto", "vpd_source"), "connections": ("pd_delvto", "pgate", "psource", "psource")},
+    "n": {"cell": "fet_n", "delvto": "xnd", "source": "xns", "gate": "vngate", "drains": ("vnd_delvto", "vnd_source"),
+          "delvto_nets": ("nd_delvto", "ngate", "0", "0"), "source_nets": ("nd_source", "ngate", "0", "0")},
+    "p": {"cell": "fet_p", "delvto": "xpd", "source": "xps", "gate": "vpgate", "drains": ("vpd_delvto", "vpd_source"),
+          "delvto_nets": ("pd_delvto", "pgate", "psource", "psource"),
+          "source_nets": ("pd_source", "pgate", "psource", "psource")},
 }
 
 
@@ -68,8 +70,12 @@ def environment():
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"no file {path}")
+    try:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise BenchError(f"cannot read SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r}") from error
     folder.mkdir(parents=True, exist_ok=True)
-    return folder, header, netlist, float(os.environ["SIGNOFF_TEMP"])
+    return folder, header, netlist, temp_c
 
 
 def read_cells(netlist_path):
@@ -79,9 +85,8 @@ def read_cells(netlist_path):
     shifted = reader.Netlist(shifted_text, "shifted netlist")
     fets, sources = {}, {}
     for kind, cell in CELLS.items():
-        fets[kind] = reader.list_fets(netlist, cell["cell"], cell["delvto"], cell["connections"])
-        connections = (cell["connections"][0].replace("delvto", "source"),) + cell["connections"][1:]
-        sources[kind] = reader.list_sources(shifted, cell["cell"] + SUFFIX, cell["source"], connections)
+        fets[kind] = reader.list_fets(netlist, cell["cell"], cell["delvto"], cell["delvto_nets"])
+        sources[kind] = reader.list_sources(shifted, cell["cell"] + SUFFIX, cell["source"], cell["source_nets"])
         check_counts(cell["cell"], fets[kind], sources[kind])
     return fets, sources, shifted_text
 
@@ -97,9 +102,9 @@ def check_counts(cell, fets, sources):
 
 
 def render(folder, stage, **values):
-    environment_ = jinja2.Environment(undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
+    templates = jinja2.Environment(undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
     deck = folder / f"vth_shift_{stage}.sp"
-    deck.write_text(environment_.from_string(TEMPLATE.read_text()).render(stage=stage, **values))
+    deck.write_text(templates.from_string(TEMPLATE.read_text()).render(stage=stage, **values))
     return deck
 
 
