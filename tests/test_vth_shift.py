@@ -103,7 +103,7 @@ def test_mobility_correction_holds_weak_inversion(extracted_run):
     cases = extracted_run["report"]["cases"]
     corrected = cases["p_p100"]["difference_mv"]["1e-08"]
     uncorrected = cases["p_p100_uncorrected"]["difference_mv"]["1e-08"]
-    mulu0 = list(extracted_run["report"]["mulu0"].values())
+    mulu0 = list(extracted_run["report"]["mulu0"]["p_p100"].values())
     print(f"pfet at 10 nA: {corrected:+.3f} mV corrected (mulu0 {mulu0[0]:.4f}), {uncorrected:+.3f} mV without")
     assert all(value == pytest.approx(mulu0[0]) for value in mulu0)
     assert 0.8 < mulu0[0] < 0.95

@@ -205,13 +205,14 @@ def check_near(what, read, expected):
 
 
 def build_cases(fets, sources, kit, corrections):
-    """One case a shift, and the pfet shift once more without its mobility correction."""
+    """One case a shift, and each pfet shift once more without its mobility correction (mulu0 by shift and device)."""
     cases = []
     for kind, shifts in SHIFTS.items():
         for shift in shifts:
             for corrected in (True, False) if kind == "p" else (True,):
                 delvto = [{"device": fet.device(), "value": kit[fet.device()] + PLAN_DELVTO[kind] * shift,
-                           "mulu0": corrections.get(fet.device(), 1.0) if corrected else 1.0} for fet in fets[kind]]
+                           "mulu0": corrections.get(shift, {}).get(fet.device(), 1.0) if corrected and kind == "p" else 1.0}
+                          for fet in fets[kind]]
                 values = [{"device": source.device(), "value": shift, "shifted": source.shifted, "gate": source.gate,
                            "kind": source.kind} for source in sources[kind]]
                 cell = CELLS[kind]
@@ -263,16 +264,16 @@ def main():
     cards = read_model_cards(probe_log, devices)
 
     # correct pfet mobility
-    corrections = {}
-    for fet in fets["p"]:
-        corrections[fet.device()] = mobility_correction(cards[fet.device()], kit_vth[fet.device()], SHIFTS["p"][0],
-                                                        temp_c, fet.parameter("l"), fet.parameter("w"))
+    corrections = {shift: {fet.device(): mobility_correction(cards[fet.device()], kit_vth[fet.device()], shift, temp_c,
+                                                            fet.parameter("l"), fet.parameter("w"))
+                           for fet in fets["p"]} for shift in SHIFTS["p"]}
 
     # sweep each shift
     cases = build_cases(fets, sources, kit, corrections)
     points = round((SWEEP["stop"] - SWEEP["start"]) / SWEEP["step"]) + 1
     sweep_log = ngspice.run(render(folder, "sweep", cases=cases, sweep=SWEEP, **common), folder / "sweep.log")
-    report = {"temp": temp_c, "kit_delvto": kit, "kit_vth": kit_vth, "mulu0": corrections, "cases": {}}
+    report = {"temp": temp_c, "kit_delvto": kit, "kit_vth": kit_vth, "cases": {},
+              "mulu0": {case_name("p", shift): values for shift, values in corrections.items()}}
     errors = {"n": [], "p": []}
     for case in cases:
         readings = check_case(case, sweep_log, kit_vth)
