@@ -221,9 +221,11 @@ def build_cases(fets, sources, kit, corrections):
     return cases
 
 
-def check_case(case, log, kit_vth):
-    """Every source, delvto, mulu0 and threshold of one case read back as programmed; returns the readings."""
-    readings = {tag: ngspice.echoed(log, tag) for tag in ("source_value", "gate_shift", "delvto", "mulu0", "vth")}
+READINGS = ("source_value", "gate_shift", "delvto", "mulu0", "vth")
+
+
+def check_case(case, readings, kit_vth):
+    """Every source, delvto, mulu0 and threshold of one case read back as programmed; returns its readings."""
     for tag in ("source_value", "gate_shift"):
         keys = [key for key in readings[tag] if key.startswith(case.name + ":")]
         if len(keys) != len(case.sources):
@@ -275,8 +277,9 @@ def main():
     report = {"temp": temp_c, "kit_delvto": kit, "kit_vth": kit_vth, "cases": {},
               "mulu0": {case_name("p", shift): values for shift, values in corrections.items()}}
     errors = {"n": [], "p": []}
+    readings = {tag: ngspice.echoed(sweep_log, tag) for tag in READINGS}
     for case in cases:
-        readings = check_case(case, sweep_log, kit_vth)
+        case_readings = check_case(case, readings, kit_vth)
         gate, delvto_current, source_current = read_sweep(folder / f"{case.name}.txt", points)
         difference = (gate_at(gate, delvto_current, CURRENTS) - gate_at(gate, source_current, CURRENTS)) * 1000
         largest = worst(difference)
@@ -284,7 +287,7 @@ def main():
             errors[case.kind].append(largest)
         report["cases"][case.name] = {"shift": case.shift, "corrected": case.corrected, "worst_mv": largest,
                                       "difference_mv": dict(zip((f"{i:.4g}" for i in CURRENTS), difference.tolist())),
-                                      "readings": readings}
+                                      "readings": case_readings}
         print(f"{case.name}: largest difference {largest:+.3f} mV", flush=True)
 
     (folder / "vth_shift.json").write_text(json.dumps(report, indent=1))
