@@ -3,13 +3,21 @@
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all build cells signoff test install clean
+.PHONY: all build cells signoff tables sizing test install clean
 
 all: signoff
 
 # write every layout and netlist under build/
 build:
 	$(PYTHON) -m tiara.build --out build
+
+# characterise the lvt devices and the passives
+tables:
+	$(PYTHON) -m tiara.sizing.gmid --out build/gmid
+
+# size the NMOS-input op-amp and rewrite its committed sizes
+sizing: tables
+	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --write cells/opamp_nmos.toml
 
 # refresh the committed netlists from a build
 cells: build

@@ -1,10 +1,12 @@
-"""Shared fixtures: one build of every cell for the whole session."""
+"""Shared fixtures: one build of every cell and one set of sizing tables for the whole session."""
 
+import os
 from pathlib import Path
 
 import pytest
 
 from tiara import build
+from tiara.sizing import gmid
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -14,4 +16,12 @@ CASES = ROOT / "tests" / "cases"
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     assert build.main(["--out", str(out)]) == 0
+    return out
+
+
+@pytest.fixture(scope="session")
+def sizing_tables(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gmid")
+    gmid.characterise(out, jobs=os.cpu_count())
+    gmid.write_summary(out)
     return out

@@ -1,4 +1,4 @@
-"""Build every primitive layout and netlist."""
+"""Build every primitive layout and netlist, and the op-amp schematics."""
 
 import argparse
 import sys
@@ -11,6 +11,7 @@ from tiara.layout.mim import mim
 from tiara.layout.mirror import mirror
 from tiara.layout.pair import pair
 from tiara.layout.resistor import resistor
+from tiara.sizing import schematic, sizes
 
 CELLS = {
     "fet_n": lambda: fet("fet_n", "n", w=2.5, l=1, fingers=8),
@@ -35,6 +36,19 @@ CELLS = {
 }
 
 
+# schematics written from their committed sizes, before their layouts exist
+SCHEMATICS = {
+    "opamp_nmos": lambda: schematic.opamp_nmos(sizes.read(schematic.SIZES)),
+}
+
+
+def write_schematic(name, out):
+    spice = out / "cells" / f"{name}.spice"
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(SCHEMATICS[name]().render())
+    return spice
+
+
 def write_cell(name, out):
     cell, subcircuit = CELLS[name]()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -53,10 +67,14 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", help="output folder")
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in CELLS]
+    known = list(CELLS) + list(SCHEMATICS)
+    unknown = [name for name in args.cells if name not in known]
     if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
-    for name in args.cells or CELLS:
+        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(known)}")
+    for name in args.cells or known:
+        if name in SCHEMATICS:
+            print(f"built {name}: {write_schematic(name, Path(args.out))}")
+            continue
         gds, spice = write_cell(name, Path(args.out))
         print(f"built {name}: {gds} {spice}")
     return 0

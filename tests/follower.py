@@ -1,0 +1,77 @@
+"""Unity-gain follower runs of an op-amp schematic in ngspice."""
+
+import re
+import subprocess
+
+from tiara.sizing import spice
+from tiara.tid import reader
+
+DECK = """follower of {cell} at {corner}
+{models}
+.temp {temp}
+.include {netlist}
+vdd vdd 0 {vdd}
+vinp inp 0 {vcm}
+vprobe out inn dc 0 ac 1
+xdut vdd 0 inp inn out {cell}
+cl out 0 {cload}
+.control
+op
+let total = -i(vdd)
+echo "value total $&total"
+{probes}
+ac dec 40 1 1e9
+let loop = -v(out)/v(inn)
+let magnitude = db(loop)
+let phase = 180/pi*cph(loop)
+meas ac gain find magnitude at=1
+meas ac unity when magnitude=0 fall=1
+meas ac phase_unity find phase when magnitude=0 fall=1
+echo "value gain $&gain"
+echo "value unity $&unity"
+echo "value phase_unity $&phase_unity"
+.endc
+.end
+"""
+
+NODES = ("tail", "n1", "out1", "bias")
+
+
+def shifted_netlist(text, cell, dvn, dvp):
+    """The schematic with a gate-series source on every fet, each set to its type's grid shift."""
+    netlist = reader.Netlist(text, cell)
+    fets = reader.list_fets(netlist, cell, "xdut", ["vdd", "0", "inp", "inn", "out"])
+    kinds = {fet.element.lower(): fet.kind for fet in fets}
+    lines = []
+    for line in reader.shift_gates(netlist).splitlines():
+        match = re.match(rf"(V{reader.PREFIX}(\S+)) (\S+) (\S+) dc 0$", line, re.I)
+        if match:
+            value = dvn if kinds[match.group(2).lower()] == "n" else dvp
+            line = f"{match.group(1)} {match.group(3)} {match.group(4)} dc {value}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, corner, netlist_text, cell="opamp_nmos", devices=()):
+    """Operating point and loop figures of the follower; devices lists (instance, quantity) probes."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{cell}.spice"
+    netlist.write_text(netlist_text)
+    probes = [f"let node = v(xdut.{node})\necho \"value v_{node} $&node\"" for node in NODES]
+    for instance, model, quantity in devices:
+        probes.append(f"let device = @m.xdut.{instance}.m{model}[{quantity}]\n"
+                      f"echo \"value {instance}_{quantity} $&device\"")
+    deck = folder / "follower.sp"
+    deck.write_text(DECK.format(cell=cell, corner=corner.name, models="\n".join(spice.model_lines(corner.process, corner.passives)),
+                                temp=corner.temp, netlist=netlist, vdd=corner.vdd, vcm=corner.params["vcm"],
+                                cload=corner.params["cload"], probes="\n".join(probes)))
+    (folder / ".spiceinit").write_text(spice.STARTUP)
+    print(f"running ngspice follower at {corner.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    (folder / "follower.log").write_text(log)
+    if result.returncode or re.search(r"^\s*error|failed", log, re.I | re.M):
+        raise AssertionError(f"ngspice follower failed at {corner.name}:\n{log[-2000:]}")
+    values = {match.group(1): float(match.group(2)) for match in re.finditer(r"^value (\S+) (\S+)$", log, re.M)}
+    values["phase_margin"] = 180 + values["phase_unity"]
+    return values

@@ -1,0 +1,129 @@
+"""Sizing command and the op-amp schematic writer."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from conftest import ROOT
+from tiara import kit
+from tiara.layout.mirror import mirror
+from tiara.layout.pair import pair
+from tiara.sizing import schematic, sizes
+from tiara.sizing.sizes import PAIR, SizesError
+
+SIZES = ROOT / "cells" / "opamp_nmos.toml"
+NETLIST = ROOT / "cells" / "opamp_nmos.spice"
+
+
+def command(*arguments, timeout=1800):
+    line = [sys.executable, "-m", "tiara.sizing", "opamp_nmos", *arguments]
+    print("running", " ".join(line), flush=True)
+    return subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=timeout,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+
+def test_command_chooses_the_committed_sizes(sizing_tables, tmp_path):
+    written = tmp_path / "opamp_nmos.toml"
+    result = command("--tables", str(sizing_tables), "--jobs", str(os.cpu_count()), "--write", str(written))
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr[-2000:]
+
+    # read the corner table
+    rows = re.findall(r"^\s+(\w+_(?:cold|room|hot))\s+\d+\.\d+\s", result.stdout.split("Predicted figures")[1].split(
+        "Placement")[0], re.M)
+    assert len(rows) == 15
+    assert "T_min" in result.stdout and "T_max" in result.stdout and "Total with the tail ratio doubled" in result.stdout
+
+    # compare the chosen sizes with the committed ones
+    assert tomllib.loads(written.read_text()) == tomllib.loads(SIZES.read_text())
+
+
+@pytest.mark.parametrize("option, value", [("--gb", "0"), ("--gb", "-1.1"), ("--pm", "nan"), ("--pm", "sixty")])
+def test_command_refuses_a_bad_target(option, value):
+    result = command("--tables", "build/gmid", option, value)
+    print(result.stderr.strip().splitlines()[-1])
+    assert result.returncode == 2
+    assert option in result.stderr
+
+
+def test_command_refuses_a_missing_table_folder(tmp_path):
+    result = command("--tables", str(tmp_path / "none"))
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert "table folder missing" in result.stderr and "python -m tiara.sizing.gmid" in result.stderr
+
+
+@pytest.mark.parametrize("damage", ["garbled", "missing"])
+def test_command_refuses_a_damaged_table(sizing_tables, tmp_path, damage):
+    copy = tmp_path / "gmid"
+    shutil.copytree(sizing_tables, copy)
+    target = copy / "sf_125_typical" / "fets.npz"
+    if damage == "garbled":
+        target.write_bytes(target.read_bytes()[:1000])
+    else:
+        target.unlink()
+    result = command("--tables", str(copy))
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert "sf_125_typical" in result.stderr and ("garbled" if damage == "garbled" else "table missing") in result.stderr
+
+
+def test_schematic_is_the_writer_output():
+    written = schematic.opamp_nmos(sizes.read(SIZES)).render()
+    print(f"{NETLIST.name}: {len(written.splitlines())} lines written from {SIZES.name}")
+    assert NETLIST.read_text() == written
+
+
+def test_schematic_holds_kit_devices_split_as_drawn():
+    chosen = sizes.read(SIZES)
+    text = NETLIST.read_text()
+    lines = text.splitlines()
+    assert "tiara.sizing.schematic" in lines[0]
+    assert lines[2] == ".subckt opamp_nmos VDD VSS INP INN OUT"
+    assert not re.search(r"\bm\s*=", text, re.I)
+    devices = [line.split() for line in lines if line.startswith("X")]
+    allowed = set(kit.DEVICES.values()) | set(kit.PASSIVES.values())
+    models = {next(word for word in words if word.startswith("sky130_")) for words in devices}
+    assert models <= allowed, models - allowed
+
+    # compare the pair and the load with their generators' own subcircuits
+    _, pair_cell = pair("check", "n", w=PAIR.w, l=PAIR.l, fingers=chosen.pair_fingers)
+    _, load_cell = mirror("check", "p", w=chosen.load_w, l=chosen.load.l, ratio=(1, 1))
+    by_name = {words[0]: words for words in devices}
+    for name, device in (("XM1", pair_cell.devices[0]), ("XM3", load_cell.devices[0])):
+        assert f"W={device.w:g}" in by_name[name] and f"nf={device.nf}" in by_name[name]
+    counts = {prefix: sum(1 for words in devices if re.fullmatch(rf"X{prefix}\d+", words[0])) for prefix in ("CC", "RZ", "RR")}
+    print(f"{len(devices)} kit devices; Cc {counts['CC']} units, Rz {counts['RZ']} units, Rref {counts['RR']} units; "
+          f"models {sorted(models)}")
+    assert counts == {"CC": chosen.cc_count, "RZ": chosen.rz_count, "RR": chosen.rref_count}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("pair_fingers = 13", "must be even"),
+    ("load_w = 18", "characterised"),
+    ("cc_size = -1.0", "above zero"),
+    ("rz_count = 0", "1 or more"),
+    ("stage_units = true", "whole number"),
+    ("extra = 1", "unknown keys"),
+    ("pair_fingers = [", "Invalid value"),
+])
+def test_sizes_file_refuses_bad_values(tmp_path, text, message):
+    lines = SIZES.read_text().splitlines()
+    key = text.split("=")[0].strip()
+    lines = [line for line in lines if not line.startswith(f"{key} ")] + [text]
+    path = tmp_path / "bad.toml"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SizesError) as error:
+        sizes.read(path)
+    print(f"{text}: {error.value}")
+    assert message in str(error.value)
+
+
+def test_sizes_file_missing(tmp_path):
+    with pytest.raises(SizesError, match="missing"):
+        sizes.read(tmp_path / "none.toml")

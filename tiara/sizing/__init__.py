@@ -1,0 +1,1 @@
+"""Op-amp sizing from gm/Id tables."""

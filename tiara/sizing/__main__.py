@@ -1,0 +1,174 @@
+"""Sizing command of the op-amps."""
+
+import argparse
+import math
+import os
+import sys
+
+from tiara.sizing import corners as corner_list
+from tiara.sizing import design as sizing
+from tiara.sizing import evaluate, sizes as sizes_file
+from tiara.sizing.corners import CornerError
+from tiara.sizing.opamp import DesignError
+from tiara.sizing.placement import PlacementError
+from tiara.sizing.tables import TableError, Tables
+from tiara.sizing.sizes import PAIR, SINK, STAGE
+
+BLOCKS = ("opamp_nmos",)
+
+
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text} must be above zero")
+    return value
+
+
+def device_rows(sizes, passives):
+    units = sizes.ratio
+    sink_w = 2 * SINK.w
+    rows = [
+        ("M1, M2", "input pair", f"{PAIR.w * sizes.pair_fingers:g}/{PAIR.l:g}", f"{sizes.pair_fingers} fingers of {PAIR.w:g}/{PAIR.l:g}"),
+        ("M3, M4", "load mirror", f"{sizes.load_w:g}/{sizes.load.l:g}", f"one unit of 2 fingers of {sizes.load.w:g}/{sizes.load.l:g}"),
+        ("M6", "second stage", f"{STAGE.w * sizes.stage_fingers:g}/{STAGE.l:g}", f"{sizes.stage_fingers} fingers of {STAGE.w:g}/{STAGE.l:g}"),
+        ("M8", "bias diode", f"{sink_w:g}/{SINK.l:g}", "one unit of 2 fingers"),
+        ("M5", "tail", f"{sink_w * units[1]:g}/{SINK.l:g}", f"{units[1]} units"),
+        ("M7", "second-stage sink", f"{sink_w * units[2]:g}/{SINK.l:g}", f"{units[2]} units"),
+        ("Cc", "Miller capacitor", f"{passives.capacitance(sizes.cc_size, sizes.cc_count) * 1e12:.3f} pF",
+         f"{sizes.cc_count} units of {sizes.cc_size:g} x {sizes.cc_size:g}"),
+        ("Rz", "nulling resistor", f"{passives.resistance(sizes.rz_length, sizes.rz_count) / 1e3:.1f} kohm",
+         f"{sizes.rz_count} units of {sizes.rz_length:g}"),
+        ("Rref", "bias reference", f"{passives.resistance(sizes.rref_length, sizes.rref_count) / 1e6:.3f} Mohm",
+         f"{sizes.rref_count} units of {sizes.rref_length:g}"),
+    ]
+    return rows
+
+
+def print_table(header, rows):
+    widths = [max(len(str(row[index])) for row in [header] + rows) for index in range(len(header))]
+    for row in [header] + rows:
+        print("  " + "  ".join(str(value).rjust(width) for value, width in zip(row, widths)))
+
+
+def corner_rows(design):
+    rows = []
+    for item in design.locked:
+        point, devices = item.point, item.point.devices
+        worst1, worst5 = item.worst_vds1, item.worst_vds5
+        rows.append((item.corner.name, f"{point.total * 1e6:.3f}", f"{devices['M1'].gm * 1e6:.2f}",
+                     f"{devices['M6'].gm * 1e6:.2f}", f"{item.gb / 1e6:.3f}", f"{item.ratio:.3f}", f"{item.pm:.1f}",
+                     f"{item.gain:.1f}", f"{point.vsg3 * 1e3:.0f}", f"{point.vsg6 * 1e3:.0f}",
+                     f"{worst1.vds1 * 1e3:.0f} ({worst1.dvn * 1e3:+.0f}, {worst1.dvp * 1e3:+.0f})",
+                     f"{worst5.vds5 * 1e3:.0f} ({worst5.dvn * 1e3:+.0f}, {worst5.dvp * 1e3:+.0f})",
+                     f"{point.offset * 1e3:+.2f}"))
+    return rows
+
+
+CORNER_HEADER = ("corner", "total uA", "gm1 uS", "gm6 uS", "GB MHz", "p2/GB", "PM deg", "gain dB", "VSG3 mV", "VSG6 mV",
+                 "VDS1 mV (dVn, dVp)", "VDS5 mV (dVn, dVp)", "offset mV")
+
+
+def report(result, tables):
+    design = result.design
+    reference = result.reference
+    passives = tables.passives(reference.process, reference.temp, reference.passives)
+
+    print("\nSizes")
+    print_table(("device", "role", "size (um)", "drawn as"), device_rows(design.sizes, passives))
+
+    print("\nPredicted figures at the locked corners (VDS1 and VDS5 at the worst grid point)")
+    print_table(CORNER_HEADER, corner_rows(design))
+
+    print("\nPlacement in the supply and resistor window")
+    place = result.placement
+    if place is None:
+        print("  no total from 5 to 8 uA passes every check and design margin")
+    else:
+        basis = "with the crossing rows" if result.t_min_rows else (
+            "on the locked corners alone, because no total meets the GB and phase margin rows at every crossing")
+        print(f"  T_min {place.t_min * 1e6:.3f} uA, {basis}")
+        print(f"  T_max {place.t_max * 1e6:.3f} uA, set by {place.binding}")
+        rule = "T_min, because T_min is above T_max" if place.crossed else "the geometric mean"
+        print(f"  design total {place.total * 1e6:.3f} uA at {reference.name}, {rule}")
+
+        print("\n  Crossings at the design point")
+        rows = []
+        at_point = {item.corner.name: item for item in design.crossings}
+        base = design.figures(reference.name).point.total
+        for corner in result.crossings:
+            item = at_point.get(corner.name)
+            if item is None:
+                rows.append((corner.name, "", "", "", "", "no operating point"))
+                continue
+            ratio = item.point.total / base
+            states = []
+            if corner.name in place.listed:
+                states.append("listed: r T_min over 8 uA")
+            if item.point.total > evaluate.TOTAL_LIMIT:
+                states.append("total over 8 uA")
+            if item.gb < evaluate.ROW_GB:
+                states.append("GB under 1 MHz")
+            if item.pm < evaluate.ROW_PM:
+                states.append("PM under 55 deg")
+            rows.append((corner.name, f"{ratio:.3f}", f"{item.point.total * 1e6:.3f}", f"{item.gb / 1e6:.3f}",
+                         f"{item.pm:.1f}", "; ".join(states) or "holds"))
+        print_table(("crossing", "ratio", "total uA", "GB MHz", "PM deg", "state"), rows)
+
+    print("\nTotal with the tail ratio doubled")
+    print_table(("corner", "total uA"), [(name, f"{value * 1e6:.3f}") for name, value in result.doubled.items()])
+    return design
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tiara.sizing", description=__doc__)
+    parser.add_argument("block", choices=BLOCKS)
+    parser.add_argument("--tables", default="build/gmid", help="folder of python -m tiara.sizing.gmid")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+    parser.add_argument("--write", help="write the chosen sizes to this file")
+    parser.add_argument("--gb", type=positive, default=evaluate.MARGIN_GB / 1e6, help="GB margin at the locked corners, MHz")
+    parser.add_argument("--pm", type=positive, default=evaluate.MARGIN_PM, help="phase margin at the locked corners, deg")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error(f"--jobs {args.jobs} must be 1 or more")
+    targets = sizing.Targets(gb=args.gb * 1e6, pm=args.pm)
+
+    try:
+        tables = Tables(args.tables)
+        locked = corner_list.locked(args.block)
+        crossings = corner_list.crossings(sizing.reference_corner(locked).params)
+        grid = corner_list.grid(sizing.reference_corner(locked).params)
+        for corner in locked + crossings:
+            tables.fets(corner.process, corner.temp)
+            tables.passives(corner.process, corner.temp, corner.passives)
+        print(f"{args.block} sizing from {args.tables}: {len(locked)} locked corners, {len(crossings)} crossings, "
+              f"{len(grid)} grid points")
+        result = sizing.search(tables, locked, crossings, grid, progress=lambda text: print(text, flush=True),
+                               jobs=args.jobs, targets=targets)
+        design = report(result, tables)
+    except (TableError, CornerError, DesignError, PlacementError, sizing.SizingError, sizes_file.SizesError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    print("\nRefusal checks")
+    least = design.least
+    if design.passed:
+        print(f"  every check passes; least margin: {least.describe()}")
+    else:
+        print(f"  no size passes every check; this is the size with the largest least margin, and it misses")
+        for check in sorted(design.checks, key=lambda item: item.margin):
+            if not check.passed:
+                print(f"  {check.describe()}")
+    misses = [check for check in design.margins if not check.passed]
+    for check in misses:
+        print(f"  design margin missed: {check.describe()}")
+    if args.write:
+        sizes_file.write(args.write, design.sizes, f"{args.block} sizes")
+        print(f"\nwrote {args.write}")
+    return 0 if design.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,419 @@
+"""Miller sizing of the NMOS-input op-amp."""
+
+import math
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+
+from scipy import optimize
+
+from tiara.layout.resistor import length_floor as resistor_floor
+from tiara.sizing import evaluate, loop, placement
+from tiara.sizing.evaluate import MARGIN_GAIN, MARGIN_GB, MARGIN_PM, ROW_GB, ROW_PM
+from tiara.sizing.opamp import DesignError, bias_point, operating_point
+from tiara.sizing.sizes import LOAD_WIDTHS, Sizes
+
+PAIR_FINGERS = (12, 14, 16, 18)
+STAGE_FINGERS = (6, 7, 8, 9, 10)
+STAGE_UNITS = (10, 11)
+TAIL_UNITS = 3
+CC_COUNT = 9
+CC_SIZES = tuple(round(6 + 0.05 * index, 2) for index in range(161))
+RZ_COUNT = 4
+RREF_COUNT = 40
+LENGTH_STEP = 0.005
+TOTAL_LOW, TOTAL_HIGH = 5.0e-6, 8.0e-6
+SCAN_STEP, FINE_STEP = 0.1e-6, 0.02e-6
+REFERENCE_TOTAL = 7.0e-6
+
+START = Sizes(pair_fingers=12, load_w=20, stage_fingers=8, tail_units=TAIL_UNITS, stage_units=11, cc_size=10.0,
+              cc_count=CC_COUNT, rz_length=16.0, rz_count=RZ_COUNT, rref_length=45.0, rref_count=RREF_COUNT)
+
+
+class SizingError(ValueError):
+    """Targets or corners that the sizing cannot work with."""
+
+
+@dataclass(frozen=True)
+class Targets:
+    """Design margins at the locked corners, and the rows at the crossings."""
+
+    gb: float = MARGIN_GB
+    pm: float = MARGIN_PM
+    gain: float = MARGIN_GAIN
+    row_gb: float = ROW_GB
+    row_pm: float = ROW_PM
+
+    def __post_init__(self):
+        for name in ("gb", "pm", "gain", "row_gb", "row_pm"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or value == float("inf"):
+                raise SizingError(f"target {name} = {value!r} must be a number above zero")
+
+
+DEFAULT_TARGETS = Targets()
+
+
+@dataclass
+class Design:
+    sizes: Sizes
+    locked: list
+    crossings: list
+    checks: list
+    margins: list
+    rows: list
+    notes: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return all(check.passed for check in self.checks)
+
+    @property
+    def margins_met(self):
+        return all(check.passed for check in self.margins)
+
+    @property
+    def rows_met(self):
+        return all(check.passed for check in self.rows)
+
+    @property
+    def least(self):
+        return evaluate.least(self.checks)
+
+    def figures(self, name):
+        for item in self.locked + self.crossings:
+            if item.corner.name == name:
+                return item
+        raise KeyError(name)
+
+
+def reference_corner(locked):
+    for corner in locked:
+        if corner.process == "tt" and corner.temp == 27 and corner.passives == "typical":
+            return corner
+    raise SizingError("the locked corners hold no typical corner at 27 C")
+
+
+def snap(value, step=LENGTH_STEP):
+    return round(round(value / step) * step, 6)
+
+
+def length_for(passives, resistance, count):
+    """Unit length of a series string of count units with the given resistance."""
+    length = snap((resistance / count - passives.res_intercept) / passives.res_slope)
+    if length < resistor_floor():
+        raise SizingError(f"{resistance:.4g} ohm in {count} units needs units of {length:g} um, "
+                          f"below the resistor generator's {resistor_floor():g} um")
+    return length
+
+
+def with_total(tables, sizes, corner, total):
+    """Sizes with the Rref that puts the predicted total at the reference corner on target."""
+    if not math.isfinite(total) or total <= 0:
+        raise SizingError(f"a total of {total!r} A is not a current above zero")
+
+    def error(length):
+        point = operating_point(tables, sizes.with_changes(rref_length=length), corner)
+        return point.total - total
+
+    low, high = 1.0, 400.0
+    try:
+        if error(low) < 0 or error(high) > 0:
+            raise SizingError(f"no Rref of {RREF_COUNT} units from {low} to {high} um gives {total * 1e6:.3f} uA")
+        length = optimize.brentq(error, low, high, xtol=LENGTH_STEP / 10)
+    except DesignError as failure:
+        raise SizingError(f"the bias cannot be set for {total * 1e6:.3f} uA: {failure}") from None
+    return sizes.with_changes(rref_length=snap(length))
+
+
+def stage_holds(tables, sizes, locked, targets=DEFAULT_TARGETS):
+    """VSG6 of 5 UT and the gain margin at every locked corner; a wider M6 lowers both."""
+    hottest = sorted(locked, key=lambda corner: -corner.temp)
+    for corner in hottest:
+        if bias_point(tables, sizes, corner).vsg6 < evaluate.VSG_THERMAL * corner.thermal_voltage:
+            return False
+    for corner in hottest:
+        try:
+            if evaluate.dc_gain(tables, sizes, corner) < targets.gain:
+                return False
+        except DesignError:
+            return False
+    return True
+
+
+def widest_stage(tables, sizes, locked, targets=DEFAULT_TARGETS):
+    """The widest M6 that holds VSG6 and the gain at every locked corner, or the narrowest."""
+    for fingers in sorted(STAGE_FINGERS, reverse=True):
+        trial = sizes.with_changes(stage_fingers=fingers)
+        if stage_holds(tables, trial, locked, targets):
+            return trial
+    return sizes.with_changes(stage_fingers=min(STAGE_FINGERS))
+
+
+def screening_grid(grid):
+    """The grid points where VDS1 and VDS5 are least, by the sign of each shift's effect."""
+    lowest_n, highest_n = min(dvn for dvn, _ in grid), max(dvn for dvn, _ in grid)
+    highest_p = max(dvp for _, dvp in grid)
+    return [(lowest_n, highest_p), (highest_n, 0.0)]
+
+
+def input_margin(tables, sizes, locked, grid):
+    """Least margin of VSG3, VDS1 and VDS5 over the locked corners, on the screening points."""
+    margins = []
+    for corner in locked:
+        try:
+            point = operating_point(tables, sizes, corner)
+            margins.append(point.vsg3 / (evaluate.VSG_THERMAL * corner.thermal_voltage) - 1)
+            for dvn, dvp in screening_grid(grid):
+                shifted = operating_point(tables, sizes, corner, dvn, dvp)
+                margins.append(min(shifted.vds1, shifted.vds5) / evaluate.VDS_FLOOR - 1)
+        except DesignError:
+            margins.append(-1.0)
+    return min(margins)
+
+
+def input_window(tables, sizes, locked, grid):
+    """The input pair and load mirror with the largest least headroom margin."""
+    best, best_margin = None, None
+    for fingers in PAIR_FINGERS:
+        for width in LOAD_WIDTHS:
+            trial = sizes.with_changes(pair_fingers=fingers, load_w=width)
+            margin = input_margin(tables, trial, locked, grid)
+            if best_margin is None or margin > best_margin:
+                best, best_margin = trial, margin
+    return best
+
+
+def compensation(tables, sizes, locked, crossings, reference, targets=DEFAULT_TARGETS):
+    """The largest Cc that meets the GB margin at the locked corners and the row at the crossings, with Rz on p2."""
+    corners = list(locked) + list(crossings)
+    points = {corner.name: operating_point(tables, sizes, corner) for corner in corners}
+    base = points[reference.name]
+    passives = tables.passives(reference.process, reference.temp, reference.passives)
+    cload = reference.params["cload"]
+
+    def trial(size):
+        cc = passives.capacitance(size, CC_COUNT)
+        rz = loop.nulling_resistor(base.devices["M6"].gm, cc, cload)
+        return sizes.with_changes(cc_size=size, cc_count=CC_COUNT, rz_length=length_for(passives, rz, RZ_COUNT),
+                                  rz_count=RZ_COUNT)
+
+    def meets(candidate):
+        for corner in corners:
+            floor = targets.gb if corner in locked else targets.row_gb
+            try:
+                if evaluate.corner_figures(tables, candidate, corner, point=points[corner.name]).gb < floor:
+                    return False
+            except DesignError:
+                return False
+        return True
+
+    # search the largest size that meets the floors
+    low, high = 0, len(CC_SIZES) - 1
+    if not meets(trial(CC_SIZES[low])):
+        return trial(CC_SIZES[low])
+    while low < high:
+        middle = (low + high + 1) // 2
+        if meets(trial(CC_SIZES[middle])):
+            low = middle
+        else:
+            high = middle - 1
+    return trial(CC_SIZES[low])
+
+
+def assess(tables, sizes, locked, crossings, grid, targets=DEFAULT_TARGETS):
+    """Figures at every corner, the refusal checks, the design margins and the crossing rows."""
+    locked_figures, crossing_figures, notes = [], [], []
+    for corner in locked:
+        locked_figures.append(evaluate.corner_figures(tables, sizes, corner, grid=grid))
+    for corner in crossings:
+        try:
+            crossing_figures.append(evaluate.corner_figures(tables, sizes, corner))
+        except DesignError as error:
+            notes.append(str(error))
+    rows = evaluate.goals(crossing_figures, targets.row_gb, targets.row_pm)
+    for note in notes:
+        rows.append(evaluate.Check("operating point", note.split(":")[0], 0.0, 1.0, "", -1.0, note))
+    return Design(sizes, locked_figures, crossing_figures, evaluate.checks(locked_figures),
+                  evaluate.goals(locked_figures, targets.gb, targets.pm, targets.gain), rows, notes)
+
+
+def size_at(tables, total, locked, crossings, grid, stage_units, window=None, full_grid=False, with_crossings=True,
+            targets=DEFAULT_TARGETS):
+    """Every size for one tt_room total, and its assessment."""
+    sizes = uncompensated(tables, total, locked, grid, stage_units, window, targets)
+    reference = reference_corner(locked)
+    sizes = compensation(tables, sizes, locked, crossings if with_crossings else [], reference, targets)
+    return assess(tables, sizes, locked, crossings, grid if full_grid else screening_grid(grid), targets)
+
+
+def uncompensated(tables, total, locked, grid, stage_units, window=None, targets=DEFAULT_TARGETS):
+    """The bias, input window and second stage for one tt_room total, before Cc and Rz."""
+    reference = reference_corner(locked)
+    sizes = with_total(tables, START.with_changes(stage_units=stage_units), reference, total)
+    if window is None:
+        window = input_window(tables, sizes, locked, grid)
+    sizes = sizes.with_changes(pair_fingers=window.pair_fingers, load_w=window.load_w)
+    sizes = widest_stage(tables, with_total(tables, sizes, reference, total), locked, targets)
+    return with_total(tables, sizes, reference, total)
+
+
+def feasible(design, with_crossings):
+    return design.passed and design.margins_met and (design.rows_met or not with_crossings)
+
+
+@dataclass(frozen=True)
+class ScanPoint:
+    """One total of the scan: whether it meets with Cc set for the crossings too, and with Cc for the locked corners."""
+
+    total: float
+    meets_rows: bool
+    meets_locked: bool
+    miss_rows: str
+    miss_locked: str
+    least_margin: float
+    totals: dict
+
+    def meets(self, with_rows):
+        return self.meets_rows if with_rows else self.meets_locked
+
+    def miss(self, with_rows):
+        return self.miss_rows if with_rows else self.miss_locked
+
+
+@dataclass
+class Search:
+    """The scan over the tt_room total, the placement and the design at its point."""
+
+    stage_units: int
+    window: Sizes
+    scan: dict
+    t_min: float
+    t_min_rows: bool
+    placement: object
+    design: Design
+    doubled: dict
+    reference: object
+    crossings: list
+
+
+def describe_miss(design, with_crossings):
+    items = design.checks + design.margins + (design.rows if with_crossings else [])
+    worst = evaluate.least(items)
+    return "" if worst.passed else worst.describe()
+
+
+def scan_point(tables, total, locked, crossings, grid, units, window, targets=DEFAULT_TARGETS):
+    """Both compensations at one total, on the screening grid."""
+    reference = reference_corner(locked)
+    try:
+        sizes = uncompensated(tables, total, locked, grid, units, window, targets)
+        designs = {}
+        for with_rows in (True, False):
+            compensated = compensation(tables, sizes, locked, crossings if with_rows else [], reference, targets)
+            designs[with_rows] = assess(tables, compensated, locked, crossings, screening_grid(grid), targets)
+    except (SizingError, DesignError) as error:
+        return ScanPoint(total, False, False, str(error), str(error), -1.0, {})
+    locked_design = designs[False]
+    totals = {item.corner.name: item.point.total for item in locked_design.locked + locked_design.crossings}
+    return ScanPoint(total, feasible(designs[True], True), feasible(designs[False], False),
+                     describe_miss(designs[True], True), describe_miss(designs[False], False),
+                     evaluate.least(locked_design.checks + locked_design.margins).margin, totals)
+
+
+WORKER = {}
+
+
+def start_worker(folder):
+    from tiara.sizing.tables import Tables
+    WORKER["tables"] = Tables(folder)
+
+
+def run_scan_point(arguments):
+    return scan_point(WORKER["tables"], *arguments)
+
+
+def run_reference(arguments):
+    total, locked, crossings, grid, units, targets = arguments
+    design = size_at(WORKER["tables"], total, locked, crossings, grid, units, with_crossings=False, targets=targets)
+    return design.sizes, evaluate.least(design.checks + design.margins).margin
+
+
+def scan_totals(low=TOTAL_LOW, high=TOTAL_HIGH, step=SCAN_STEP):
+    count = round((high - low) / step)
+    return [round(low + index * step, 12) for index in range(count + 1)]
+
+
+def lowest(points, with_rows):
+    """The lowest total that meets, or None."""
+    for total in sorted(points):
+        if points[total].meets(with_rows):
+            return total
+    return None
+
+
+def doubled_tail(tables, sizes, locked):
+    doubled = sizes.with_changes(tail_units=2 * sizes.tail_units)
+    return {corner.name: operating_point(tables, doubled, corner).total for corner in locked}
+
+
+def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFAULT_TARGETS):
+    """T_min, T_max and the design at their geometric mean, by the plan's rule."""
+    reference = reference_corner(locked)
+    with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker, initargs=(str(tables.folder),)) as pool:
+
+        # stage ratio and input window at the reference total
+        progress(f"sizing at {REFERENCE_TOTAL * 1e6:.2f} uA for a second stage of {' and '.join(map(str, STAGE_UNITS))} Iref")
+        found = dict(zip(STAGE_UNITS, pool.map(run_reference, [(REFERENCE_TOTAL, locked, crossings, grid, units, targets)
+                                                                 for units in STAGE_UNITS])))
+        units = max(sorted(found), key=lambda key: found[key][1])
+        window = found[units][0]
+        progress(f"second stage of {units} Iref, pair of {window.pair_fingers} fingers, load of {window.load_w:g} um")
+
+        # scan the total, then refine below the first that meets
+        def run(totals):
+            points = {}
+            arguments = [(total, locked, crossings, grid, units, window, targets) for total in totals]
+            for number, point in enumerate(pool.map(run_scan_point, arguments), start=1):
+                points[point.total] = point
+                if point.meets_rows:
+                    state = "meets with the crossing rows"
+                elif point.meets_locked:
+                    state = "meets the locked corners only"
+                else:
+                    state = f"misses ({point.miss_locked})"
+                progress(f"  [{number}/{len(totals)}] {point.total * 1e6:.2f} uA {state}")
+            return points
+
+        totals = scan_totals()
+        progress(f"scanning {len(totals)} totals from {totals[0] * 1e6:.1f} to {totals[-1] * 1e6:.1f} uA")
+        points = run(totals)
+        with_rows = lowest(points, True) is not None
+        t_min = lowest(points, with_rows)
+        if t_min is not None:
+            steps = round(SCAN_STEP / FINE_STEP)
+            finer = [round(t_min - step * FINE_STEP, 12) for step in range(steps - 1, 0, -1)
+                     if t_min - step * FINE_STEP >= TOTAL_LOW]
+            progress(f"refining below {t_min * 1e6:.2f} uA")
+            points |= run(finer)
+            t_min = lowest(points, with_rows)
+
+    if t_min is None:
+        best = max(sorted(points), key=lambda total: points[total].least_margin)
+        progress(f"no total meets; sizing at {best * 1e6:.2f} uA, the largest least margin")
+        design = size_at(tables, best, locked, crossings, grid, units, full_grid=True, with_crossings=False,
+                         targets=targets)
+        return Search(units, window, points, None, False, None, design, doubled_tail(tables, design.sizes, locked),
+                      reference, list(crossings))
+
+    # place by the ratios of the T_min design
+    found_ratios = placement.ratios(points[t_min].totals, reference.name)
+    locked_names = {corner.name for corner in locked}
+    place = placement.place(t_min, {name: ratio for name, ratio in found_ratios.items() if name in locked_names},
+                            {name: ratio for name, ratio in found_ratios.items() if name not in locked_names})
+
+    # size at the design point on the whole grid
+    progress(f"sizing at the design point, {place.total * 1e6:.3f} uA, on all {len(grid)} grid points")
+    design = size_at(tables, place.total, locked, crossings, grid, units, full_grid=True, with_crossings=with_rows,
+                     targets=targets)
+    return Search(units, window, points, t_min, with_rows, place, design, doubled_tail(tables, design.sizes, locked),
+                  reference, list(crossings))
