@@ -22,6 +22,6 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="session")
 def sizing_tables(tmp_path_factory):
     out = tmp_path_factory.mktemp("gmid")
-    gmid.characterise(out, jobs=os.cpu_count())
+    gmid.characterise(out, jobs=len(os.sched_getaffinity(0)))
     gmid.write_summary(out)
     return out

@@ -29,7 +29,8 @@ def command(*arguments, timeout=1800):
 
 def test_command_chooses_the_committed_sizes(sizing_tables, tmp_path):
     written = tmp_path / "opamp_nmos.toml"
-    result = command("--tables", str(sizing_tables), "--jobs", str(os.cpu_count()), "--write", str(written))
+    cores = str(len(os.sched_getaffinity(0)))
+    result = command("--tables", str(sizing_tables), "--jobs", cores, "--write", str(written))
     print(result.stdout)
     assert result.returncode == 0, result.stderr[-2000:]
 

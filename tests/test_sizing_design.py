@@ -1,6 +1,8 @@
 """Sizing predictions against hand values and ngspice runs of the schematic."""
 
 import math
+import os
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -116,3 +118,27 @@ def test_operating_point_and_loop_against_ngspice(design, tmp_path):
     assert abs(figures.gain - values["gain"]) < 1.5
     assert figures.gb == pytest.approx(values["unity"], rel=0.08)
     assert abs(figures.pm - values["phase_margin"]) < 3
+
+
+def test_loop_figures_against_ngspice_at_every_corner(design, tmp_path):
+    tables, chosen, locked = design
+    text = opamp_nmos(chosen).render()
+
+    # simulate the fifteen corners, one ngspice a thread
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        runs = {name: pool.submit(run, tmp_path / name, corner, text) for name, corner in locked.items()}
+        simulated = {name: future.result() for name, future in runs.items()}
+
+    # compare each corner's predicted figures
+    worst = {"total": 0.0, "gain": 0.0, "gb": 0.0, "pm": 0.0}
+    for name, corner in locked.items():
+        figures = evaluate.corner_figures(tables, chosen, corner)
+        values = simulated[name]
+        errors = {"total": figures.point.total / values["total"] - 1, "gain": figures.gain - values["gain"],
+                  "gb": figures.gb / values["unity"] - 1, "pm": figures.pm - values["phase_margin"]}
+        print(f"{name}: total {errors['total']:+.2%}, gain {errors['gain']:+.2f} dB, GB {errors['gb']:+.2%}, "
+              f"phase margin {errors['pm']:+.2f} deg")
+        worst = {key: max(worst[key], abs(value), key=abs) for key, value in errors.items()}
+    print(f"largest differences: total {worst['total']:.2%}, gain {worst['gain']:.2f} dB, GB {worst['gb']:.2%}, "
+          f"phase margin {worst['pm']:.2f} deg")
+    assert worst["total"] < 0.02 and worst["gain"] < 2 and worst["gb"] < 0.10 and worst["pm"] < 3

@@ -126,7 +126,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tiara.sizing", description=__doc__)
     parser.add_argument("block", choices=BLOCKS)
     parser.add_argument("--tables", default="build/gmid", help="folder of python -m tiara.sizing.gmid")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="worker processes")
     parser.add_argument("--write", help="write the chosen sizes to this file")
     parser.add_argument("--gb", type=positive, default=evaluate.MARGIN_GB / 1e6, help="GB margin at the locked corners, MHz")
     parser.add_argument("--pm", type=positive, default=evaluate.MARGIN_PM, help="phase margin at the locked corners, deg")

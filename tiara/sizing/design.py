@@ -378,9 +378,9 @@ def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFA
                 if point.meets_rows:
                     state = "meets with the crossing rows"
                 elif point.meets_locked:
-                    state = "meets the locked corners only"
+                    state = f"meets the locked corners only; with Cc for the crossings, {point.miss_rows}"
                 else:
-                    state = f"misses ({point.miss_locked})"
+                    state = f"misses {point.miss_locked}; with Cc for the crossings, {point.miss_rows}"
                 progress(f"  [{number}/{len(totals)}] {point.total * 1e6:.2f} uA {state}")
             return points
 

@@ -13,7 +13,8 @@ VSG_THERMAL = 5
 TOTAL_LIMIT = 8e-6
 
 # design margins at the locked corners, and the rows at the crossings
-# The gain margin is 1 dB over the row, the most that the model read below ngspice at the hot fast corners.
+# The gain margin is 1 dB over the row, which covers the 0.7 dB that the model reads below ngspice at fs_hot,
+# where the gain is least.
 MARGIN_GB, MARGIN_PM, MARGIN_GAIN = 1.1e6, 60.0, 61.0
 ROW_GB, ROW_PM = 1.0e6, 55.0
 

@@ -217,7 +217,7 @@ def read_wrdata(path, columns):
 def characterise(out, runs=None, jobs=None, geometries=GEOMETRIES):
     """Run every corner, one ngspice process on one thread each, and return their folders."""
     runs = list(runs or all_runs())
-    jobs = jobs or min(len(runs), os.cpu_count() or 1)
+    jobs = jobs or min(len(runs), len(os.sched_getaffinity(0)))
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     print(f"characterising {len(runs)} corners on {jobs} threads into {out}", flush=True)
