@@ -3,7 +3,7 @@ Design review
 
 Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
 
-At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, and the netlist reader with the vth_shift command bench. The sizing script, the op-amps and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to.
+At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, and the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``). The op-amp's benches, its layout, the PMOS-input dual and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit 008c4ec (the NMOS-input op-amp page).
 
 Findings of the first review
 ----------------------------
@@ -21,12 +21,12 @@ Findings of the first review
      - A load mirror held at gm3/gm1 = 0.35 for offset caps gm6 near 2.3 gm1 through the systematic-offset rule. The second pole then falls to about 0.56 GB and the phase margin reads 41 to 52 deg at tt_room, under the 55 deg row.
      - high
      - gm6 is sized first, for p2 of at least 1.2 GB (gm6 of 5 gm1 or more). The load mirror runs near weak inversion (gm3/gm1 about 0.6) and gets its matching from 80 to 100 um2 of gate per side. The phase budget counts the mirror doublet and the spread of Rz against 1/gm6.
-     - Planned: the p2 / GB column of the sizing script at every corner (release 0.2), and the phase_margin row of the ac bench (schematic in release 0.2, extracted in release 0.3).
+     - The p2/GB column of ``python -m tiara.sizing opamp_nmos`` and its refusal check of 1.2 at every locked corner: 1.200 (ff_cold) to 1.393 (fs_hot), with a predicted phase margin of 68.6 to 78.1 deg. ``tests/test_sizing_design.py`` compares the predicted phase margin with ngspice at the fifteen corners (within 1.0 deg). Planned: the phase_margin row of the ac bench (schematic in release 0.2, extracted in release 0.3).
    * - 2
      - At sf_cold, an nfet shift of -100 mV together with a pfet shift of +100 mV raises the tail node and lowers the first-stage output by 100 mV each. With VSG3 near 0.9 V, VDS1 is left at 7 to 46 mV and the gain drops to 26 dB, against the 50 dB grid row.
      - high
      - The weak-inversion mirror of row 1 brings VSG3 down to about 0.77 V at sf_cold. The headroom table holds the combined point at sf_cold, ss_cold and sf_room, and the sizing code rejects a design whose VDS1 is under 80 mV at the worst grid point of any corner.
-     - Planned: the VDS1 check of the sizing script (release 0.2), and the tid_dc_gain row of the tid bench (release 0.3).
+     - The VDS1 check of the sizing code at the worst of the 35 grid points of every locked corner: 88 mV at sf_cold with -100 and +100 mV, where ``tests/test_sizing_design.py`` reads 88.5 mV from ngspice with a gate-series source on every fet. Planned: the tid_dc_gain row of the tid bench.
    * - 3
      - On a pfet_01v8_lvt 2/2 at tt_room and VDS = 0.6 V, a delvto of -100 mV and a gate-series source of +100 mV differ by 7.7 mV at 10 nA, 16.5 mV at 1 uA and about 30 mV at 10 uA. The kit's BSIM4 models use mobMod = 0, so a delvto change also moves the pfet mobility, and the grid would have applied only 70 to 92 percent of each pfet shift.
      - high
@@ -46,7 +46,7 @@ Findings of the first review
      - With the earlier typical total of 6.3 uA, a doubled tail draws 17 Iref, 7.65 uA at tt_room. Because the corners move the healthy total by only -8 to +6 percent, the fault crossed 8 uA only at sf_hot and by about 1 percent, so a 1.3 percent lower Iref would hide it.
      - medium
      - Iref is raised to about 0.49 uA, for 6.9 uA typical and about 7.3 uA at the worst corner, so the doubled tail reads about 8.3 uA already at tt_room. The sizing script prints the doubled-tail total at every corner.
-     - Planned: the tail_double fault of opamp_nmos (release 0.3), and a sizing test that fails when the doubled-tail total at tt_room is less than 2 percent above 8 uA (release 0.2).
+     - The doubled-tail table of the sizing command at every locked corner: 7.643 uA at fs_cold, 7.979 to 7.991 uA at tt_cold, ss_cold and ff_cold, and 8.067 to 8.966 uA at the other eleven. The test at tt_room was dropped by finding 13. Planned: the tail_double fault against the tail_current row (release 0.2 on the schematic).
    * - 7
      - A res_high_po_0p35 string of 200.0 kohm at tt_room reads 187.9 kohm at ss_cold and 219.6 kohm at ff_hot, a spread of 1.168. The former window of 185 to 215 kohm allows only 1.162, so no string could pass at both ends.
      - medium
@@ -62,6 +62,66 @@ Findings of the first review
      - low
      - ``.ci/run`` prints the minutes taken by each stage, and the benches are merged further once the total passes 45 minutes on 2 cores.
      - ``.ci/run`` prints the minutes of each stage and the total on every run. The benches it will time are not written yet.
+
+Findings of the later reviews
+-----------------------------
+
+Findings 10 to 14 were raised against the supply and resistor window, and findings 15 to 18 against the first-stage runs made after release 0.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - At a tt_room total of 5.8 uA a doubled tail reads at most 7.45 uA at sf_hot, under the 8 uA row, and a trial with Rz on p2 kept 55.9 deg of phase margin with the tail doubled, so the fault escaped every named row.
+     - high
+     - The ac bench prints tail_current, the drain current of M5, and a row of the project's own holds it within a window from the sizing code. supply_current is a second entry only where the doubled total passes 8 uA at a locked corner.
+     - The doubled-tail table of the sizing command (over 8 uA at eleven of fifteen corners at the design point, 8.966 uA at sf_hot). Planned: the tail_double fault against tail_current/schematic (release 0.2).
+   * - 11
+     - GB falls by 22 to 24 percent from -40 to 125 C in weak inversion, and a trial met 1 MHz at every slow and cold crossing but read 0.87 to 0.93 MHz at 125 C with 1.08 V and high passives, a crossing that was not on the list.
+     - high
+     - The slow and hot crossing at low supply (ss, sf, fs and tt at 125 C, 1.08 V, high passives) is on the list and in T_min.
+     - ``tiara.sizing.corners.crossings`` holds it, and ``tests/test_sizing_tables.py`` checks the 40 crossings. The sizing predicts 0.769 to 0.901 MHz there at the design point; no total up to 8 uA meets 1 MHz there with p2/GB of 1.2 at the locked corners, so T_min is taken on the locked corners and the miss is listed under ``sizing:opamp_nmos``. Planned: ``make crossings``.
+   * - 12
+     - Depending on the crossing set and the bounds used, one trial's lowest total came out at 5.41, 5.95, 6.38 or 7.0 uA, and the rule for placing the design had a band where it could only catch the fault by adding current and a band that was empty.
+     - medium
+     - One rule: T_min meets the rows at every crossing and the design margins at the locked corners, T_max keeps every corner that can hold within 8 uA, the design sits at their geometric mean, and if T_min is above T_max the binding rows come first.
+     - ``tiara.sizing.placement.place``, with ``tests/test_sizing_checks.py`` placing T_min below, inside and above the window and giving the ratios in both orders. At the design point T_min is 7.060 uA, T_max 7.081 uA (fs_hot at 1.32 V) and the total 7.071 uA.
+   * - 13
+     - Iref of 0.49 uA gives 6.87 uA, which reads 8.46 uA at sf_hot with 1.2 V and low resistance, and the planned test of a doubled tail 2 percent over 8 uA at tt_room would fail every design inside the window.
+     - medium
+     - The sizing code sets Iref, the tail and the second stage, and the doubled-tail margin is taken at the worst locked corner. The tt_room test is dropped.
+     - The sizing command sets Iref at 0.466 uA, the tail at 1.340 uA and the second stage at 5.264 uA for 7.071 uA at tt_room, and prints the doubled-tail total at every locked corner.
+   * - 14
+     - The trial op-amp spread about 1 percent more than the bias branch alone, and a doubled tail added 1.205 times rather than 17/14, so a total said to hold every crossing read 8.04 uA.
+     - low
+     - The sizing takes each crossing's ratio from the op-amp's own totals.
+     - The placement ratios come from the predicted op-amp totals at T_min, which ``tests/test_sizing_design.py`` compares with ngspice at the fifteen locked corners (within 0.94 percent). Planned: the simulated column from signoff's runs.
+   * - 15
+     - The plan's pair of W/L 5 with its 20/4 mirror left 57 mV across the tail at fs_cold with +50 mV, because fs is the slow corner of nfet_01v8_lvt.
+     - high
+     - The pair is drawn at W/L 16 to 24 and the sizing code checks VDS5 of 80 mV at the worst grid point of every corner.
+     - The sizing command chooses 56/3 (W/L 18.7) and predicts 91 mV at fs_cold with +50 mV. ``tests/test_sizing_design.py`` reads 91.9 mV from ngspice at that point against 91.9 mV predicted.
+   * - 16
+     - A 60/2 load mirror read VSG3 of 75 to 82 mV at fs_hot and put VSD4 = VSG6 at 49 mV, so the loop gain fell to 35.7 dB and the offset rose to 11.8 mV.
+     - high
+     - The load stays at W/L 5 and the sizing code checks VSG3 and VSG6 of 5 UT at every corner.
+     - The VSG3 and VSG6 checks of the sizing command: 188 and 194 mV at fs_hot against 171.5 mV. M6 is also held to a predicted gain of 61 dB, which it meets with 61.05 dB at fs_hot. Planned: the dc_gain row of the ac bench at fs_hot and ff_hot.
+   * - 17
+     - M6 at M4's density and length put 1.72 pF on the first-stage output, and no Rz from 30 to 90 kohm reached 55 deg. The simple form gm6/(2 pi CL) had read the second pole twice too high.
+     - high
+     - M6 is drawn at L = 1 um, and the sizing code takes p2 from the full expression with C1 and CL' from the device capacitances.
+     - C1 is 73 fF and CL' 5.662 pF at tt_room, and ``tests/test_sizing_design.py`` checks p2 (1.870 MHz) against the expression typed out by hand and against the simple form (1.974 MHz), which must read higher.
+   * - 18
+     - With the wider pair, gm6 of 5 gm1 needed about 11 Iref in the second stage, while the budget gave 10.
+     - medium
+     - The rule gm6 >= 5 gm1 is replaced by p2 >= 1.2 GB by the full expression, and the second stage is budgeted at 10 to 11 Iref.
+     - The sizing command takes 11 Iref for the second stage, which has the larger least margin at 7.0 uA, and reaches p2/GB of 1.200 to 1.393 with gm6/gm1 of 3.94 at tt_room.
 
 Cases from the second review
 ----------------------------

@@ -44,6 +44,16 @@ def test_command_chooses_the_committed_sizes(sizing_tables, tmp_path):
     assert tomllib.loads(written.read_text()) == tomllib.loads(SIZES.read_text())
 
 
+def test_command_fails_when_no_size_passes(sizing_tables):
+    cores = str(len(os.sched_getaffinity(0)))
+    result = command("--tables", str(sizing_tables), "--jobs", cores, "--gb", "5")
+    report = result.stdout.split("Refusal checks")[-1]
+    print(report.strip())
+    assert result.returncode == 1
+    assert "no size passes every check" in report and "p2/GB" in report
+    assert "Sizes" in result.stdout and "no total from 5 to 8 uA passes" in result.stdout
+
+
 @pytest.mark.parametrize("option, value", [("--gb", "0"), ("--gb", "-1.1"), ("--pm", "nan"), ("--pm", "sixty")])
 def test_command_refuses_a_bad_target(option, value):
     result = command("--tables", "build/gmid", option, value)

@@ -1,0 +1,382 @@
+NMOS-input op-amp
+=================
+
+opamp_nmos is a two-stage Miller op-amp for a 1.2 V supply and a 5 pF load. An nfet_01v8_lvt pair (M1, M2) drives a pfet_01v8_lvt mirror (M3, M4), a pfet common-source stage (M6) drives the output, and Cc in series with Rz closes the Miller loop between the first-stage output and OUT. The block biases itself: Rref feeds the diode M8 from VDD, and the tail M5 and the output sink M7 mirror M8. There is no bias pin and no power-down.
+
+The schematic is ``cells/opamp_nmos.spice``. It is written by ``tiara.sizing.schematic`` from the sizes in ``cells/opamp_nmos.toml``, and every device is split into the fingers and units that the pair, mirror, fet, mim and resistor generators draw. You instantiate it as any subcircuit::
+
+    .include cells/opamp_nmos.spice
+    xamp vdd 0 inp inn out opamp_nmos
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.2 V
+   * - VSS
+     - supply
+     - 0 V, the only net that taps the substrate
+   * - INP
+     - input
+     - non-inverting input, the gate of M2
+   * - INN
+     - input
+     - inverting input, the gate of M1
+   * - OUT
+     - output
+     - drives 5 pF to ground
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Model
+     - Size (um)
+     - Drawn as
+   * - M1, M2
+     - input pair
+     - nfet_01v8_lvt
+     - 56/3 each
+     - ``pair``, 14 fingers of 4/3 per side
+   * - M3, M4
+     - load mirror
+     - pfet_01v8_lvt
+     - 20/4 each
+     - ``mirror`` 1:1, a unit of two 10/4 fingers
+   * - M6
+     - second stage
+     - pfet_01v8_lvt
+     - 20/1
+     - ``fet``, 8 fingers of 2.5/1
+   * - M8, M5, M7
+     - bias diode, tail, second-stage sink
+     - nfet_01v8_lvt
+     - 8/4, 24/4, 88/4
+     - ``mirror`` 1:3:11, units of two 4/4 fingers
+   * - Cc
+     - Miller capacitor
+     - cap_mim_m3_1
+     - 1.711 pF
+     - ``mim``, 9 units of 9.6 x 9.6, top plate on the Rz side
+   * - Rz
+     - nulling resistor
+     - res_high_po_0p35
+     - 55.8 kohm
+     - ``resistor``, 4 units of 13.065
+   * - Rref
+     - bias reference
+     - res_high_po_0p35
+     - 1.643 Mohm
+     - ``resistor``, 40 units of 40.32
+
+Values of Cc, Rz and Rref are at tt and 27 C. The figures on this page come from ``python -m tiara.sizing opamp_nmos`` at commit 008c4ec, on the tables that ``python -m tiara.sizing.gmid`` made at that commit, as ``make test`` runs both in ``.ci/run``, unless a row names another run.
+
+Operating point at tt_room
+--------------------------
+
+The predicted column is the sizing's operating point. The ngspice column is the schematic in a unity-gain follower at vcm = 0.6 V with the kit's models, as ``tests/test_sizing_design.py`` runs it in ``make test`` at commit 008c4ec (ngspice 45).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Predicted
+     - ngspice
+   * - total supply current (uA)
+     - 7.071
+     - 7.070
+   * - tail current, M5 (uA)
+     - 1.340
+     - 1.340
+   * - gm1 (uS)
+     - 17.84
+     - 17.77
+   * - gm6 (uS)
+     - 70.22
+     - 70.14
+   * - VSG3 (mV)
+     - 496.6
+     - 496.6
+   * - VSG6 (mV)
+     - 504.4
+     - 504.3
+   * - DC gain at 1 Hz (dB)
+     - 70.37
+     - 70.37
+   * - unity-gain frequency (MHz)
+     - 1.458
+     - 1.426
+   * - phase margin (deg)
+     - 72.6
+     - 71.8
+
+The sizing's model of the loop is a nodal analysis of the follower at each frequency, with every transistor's gm, gmb, gds and the nine charge derivatives of BSIM4 (so the drain and source take their shares of the gate charge), the diffusion junctions on each node, and Cc and Rz. ``tests/test_sizing_design.py`` compares it with ngspice at the fifteen locked corners (``make test`` at commit 87efe25). The total agrees within 0.94 percent, the unity-gain frequency reads 2.3 to 6.5 percent high (highest at the cold corners), the phase margin 0.1 to 1.0 deg high, and the DC gain within 0.2 dB except at ff_hot and fs_hot, where it reads 1.42 and 0.70 dB low. The simulated column of the sizing table, from signoff's own runs, comes with the ac bench.
+
+Sizing
+------
+
+``make tables`` runs ngspice once a corner on one thread each (``python -m tiara.sizing.gmid``) and writes ``build/gmid``. For each of the fifteen locked process and temperature corners it sweeps one two-finger device of each drawn finger size (the pair's 4/3, the sinks' 4/4, the load's 8/4, 10/4 and 12/4, and M6's 2.5/1) over the gate, drain and bulk voltages, and keeps the current, gm, gds, gmb, the charge derivatives, the junction capacitances and the threshold of one finger. The resistor and MiM units are measured at every corner with typical, low and high passives. ``build/gmid/summary.csv`` lists VGS, current density, gm/Id, gds/Id and gate capacitance against the inversion level. A run that fails, a missing file or a garbled table stops the sizing with the file's name.
+
+``make sizing`` runs ``python -m tiara.sizing opamp_nmos`` and rewrites ``cells/opamp_nmos.toml``, and ``make cells`` then refreshes the schematic. The command prints its progress and these tables:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Holds
+   * - Sizes
+     - every device with its size and the fingers or units it is drawn as
+   * - Predicted figures
+     - total, gm1, gm6, GB, p2/GB, phase margin, DC gain, VSG3, VSG6, and VDS1 and VDS5 at the worst grid point with the point, at each locked corner
+   * - Placement
+     - T_min, T_max, the corner that sets T_max, the design's total, and each crossing with its ratio, total, GB, phase margin and state
+   * - Doubled tail
+     - the total at each locked corner with the M5 to M8 ratio doubled
+
+It exits 0 when the design passes every refusal check, 1 when no size does (it then prints the size with the largest least margin and each check that it misses), and 2 on bad input: a target of zero or below, a missing table folder, or a missing or garbled table.
+
+For one tt_room total the sizes are set in this order. Rref sets the total, with the M5 to M8 ratio of 3 and an M7 ratio of 10 or 11. The pair (12 to 18 fingers, W/L 16 to 24) and the load mirror (16, 20 or 24 um at L = 4) are chosen together for the largest least margin of VSG3, VDS1 and VDS5. M6 is the widest of 6 to 10 fingers that keeps VSG6 at 5 UT and the gain at 61 dB or more at every locked corner, because a wider M6 raises p2 at the cold corners where p2/GB binds and lowers VSD4 at the hot fast ones. Cc is the largest 9-unit MiM that keeps the predicted unity-gain frequency at the design margin, and Rz is (1/gm6)(1 + CL/Cc) at tt_room, which puts the zero on the second pole.
+
+.. list-table:: Refusal checks, at every locked corner
+   :header-rows: 1
+
+   * - Check
+     - Limit
+   * - p2 / GB, p2 = gm6 Cc / (2 pi (C1 Cc + C1 CL' + Cc CL')), GB the predicted unity-gain frequency
+     - 1.2 or more
+   * - VDS1 and VDS5 at the worst of the 35 grid points
+     - 80 mV or more
+   * - VSG3 and VSG6 without a shift
+     - 5 UT or more
+   * - total supply current
+     - 8 uA or less
+
+C1 is the gate of M6 with the drains of M2 and M4, and CL' is the load with the drains of M6 and M7 and the gate of M1. The grid points move each gate by its shift as the tid bench does, an nfet's inner gate dVn below its node and a pfet's dVp above it. While the total is scanned, VDS1 and VDS5 are taken at the grid's two extreme points (-100 mV with +100 mV, and +50 mV with no pfet shift), and the design point is checked on all 35.
+
+The design margins are a unity-gain frequency of 1.1 MHz, a phase margin of 60 deg and a DC gain of 61 dB at every locked corner. The gain margin is 1 dB over the row, which covers the 0.7 dB that the model reads below ngspice at fs_hot, where the gain is least. The rows at the crossings are 1 MHz and 55 deg.
+
+Design point
+------------
+
+The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps, each total sized twice: once with Cc for the locked corners alone, and once with the smaller Cc that also holds 1 MHz at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Value
+     - What sets it
+   * - T_min
+     - 7.060 uA
+     - p2/GB at ff_cold, 1.200. No total up to 8 uA meets the crossing rows, because the Cc that holds 1 MHz at the slow and hot crossings at 1.08 V takes p2/GB to 0.86 to 0.98, so T_min is taken on the locked corners alone.
+   * - T_max
+     - 7.081 uA
+     - fs_hot at 1.32 V with the section's resistance, ratio 1.130. The 25 crossings whose ratio takes T_min over 8 uA are left out.
+   * - design total
+     - 7.071 uA at tt_room
+     - the geometric mean of T_min and T_max
+   * - least margins
+     - p2/GB 1.200 at ff_cold (+0.0 %), DC gain 61.05 dB at fs_hot (+0.1 %), GB 1.106 MHz at fs_hot (+0.6 %), total 7.521 uA at sf_hot (+6.0 %)
+     - the design sits between the second pole at the cold corners and the current at 1.32 V
+
+.. list-table:: Predicted figures at the locked corners (VDS1 and VDS5 at the worst grid point)
+   :header-rows: 1
+
+   * - Corner
+     - Total (uA)
+     - GB (MHz)
+     - p2/GB
+     - PM (deg)
+     - Gain (dB)
+     - VSG3 (mV)
+     - VSG6 (mV)
+     - VDS1 (mV)
+     - VDS5 (mV)
+   * - tt_cold
+     - 6.762
+     - 1.696
+     - 1.229
+     - 75.7
+     - 69.6
+     - 617
+     - 624
+     - 244
+     - 111
+   * - tt_room
+     - 7.070
+     - 1.458
+     - 1.282
+     - 72.6
+     - 70.4
+     - 497
+     - 504
+     - 316
+     - 159
+   * - tt_hot
+     - 7.266
+     - 1.218
+     - 1.361
+     - 70.4
+     - 69.5
+     - 327
+     - 341
+     - 420
+     - 225
+   * - ss_cold
+     - 6.759
+     - 1.675
+     - 1.264
+     - 75.5
+     - 69.4
+     - 698
+     - 711
+     - 181
+     - 94
+   * - ss_room
+     - 7.086
+     - 1.474
+     - 1.289
+     - 72.3
+     - 70.4
+     - 577
+     - 591
+     - 253
+     - 142
+   * - ss_hot
+     - 7.299
+     - 1.221
+     - 1.382
+     - 70.2
+     - 70.6
+     - 408
+     - 428
+     - 357
+     - 208
+   * - ff_cold
+     - 6.749
+     - 1.699
+     - 1.200
+     - 75.6
+     - 69.7
+     - 537
+     - 537
+     - 307
+     - 129
+   * - ff_room
+     - 7.041
+     - 1.478
+     - 1.238
+     - 72.4
+     - 70.2
+     - 416
+     - 418
+     - 379
+     - 177
+   * - ff_hot
+     - 7.222
+     - 1.194
+     - 1.360
+     - 70.8
+     - 65.4
+     - 247
+     - 254
+     - 483
+     - 243
+   * - sf_cold
+     - 7.046
+     - 1.830
+     - 1.215
+     - 78.1
+     - 68.8
+     - 754
+     - 768
+     - 88
+     - 132
+   * - sf_room
+     - 7.342
+     - 1.583
+     - 1.261
+     - 75.0
+     - 70.1
+     - 633
+     - 648
+     - 160
+     - 180
+   * - sf_hot
+     - 7.521
+     - 1.293
+     - 1.365
+     - 72.7
+     - 70.6
+     - 463
+     - 484
+     - 263
+     - 246
+   * - fs_cold
+     - 6.477
+     - 1.538
+     - 1.245
+     - 72.4
+     - 69.8
+     - 476
+     - 476
+     - 405
+     - 91
+   * - fs_room
+     - 6.800
+     - 1.370
+     - 1.260
+     - 69.4
+     - 69.8
+     - 356
+     - 357
+     - 478
+     - 139
+   * - fs_hot
+     - 7.013
+     - 1.106
+     - 1.393
+     - 68.6
+     - 61.0
+     - 188
+     - 194
+     - 581
+     - 205
+
+VDS1 is least at -100 mV with +100 mV and VDS5 at +50 mV at every corner. ``tests/test_sizing_design.py`` runs the schematic with a gate-series source on every fet at the two headroom points of the plan. At fs_cold with +50 mV the predicted VDS5 is 91.9 mV and ngspice reads 91.9 mV. At sf_cold with -100 and +100 mV the predicted VDS1 is 88.1 mV and ngspice reads 88.5 mV.
+
+Crossings and the doubled tail
+------------------------------
+
+The crossings of the plan are predicted at the design point. These miss a row and stand in ``signoff/pending`` under ``sizing:opamp_nmos`` until the crossing runs of ``make crossings`` replace the prediction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Predicted figure
+     - Row
+   * - ss, sf, fs and tt at 125 C, 1.08 V, high resistance and capacitance
+     - GB 0.853, 0.901, 0.769 and 0.853 MHz
+     - 1 MHz
+   * - ss at 27 C, 1.2 V, low resistance
+     - 8.222 uA
+     - 8 uA
+   * - 1.32 V with the section's resistance, at tt_room, tt_hot, ss_room, ss_hot, ff_room, ff_hot and at sf at every temperature
+     - 8.049 to 8.504 uA (sf_hot)
+     - 8 uA
+   * - 1.32 V with low resistance, at every corner
+     - 8.756 (fs_cold) to 9.869 uA (sf_hot)
+     - 8 uA
+
+The crossings at 1.08 V and -40 C, ff at 125 C and 1.08 V with low passives, ff at 27 C with high passives, and 1.32 V with the section's resistance at the cold corners and at fs meet every row.
+
+With the M5 to M8 ratio doubled the total reads 7.643 uA at fs_cold, 7.979 to 7.991 uA at tt_cold, ss_cold and ff_cold, and 8.067 to 8.966 uA at the other eleven locked corners, highest at sf_hot. The supply_current row therefore catches that fault at eleven corners, and the tail_current row of the ac bench catches it at all of them.

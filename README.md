@@ -15,6 +15,8 @@ Every layout is drawn by the project's own Python generators (gdstk) and netlist
 
 Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`, and that configuration ends `SIGNOFF PASS`. Its benches measure pair offset, mirror ratio, MiM capacitance and resistance, and the `vth_shift` command bench proves on fet_n and fet_p that a gate-series source is the same threshold shift as the kit's delvto. The netlist reader behind it (`tiara.tid.reader`) puts a gate-series source on every fet of an extracted netlist, for the op-amps' threshold-shift grid.
 
+The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of the kit's lvt devices at every locked corner. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice` from the chosen sizes in `cells/opamp_nmos.toml`. The schematic is not under sign-off yet.
+
 The open items, with their reasons, are listed in `signoff/pending`.
 
 ## Set-up and use
@@ -25,10 +27,12 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 |---|---|
 | `make test` | installs the Python dependencies (gdstk, jinja2, numpy, scipy, klayout, pytest) and runs the tests |
 | `make` | builds every layout and netlist under `build/` from source and runs `signoff run` on each configuration in `signoff/` |
+| `make tables` | writes the gm/Id and passive tables of every corner to `build/gmid` (ngspice, one run a corner) |
+| `make sizing` | sizes the NMOS-input op-amp from those tables, prints its predicted figures at every corner and rewrites `cells/opamp_nmos.toml` |
 
 Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff/pending` also lists the op-amp rows, which stay open until those blocks are built.
 
-`make cells` copies the netlists of a fresh build into `cells/`, where they are committed. Sign-off compares the two copies.
+`make cells` copies the netlists of a fresh build into `cells/`, where they are committed. Sign-off compares the two copies. After `make sizing`, run `make cells` to write the op-amp's schematic from its new sizes.
 
 ## Layout
 
@@ -39,10 +43,11 @@ Sign-off compares the locked specification in `signoff/` with the one in `../sha
 | `tiara/netlist/` | the subcircuit writer and its jinja2 template |
 | `tiara/build.py` | the list of cells and their parameters |
 | `tiara/tid/` | the netlist reader and the vth_shift command bench |
-| `benches/` | ngspice testbenches and the vth_shift deck template |
-| `cells/` | generated netlists, committed |
+| `tiara/sizing/` | gm/Id characterisation, the op-amp's operating point and loop model, the sizing command and the schematic writer |
+| `benches/` | ngspice testbenches, and the vth_shift and gm/Id deck templates |
+| `cells/` | generated netlists and the op-amp's sizes, committed |
 | `signoff/` | sign-off configurations, the locked specification and `pending` |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 
-The guides in `doc/` give the generators' parameters and ports (Primitives) and the threshold-shift method (Threshold-shift method).
+The guides in `doc/` give the generators' parameters and ports (Primitives), the threshold-shift method (Threshold-shift method) and the NMOS-input op-amp with its sizing (NMOS-input op-amp).
