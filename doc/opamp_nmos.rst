@@ -166,7 +166,7 @@ The design margins are a unity-gain frequency of 1.1 MHz, a phase margin of 60 d
 Design point
 ------------
 
-The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps, each total sized twice: once with Cc for the locked corners alone, and once with the smaller Cc that also holds 1 MHz at every crossing.
+The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps, each total sized twice: once with Cc for the locked corners alone, and once with the smaller Cc that also holds 1 MHz at every crossing. The second-stage ratio, the pair and the load are chosen once at 7.0 uA for the scan (11 Iref, 14 fingers and 20 um), and the pair and load are chosen again at the design point.
 
 .. list-table::
    :header-rows: 1

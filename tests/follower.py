@@ -58,6 +58,7 @@ def run(folder, corner, netlist_text, cell="opamp_nmos", devices=()):
     netlist = folder / f"{cell}.spice"
     netlist.write_text(netlist_text)
     probes = [f"let node = v(xdut.{node})\necho \"value v_{node} $&node\"" for node in NODES]
+    probes.append("let node = v(out)\necho \"value v_out $&node\"")
     for instance, model, quantity in devices:
         probes.append(f"let device = @m.xdut.{instance}.m{model}[{quantity}]\n"
                       f"echo \"value {instance}_{quantity} $&device\"")

@@ -103,11 +103,13 @@ def test_operating_point_and_loop_against_ngspice(design, tmp_path):
     # compare each kind of predicted figure
     vsg3 = corner.vdd - values["v_n1"]
     vsg6 = corner.vdd - values["v_out1"]
+    offset = values["v_out"] - corner.params["vcm"]
     print(f"tt_room total {point.total * 1e6:.4f} / {values['total'] * 1e6:.4f} uA, "
           f"tail {point.tail * 1e6:.4f} / {values['xm5_id'] * 1e6:.4f} uA, "
           f"gm1 {point.devices['M1'].gm * 1e6:.3f} / {values['xm1_gm'] * 1e6:.3f} uS, "
           f"gm6 {point.devices['M6'].gm * 1e6:.3f} / {values['xm6_gm'] * 1e6:.3f} uS, "
-          f"VSG3 {point.vsg3 * 1e3:.1f} / {vsg3 * 1e3:.1f} mV, VSG6 {point.vsg6 * 1e3:.1f} / {vsg6 * 1e3:.1f} mV")
+          f"VSG3 {point.vsg3 * 1e3:.1f} / {vsg3 * 1e3:.1f} mV, VSG6 {point.vsg6 * 1e3:.1f} / {vsg6 * 1e3:.1f} mV, "
+          f"offset {point.offset * 1e3:+.3f} / {offset * 1e3:+.3f} mV")
     print(f"tt_room gain {figures.gain:.2f} / {values['gain']:.2f} dB, GB {figures.gb / 1e6:.4f} / "
           f"{values['unity'] / 1e6:.4f} MHz, phase margin {figures.pm:.2f} / {values['phase_margin']:.2f} deg")
     assert point.total == pytest.approx(values["total"], rel=0.01)
@@ -115,6 +117,7 @@ def test_operating_point_and_loop_against_ngspice(design, tmp_path):
     assert point.devices["M1"].gm == pytest.approx(values["xm1_gm"], rel=0.03)
     assert point.devices["M6"].gm == pytest.approx(values["xm6_gm"], rel=0.03)
     assert abs(point.vsg3 - vsg3) < 0.005 and abs(point.vsg6 - vsg6) < 0.005
+    assert abs(point.offset - offset) < 0.05e-3
     assert abs(figures.gain - values["gain"]) < 1.5
     assert figures.gb == pytest.approx(values["unity"], rel=0.08)
     assert abs(figures.pm - values["phase_margin"]) < 3

@@ -276,9 +276,6 @@ class ScanPoint:
     def meets(self, with_rows):
         return self.meets_rows if with_rows else self.meets_locked
 
-    def miss(self, with_rows):
-        return self.miss_rows if with_rows else self.miss_locked
-
 
 @dataclass
 class Search:
