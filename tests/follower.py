@@ -1,10 +1,10 @@
 """Unity-gain follower runs of an op-amp schematic in ngspice."""
 
 import re
-import subprocess
 
 from tiara.sizing import spice
 from tiara.tid import reader
+from tiara.tid.ngspice import echoed
 
 DECK = """follower of {cell} at {corner}
 {models}
@@ -66,13 +66,10 @@ def run(folder, corner, netlist_text, cell="opamp_nmos", devices=()):
     deck.write_text(DECK.format(cell=cell, corner=corner.name, models="\n".join(spice.model_lines(corner.process, corner.passives)),
                                 temp=corner.temp, netlist=netlist, vdd=corner.vdd, vcm=corner.params["vcm"],
                                 cload=corner.params["cload"], probes="\n".join(probes)))
-    (folder / ".spiceinit").write_text(spice.STARTUP)
-    print(f"running ngspice follower at {corner.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    (folder / "follower.log").write_text(log)
-    if result.returncode or re.search(r"^\s*error|failed", log, re.I | re.M):
-        raise AssertionError(f"ngspice follower failed at {corner.name}:\n{log[-2000:]}")
-    values = {match.group(1): float(match.group(2)) for match in re.finditer(r"^value (\S+) (\S+)$", log, re.M)}
+    log = spice.run(deck, folder / "follower.log")
+    values = echoed(log, "value")
+    missing = [name for name in ("total", "gain", "unity", "phase_unity") if name not in values]
+    if missing:
+        raise AssertionError(f"the follower at {corner.name} printed no {', '.join(missing)}")
     values["phase_margin"] = 180 + values["phase_unity"]
     return values

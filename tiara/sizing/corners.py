@@ -27,11 +27,16 @@ class Corner:
 
     @property
     def thermal_voltage(self):
-        return 8.617333e-5 * (self.temp + 273.15)
+        return thermal_voltage(self.temp)
 
     @property
     def table_key(self):
         return f"{self.process}_{format_temp(self.temp)}"
+
+
+def thermal_voltage(temp):
+    """kT/q in V at a temperature in C."""
+    return 8.617333e-5 * (temp + 273.15)
 
 
 def format_temp(temp):

@@ -14,7 +14,7 @@ import numpy as np
 
 from tiara import kit
 from tiara.sizing import spice
-from tiara.sizing.corners import format_temp
+from tiara.sizing.corners import format_temp, thermal_voltage
 from tiara.tid.ngspice import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -249,7 +249,7 @@ def write_summary(out, geometries=GEOMETRIES):
         for process in spice.PROCESSES:
             for temp in TEMPS:
                 table = tables.fets(process, temp)
-                thermal = 8.617333e-5 * (temp + 273.15)
+                thermal = thermal_voltage(temp)
                 for geometry in geometries:
                     for row in summary_rows(table, geometry, thermal):
                         writer.writerow([f"{process}_{format_temp(temp)}", geometry.model, geometry.w, geometry.l, 0.6,

@@ -1,7 +1,5 @@
 """Schematic writer of the NMOS-input op-amp."""
 
-import argparse
-import sys
 from dataclasses import asdict
 from pathlib import Path
 
@@ -11,7 +9,6 @@ from tiara.layout.mirror import mirror
 from tiara.layout.pair import pair
 from tiara.layout.resistor import resistor
 from tiara.netlist import Device, Subcircuit
-from tiara.sizing import sizes as sizing_sizes
 from tiara.sizing.sizes import PAIR, SINK, STAGE
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -58,28 +55,3 @@ def opamp_nmos(sizes, name="opamp_nmos"):
     devices += place(cell, ["VDD", "BIAS", "VSS"], string_names(sizes.rref_count, "RR"), "RR_")
 
     return Subcircuit(name, PORTS, devices, generator="tiara.sizing.schematic", parameters=asdict(sizes))
-
-
-def write(sizes_path, out):
-    subcircuit = opamp_nmos(sizing_sizes.read(sizes_path))
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(subcircuit.render())
-    return out
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sizes", default=str(SIZES), help="sizes file")
-    parser.add_argument("--out", default="build/cells/opamp_nmos.spice", help="netlist to write")
-    args = parser.parse_args(argv)
-    try:
-        print(f"wrote {write(args.sizes, args.out)}")
-    except (sizing_sizes.SizesError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
