@@ -1,9 +1,9 @@
 # tiara-pairs build and sign-off
 
 PYTHON ?= python3
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml
 
-.PHONY: all build cells signoff tables sizing test install clean
+.PHONY: all build cells schematic signoff tables sizing simulated bode test install clean
 
 all: signoff
 
@@ -23,12 +23,27 @@ sizing: tables
 cells: build
 	cp build/cells/*.spice cells/
 
+# rewrite the op-amp schematic from its sizes
+schematic:
+	$(PYTHON) -m tiara.build --out build opamp_nmos
+	cp build/cells/opamp_nmos.spice cells/
+
+# compare predicted and simulated figures
+simulated:
+	signoff sim signoff/opamp_nmos.toml ac --schematic
+	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --simulated
+
 # run the whole sign-off on each configuration
 signoff: build
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# plot the loop at tt_room and fs_hot
+bode:
+	signoff sim signoff/opamp_nmos.toml ac --schematic --corner tt_room,fs_hot
+	$(PYTHON) -m tiara.views.bode doc/opamp_nmos_bode.png build/signoff/opamp_nmos.sim.ac/spec/ac tt_room fs_hot
 
 install:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt

@@ -76,3 +76,28 @@ def read_printed(path, names):
     if missing:
         raise ResultError(f"{path}: nothing printed for {', '.join(missing)}")
     return found
+
+
+def read_corner_values(path, row):
+    """One row of a spec/values.csv as a map of each corner to its value; a corner given twice fails."""
+    lines = _text(path).splitlines()
+    if not lines:
+        raise ResultError(f"{path}: empty")
+    try:
+        table = list(csv.reader(lines, strict=True))
+    except csv.Error as error:
+        raise ResultError(f"{path}: {error}") from None
+    if table[0] != VALUES_HEADER:
+        raise ResultError(f"{path}: header {table[0]}, expected {VALUES_HEADER}")
+    values = {}
+    for number, fields in enumerate(table[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise ResultError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
+        if fields[0] != row:
+            continue
+        if fields[1] in values:
+            raise ResultError(f"{path}:{number}: row {row} has a second value at {fields[1]}")
+        values[fields[1]] = _number(fields[2], f"{path}:{number}")
+    if not values:
+        raise ResultError(f"{path}: no values of row {row}")
+    return values

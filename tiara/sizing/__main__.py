@@ -5,6 +5,7 @@ import math
 import os
 import sys
 
+from tiara.sizing import compare
 from tiara.sizing import corners as corner_list
 from tiara.sizing import design as sizing
 from tiara.sizing import evaluate, sizes as sizes_file
@@ -15,6 +16,7 @@ from tiara.sizing.tables import TableError, Tables
 from tiara.sizing.sizes import PAIR, SINK, STAGE
 
 BLOCKS = ("opamp_nmos",)
+SIM_VALUES = "build/signoff/{block}.sim.ac/spec/values.csv"
 
 
 def positive(text):
@@ -122,6 +124,43 @@ def report(result, tables):
     return design
 
 
+def print_tail_window(tails):
+    """Print the tail_current row's window; False when no window catches a doubled tail."""
+    try:
+        low, high = evaluate.tail_window(tails)
+    except DesignError as error:
+        print(f"\ntail_current row: no window, because {error}")
+        return False
+    least, most = min(tails.values()), max(tails.values())
+    print(f"\ntail_current row: {low * 1e6:.2f} to {high * 1e6:.2f} uA, from the predicted {least * 1e6:.3f} to "
+          f"{most * 1e6:.3f} uA widened by {evaluate.TAIL_MARGIN:.0%}; a doubled tail reads {2 * least * 1e6:.3f} uA "
+          f"or more")
+    return True
+
+
+def simulated(args):
+    """Committed sizes, predicted against a signoff sim run of the ac bench."""
+    tables = Tables(args.tables)
+    locked = corner_list.locked(args.block)
+    sizes = sizes_file.read(args.sizes)
+    path = args.simulated
+    print(f"{args.block}: {args.sizes} predicted from {args.tables}, simulated in {path}")
+    comparisons = compare.compare(tables, sizes, locked, path)
+
+    print("\nPredicted against simulated figures at the locked corners")
+    print_table(compare.HEADER, compare.table_rows(comparisons))
+    windowed = print_tail_window({item.corner: item.predicted["tail"] for item in comparisons})
+
+    ratios = [item.gb_ratio for item in comparisons]
+    print(f"\nGB predicted over simulated: {min(ratios):.3f} to {max(ratios):.3f}, "
+          f"allowed {1 / compare.GB_FACTOR:.3f} to {compare.GB_FACTOR:.3f}")
+    misses = compare.gb_misses(comparisons)
+    for item in misses:
+        print(f"  GB outside the factor at {item.corner}: predicted {item.predicted['gb'] / 1e6:.3f} MHz, "
+              f"simulated {item.simulated['gb'] / 1e6:.3f} MHz")
+    return 1 if misses or not windowed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tiara.sizing", description=__doc__)
     parser.add_argument("block", choices=BLOCKS)
@@ -130,9 +169,23 @@ def main(argv=None):
     parser.add_argument("--write", help="write the chosen sizes to this file")
     parser.add_argument("--gb", type=positive, default=evaluate.MARGIN_GB / 1e6, help="GB margin at the locked corners, MHz")
     parser.add_argument("--pm", type=positive, default=evaluate.MARGIN_PM, help="phase margin at the locked corners, deg")
+    parser.add_argument("--simulated", nargs="?", const="", metavar="VALUES",
+                        help="compare the committed sizes with the spec/values.csv of signoff sim (default "
+                             f"{SIM_VALUES.format(block='BLOCK')}) instead of sizing")
+    parser.add_argument("--sizes", default="cells/{block}.toml", help="sizes that --simulated predicts")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error(f"--jobs {args.jobs} must be 1 or more")
+    if args.simulated is not None:
+        if args.write:
+            parser.error("--write sizes the block and cannot go with --simulated")
+        args.simulated = args.simulated or SIM_VALUES.format(block=args.block)
+        args.sizes = args.sizes.format(block=args.block)
+        try:
+            return simulated(args)
+        except (TableError, CornerError, DesignError, sizes_file.SizesError, compare.CompareError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
     targets = sizing.Targets(gb=args.gb * 1e6, pm=args.pm)
 
     try:
@@ -148,6 +201,7 @@ def main(argv=None):
         result = sizing.search(tables, locked, crossings, grid, progress=lambda text: print(text, flush=True),
                                jobs=args.jobs, targets=targets)
         design = report(result, tables)
+        windowed = print_tail_window({item.corner.name: item.point.tail for item in design.locked})
     except (TableError, CornerError, DesignError, PlacementError, sizing.SizingError, sizes_file.SizesError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -167,7 +221,7 @@ def main(argv=None):
     if args.write:
         sizes_file.write(args.write, design.sizes, f"{args.block} sizes")
         print(f"\nwrote {args.write}")
-    return 0 if design.passed else 1
+    return 0 if design.passed and windowed else 1
 
 
 if __name__ == "__main__":

@@ -20,6 +20,13 @@ ROW_GB, ROW_PM = 1.0e6, 55.0
 
 SWEEP = dict(start=1.0, stop=1e9, points_per_decade=10)
 
+# tail_current row
+# The window is the predicted spread of the locked corners widened by 15 percent. That holds the
+# 3-sigma mismatch of the M8 to M5 mirror (about 10 percent) and the model's 1 percent against
+# ngspice, and leaves a doubled tail ratio well above the top at every corner.
+TAIL_MARGIN = 0.15
+TAIL_STEP = 0.01e-6
+
 
 @dataclass(frozen=True)
 class Check:
@@ -196,3 +203,22 @@ def goals(figures, gb, pm, gain=None):
 
 def least(items):
     return worst(items, lambda item: item.margin)
+
+
+def tail_window(tails):
+    """Bounds of the tail_current row from the predicted tail current at each locked corner.
+
+    Fails when a doubled tail ratio at the corner of least current would still fall inside.
+    """
+    if not tails:
+        raise DesignError("no tail current to bound")
+    for name, value in tails.items():
+        if not math.isfinite(value) or value <= 0:
+            raise DesignError(f"{name}: tail current {value!r} is not above zero")
+    low = math.floor(min(tails.values()) * (1 - TAIL_MARGIN) / TAIL_STEP) * TAIL_STEP
+    high = math.ceil(max(tails.values()) * (1 + TAIL_MARGIN) / TAIL_STEP) * TAIL_STEP
+    least = min(tails, key=lambda name: (tails[name], name))
+    if 2 * tails[least] <= high:
+        raise DesignError(f"a doubled tail at {least} ({2 * tails[least] * 1e6:.3f} uA) stays inside the window "
+                          f"of {low * 1e6:.2f} to {high * 1e6:.2f} uA")
+    return round(low, 12), round(high, 12)
