@@ -3,7 +3,7 @@ Design review
 
 Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
 
-At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, and the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``). The op-amp's benches, its layout, the PMOS-input dual and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit 008c4ec (the NMOS-input op-amp page).
+At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac bench on the schematic. The op-amp's offset, tid and tran benches, its layout, the PMOS-input dual and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit 008c4ec (the NMOS-input op-amp page).
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - A load mirror held at gm3/gm1 = 0.35 for offset caps gm6 near 2.3 gm1 through the systematic-offset rule. The second pole then falls to about 0.56 GB and the phase margin reads 41 to 52 deg at tt_room, under the 55 deg row.
      - high
      - gm6 is sized first, for p2 of at least 1.2 GB (gm6 of 5 gm1 or more). The load mirror runs near weak inversion (gm3/gm1 about 0.6) and gets its matching from 80 to 100 um2 of gate per side. The phase budget counts the mirror doublet and the spread of Rz against 1/gm6.
-     - The p2/GB column of ``python -m tiara.sizing opamp_nmos`` and its refusal check of 1.2 at every locked corner: 1.200 (ff_cold) to 1.393 (fs_hot), with a predicted phase margin of 68.6 to 78.1 deg. ``tests/test_sizing_design.py`` compares the predicted phase margin with ngspice at the fifteen corners (within 1.0 deg). Planned: the phase_margin row of the ac bench (schematic in release 0.2, extracted in release 0.3).
+     - The p2/GB column of ``python -m tiara.sizing opamp_nmos`` and its refusal check of 1.2 at every locked corner: 1.200 (ff_cold) to 1.393 (fs_hot), with a predicted phase margin of 68.6 to 78.1 deg. ``tests/test_sizing_design.py`` compares the predicted phase margin with ngspice at the fifteen corners (within 1.0 deg). The phase_margin/schematic row reads 68.1 (fs_hot) to 77.3 deg (sf_cold) in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961. Planned: the extracted row (release 0.3).
    * - 2
      - At sf_cold, an nfet shift of -100 mV together with a pfet shift of +100 mV raises the tail node and lowers the first-stage output by 100 mV each. With VSG3 near 0.9 V, VDS1 is left at 7 to 46 mV and the gain drops to 26 dB, against the 50 dB grid row.
      - high
@@ -46,7 +46,7 @@ Findings of the first review
      - With the earlier typical total of 6.3 uA, a doubled tail draws 17 Iref, 7.65 uA at tt_room. Because the corners move the healthy total by only -8 to +6 percent, the fault crossed 8 uA only at sf_hot and by about 1 percent, so a 1.3 percent lower Iref would hide it.
      - medium
      - Iref is raised to about 0.49 uA, for 6.9 uA typical and about 7.3 uA at the worst corner, so the doubled tail reads about 8.3 uA already at tt_room. The sizing script prints the doubled-tail total at every corner.
-     - The doubled-tail table of the sizing command at every locked corner: 7.643 uA at fs_cold, 7.979 to 7.991 uA at tt_cold, ss_cold and ff_cold, and 8.067 to 8.966 uA at the other eleven. The test at tt_room was dropped by finding 13. Planned: the tail_double fault against the tail_current row (release 0.2 on the schematic).
+     - The doubled-tail table of the sizing command at every locked corner: 7.643 uA at fs_cold, 7.979 to 7.991 uA at tt_cold, ss_cold and ff_cold, and 8.067 to 8.966 uA at the other eleven. The test at tt_room was dropped by finding 13. The tail_double fault is caught by tail_current/schematic (2.381 to 2.886 uA against 1.00 to 1.68 uA) and by supply_current/schematic (over 8 uA at twelve corners, 8.906 uA at sf_hot) in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961.
    * - 7
      - A res_high_po_0p35 string of 200.0 kohm at tt_room reads 187.9 kohm at ss_cold and 219.6 kohm at ff_hot, a spread of 1.168. The former window of 185 to 215 kohm allows only 1.162, so no string could pass at both ends.
      - medium
@@ -81,7 +81,7 @@ Findings 10 to 14 were raised against the supply and resistor window, and findin
      - At a tt_room total of 5.8 uA a doubled tail reads at most 7.45 uA at sf_hot, under the 8 uA row, and a trial with Rz on p2 kept 55.9 deg of phase margin with the tail doubled, so the fault escaped every named row.
      - high
      - The ac bench prints tail_current, the drain current of M5, and a row of the project's own holds it within a window from the sizing code. supply_current is a second entry only where the doubled total passes 8 uA at a locked corner.
-     - The doubled-tail table of the sizing command (over 8 uA at eleven of fifteen corners at the design point, 8.966 uA at sf_hot). Planned: the tail_double fault against tail_current/schematic (release 0.2).
+     - The doubled-tail table of the sizing command (over 8 uA at eleven of fifteen corners at the design point, 8.966 uA at sf_hot). The tail_double fault against tail_current/schematic reads 2.381 to 2.886 uA at every corner, and its second entry against supply_current/schematic reads over 8 uA at twelve, in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961. Planned: the extracted rows (release 0.3).
    * - 11
      - GB falls by 22 to 24 percent from -40 to 125 C in weak inversion, and a trial met 1 MHz at every slow and cold crossing but read 0.87 to 0.93 MHz at 125 C with 1.08 V and high passives, a crossing that was not on the list.
      - high
@@ -101,7 +101,7 @@ Findings 10 to 14 were raised against the supply and resistor window, and findin
      - The trial op-amp spread about 1 percent more than the bias branch alone, and a doubled tail added 1.205 times rather than 17/14, so a total said to hold every crossing read 8.04 uA.
      - low
      - The sizing takes each crossing's ratio from the op-amp's own totals.
-     - The placement ratios come from the predicted op-amp totals at T_min, which ``tests/test_sizing_design.py`` compares with ngspice at the fifteen locked corners (within 0.94 percent). Planned: the simulated column from signoff's runs.
+     - The placement ratios come from the predicted op-amp totals at T_min, which ``tests/test_sizing_design.py`` compares with ngspice at the fifteen locked corners (within 0.94 percent). ``python -m tiara.sizing opamp_nmos --simulated`` sets the prediction against signoff's runs at commit 02e5961, where the totals agree within 0.95 percent.
    * - 15
      - The plan's pair of W/L 5 with its 20/4 mirror left 57 mV across the tail at fs_cold with +50 mV, because fs is the slow corner of nfet_01v8_lvt.
      - high
@@ -111,7 +111,7 @@ Findings 10 to 14 were raised against the supply and resistor window, and findin
      - A 60/2 load mirror read VSG3 of 75 to 82 mV at fs_hot and put VSD4 = VSG6 at 49 mV, so the loop gain fell to 35.7 dB and the offset rose to 11.8 mV.
      - high
      - The load stays at W/L 5 and the sizing code checks VSG3 and VSG6 of 5 UT at every corner.
-     - The VSG3 and VSG6 checks of the sizing command: 188 and 194 mV at fs_hot against 171.5 mV. M6 is also held to a predicted gain of 61 dB, which it meets with 61.05 dB at fs_hot. Planned: the dc_gain row of the ac bench at fs_hot and ff_hot.
+     - The VSG3 and VSG6 checks of the sizing command: 188 and 194 mV at fs_hot against 171.5 mV. M6 is also held to a predicted gain of 61 dB, which it meets with 61.05 dB at fs_hot. The dc_gain/schematic row reads 61.7 dB at fs_hot and 66.8 dB at ff_hot in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961.
    * - 17
      - M6 at M4's density and length put 1.72 pF on the first-stage output, and no Rz from 30 to 90 kohm reached 55 deg. The simple form gm6/(2 pi CL) had read the second pole twice too high.
      - high

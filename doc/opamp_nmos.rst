@@ -118,7 +118,110 @@ The predicted column is the sizing's operating point. The ngspice column is the 
      - 72.6
      - 71.8
 
-The sizing's model of the loop is a nodal analysis of the follower at each frequency, with every transistor's gm, gmb, gds and the nine charge derivatives of BSIM4 (so the drain and source take their shares of the gate charge), the diffusion junctions on each node, and Cc and Rz. ``tests/test_sizing_design.py`` compares it with ngspice at the fifteen locked corners (``make test`` at commit 87efe25). The total agrees within 0.94 percent, the unity-gain frequency reads 2.3 to 6.5 percent high (highest at the cold corners), the phase margin 0.1 to 1.0 deg high, and the DC gain within 0.2 dB except at ff_hot and fs_hot, where it reads 1.42 and 0.70 dB low. The simulated column of the sizing table, from signoff's own runs, comes with the ac bench.
+The sizing's model of the loop is a nodal analysis of the follower at each frequency, with every transistor's gm, gmb, gds and the nine charge derivatives of BSIM4 (so the drain and source take their shares of the gate charge), the diffusion junctions on each node, and Cc and Rz. ``tests/test_sizing_design.py`` compares it with ngspice at the fifteen locked corners (``make test`` at commit 87efe25). The total agrees within 0.94 percent, the unity-gain frequency reads 2.3 to 6.5 percent high (highest at the cold corners), the phase margin 0.1 to 1.0 deg high, and the DC gain within 0.2 dB except at ff_hot and fs_hot, where it reads 1.42 and 0.70 dB low. The predicted against simulated table below sets the prediction against signoff's own runs.
+
+Sign-off on the schematic
+-------------------------
+
+``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives.
+
+The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, and runs one ngspice process a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Analysis
+     - Unit
+   * - supply_current
+     - operating point, current drawn from vdd
+     - uA
+   * - tail_current
+     - operating point, drain current of M5
+     - uA
+   * - dc_gain
+     - loop gain at 1 Hz, through a 0 V AC probe in the feedback wire at INN
+     - dB
+   * - unity_gain_freq
+     - first fall of the loop gain through 0 dB
+     - MHz
+   * - phase_margin
+     - 180 deg plus the loop phase at that frequency
+     - deg
+   * - psrr_1k
+     - AC on vdd, the follower's output referred to the input at 1 kHz
+     - dB
+   * - input_noise_10k
+     - noise at OUT referred to INP, at 10 kHz
+     - nV/rtHz
+
+The tail_current row is the project's own. Its window of 1.00 to 1.68 uA is the tail current that ``python -m tiara.sizing opamp_nmos`` predicts at the locked corners (1.187 to 1.459 uA), widened by 15 percent. That margin holds the 3-sigma mismatch of the M8 to M5 mirror (about 10 percent) and the model's 1 percent against ngspice, and a doubled tail ratio still reads 2.375 uA or more, far above the top. The command prints the window and fails if a doubled tail at the corner of least current would stay inside it.
+
+``tests/test_ac_bench.py`` runs the bench on a two-pole macromodel of ideal elements (``tests/cases/ac_macromodel.spice``, a test fixture) and compares every figure with its hand value. The loop read with the wrong sign puts the phase margin 180 deg off, the probe's ratio read the other way finds no falling crossing and fails, and a second pole moved by a factor of 2 moves the phase margin by 12 deg, each outside the 1 dB, 5 percent and 2 deg tolerances.
+
+Results at the locked corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are from ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961. Every row passes on the schematic at all fifteen corners. PSRR and noise are stretch rows, which gate nothing.
+
+=======  ===========  =========  =========  ========  ========  =========  ===============
+Corner   Supply (uA)  Tail (uA)  Gain (dB)  GB (MHz)  PM (deg)  PSRR (dB)  Noise (nV/rtHz)
+=======  ===========  =========  =========  ========  ========  =========  ===============
+tt_cold  6.762        1.251      69.5       1.605     75.2      65.3       46.1
+tt_room  7.070        1.340      70.4       1.426     71.8      64.7       56.3
+tt_hot   7.266        1.405      69.7       1.176     69.7      63.2       73.6
+ss_cold  6.804        1.251      69.4       1.600     75.4      65.3       46.1
+ss_room  7.126        1.345      70.4       1.430     71.9      64.7       56.4
+ss_hot   7.334        1.414      70.6       1.184     69.7      63.3       73.6
+ff_cold  6.707        1.247      69.6       1.602     74.9      65.4       46.0
+ff_room  7.002        1.333      70.2       1.416     71.6      64.7       56.3
+ff_hot   7.188        1.394      66.8       1.158     69.8      63.0       73.4
+sf_cold  6.983        1.302      68.9       1.718     77.3      65.3       45.2
+sf_room  7.285        1.389      70.1       1.519     74.0      64.8       55.5
+sf_hot   7.471        1.451      70.6       1.245     71.7      63.4       72.7
+fs_cold  6.538        1.199      69.8       1.485     72.3      65.1       46.7
+fs_room  6.854        1.292      69.9       1.328     69.0      64.5       57.0
+fs_hot   7.061        1.360      61.7       1.080     68.1      62.4       74.0
+=======  ===========  =========  =========  ========  ========  =========  ===============
+
+The least margins are at fs_hot, with 61.7 dB of gain against 60 dB, 1.080 MHz against 1 MHz and 68.1 deg against 55 deg. The highest total is 7.471 uA at sf_hot, against 8 uA.
+
+.. figure:: opamp_nmos_bode.png
+   :alt: Loop gain and phase of the follower at tt_room and fs_hot
+
+   Loop gain of the follower at tt_room and at fs_hot, the corner of least gain, GB and phase margin (``make bode`` at commit 02e5961).
+
+Above about 10 MHz the loop levels off near -21 dB with a phase near 0 deg. This is the capacitive divider that the probe sees between CL and the gate of M1 at INN, not a property of the amplifier. The same run with cload = 10 pF at tt_room puts the level at -27.0 dB, 6 dB lower, as the divider predicts. It lies a decade above the crossing and moves no figure of the table.
+
+Faults
+~~~~~~
+
+Each fault is a patch in ``tests/faults`` to ``cells/opamp_nmos.toml``, applied by the faults check to a copy of the project, after which ``make schematic`` rewrites the schematic. The figures are from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Figure under the fault
+   * - cc_third
+     - Cc of 3 units instead of 9
+     - phase_margin/schematic
+     - 25.2 to 31.5 deg at every corner
+   * - tail_double
+     - M5 of 6 units instead of 3
+     - tail_current/schematic
+     - 2.381 to 2.886 uA at every corner
+   * - tail_double_supply
+     - the same patch
+     - supply_current/schematic
+     - 8.038 to 8.906 uA at twelve corners. tt_cold (7.996 uA), ff_cold (7.936 uA) and fs_cold (7.721 uA) stay under 8 uA, because the total is least when cold.
+
+Predicted against simulated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make simulated`` runs the ac bench through ``signoff sim`` and then ``python -m tiara.sizing opamp_nmos --simulated``, which predicts the committed sizes at every locked corner and prints the predicted and simulated total, tail current, GB, phase margin and gain side by side. It exits 1 if the predicted GB differs from the simulated one by more than a factor of 1.10 at any corner, because the sizing keeps 10 percent of GB above the 1 MHz row, and a larger error could turn a predicted pass into a simulated miss. ``tests/test_sizing_compare.py`` runs it on a fresh ``signoff sim`` run and on a copy with one GB halved, which must fail. At commit 02e5961 the predicted GB is 1.023 to 1.065 times the simulated one, the total and the tail current agree within 0.95 percent, the phase margin reads 0.1 to 1.0 deg high, and the gain agrees within 0.1 dB except at ff_hot and fs_hot (1.42 and 0.70 dB low).
 
 Sizing
 ------
@@ -379,4 +482,4 @@ The crossings of the plan are predicted at the design point. These miss a row an
 
 The crossings at 1.08 V and -40 C, ff at 125 C and 1.08 V with low passives, ff at 27 C with high passives, and 1.32 V with the section's resistance at the cold corners and at fs meet every row.
 
-With the M5 to M8 ratio doubled the total reads 7.643 uA at fs_cold, 7.979 to 7.991 uA at tt_cold, ss_cold and ff_cold, and 8.067 to 8.966 uA at the other eleven locked corners, highest at sf_hot. The supply_current row therefore catches that fault at eleven corners, and the tail_current row of the ac bench catches it at all of them.
+With the M5 to M8 ratio doubled the sizing predicts 7.643 uA at fs_cold, 7.979 to 7.991 uA at tt_cold, ss_cold and ff_cold, and 8.067 to 8.966 uA at the other eleven locked corners, highest at sf_hot. In signoff's run of the tail_double fault ss_cold reads 8.038 uA, so the supply_current row catches it at twelve corners (see Faults), and the tail_current row at all fifteen.

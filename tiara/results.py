@@ -30,8 +30,8 @@ def _number(text, where):
     return value
 
 
-def read_values(path, row):
-    """Values of one row in the spec/values.csv of a signoff run or sim."""
+def _rows(path):
+    """The rows of a spec/values.csv after its header, each with its line number."""
     lines = _text(path).splitlines()
     if not lines:
         raise ResultError(f"{path}: empty")
@@ -41,12 +41,15 @@ def read_values(path, row):
         raise ResultError(f"{path}: {error}") from None
     if table[0] != VALUES_HEADER:
         raise ResultError(f"{path}: header {table[0]}, expected {VALUES_HEADER}")
-    values = []
     for number, fields in enumerate(table[1:], start=2):
         if len(fields) != len(VALUES_HEADER):
             raise ResultError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
-        if fields[0] == row:
-            values.append(_number(fields[2], f"{path}:{number}"))
+    return list(enumerate(table[1:], start=2))
+
+
+def read_values(path, row):
+    """Values of one row in the spec/values.csv of a signoff run or sim."""
+    values = [_number(fields[2], f"{path}:{number}") for number, fields in _rows(path) if fields[0] == row]
     if not values:
         raise ResultError(f"{path}: no values of row {row}")
     return values
@@ -80,19 +83,8 @@ def read_printed(path, names):
 
 def read_corner_values(path, row):
     """One row of a spec/values.csv as a map of each corner to its value; a corner given twice fails."""
-    lines = _text(path).splitlines()
-    if not lines:
-        raise ResultError(f"{path}: empty")
-    try:
-        table = list(csv.reader(lines, strict=True))
-    except csv.Error as error:
-        raise ResultError(f"{path}: {error}") from None
-    if table[0] != VALUES_HEADER:
-        raise ResultError(f"{path}: header {table[0]}, expected {VALUES_HEADER}")
     values = {}
-    for number, fields in enumerate(table[1:], start=2):
-        if len(fields) != len(VALUES_HEADER):
-            raise ResultError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
+    for number, fields in _rows(path):
         if fields[0] != row:
             continue
         if fields[1] in values:
