@@ -6,7 +6,8 @@ xdut vdd 0 inp inn out opamp_nmos
 cload out 0 {cload}
 
 * The probe sits in the feedback wire at INN, which is a gate, so single
-* voltage injection gives the loop gain without loading error.
+* voltage injection needs no current probe. The gate capacitance of M1 still
+* loads it, which sets the loop's level a decade above the crossing.
 vprobe out inn dc 0 ac 1
 
 .control
