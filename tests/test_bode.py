@@ -1,6 +1,5 @@
 """Bode view of the loop gain."""
 
-import math
 import subprocess
 import sys
 
@@ -8,7 +7,7 @@ import numpy as np
 import pytest
 
 from tiara.views import bode
-from tiara.views.bode import PlotError, crossing, read_loop
+from tiara.views.bode import PlotError, bench_crossing, read_loop
 from conftest import ROOT
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
@@ -34,11 +33,18 @@ def write_loop(path, rows, header="frequency loop_db loop_phase"):
     return path
 
 
-def write_corner(runs, name, gain, *poles):
+def write_log(folder, unity_mhz, margin):
+    # write the two figures as the ac bench prints them
+    (folder / "run.log").write_text(f"dc_gain = 60\nunity_gain_freq = {unity_mhz}\nphase_margin = {margin}\n")
+
+
+def write_corner(runs, name, gain, *poles, log=True):
     folder = runs / name
     folder.mkdir(parents=True)
     freq = sweep()
     mag, phase = pole_loop(freq, gain, *poles)
+    if log:
+        write_log(folder, 1.2, 65.0)
     return write_loop(folder / "loop.txt", zip(freq, mag, phase))
 
 
@@ -92,71 +98,28 @@ def test_read_non_numeric_row(tmp_path, label, row):
     print(f"{label}: {caught.value}")
 
 
-def test_crossing_one_pole():
-    freq = sweep()
-    mag, phase = pole_loop(freq, 1000, 1e3)
-    point = crossing(freq, mag, phase)
-    hand = 1e3 * math.sqrt(1000 ** 2 - 1)
-    margin = 180 - math.degrees(math.atan(hand / 1e3))
-    print(f"one pole: unity at {point.frequency / 1e6:.4f} MHz, {hand / 1e6:.4f} MHz by hand, "
-          f"margin {point.phase_margin:.2f} deg, {margin:.2f} deg by hand")
-    assert point.frequency == pytest.approx(hand, rel=1e-3)
-    assert point.phase_margin == pytest.approx(margin, abs=0.1)
+def test_bench_crossing_reads_the_printed_figures(tmp_path):
+    write_log(tmp_path, 1.42579, 71.7926)
+    point = bench_crossing(tmp_path)
+    print(f"printed: {point.frequency / 1e6:.5f} MHz, {point.phase_margin:.4f} deg")
+    assert point.frequency == pytest.approx(1.42579e6) and point.phase_margin == pytest.approx(71.7926)
 
 
-def test_crossing_two_poles():
-    gain, first, second = 1e4, 100.0, 1.5e6
-    freq = sweep()
-    mag, phase = pole_loop(freq, gain, first, second)
-    point = crossing(freq, mag, phase)
-
-    # solve (1 + f^2/p1^2)(1 + f^2/p2^2) = A0^2 for f^2
-    a = 1 / (first * second) ** 2
-    b = 1 / first ** 2 + 1 / second ** 2
-    c = 1 - gain ** 2
-    hand = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180 - math.degrees(math.atan(hand / first) + math.atan(hand / second))
-    print(f"two poles: unity at {point.frequency / 1e6:.4f} MHz, {hand / 1e6:.4f} MHz by hand, "
-          f"margin {point.phase_margin:.2f} deg, {margin:.2f} deg by hand")
-    assert point.frequency == pytest.approx(hand, rel=0.01)
-    assert point.phase_margin == pytest.approx(margin, abs=1)
-
-
-def test_crossing_at_last_point():
-    freq = np.array([1e5, 1e6])
-    point = crossing(freq, np.array([20.0, 0.0]), np.array([-90.0, -100.0]))
-    print(f"last point at 0 dB: {point.frequency:g} Hz, margin {point.phase_margin:g} deg")
-    assert point.frequency == pytest.approx(1e6)
-    assert point.phase_margin == pytest.approx(80.0)
-
-
-@pytest.mark.parametrize("label, mag", [
-    ("ends just above 0 dB", [20.0, 10.0, 0.01]),
-    ("stays below 0 dB", [-1.0, -5.0, -20.0]),
-    ("rises through 0 dB", [-10.0, 0.0, 10.0]),
+@pytest.mark.parametrize("label, text", [
+    ("no phase margin", "unity_gain_freq = 1.42579\n"),
+    ("garbled figure", "unity_gain_freq = 1.42579\nphase_margin = \n"),
+    ("empty log", ""),
 ])
-def test_crossing_without_fall(label, mag):
-    with pytest.raises(PlotError, match="never falls") as caught:
-        crossing([1e3, 1e4, 1e5], mag, [-90.0, -95.0, -100.0])
-    print(f"{label}: {caught.value}")
-
-
-def test_crossing_just_below_0_db():
-    point = crossing([1e3, 1e4, 1e5], [20.0, 10.0, -0.01], [-90.0, -95.0, -100.0])
-    print(f"ends just below 0 dB: {point.frequency:.1f} Hz")
-    assert 1e4 < point.frequency < 1e5
-
-
-@pytest.mark.parametrize("label, freq, mag, phase", [
-    ("unequal lengths", [1.0, 10.0, 100.0], [10.0, -10.0], [0.0, -90.0]),
-    ("one point", [1.0], [10.0], [0.0]),
-    ("falling frequency", [10.0, 1.0], [10.0, -10.0], [0.0, -90.0]),
-    ("nan magnitude", [1.0, 10.0, 100.0], [10.0, float("nan"), -10.0], [0.0, -45.0, -90.0]),
-])
-def test_crossing_bad_arrays(label, freq, mag, phase):
+def test_bench_crossing_refuses_a_bad_log(tmp_path, label, text):
+    (tmp_path / "run.log").write_text(text)
     with pytest.raises(PlotError) as caught:
-        crossing(freq, mag, phase)
+        bench_crossing(tmp_path)
     print(f"{label}: {caught.value}")
+
+
+def test_bench_crossing_refuses_a_missing_log(tmp_path):
+    with pytest.raises(PlotError, match="file missing"):
+        bench_crossing(tmp_path)
 
 
 def test_command_writes_png(tmp_path, capsys):
@@ -185,7 +148,7 @@ def test_command_missing_corner(tmp_path):
     assert not out.exists()
 
 
-def test_command_loop_without_crossing(tmp_path):
+def test_command_corner_without_log(tmp_path):
     runs = tmp_path / "runs"
-    write_corner(runs, "tt_room", 0.5, 1e3)
+    write_corner(runs, "tt_room", 3000, 300.0, 4e6, log=False)
     assert bode.main([str(tmp_path / "bode.png"), str(runs), "tt_room"]) == 2

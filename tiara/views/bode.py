@@ -11,8 +11,11 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MultipleLocator
 
+from tiara.results import ResultError, read_printed
+
 HEADER = ("frequency", "loop_db", "loop_phase")
 LOOP_FILE = "loop.txt"
+RUN_LOG = "run.log"
 FREQ_RANGE = (1.0, 1e9)
 SIZE = (6.0, 4.5)
 DPI = 100
@@ -66,26 +69,13 @@ def read_loop(path):
     return freq, mag, phase
 
 
-def crossing(freq, mag, phase):
-    freq, mag, phase = (np.asarray(values, dtype=float) for values in (freq, mag, phase))
-    if not freq.ndim == mag.ndim == phase.ndim == 1 or not freq.size == mag.size == phase.size:
-        raise PlotError(f"frequency, magnitude and phase have shapes {freq.shape}, {mag.shape}, {phase.shape}")
-    if freq.size < 2 or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise PlotError("frequencies must be 2 or more, above zero and strictly rising")
-    if not (np.all(np.isfinite(mag)) and np.all(np.isfinite(phase))):
-        raise PlotError("magnitude and phase must be finite")
-
-    # find the first fall through 0 dB
-    falls = np.nonzero((mag[:-1] > 0) & (mag[1:] <= 0))[0]
-    if not falls.size:
-        raise PlotError(f"magnitude never falls through 0 dB ({mag.min():.3g} to {mag.max():.3g} dB)")
-    i = falls[0]
-
-    # interpolate against log frequency
-    share = mag[i] / (mag[i] - mag[i + 1])
-    log_freq = math.log10(freq[i]) + share * (math.log10(freq[i + 1]) - math.log10(freq[i]))
-    crossing_phase = phase[i] + share * (phase[i + 1] - phase[i])
-    return Crossing(10 ** log_freq, 180 + crossing_phase)
+def bench_crossing(folder):
+    """Unity-gain frequency and phase margin as the ac bench printed them in its run.log."""
+    try:
+        printed = read_printed(Path(folder) / RUN_LOG, ["unity_gain_freq", "phase_margin"])
+    except ResultError as error:
+        raise PlotError(str(error)) from None
+    return Crossing(printed["unity_gain_freq"] * 1e6, printed["phase_margin"])
 
 
 def draw_bode(loops, out):
@@ -138,10 +128,7 @@ def main(argv=None):
         for name in args.corners:
             path = Path(args.runs) / name / LOOP_FILE
             freq, mag, phase = read_loop(path)
-            try:
-                point = crossing(freq, mag, phase)
-            except PlotError as error:
-                raise PlotError(f"{path}: {error}") from None
+            point = bench_crossing(path.parent)
             loops[name] = (freq, mag, phase, point)
             print(f"read {path}: {freq.size} points, {freq[0]:g} to {freq[-1]:g} Hz, "
                   f"unity gain {point.frequency / 1e6:.4f} MHz, phase margin {point.phase_margin:.2f} deg")
