@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml
 
-.PHONY: all build cells schematic signoff tables sizing simulated bode test install clean
+.PHONY: all build cells schematic signoff tables sizing simulated offset mc bode test install clean
 
 all: signoff
 
@@ -39,6 +39,25 @@ signoff: build
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# predicted offset spread against 40 samples at tt_room
+offset:
+	signoff sim signoff/opamp_nmos.toml offset --schematic
+	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --offset
+
+# 500 mismatch samples at every locked corner, outside CI
+MC_SAMPLES := 500
+MC_OUT := build/mc/opamp_nmos
+JOBS ?= $(shell nproc)
+mc:
+	corners=$$($(PYTHON) -m tiara.views.mc corners opamp_nmos) && \
+	run="signoff sim signoff/opamp_nmos.toml offset --schematic --samples $(MC_SAMPLES) --corner $$corners -j $(JOBS)" && \
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	rm -rf $(MC_OUT) && \
+	{ $$run --out $(MC_OUT); status=$$?; } && \
+	$(PYTHON) -m tiara.views.mc table opamp_nmos $(MC_OUT)/spec/values.csv doc/mc_opamp_nmos.rst \
+		--samples $(MC_SAMPLES) --commit $$commit --run "$$run" && \
+	exit $$status
 
 # plot the loop at tt_room and fs_hot
 bode:

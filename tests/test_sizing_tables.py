@@ -3,8 +3,10 @@
 import math
 import os
 import re
+import runpy
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -323,6 +325,28 @@ def test_missing_table_folder_names_the_generator(tmp_path):
     print("missing table folder refused with the command that writes it")
     with pytest.raises(TableError, match=r"python -m tiara\.sizing\.gmid"):
         Tables(tmp_path / "absent")
+
+
+def test_relative_output_folder_runs(monkeypatch, tmp_path):
+    # make tables names its folder from the project's root
+    monkeypatch.chdir(tmp_path)
+    folders = gmid.characterise("build/gmid", runs=[Run("tt", 27, "low")], jobs=1)
+    print("passives of tt_27_low written under a relative folder:", folders)
+    assert (tmp_path / "build" / "gmid" / "tt_27_low" / "passives.csv").is_file()
+
+
+def test_command_writes_summary(monkeypatch, sizing_tables, tmp_path):
+    # run the module as python -m does, on a copy of the session's tables
+    out = tmp_path / "gmid"
+    shutil.copytree(sizing_tables, out)
+    (out / "summary.csv").unlink()
+    monkeypatch.setattr(gmid, "characterise", lambda out, jobs=None: None)
+    monkeypatch.setattr(sys, "argv", ["gmid", "--out", str(out)])
+    with pytest.raises(SystemExit) as exit_info:
+        runpy.run_module("tiara.sizing.gmid", run_name="__main__")
+    print(f"python -m tiara.sizing.gmid exited {exit_info.value.code}")
+    assert exit_info.value.code == 0
+    assert (out / "summary.csv").is_file()
 
 
 def test_failed_ngspice_run_names_the_run(monkeypatch, tmp_path):

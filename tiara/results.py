@@ -3,10 +3,12 @@
 import csv
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+SPREAD_WHERE = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
 
 
 class ResultError(Exception):
@@ -93,3 +95,47 @@ def read_corner_values(path, row):
     if not values:
         raise ResultError(f"{path}: no values of row {row}")
     return values
+
+
+@dataclass(frozen=True)
+class Spread:
+    """Mean minus and plus three sigma of a row's mismatch samples at one corner."""
+
+    corner: str
+    samples: int
+    low: float
+    high: float
+
+    @property
+    def mean(self):
+        return (self.low + self.high) / 2
+
+    @property
+    def sigma(self):
+        return (self.high - self.low) / 6
+
+
+def read_spreads(path, row):
+    """The 3sigma values of a mismatch row at each corner of a spec/values.csv."""
+    found = {}
+    for number, fields in _rows(path):
+        if fields[0] != row:
+            continue
+        match = SPREAD_WHERE.match(fields[1])
+        if not match:
+            raise ResultError(f"{path}:{number}: {fields[1]!r} is not 'CORNER, 3sigma of N samples'")
+        corner, samples = match.group(1), int(match.group(2))
+        value = _number(fields[2], f"{path}:{number}")
+        entry = found.setdefault(corner, {"samples": samples, "values": []})
+        if entry["samples"] != samples:
+            raise ResultError(f"{path}:{number}: {corner} has {samples} samples here and {entry['samples']} above")
+        entry["values"].append(value)
+    if not found:
+        raise ResultError(f"{path}: no values of row {row}")
+    spreads = {}
+    for corner, entry in found.items():
+        if len(entry["values"]) != 2:
+            raise ResultError(f"{path}: row {row} holds {len(entry['values'])} values at {corner}, not 2")
+        low, high = sorted(entry["values"])
+        spreads[corner] = Spread(corner, entry["samples"], low, high)
+    return spreads

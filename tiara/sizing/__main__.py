@@ -8,7 +8,7 @@ import sys
 from tiara.sizing import compare
 from tiara.sizing import corners as corner_list
 from tiara.sizing import design as sizing
-from tiara.sizing import evaluate, sizes as sizes_file
+from tiara.sizing import evaluate, mismatch, sizes as sizes_file
 from tiara.sizing.corners import CornerError
 from tiara.sizing.opamp import DesignError
 from tiara.sizing.placement import PlacementError
@@ -17,6 +17,7 @@ from tiara.sizing.sizes import PAIR, SINK, STAGE
 
 BLOCKS = ("opamp_nmos",)
 SIM_VALUES = "build/signoff/{block}.sim.ac/spec/values.csv"
+SIM_OFFSET = "build/signoff/{block}.sim.offset/spec/values.csv"
 
 
 def positive(text):
@@ -65,12 +66,12 @@ def corner_rows(design):
                      f"{item.gain:.1f}", f"{point.vsg3 * 1e3:.0f}", f"{point.vsg6 * 1e3:.0f}",
                      f"{worst1.vds1 * 1e3:.0f} ({worst1.dvn * 1e3:+.0f}, {worst1.dvp * 1e3:+.0f})",
                      f"{worst5.vds5 * 1e3:.0f} ({worst5.dvn * 1e3:+.0f}, {worst5.dvp * 1e3:+.0f})",
-                     f"{point.offset * 1e3:+.2f}"))
+                     f"{point.offset * 1e3:+.2f}", f"{mismatch.offset_spread(point, design.sizes).sigma * 1e3:.3f}"))
     return rows
 
 
 CORNER_HEADER = ("corner", "total uA", "gm1 uS", "gm6 uS", "GB MHz", "p2/GB", "PM deg", "gain dB", "VSG3 mV", "VSG6 mV",
-                 "VDS1 mV (dVn, dVp)", "VDS5 mV (dVn, dVp)", "offset mV")
+                 "VDS1 mV (dVn, dVp)", "VDS5 mV (dVn, dVp)", "offset mV", "sigma mV")
 
 
 def report(result, tables):
@@ -161,6 +162,29 @@ def simulated(args):
     return 1 if misses or not windowed else 0
 
 
+def offset(args):
+    """Committed sizes' offset spread, predicted against a signoff sim run of the offset bench."""
+    tables = Tables(args.tables)
+    locked = corner_list.locked(args.block)
+    sizes = sizes_file.read(args.sizes)
+    path = args.offset
+    print(f"{args.block}: {args.sizes} predicted from {args.tables}, simulated in {path}")
+    comparisons = mismatch.compare(tables, sizes, locked, path)
+    if not comparisons:
+        raise mismatch.MismatchError(f"{path}: no corner to compare")
+
+    print("\nPredicted against simulated input offset (sigma by Pelgrom, mean the systematic part)")
+    print_table(mismatch.HEADER, mismatch.table_rows(comparisons))
+    ratios = [item.ratio for item in comparisons]
+    print(f"\nsigma predicted over simulated: {min(ratios):.3f} to {max(ratios):.3f}, "
+          f"allowed {1 / mismatch.SIGMA_FACTOR:.3f} to {mismatch.SIGMA_FACTOR:.3f}")
+    misses = [item for item in comparisons if not item.within]
+    for item in misses:
+        print(f"  sigma outside the factor at {item.corner}: predicted {item.predicted.sigma * 1e3:.3f} mV, "
+              f"simulated {item.sigma * 1e3:.3f} mV")
+    return 1 if misses else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tiara.sizing", description=__doc__)
     parser.add_argument("block", choices=BLOCKS)
@@ -172,10 +196,23 @@ def main(argv=None):
     parser.add_argument("--simulated", nargs="?", const="", metavar="VALUES",
                         help="compare the committed sizes with the spec/values.csv of signoff sim (default "
                              f"{SIM_VALUES.format(block='BLOCK')}) instead of sizing")
-    parser.add_argument("--sizes", default="cells/{block}.toml", help="sizes that --simulated predicts")
+    parser.add_argument("--offset", nargs="?", const="", metavar="VALUES",
+                        help="compare the committed sizes' offset spread with the spec/values.csv of signoff sim's "
+                             f"offset bench (default {SIM_OFFSET.format(block='BLOCK')}) instead of sizing")
+    parser.add_argument("--sizes", default="cells/{block}.toml", help="sizes that --simulated and --offset predict")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error(f"--jobs {args.jobs} must be 1 or more")
+    if args.offset is not None:
+        if args.write or args.simulated is not None:
+            parser.error("--offset compares the committed sizes and cannot go with --write or --simulated")
+        args.offset = args.offset or SIM_OFFSET.format(block=args.block)
+        args.sizes = args.sizes.format(block=args.block)
+        try:
+            return offset(args)
+        except (TableError, CornerError, DesignError, sizes_file.SizesError, mismatch.MismatchError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
     if args.simulated is not None:
         if args.write:
             parser.error("--write sizes the block and cannot go with --simulated")

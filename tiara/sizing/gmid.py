@@ -274,4 +274,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run the package's copy, whose Geometry the tables key on
+    from tiara.sizing import gmid
+
+    sys.exit(gmid.main())

@@ -29,7 +29,8 @@ def run(deck, log):
         raise BenchError("ngspice is not on PATH")
     print(f"running ngspice on {deck.name}", flush=True)
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT,
+        # name the deck from its own folder, where ngspice runs
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
     text = log.read_text(errors="replace")
     if result.returncode:
