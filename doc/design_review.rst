@@ -3,7 +3,7 @@ Design review
 
 Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
 
-At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac bench on the schematic. The op-amp's offset, tid and tran benches, its layout, the PMOS-input dual and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit 008c4ec (the NMOS-input op-amp page).
+At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac and offset benches on the schematic. The op-amp's tid and tran benches, its layout, the PMOS-input dual and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit 008c4ec (the NMOS-input op-amp page).
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - A load mirror held at gm3/gm1 = 0.35 for offset caps gm6 near 2.3 gm1 through the systematic-offset rule. The second pole then falls to about 0.56 GB and the phase margin reads 41 to 52 deg at tt_room, under the 55 deg row.
      - high
      - gm6 is sized first, for p2 of at least 1.2 GB (gm6 of 5 gm1 or more). The load mirror runs near weak inversion (gm3/gm1 about 0.6) and gets its matching from 80 to 100 um2 of gate per side. The phase budget counts the mirror doublet and the spread of Rz against 1/gm6.
-     - The p2/GB column of ``python -m tiara.sizing opamp_nmos`` and its refusal check of 1.2 at every locked corner: 1.200 (ff_cold) to 1.393 (fs_hot), with a predicted phase margin of 68.6 to 78.1 deg. ``tests/test_sizing_design.py`` compares the predicted phase margin with ngspice at the fifteen corners (within 1.0 deg). The phase_margin/schematic row reads 68.1 (fs_hot) to 77.3 deg (sf_cold) in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961. Planned: the extracted row (release 0.3).
+     - The p2/GB column of ``python -m tiara.sizing opamp_nmos`` and its refusal check of 1.2 at every locked corner: 1.200 (ff_cold) to 1.393 (fs_hot), with a predicted phase margin of 68.6 to 78.1 deg. ``tests/test_sizing_design.py`` compares the predicted phase margin with ngspice at the fifteen corners (within 1.0 deg). The phase_margin/schematic row reads 68.1 (fs_hot) to 77.3 deg (sf_cold) in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961. The mirror's matching: gm3/gm1 is 0.536 to 0.619, and input_offset/schematic reads -3.074 to +2.369 mV (mean minus and plus three sigma of 40 samples at tt_room) in ``signoff run signoff/opamp_nmos.toml`` at commit d5ef02d, and -3.808 to +3.343 mV over 500 samples at every corner in ``make mc`` at the same commit, against 8 mV. Planned: the extracted rows (release 0.3).
    * - 2
      - At sf_cold, an nfet shift of -100 mV together with a pfet shift of +100 mV raises the tail node and lowers the first-stage output by 100 mV each. With VSG3 near 0.9 V, VDS1 is left at 7 to 46 mV and the gain drops to 26 dB, against the 50 dB grid row.
      - high
@@ -111,7 +111,7 @@ Findings 10 to 14 were raised against the supply and resistor window, and findin
      - A 60/2 load mirror read VSG3 of 75 to 82 mV at fs_hot and put VSD4 = VSG6 at 49 mV, so the loop gain fell to 35.7 dB and the offset rose to 11.8 mV.
      - high
      - The load stays at W/L 5 and the sizing code checks VSG3 and VSG6 of 5 UT at every corner.
-     - The VSG3 and VSG6 checks of the sizing command: 188 and 194 mV at fs_hot against 171.5 mV. M6 is also held to a predicted gain of 61 dB, which it meets with 61.05 dB at fs_hot. The dc_gain/schematic row reads 61.7 dB at fs_hot and 66.8 dB at ff_hot in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961.
+     - The VSG3 and VSG6 checks of the sizing command: 188 and 194 mV at fs_hot against 171.5 mV. M6 is also held to a predicted gain of 61 dB, which it meets with 61.05 dB at fs_hot. The dc_gain/schematic row reads 61.7 dB at fs_hot and 66.8 dB at ff_hot in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961. The mean offset over 500 samples is -0.261 mV at fs_hot in ``make mc`` at commit d5ef02d.
    * - 17
      - M6 at M4's density and length put 1.72 pF on the first-stage output, and no Rz from 30 to 90 kohm reached 55 deg. The simple form gm6/(2 pi CL) had read the second pole twice too high.
      - high

@@ -123,7 +123,7 @@ The sizing's model of the loop is a nodal analysis of the follower at each frequ
 Sign-off on the schematic
 -------------------------
 
-``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives.
+``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives. It has two testbenches, ac and offset (see Input offset below).
 
 The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, and runs one ngspice process a corner.
 
@@ -196,7 +196,7 @@ Above about 10 MHz the loop levels off near -21 dB with a phase near 0 deg. This
 Faults
 ~~~~~~
 
-Each fault is a patch in ``tests/faults`` to ``cells/opamp_nmos.toml``, applied by the faults check to a copy of the project, after which ``make schematic`` rewrites the schematic. The figures are from the same run.
+Each fault is a patch in ``tests/faults``, applied by the faults check to a copy of the project, after which ``make schematic`` rewrites the schematic. cc_third and tail_double patch the sizes in ``cells/opamp_nmos.toml``. input_w_half patches the schematic writer (``tiara/sizing/schematic.py``), because the sizes give both input devices one finger count. The figures of the first three are from the same run as the table above, and those of input_w_half from ``signoff run signoff/opamp_nmos.toml`` at commit d5ef02d.
 
 .. list-table::
    :header-rows: 1
@@ -217,11 +217,90 @@ Each fault is a patch in ``tests/faults`` to ``cells/opamp_nmos.toml``, applied 
      - the same patch
      - supply_current/schematic
      - 8.038 to 8.906 uA at twelve corners. tt_cold (7.996 uA), ff_cold (7.936 uA) and fs_cold (7.721 uA) stay under 8 uA, because the total is least when cold.
+   * - input_w_half
+     - M2, the device on INP, of 7 fingers instead of 14
+     - input_offset/schematic
+     - -30.347 to -24.038 mV (mean minus and plus three sigma of 40 samples at tt_room). For the same current the half-width device needs n UT ln 2 more gate voltage in weak inversion, about 25 mV with n = 1.4, so OUT settles that far below INP.
 
 Predicted against simulated
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make simulated`` runs the ac bench through ``signoff sim`` and then ``python -m tiara.sizing opamp_nmos --simulated``, which predicts the committed sizes at every locked corner and prints the predicted and simulated total, tail current, GB, phase margin and gain side by side. It exits 1 if the predicted GB differs from the simulated one by more than a factor of 1.10 at any corner, because the sizing keeps 10 percent of GB above the 1 MHz row, and a larger error could turn a predicted pass into a simulated miss. ``tests/test_sizing_compare.py`` runs it on a fresh ``signoff sim`` run and on a copy with one GB halved, which must fail. At commit 02e5961 the predicted GB is 1.023 to 1.065 times the simulated one, the total and the tail current agree within 0.95 percent, the phase margin reads 0.1 to 1.0 deg high, and the gain agrees within 0.1 dB except at ff_hot and fs_hot (1.42 and 0.70 dB low).
+
+Input offset
+~~~~~~~~~~~~
+
+The offset testbench (``benches/offset.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, runs an operating point, and prints input_offset = vout - vin in mV. Each run is one mismatch sample. signoff runs it on 40 fixed-seed samples at tt_room, as the locked row states, and judges the mean minus and plus three sigma against -8 to 8 mV. ``make mc`` runs 500 samples at each of the fifteen locked corners and writes the table of the page Input offset of opamp_nmos over 500 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Mean - 3 sigma (mV)
+     - Mean + 3 sigma (mV)
+     - Sigma (mV)
+   * - ``signoff run signoff/opamp_nmos.toml`` at commit d5ef02d, tt_room
+     - 40
+     - -3.074
+     - +2.369
+     - 0.907
+   * - ``make mc`` at commit d5ef02d, tt_room
+     - 500
+     - -3.423
+     - +3.225
+     - 1.108
+   * - ``make mc`` at commit d5ef02d, every corner
+     - 500 each
+     - -3.808 (sf_hot) or above
+     - +3.343 (sf_hot) or below
+     - 1.076 to 1.192
+
+The sizing predicts the spread from the kit's threshold mismatch coefficients, 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt (the plan's section Offset budget). A pair of W L per side has sigma(dVth) = sqrt(2) A / sqrt(W L): 0.595 mV for the 56/3 input pair and 1.722 mV for the 20/4 load mirror, whose part is referred to the input by gm3/gm1. The offset of the second stage is divided by the first stage's gain and left out. ``python -m tiara.sizing opamp_nmos --offset [VALUES]`` prints the two parts, their root sum of squares and the predicted systematic offset against the mean and sigma of an offset run, and exits 1 if a predicted sigma is more than a factor of 1.4 from the simulated one. Forty samples put the sample sigma within that factor of the true one in 995 draws of 1000, and a prediction off by a factor of 2 falls outside it. ``make offset`` runs it on the 40 samples of ``signoff sim``.
+
+.. list-table:: Predicted against simulated spread
+   :header-rows: 1
+
+   * - Run
+     - gm3/gm1
+     - Predicted sigma (mV)
+     - Simulated sigma (mV)
+     - Predicted over simulated
+     - Systematic, predicted against mean (mV)
+   * - ``make offset`` at commit d5ef02d, 40 samples at tt_room
+     - 0.570
+     - 1.147
+     - 0.907
+     - 1.265
+     - -0.089 against -0.352
+   * - ``python -m tiara.sizing opamp_nmos --offset build/mc/opamp_nmos/spec/values.csv`` after ``make mc``, at commit d5ef02d, 500 samples at every corner
+     - 0.536 (fs_room) to 0.619 (sf_hot)
+     - 1.098 to 1.221
+     - 1.076 to 1.192
+     - 1.008 to 1.036
+     - within 0.036 mV at every corner
+
+The load mirror gives about three quarters of the variance. The 40 samples at tt_room read a sigma 18 percent under the 500-sample one, which is within the spread of 40 samples.
+
+``tests/test_offset_bench.py`` checks the bench and the prediction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Expects
+   * - 5 mV in series with INP, at tt_room with no mismatch
+     - input_offset moves by +5 mV within 0.05 mV (it reads -0.088 and 4.912 mV, a move of 4.999 mV); the same bench printing vin - vout moves by -5 mV, so a swapped difference is caught
+   * - samples 1 and 2 run again on their own
+     - the same offsets as in the 40-sample run, and two different ones
+   * - prediction against a fresh 40-sample run
+     - ``--offset`` exits 0, and exits 1 when the simulated spread is doubled or halved
+   * - pair sigma and the gm ratio
+     - 0.5953 mV for 56/3 nfet and 1.7219 mV for 20/4 pfet by hand, and the load's part scaled by gm3/gm1
+   * - the factor's edges
+     - 1.39 passes and 1.41 fails, with the larger sigma on either side
+   * - a missing file, a garbled number, a corner with one value, a corner not locked, a row not written as 3sigma
+     - exit 2
 
 Sizing
 ------
@@ -238,7 +317,7 @@ Sizing
    * - Sizes
      - every device with its size and the fingers or units it is drawn as
    * - Predicted figures
-     - total, gm1, gm6, GB, p2/GB, phase margin, DC gain, VSG3, VSG6, and VDS1 and VDS5 at the worst grid point with the point, at each locked corner
+     - total, gm1, gm6, GB, p2/GB, phase margin, DC gain, VSG3, VSG6, VDS1 and VDS5 at the worst grid point with the point, the systematic offset and the predicted offset sigma, at each locked corner
    * - Placement
      - T_min, T_max, the corner that sets T_max, the design's total, and each crossing with its ratio, total, GB, phase margin and state
    * - Doubled tail

@@ -335,6 +335,8 @@ def test_relative_output_folder_runs(monkeypatch, tmp_path):
     assert (tmp_path / "build" / "gmid" / "tt_27_low" / "passives.csv").is_file()
 
 
+# runpy warns that the module it runs as __main__ is imported already, which is the case under test
+@pytest.mark.filterwarnings("ignore:'tiara.sizing.gmid' found in sys.modules:RuntimeWarning")
 def test_command_writes_summary(monkeypatch, sizing_tables, tmp_path):
     # run the module as python -m does, on a copy of the session's tables
     out = tmp_path / "gmid"
