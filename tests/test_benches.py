@@ -1,15 +1,13 @@
 """Pair, mirror and passive benches against hand values."""
 
 import math
-import os
-import shutil
-import subprocess
 
 import pytest
 
 from tiara import build
 from tiara.results import ResultError, read_printed, read_values, sigma_of_3sigma
 from conftest import CASES, ROOT
+from signoff_sim import config_with, edited_deck, simulate
 
 CONFIG = ROOT / "signoff" / "primitives.toml"
 PAIR_DECK = ROOT / "benches" / "pair.sp"
@@ -49,40 +47,6 @@ OUTPUT_P = "vsense_p out_p follow_p 0"
 PASSIVE_CAP = "xcap top bot 0 mim_1p"
 
 
-def simulate(config, benches, out, *options, check=True, schematic=True):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", str(config), *benches, "--corner", "tt_room", *(["--schematic"] if schematic else []),
-               "-j", "2", "--out", str(out), *options]
-    print("running", " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    print(result.stdout.strip())
-    if check and result.returncode:
-        pytest.fail(f"signoff sim exited {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return result
-
-
-def edited_deck(source, target, edits):
-    text = source.read_text()
-    for old, new in edits.items():
-        if text.count(old) != 1:
-            pytest.fail(f"{source.name}: {old!r} is not found exactly once")
-        text = text.replace(old, new)
-    target.write_text(text)
-    return target
-
-
-def config_with(folder, benches):
-    # copy the configuration and add benches
-    text = CONFIG.read_text()
-    for name, deck in benches.items():
-        text += f'\n[[bench]]\nname = "{name}"\ndeck = "{deck}"\n'
-    config = folder / "primitives.toml"
-    config.write_text(text)
-    return config
-
-
 def printed(out, bench, names):
     return read_printed(out / "spec" / bench / "tt_room" / "run.log", names)
 
@@ -110,7 +74,7 @@ def test_offset_sign_follows_gate1_source(tmp_path):
     deck = edited_deck(PAIR_DECK, tmp_path / "pair_shifted.sp", {
         NFET_PAIR: NFET_PAIR.replace(" gate1 ", " gate1_shifted ") + "\nvshift gate1_shifted gate1 5m"})
     out = tmp_path / "out"
-    simulate(config_with(tmp_path, {"shifted": deck}), ["pair", "shifted"], out, "--samples", "0")
+    simulate(config_with(CONFIG, tmp_path, {"shifted": deck}), ["pair", "shifted"], out, "--samples", "0")
 
     names = ["offset_n", "offset_p"]
     plain, shifted = printed(out, "pair", names), printed(out, "shifted", names)
@@ -125,7 +89,7 @@ def test_balance_beyond_sweep_prints_no_offset(tmp_path):
     deck = edited_deck(PAIR_DECK, tmp_path / "pair_far.sp", {
         NFET_PAIR: NFET_PAIR.replace(" gate1 ", " gate1_shifted ") + "\nvshift gate1_shifted gate1 100m"})
     out = tmp_path / "out"
-    result = simulate(config_with(tmp_path, {"far": deck}), ["far"], out, "--samples", "0", check=False)
+    result = simulate(config_with(CONFIG, tmp_path, {"far": deck}), ["far"], out, "--samples", "0", check=False)
     print(f"signoff sim exited {result.returncode}")
 
     with pytest.raises(ResultError, match="offset_n"):
@@ -147,7 +111,7 @@ def test_mirror_ratio_rises_with_output_voltage(tmp_path):
     deck = edited_deck(MIRROR_DECK, tmp_path / "mirror_moved.sp", {
         OUTPUT_N: "vsense_n follow_n out_n -0.1", OUTPUT_P: "vsense_p out_p follow_p -0.1"})
     out = tmp_path / "out"
-    simulate(config_with(tmp_path, {"moved": deck}), ["mirror", "moved"], out)
+    simulate(config_with(CONFIG, tmp_path, {"moved": deck}), ["mirror", "moved"], out)
 
     names = ["ratio_n", "ratio_p"]
     plain, moved = printed(out, "mirror", names), printed(out, "moved", names)
@@ -254,7 +218,7 @@ def test_capacitance_counts_only_the_plates(tmp_path):
     across = edited_deck(deck, tmp_path / "across.sp", {PASSIVE_CAP: PASSIVE_CAP + "\ncextra top bot 100f"})
     grounded = edited_deck(deck, tmp_path / "grounded.sp", {PASSIVE_CAP: PASSIVE_CAP + "\ncextra top 0 100f"})
     out = tmp_path / "out"
-    simulate(config_with(tmp_path, {"across": across, "grounded": grounded}), ["passive", "across", "grounded"], out)
+    simulate(config_with(CONFIG, tmp_path, {"across": across, "grounded": grounded}), ["passive", "across", "grounded"], out)
 
     plain, added, beside = (printed(out, bench, ["capacitance"])["capacitance"] for bench in ("passive", "across", "grounded"))
     print(f"capacitance {plain:.4f} pF plain, {added:.4f} pF with 100 fF across, {beside:.4f} pF with 100 fF to ground")

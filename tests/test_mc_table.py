@@ -2,7 +2,7 @@
 
 import pytest
 
-from tiara.results import ResultError, read_spreads
+from tiara.results import ResultError, Spread, read_spreads
 from tiara.sizing import corners
 from tiara.views import mc
 
@@ -84,16 +84,15 @@ def test_just_past_limit_misses(tmp_path, low, high):
 @pytest.mark.parametrize("first, second", [("tt_cold", "ff_hot"), ("ff_hot", "tt_cold")])
 def test_worst_is_nearest_limit_in_either_order(first, second):
     limits = mc.Limits(-8.0, 8.0, "mV")
-    near = read_spread(first, -2.0, 7.5)
-    far = read_spread(second, -7.0, 2.0)
+    near = spread_of(first, -2.0, 7.5)
+    far = spread_of(second, -7.0, 2.0)
     for order in ([near, far], [far, near]):
         found = mc.worst(order, limits)
         print(f"{[item.corner for item in order]}: worst {found.corner}")
         assert found.corner == first
 
 
-def read_spread(name, low, high):
-    from tiara.results import Spread
+def spread_of(name, low, high):
     return Spread(name, SAMPLES, low, high)
 
 

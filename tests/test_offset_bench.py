@@ -1,17 +1,16 @@
 """Offset bench of the op-amp: sign, fixed seeds and the predicted spread."""
 
 import math
-import os
-import shutil
-import subprocess
 
 import pytest
 
 from tiara.results import read_printed, read_spreads
 from tiara.sizing import __main__ as sizing_command
-from tiara.sizing import mismatch
+from tiara.sizing import corners, mismatch, sizes as sizes_file
 from tiara.sizing.mismatch import MismatchError
+from tiara.sizing.tables import Tables
 from conftest import ROOT
+from signoff_sim import config_with, edited_deck, simulate
 
 CONFIG = ROOT / "signoff" / "opamp_nmos.toml"
 DECK = ROOT / "benches" / "offset.sp"
@@ -22,58 +21,27 @@ DIFFERENCE = "let input_offset = (v(out) - v(inp)) * 1000"
 SHIFT_MV = 5.0
 
 
-def simulate(config, benches, out, *options):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", str(config), *benches, "--corner", "tt_room", "--schematic", "-j", "2",
-               "--out", str(out), *options]
-    print("running", " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    print(result.stdout.strip())
-    if result.returncode:
-        pytest.fail(f"signoff sim exited {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return out
-
-
-def edited_deck(target, edits):
-    text = DECK.read_text()
-    for old, new in edits.items():
-        if text.count(old) != 1:
-            pytest.fail(f"{DECK.name}: {old!r} is not found exactly once")
-        text = text.replace(old, new)
-    target.write_text(text)
-    return target
-
-
-def config_with(folder, benches):
-    # copy the configuration and add benches
-    text = CONFIG.read_text()
-    for name, deck in benches.items():
-        text += f'\n[[bench]]\nname = "{name}"\ndeck = "{deck}"\n'
-    config = folder / "opamp_nmos.toml"
-    config.write_text(text)
-    return config
-
-
 def sample_offset(out, sample):
     return read_printed(out / "spec" / "offset" / f"tt_room_sample_{sample}" / "run.log", ["input_offset"])["input_offset"]
 
 
 @pytest.fixture(scope="module")
 def forty(tmp_path_factory):
-    return simulate(CONFIG, ["offset"], tmp_path_factory.mktemp("offset40"), "--samples", str(SAMPLES))
+    out = tmp_path_factory.mktemp("offset40")
+    simulate(CONFIG, ["offset"], out, "--samples", str(SAMPLES))
+    return out
 
 
 # sign of vout - vin
 
 def shifted_offsets(folder, difference=DIFFERENCE):
     """input_offset without and with 5 mV in series with INP, with no mismatch."""
-    plain = edited_deck(folder / "plain.sp", {DIFFERENCE: difference})
-    shifted = edited_deck(folder / "shifted.sp", {
+    plain = edited_deck(DECK, folder / "plain.sp", {DIFFERENCE: difference})
+    shifted = edited_deck(DECK, folder / "shifted.sp", {
         DIFFERENCE: difference, FOLLOWER: FOLLOWER.replace(" inp ", " inp_dut ") + f"\nvshift inp_dut inp {SHIFT_MV}m"})
-    out = simulate(config_with(folder, {"plain": plain, "shifted": shifted}), ["plain", "shifted"], folder / "out",
-                   "--samples", "0")
+    simulate(config_with(CONFIG, folder, {"plain": plain, "shifted": shifted}), ["plain", "shifted"], folder / "out",
+             "--samples", "0")
+    out = folder / "out"
     return [read_printed(out / "spec" / name / "tt_room" / "run.log", ["input_offset"])["input_offset"]
             for name in ("plain", "shifted")]
 
@@ -95,7 +63,8 @@ def test_swapped_difference_moves_the_other_way(tmp_path):
 # fixed seeds
 
 def test_same_sample_gives_same_offset(forty, tmp_path):
-    again = simulate(CONFIG, ["offset"], tmp_path / "again", "--samples", "2")
+    again = tmp_path / "again"
+    simulate(CONFIG, ["offset"], again, "--samples", "2")
     first = [sample_offset(forty, sample) for sample in (1, 2)]
     second = [sample_offset(again, sample) for sample in (1, 2)]
     print(f"samples 1 and 2: {first} mV in the 40-sample run, {second} mV run again")
@@ -131,7 +100,6 @@ class FakePoint:
 
 
 def test_load_referred_by_gm_ratio():
-    from tiara.sizing import sizes as sizes_file
     sizes = sizes_file.read(SIZES)
     spread = mismatch.offset_spread(FakePoint(20e-6, 10e-6), sizes)
     pair = math.sqrt(2) * 5.456e-3 / math.sqrt(4 * sizes.pair_fingers * 3)
@@ -144,7 +112,6 @@ def test_load_referred_by_gm_ratio():
 
 
 def test_zero_gm_fails():
-    from tiara.sizing import sizes as sizes_file
     with pytest.raises(MismatchError, match="above zero"):
         mismatch.offset_spread(FakePoint(0.0, 10e-6), sizes_file.read(SIZES))
 
@@ -170,8 +137,6 @@ def test_prediction_within_factor_of_forty_samples(forty, sizing_tables):
     values = forty / "spec" / "values.csv"
     spread = read_spreads(values, "input_offset")["tt_room"]
     assert offset_command(sizing_tables, values) == 0
-    from tiara.sizing import corners, sizes as sizes_file
-    from tiara.sizing.tables import Tables
     [item] = mismatch.compare(Tables(sizing_tables), sizes_file.read(SIZES), corners.locked(), values)
     print(f"tt_room: predicted sigma {item.predicted.sigma * 1e3:.3f} mV, {spread.samples} samples give "
           f"{spread.sigma:.3f} mV, ratio {item.ratio:.3f}")

@@ -139,14 +139,18 @@ def print_tail_window(tails):
     return True
 
 
-def simulated(args):
-    """Committed sizes, predicted against a signoff sim run of the ac bench."""
+def committed(args, path):
+    """Tables, locked corners and committed sizes, for a comparison with the run in path."""
     tables = Tables(args.tables)
     locked = corner_list.locked(args.block)
     sizes = sizes_file.read(args.sizes)
-    path = args.simulated
     print(f"{args.block}: {args.sizes} predicted from {args.tables}, simulated in {path}")
-    comparisons = compare.compare(tables, sizes, locked, path)
+    return tables, sizes, locked
+
+
+def simulated(args):
+    """Committed sizes, predicted against a signoff sim run of the ac bench."""
+    comparisons = compare.compare(*committed(args, args.simulated), args.simulated)
 
     print("\nPredicted against simulated figures at the locked corners")
     print_table(compare.HEADER, compare.table_rows(comparisons))
@@ -164,14 +168,9 @@ def simulated(args):
 
 def offset(args):
     """Committed sizes' offset spread, predicted against a signoff sim run of the offset bench."""
-    tables = Tables(args.tables)
-    locked = corner_list.locked(args.block)
-    sizes = sizes_file.read(args.sizes)
-    path = args.offset
-    print(f"{args.block}: {args.sizes} predicted from {args.tables}, simulated in {path}")
-    comparisons = mismatch.compare(tables, sizes, locked, path)
+    comparisons = mismatch.compare(*committed(args, args.offset), args.offset)
     if not comparisons:
-        raise mismatch.MismatchError(f"{path}: no corner to compare")
+        raise mismatch.MismatchError(f"{args.offset}: no corner to compare")
 
     print("\nPredicted against simulated input offset (sigma by Pelgrom, mean the systematic part)")
     print_table(mismatch.HEADER, mismatch.table_rows(comparisons))

@@ -57,15 +57,20 @@ def check_corner(corner):
     return corner
 
 
-def locked(block="opamp_nmos", root=ROOT):
-    """The corners of a block's locked limits file, in its order."""
+def limits_file(block="opamp_nmos", root=ROOT):
+    """A block's locked limits file, its path and its parsed tables."""
     path = Path(root) / "signoff" / f"{block}.limits.toml"
     if not path.is_file():
         raise CornerError(f"limits file missing: {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
+
+
+def locked(block="opamp_nmos", root=ROOT):
+    """The corners of a block's locked limits file, in its order."""
+    path, data = limits_file(block, root)
     entries = data.get("corner")
     if not entries:
         raise CornerError(f"{path} has no [[corner]]")

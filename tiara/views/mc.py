@@ -3,7 +3,6 @@
 import argparse
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -30,13 +29,10 @@ class Limits:
 
 def row_limits(block, row=ROW, root=ROOT):
     """The min and max of a spec row in a block's locked limits file."""
-    path = Path(root) / "signoff" / f"{block}.limits.toml"
-    if not path.is_file():
-        raise TableError(f"limits file missing: {path}")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
+        path, data = corner_list.limits_file(block, root)
+    except CornerError as error:
+        raise TableError(str(error)) from None
     entries = [entry for entry in data.get("spec", []) if entry.get("name") == row]
     if len(entries) != 1:
         raise TableError(f"{path}: {len(entries)} [[spec]] rows named {row}")
