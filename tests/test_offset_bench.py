@@ -178,3 +178,12 @@ def test_bad_values_fail(sizing_tables, tmp_path, capsys, text, message):
     error = capsys.readouterr().err
     print(error)
     assert message in error
+
+
+@pytest.mark.parametrize("other", [["--simulated"], ["--write", "sizes.toml"]])
+def test_offset_refuses_other_modes(capsys, other):
+    with pytest.raises(SystemExit) as exit_info:
+        sizing_command.main(["opamp_nmos", "--offset", *other])
+    error = capsys.readouterr().err
+    print(error)
+    assert exit_info.value.code == 2 and "not allowed with argument" in error

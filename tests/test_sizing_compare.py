@@ -200,4 +200,5 @@ def test_simulated_column_refuses_a_missing_file(sizing_tables, tmp_path):
 def test_simulated_column_refuses_write():
     result = command("--simulated", "--write", "sizes.toml")
     assert result.returncode == 2
-    assert "cannot go with --simulated" in result.stderr
+    print(result.stderr.strip())
+    assert "not allowed with argument --simulated" in result.stderr

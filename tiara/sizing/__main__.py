@@ -189,37 +189,31 @@ def main(argv=None):
     parser.add_argument("block", choices=BLOCKS)
     parser.add_argument("--tables", default="build/gmid", help="folder of python -m tiara.sizing.gmid")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="worker processes")
-    parser.add_argument("--write", help="write the chosen sizes to this file")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--write", help="write the chosen sizes to this file")
     parser.add_argument("--gb", type=positive, default=evaluate.MARGIN_GB / 1e6, help="GB margin at the locked corners, MHz")
     parser.add_argument("--pm", type=positive, default=evaluate.MARGIN_PM, help="phase margin at the locked corners, deg")
-    parser.add_argument("--simulated", nargs="?", const="", metavar="VALUES",
+    modes.add_argument("--simulated", nargs="?", const="", metavar="VALUES",
                         help="compare the committed sizes with the spec/values.csv of signoff sim (default "
                              f"{SIM_VALUES.format(block='BLOCK')}) instead of sizing")
-    parser.add_argument("--offset", nargs="?", const="", metavar="VALUES",
+    modes.add_argument("--offset", nargs="?", const="", metavar="VALUES",
                         help="compare the committed sizes' offset spread with the spec/values.csv of signoff sim's "
                              f"offset bench (default {SIM_OFFSET.format(block='BLOCK')}) instead of sizing")
     parser.add_argument("--sizes", default="cells/{block}.toml", help="sizes that --simulated and --offset predict")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error(f"--jobs {args.jobs} must be 1 or more")
-    if args.offset is not None:
-        if args.write or args.simulated is not None:
-            parser.error("--offset compares the committed sizes and cannot go with --write or --simulated")
-        args.offset = args.offset or SIM_OFFSET.format(block=args.block)
+
+    # compare the committed sizes with a run
+    for name, run, default, refusal in (("simulated", simulated, SIM_VALUES, compare.CompareError),
+                                        ("offset", offset, SIM_OFFSET, mismatch.MismatchError)):
+        if getattr(args, name) is None:
+            continue
+        setattr(args, name, getattr(args, name) or default.format(block=args.block))
         args.sizes = args.sizes.format(block=args.block)
         try:
-            return offset(args)
-        except (TableError, CornerError, DesignError, sizes_file.SizesError, mismatch.MismatchError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 2
-    if args.simulated is not None:
-        if args.write:
-            parser.error("--write sizes the block and cannot go with --simulated")
-        args.simulated = args.simulated or SIM_VALUES.format(block=args.block)
-        args.sizes = args.sizes.format(block=args.block)
-        try:
-            return simulated(args)
-        except (TableError, CornerError, DesignError, sizes_file.SizesError, compare.CompareError) as error:
+            return run(args)
+        except (TableError, CornerError, DesignError, sizes_file.SizesError, refusal) as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
     targets = sizing.Targets(gb=args.gb * 1e6, pm=args.pm)
