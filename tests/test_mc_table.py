@@ -53,6 +53,7 @@ def test_every_corner_holds(tmp_path):
     assert code == 0
     assert "Every corner holds -8 to 8 mV." in text
     assert f"commit {COMMIT}" in text and RUN in text
+    assert "Sign-off itself runs 40 samples at tt_room." in text
     for name in NAMES:
         assert f"\n{name} " in text
     # the widest corner is the last, fs_hot, at -4.4 to 4.4 mV
@@ -161,6 +162,7 @@ def test_limits_from_locked_file():
     limits = mc.row_limits("opamp_nmos")
     print(limits)
     assert (limits.low, limits.high, limits.unit) == (-8.0, 8.0, "mV")
+    assert (limits.samples, limits.corners) == (40, ("tt_room",))
 
 
 def test_limits_without_row_fail(tmp_path):

@@ -25,6 +25,8 @@ class Limits:
     low: float
     high: float
     unit: str
+    samples: int = 0
+    corners: tuple = ()
 
 
 def row_limits(block, row=ROW, root=ROOT):
@@ -43,7 +45,8 @@ def row_limits(block, row=ROW, root=ROOT):
             raise TableError(f"{path}: row {row} has no number for {key}")
     if entry["min"] >= entry["max"]:
         raise TableError(f"{path}: row {row} has min {entry['min']} at or above max {entry['max']}")
-    return Limits(float(entry["min"]), float(entry["max"]), entry.get("unit", ""))
+    return Limits(float(entry["min"]), float(entry["max"]), entry.get("unit", ""), entry.get("samples", 0),
+                  tuple(entry.get("corners", ())))
 
 
 def spreads_at(path, corners, samples):
@@ -84,6 +87,14 @@ def rst_table(header, rows):
     return lines
 
 
+def signoff_samples(limits):
+    """What the locked row has sign-off run, as a sentence after the row's description."""
+    if not limits.samples:
+        return ""
+    where = f" at {', '.join(limits.corners)}" if limits.corners else " at every corner"
+    return f" Sign-off itself runs {limits.samples} samples{where}."
+
+
 def document(block, spreads, limits, samples, command, commit):
     """The page: how it was made, one row a corner, and the verdict."""
     title = f"Input offset of {block} over {samples} mismatch samples"
@@ -96,7 +107,7 @@ def document(block, spreads, limits, samples, command, commit):
              f"Made by ``make mc`` at commit {commit}, which ran ``{command}`` on the schematic. "
              f"input_offset is vout - vin of the unity-gain follower at vcm, one mismatch sample a run, "
              f"and the row holds where the mean minus and plus three sigma lie within {limits.low:g} to "
-             f"{limits.high:g} {limits.unit}. Sign-off itself runs 40 samples at tt_room.", ""]
+             f"{limits.high:g} {limits.unit}.{signoff_samples(limits)}", ""]
     lines += rst_table(HEADER, rows)
     misses = [item.corner for item in spreads if not holds(item, limits)]
     least = worst(spreads, limits)
