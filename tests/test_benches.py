@@ -5,7 +5,7 @@ import math
 import pytest
 
 from tiara import build
-from tiara.results import ResultError, read_printed, read_values, sigma_of_3sigma
+from tiara.results import ResultError, read_printed, read_spreads, read_values
 from conftest import CASES, ROOT
 from signoff_sim import config_with, edited_deck, simulate
 
@@ -60,8 +60,7 @@ def mismatch_values(tmp_path_factory):
 
 @pytest.mark.parametrize("kind", ["n", "p"])
 def test_pair_sigma_matches_pelgrom(mismatch_values, kind):
-    values = read_values(mismatch_values, f"pair_offset_{kind}")
-    simulated = sigma_of_3sigma(values)
+    simulated = read_spreads(mismatch_values, f"pair_offset_{kind}")["tt_room"].sigma
     hand = math.sqrt(2) * PELGROM_MV_UM[kind] / math.sqrt(GATE_AREA_UM2)
     print(f"pair_{kind}: sigma {simulated:.3f} mV over {SAMPLES} samples, {hand:.3f} mV by Pelgrom, "
           f"ratio {simulated / hand:.3f}, bounds {SIGMA_LOW} to {SIGMA_HIGH}")
@@ -124,7 +123,7 @@ def test_values_of_one_row():
     values = read_values(RESULTS / "values_pair.csv", "pair_offset_n")
     print("pair_offset_n values", values)
     assert values == [-7.20784380841806, 6.48026186841806]
-    assert sigma_of_3sigma(values) == pytest.approx(2.281, abs=1e-3)
+    assert read_spreads(RESULTS / "values_pair.csv", "pair_offset_n")["tt_room"].sigma == pytest.approx(2.281, abs=1e-3)
     assert read_values(RESULTS / "values_mirror.csv", "mirror_ratio_p") == [4.0, 4.0, 4.0]
 
 
@@ -153,9 +152,11 @@ def test_wrong_header_fails():
         read_values(RESULTS / "run_no_balance.log", "pair_offset_n")
 
 
-def test_one_sided_3sigma_row_fails():
-    with pytest.raises(ResultError, match="2 values, not 1"):
-        sigma_of_3sigma([6.48])
+def test_one_sided_3sigma_row_fails(tmp_path):
+    one = tmp_path / "values.csv"
+    one.write_text('row,where,value,unit,netlist\npair_offset_n,"tt_room, 3sigma of 40 samples",6.48,mV,schematic\n')
+    with pytest.raises(ResultError, match="holds 1 values at tt_room, not 2"):
+        read_spreads(one, "pair_offset_n")
 
 
 def test_failed_measure_prints_no_figure():

@@ -2,7 +2,7 @@
 
 import pytest
 
-from tiara.results import ResultError, Spread, read_spreads
+from tiara.results import Spread, read_spreads
 from tiara.sizing import corners
 from tiara.views import mc
 
@@ -135,13 +135,6 @@ def test_garbled_values_fail(tmp_path, capsys, edit, message):
     error = capsys.readouterr().err
     print(error)
     assert code == 2 and message in error and not out.exists()
-
-
-def test_one_value_at_a_corner_fails(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text(HEADER + 'input_offset,"tt_room, 3sigma of 500 samples",-3.0,mV,schematic\n')
-    with pytest.raises(ResultError, match="holds 1 values at tt_room"):
-        read_spreads(values, "input_offset")
 
 
 def test_missing_values_file_fails(tmp_path, capsys):

@@ -57,14 +57,6 @@ def read_values(path, row):
     return values
 
 
-def sigma_of_3sigma(values):
-    """Sigma from the mean-3sigma and mean+3sigma pair of a 3sigma row."""
-    if len(values) != 2:
-        raise ResultError(f"a 3sigma row holds 2 values, not {len(values)}")
-    low, high = sorted(values)
-    return (high - low) / 6
-
-
 def read_printed(path, names):
     """Figures that a deck printed as "name = number" in its run.log."""
     found = {}
