@@ -30,7 +30,7 @@ schematic:
 
 # compare predicted and simulated figures
 simulated:
-	signoff sim signoff/opamp_nmos.toml ac --schematic
+	signoff sim signoff/opamp_nmos.toml ac bias --schematic
 	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --simulated
 
 # run the whole sign-off on each configuration

@@ -12,16 +12,26 @@ DECK = """follower of {cell} at {corner}
 .include {netlist}
 vdd vdd 0 {vdd}
 vinp inp 0 {vcm}
-vprobe out inn dc 0 ac 1
-xdut vdd 0 inp inn out {cell}
+vprobe out inn dc 0 ac 0
+iprobe 0 inn dc 0 ac 0
+vgate inn gate dc 0
+xdut vdd 0 inp gate out {cell}
 cl out 0 {cload}
 .control
 op
 let total = -i(vdd)
 echo "value total $&total"
 {probes}
+alter vprobe acmag = 1
 ac dec 40 1 1e9
-let loop = -v(out)/v(inn)
+set voltage_plot = $curplot
+let tv = -v(out)/v(inn)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 1 1e9
+let ti = -i(vprobe)/i(vgate)
+let tv = {{$voltage_plot}}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
 let magnitude = db(loop)
 let phase = 180/pi*cph(loop)
 meas ac gain find magnitude at=1
@@ -33,6 +43,40 @@ echo "value phase_unity $&phase_unity"
 .endc
 .end
 """
+
+# A huge inductor carries the DC feedback and a huge capacitor drives INN for AC, so the loop
+# is open from INN to OUT. The replica's input hangs the pair's gate back on OUT, since the
+# inductor takes it off.
+INDUCTOR_BREAK = """inductor break of {cell} at {corner}
+{models}
+.temp {temp}
+.include {netlist}
+vdd vdd 0 {vdd}
+vinp inp 0 {vcm}
+xdut vdd 0 inp inn out {cell}
+cl out 0 {cload}
+lbreak out inn 1e12
+cbreak drive inn 1
+vdrive drive 0 dc 0 ac 1
+{replica}
+.control
+op
+ac dec 40 1 1e9
+let loop = -v(out)/v(inn)
+let magnitude = db(loop)
+let phase = 180/pi*cph(loop)
+meas ac unity when magnitude=0 fall=1
+meas ac phase_unity find phase when magnitude=0 fall=1
+echo "value unity $&unity"
+echo "value phase_unity $&phase_unity"
+.endc
+.end
+"""
+
+REPLICA = """xreplica vdd 0 inp replica_inn replica_out {cell}
+creplica out replica_inn 1
+lreplica replica_out replica_inn 1e12
+clreplica replica_out 0 {cload}"""
 
 NODES = ("tail", "n1", "out1", "bias")
 
@@ -71,5 +115,23 @@ def run(folder, corner, netlist_text, cell="opamp_nmos", devices=()):
     missing = [name for name in ("total", "gain", "unity", "phase_unity") if name not in values]
     if missing:
         raise AssertionError(f"the follower at {corner.name} printed no {', '.join(missing)}")
+    values["phase_margin"] = 180 + values["phase_unity"]
+    return values
+
+
+def run_inductor_break(folder, corner, netlist_text, replica=True, cell="opamp_nmos"):
+    """Unity-gain frequency and phase margin of the loop opened by an inductor and a capacitor at INN."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{cell}.spice"
+    netlist.write_text(netlist_text)
+    deck = folder / "inductor_break.sp"
+    deck.write_text(INDUCTOR_BREAK.format(
+        cell=cell, corner=corner.name, models="\n".join(spice.model_lines(corner.process, corner.passives)),
+        temp=corner.temp, netlist=netlist, vdd=corner.vdd, vcm=corner.params["vcm"], cload=corner.params["cload"],
+        replica=REPLICA.format(cell=cell, cload=corner.params["cload"]) if replica else ""))
+    values = echoed(spice.run(deck, folder / "inductor_break.log"), "value")
+    missing = [name for name in ("unity", "phase_unity") if name not in values]
+    if missing:
+        raise AssertionError(f"the inductor break at {corner.name} printed no {', '.join(missing)}")
     values["phase_margin"] = 180 + values["phase_unity"]
     return values

@@ -9,11 +9,11 @@ import pytest
 from conftest import ROOT
 
 
-def simulate(config, benches, out, *options, check=True, schematic=True):
-    """Run signoff sim at tt_room on two cores; a failed run fails the test unless check is off."""
+def simulate(config, benches, out, *options, check=True, schematic=True, corners="tt_room"):
+    """Run signoff sim at tt_room, or the corners given, on two cores; a failed run fails the test unless check is off."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", str(config), *benches, "--corner", "tt_room", *(["--schematic"] if schematic else []),
+    command = ["signoff", "sim", str(config), *benches, "--corner", corners, *(["--schematic"] if schematic else []),
                "-j", "2", "--out", str(out), *options]
     print("running", " ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900,

@@ -6,8 +6,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from tiara.sizing.loop import (CONNECTIONS, LoopError, SmallSignal, Transistor, figures, loop_gain, nmos_follower,
-                               nulling_resistor, second_pole_full, second_pole_simple)
+from tiara.sizing.loop import (CONNECTIONS, LoopError, SmallSignal, Transistor, combine, figures, injection_ratios,
+                               loop_gain, nmos_follower, nulling_resistor, second_pole_full, second_pole_simple)
 
 TERMINALS = ("g", "d", "s", "b")
 
@@ -77,6 +77,36 @@ def with_device(ss, device):
 
 def gain_bandwidth(ss):
     return ss.transistor("M1").gm / (2 * math.pi * ss.cc)
+
+
+def test_double_injection_hangs_the_gate_on_out():
+    # A gate whose only capacitance goes to AC ground is a plain load on the feedback wire, so the
+    # loop gain equals the voltage ratio of the same follower with that load moved onto OUT.
+    gate = 1e-12
+    ss = follower(**{**TWO_POLE, "cgs1": 0.0, "cgd1": 0.0, "cgb1": gate})
+    moved = follower(**{**TWO_POLE, "cgs1": 0.0, "cgd1": 0.0, "cgb1": 0.0, "c_out": HAND["c_out"] + gate})
+    freqs = np.logspace(0, 9, 181)
+    loaded, _ = injection_ratios(moved, freqs)
+    np.testing.assert_allclose(loop_gain(ss, freqs), loaded, rtol=1e-9)
+
+    # read the same loop by voltage injection alone
+    unity = figures(ss).unity_freq
+    voltage, current = injection_ratios(ss, [unity])
+    alone = math.degrees(np.angle(voltage[0])) - math.degrees(np.angle(loop_gain(ss, [unity])[0]))
+    print(f"1 pF gate: at {unity / 1e6:.4f} MHz the voltage ratio leads the loop gain by {alone:.3f} deg")
+    assert alone > 1
+
+
+@pytest.mark.parametrize("tv, ti, expected", [
+    (1e3, 1e12, 1e3),       # no load on the wire: the voltage ratio
+    (1e12, 1e3, 1e3),       # no source impedance: the current ratio
+    (3.0, 3.0, 1.0),        # equal ratios: (9 - 1) / (3 + 3 + 2)
+    (-1.0, 5.0, -1.0),      # (-5 - 1) / (-1 + 5 + 2)
+])
+def test_combine_by_hand(tv, ti, expected):
+    found = combine(complex(tv), complex(ti))
+    print(f"Tv {tv:g}, Ti {ti:g}: T = {found.real:.6g}, {expected:.6g} by hand")
+    assert found == pytest.approx(expected, rel=1e-6)
 
 
 def test_one_pole_crosses_at_gain_bandwidth():

@@ -7,13 +7,16 @@ import subprocess
 import sys
 import tomllib
 
+from types import SimpleNamespace
+
 import pytest
 
 from conftest import ROOT
 from tiara import kit
 from tiara.layout.mirror import mirror
 from tiara.layout.pair import pair
-from tiara.sizing import schematic, sizes
+from tiara.sizing import corners, evaluate, schematic, sizes
+from tiara.sizing.__main__ import CROSSING_HEADER, crossing_rows, print_table
 from tiara.sizing.sizes import PAIR, SizesError
 
 SIZES = ROOT / "cells" / "opamp_nmos.toml"
@@ -40,6 +43,13 @@ def test_command_chooses_the_committed_sizes(sizing_tables, tmp_path):
     assert len(rows) == 15
     assert "T_min" in result.stdout and "T_max" in result.stdout and "Total with the tail ratio doubled" in result.stdout
 
+    # read the crossing table
+    crossings = result.stdout.split("Crossings at the design point")[1].split("Total with")[0].strip().splitlines()
+    assert crossings[0].split() == "crossing ratio total uA GB MHz PM deg gain dB state".split()
+    assert len(crossings) == 41
+    assert all(re.match(r"\s*\w+\s+\d+\.\d{3}\s+\d+\.\d{3}\s+\d+\.\d{3}\s+\d+\.\d\s+\d+\.\d{2}\s+\S", row)
+               for row in crossings[1:]), crossings
+
     # compare the chosen sizes with the committed ones
     assert tomllib.loads(written.read_text()) == tomllib.loads(SIZES.read_text())
 
@@ -52,6 +62,77 @@ def test_command_fails_when_no_size_passes(sizing_tables):
     assert result.returncode == 1
     assert "no size passes every check" in report and "p2/GB" in report
     assert "Sizes" in result.stdout and "no total from 5 to 8 uA passes" in result.stdout
+
+
+# crossing table
+
+BASE = 7.07e-6
+
+
+def crossing(name, total=5.0e-6, gb=1.2e6, pm=66.0, gain=63.0):
+    return SimpleNamespace(corner=SimpleNamespace(name=name), point=SimpleNamespace(total=total), gb=gb, pm=pm,
+                           gain=gain)
+
+
+def state(item, listed=()):
+    [row] = crossing_rows([item.corner], [item], BASE, listed)
+    print(f"{item.corner.name}: GB {item.gb / 1e6:g} MHz, PM {item.pm:g} deg, gain {item.gain:g} dB, "
+          f"total {item.point.total * 1e6:g} uA -> {row[-1]}")
+    return row[-1]
+
+
+@pytest.mark.parametrize("changes, expected", [
+    (dict(gain=60.0), "holds"),
+    (dict(gain=59.99), "gain under 60 dB"),
+    (dict(gb=1.0e6), "holds"),
+    (dict(gb=0.999e6), "GB under 1 MHz"),
+    (dict(pm=55.0), "holds"),
+    (dict(pm=54.99), "PM under 55 deg"),
+    (dict(total=8.0e-6), "holds"),
+    (dict(total=8.01e-6), "total over 8 uA"),
+], ids=["gain-at-row", "gain-past", "gb-at-row", "gb-past", "pm-at-row", "pm-past", "total-at-limit", "total-past"])
+def test_crossing_state_at_each_row(changes, expected):
+    assert state(crossing("tt_room_1v32", **changes)) == expected
+
+
+def test_crossing_row_names_the_gain_under_the_row():
+    # the fs_hot crossing at 1.08 V and high passives of a review run
+    item = crossing("fs_hot_1v08_high", total=5.367e-6, gb=1.05e6, pm=70.1, gain=59.4)
+    [row] = crossing_rows([item.corner], [item], BASE)
+    print_table(CROSSING_HEADER, [row])
+    assert len(row) == len(CROSSING_HEADER)
+    assert row == ("fs_hot_1v08_high", "0.759", "5.367", "1.050", "70.1", "59.40", "gain under 60 dB")
+
+
+def test_crossing_row_names_every_row_it_misses():
+    item = crossing("fs_hot_1v08_high", gb=0.767e6, pm=54.0, gain=59.4)
+    assert state(item) == "GB under 1 MHz; PM under 55 deg; gain under 60 dB"
+    assert state(crossing("fs_hot_1v08_high", gb=0.767e6, gain=59.4)) == "GB under 1 MHz; gain under 60 dB"
+    assert state(crossing("ss_room_low", total=8.2e-6, gain=59.9), listed=("ss_room_low",)) == (
+        "listed: r T_min over 8 uA; total over 8 uA; gain under 60 dB")
+
+
+def test_crossing_rows_keep_the_crossing_order_and_a_missing_point():
+    names = ["fs_hot_1v08_high", "ss_hot_1v08_high", "tt_room_1v32"]
+    figures = [crossing("tt_room_1v32", gain=64.0), crossing("fs_hot_1v08_high", gain=59.4)]
+    for order in (figures, figures[::-1]):
+        rows = crossing_rows([SimpleNamespace(name=name) for name in names], order, BASE)
+        print_table(CROSSING_HEADER, rows)
+        assert [row[0] for row in rows] == names
+        assert all(len(row) == len(CROSSING_HEADER) for row in rows)
+        assert rows[0][-1] == "gain under 60 dB" and rows[2][-1] == "holds"
+        assert rows[1] == ("ss_hot_1v08_high", "", "", "", "", "", "no operating point")
+
+
+def test_rows_are_the_locked_limits():
+    _, data = corners.limits_file("opamp_nmos")
+    rows = {entry["name"]: entry for entry in data["spec"]}
+    print(f"dc_gain {rows['dc_gain']['min']} dB, unity_gain_freq {rows['unity_gain_freq']['min']} MHz, "
+          f"phase_margin {rows['phase_margin']['min']} deg, supply_current {rows['supply_current']['max']} uA")
+    assert (rows["dc_gain"]["min"], rows["dc_gain"]["unit"]) == (evaluate.ROW_GAIN, "dB")
+    assert (rows["unity_gain_freq"]["min"] * 1e6, rows["unity_gain_freq"]["unit"]) == (evaluate.ROW_GB, "MHz")
+    assert (rows["phase_margin"]["min"], rows["phase_margin"]["unit"]) == (evaluate.ROW_PM, "deg")
+    assert (rows["supply_current"]["max"] * 1e-6, rows["supply_current"]["unit"]) == (evaluate.TOTAL_LIMIT, "uA")
 
 
 @pytest.mark.parametrize("option, value", [("--gb", "0"), ("--gb", "-1.1"), ("--pm", "nan"), ("--pm", "sixty")])

@@ -50,7 +50,7 @@ def simulated_values(tmp_path_factory):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     out = tmp_path_factory.mktemp("ac_sim")
-    line = ["signoff", "sim", str(CONFIG), "ac", "--schematic", "-j", str(len(os.sched_getaffinity(0))),
+    line = ["signoff", "sim", str(CONFIG), "ac", "bias", "--schematic", "-j", str(len(os.sched_getaffinity(0))),
             "--out", str(out)]
     print("running", " ".join(line), flush=True)
     result = subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=900,

@@ -1,5 +1,6 @@
 """gm/Id tables, passive fits and corner grids."""
 
+import ast
 import math
 import os
 import re
@@ -11,10 +12,12 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from tiara import kit
 from tiara.sizing import corners, gmid, spice
 from tiara.sizing.corners import CornerError
-from tiara.sizing.gmid import VDS_VALUES, Geometry, Run, TableError
+from tiara.sizing.gmid import VDS_VALUES, Run
+from tiara.sizing.table_format import Geometry, TableError
 from tiara.sizing.tables import (INVERSION_LEVELS, OutsideTable, Tables, inversion_level, slope_factor,
                                  summary_rows)
 from tiara.tid.ngspice import NUMBER
@@ -338,17 +341,17 @@ def test_relative_output_folder_runs(monkeypatch, tmp_path):
 # runpy warns that the module it runs as __main__ is imported already, which is the case under test
 @pytest.mark.filterwarnings("ignore:'tiara.sizing.gmid' found in sys.modules:RuntimeWarning")
 def test_command_writes_summary(monkeypatch, sizing_tables, tmp_path):
-    # run the module as python -m does, on a copy of the session's tables
+    # run the module as python -m does, on a copy of the session's tables and with no corner to characterise
     out = tmp_path / "gmid"
     shutil.copytree(sizing_tables, out)
     (out / "summary.csv").unlink()
-    monkeypatch.setattr(gmid, "characterise", lambda out, jobs=None: None)
-    monkeypatch.setattr(sys, "argv", ["gmid", "--out", str(out)])
+    monkeypatch.setattr(spice, "PASSIVES", ())
+    monkeypatch.setattr(sys, "argv", ["gmid", "--out", str(out), "--jobs", "1"])
     with pytest.raises(SystemExit) as exit_info:
         runpy.run_module("tiara.sizing.gmid", run_name="__main__")
     print(f"python -m tiara.sizing.gmid exited {exit_info.value.code}")
     assert exit_info.value.code == 0
-    assert (out / "summary.csv").is_file()
+    assert (out / "summary.csv").read_bytes() == (sizing_tables / "summary.csv").read_bytes()
 
 
 def test_failed_ngspice_run_names_the_run(monkeypatch, tmp_path):
@@ -357,6 +360,64 @@ def test_failed_ngspice_run_names_the_run(monkeypatch, tmp_path):
     print(f"characterisation with {missing.name} absent refused")
     with pytest.raises(TableError, match="tt_27_low"):
         gmid.characterise(tmp_path / "out", runs=[Run("tt", 27, "low")], jobs=1)
+
+
+# module imports
+
+SIZING = ROOT / "tiara" / "sizing"
+
+
+def imported(path):
+    """Every module that a source file of tiara.sizing imports, at module or function level."""
+    names = set()
+    for node in ast.walk(ast.parse(path.read_text(), str(path))):
+        if isinstance(node, ast.Import):
+            names.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            base = node.module or ""
+            if node.level:
+                base = ".".join(["tiara", "sizing"][:3 - node.level] + ([base] if base else []))
+            names.add(base)
+            names.update(f"{base}.{alias.name}" for alias in node.names)
+    return names
+
+
+@pytest.mark.parametrize("arguments", [
+    ["-c", "import tiara.sizing.tables"],
+    ["-c", "import tiara.sizing.gmid"],
+    ["-c", "import tiara.sizing.table_format"],
+    ["-m", "tiara.sizing.gmid", "--help"],
+], ids=["tables", "gmid", "table_format", "gmid-command"])
+def test_module_loads_in_a_fresh_interpreter(arguments):
+    result = subprocess.run([sys.executable, *arguments], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(f"python {' '.join(arguments)} exited {result.returncode}")
+    assert result.returncode == 0, result.stderr[-2000:]
+
+
+def test_tables_and_characterisation_import_one_way():
+    found = {name: imported(SIZING / f"{name}.py") for name in ("gmid", "tables", "table_format")}
+    for name, modules in found.items():
+        print(f"{name}.py imports " + ", ".join(sorted(module for module in modules if module.startswith("tiara"))))
+    assert {"tiara.sizing.table_format", "tiara.sizing.tables"} <= found["gmid"]
+    assert "tiara.sizing.table_format" in found["tables"]
+
+    # check that only gmid reaches over, and nothing reaches back
+    assert "tiara.sizing.gmid" not in found["gmid"]
+    assert "tiara.sizing.gmid" not in found["tables"]
+    assert not {"tiara.sizing.gmid", "tiara.sizing.tables"} & found["table_format"]
+
+
+@pytest.mark.parametrize("source, expected", [
+    ("def write():\n    from tiara.sizing.tables import Tables\n", "tiara.sizing.tables"),
+    ("from tiara.sizing import gmid\n", "tiara.sizing.gmid"),
+    ("from .gmid import TableError\n", "tiara.sizing.gmid"),
+    ("def run():\n    import tiara.sizing.gmid as gmid\n", "tiara.sizing.gmid"),
+], ids=["function-level", "package-attribute", "relative", "plain"])
+def test_import_reader_sees_every_form(tmp_path, source, expected):
+    path = tmp_path / "module.py"
+    path.write_text(source)
+    print(f"{source.strip()!r} reads as an import of {expected}")
+    assert expected in imported(path)
 
 
 # inversion level

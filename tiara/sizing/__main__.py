@@ -16,7 +16,7 @@ from tiara.sizing.tables import TableError, Tables
 from tiara.sizing.sizes import PAIR, SINK, STAGE
 
 BLOCKS = ("opamp_nmos",)
-SIM_VALUES = "build/signoff/{block}.sim.ac/spec/values.csv"
+SIM_VALUES = "build/signoff/{block}.sim.ac+bias/spec/values.csv"
 SIM_OFFSET = "build/signoff/{block}.sim.offset/spec/values.csv"
 
 
@@ -74,6 +74,38 @@ CORNER_HEADER = ("corner", "total uA", "gm1 uS", "gm6 uS", "GB MHz", "p2/GB", "P
                  "VDS1 mV (dVn, dVp)", "VDS5 mV (dVn, dVp)", "offset mV", "sigma mV")
 
 
+def crossing_rows(corners, figures, base, listed=()):
+    """Each crossing's ratio to the reference total, GB, phase margin and gain, with the rows it misses."""
+    at_point = {item.corner.name: item for item in figures}
+    rows = []
+    for corner in corners:
+        item = at_point.get(corner.name)
+        if item is None:
+            rows.append((corner.name, "", "", "", "", "", "no operating point"))
+            continue
+
+        # name every row that the crossing misses
+        states = []
+        if corner.name in listed:
+            states.append("listed: r T_min over 8 uA")
+        if item.point.total > evaluate.TOTAL_LIMIT:
+            states.append("total over 8 uA")
+        if item.gb < evaluate.ROW_GB:
+            states.append(f"GB under {evaluate.ROW_GB / 1e6:g} MHz")
+        if item.pm < evaluate.ROW_PM:
+            states.append(f"PM under {evaluate.ROW_PM:g} deg")
+        if item.gain < evaluate.ROW_GAIN:
+            states.append(f"gain under {evaluate.ROW_GAIN:g} dB")
+
+        # Print the gain to two places, because a crossing 0.01 dB under the row would read 60.0 at one.
+        rows.append((corner.name, f"{item.point.total / base:.3f}", f"{item.point.total * 1e6:.3f}",
+                     f"{item.gb / 1e6:.3f}", f"{item.pm:.1f}", f"{item.gain:.2f}", "; ".join(states) or "holds"))
+    return rows
+
+
+CROSSING_HEADER = ("crossing", "ratio", "total uA", "GB MHz", "PM deg", "gain dB", "state")
+
+
 def report(result, tables):
     design = result.design
     reference = result.reference
@@ -98,27 +130,8 @@ def report(result, tables):
         print(f"  design total {place.total * 1e6:.3f} uA at {reference.name}, {rule}")
 
         print("\n  Crossings at the design point")
-        rows = []
-        at_point = {item.corner.name: item for item in design.crossings}
         base = design.figures(reference.name).point.total
-        for corner in result.crossings:
-            item = at_point.get(corner.name)
-            if item is None:
-                rows.append((corner.name, "", "", "", "", "no operating point"))
-                continue
-            ratio = item.point.total / base
-            states = []
-            if corner.name in place.listed:
-                states.append("listed: r T_min over 8 uA")
-            if item.point.total > evaluate.TOTAL_LIMIT:
-                states.append("total over 8 uA")
-            if item.gb < evaluate.ROW_GB:
-                states.append("GB under 1 MHz")
-            if item.pm < evaluate.ROW_PM:
-                states.append("PM under 55 deg")
-            rows.append((corner.name, f"{ratio:.3f}", f"{item.point.total * 1e6:.3f}", f"{item.gb / 1e6:.3f}",
-                         f"{item.pm:.1f}", "; ".join(states) or "holds"))
-        print_table(("crossing", "ratio", "total uA", "GB MHz", "PM deg", "state"), rows)
+        print_table(CROSSING_HEADER, crossing_rows(result.crossings, design.crossings, base, place.listed))
 
     print("\nTotal with the tail ratio doubled")
     print_table(("corner", "total uA"), [(name, f"{value * 1e6:.3f}") for name, value in result.doubled.items()])
@@ -194,7 +207,7 @@ def main(argv=None):
     parser.add_argument("--gb", type=positive, default=evaluate.MARGIN_GB / 1e6, help="GB margin at the locked corners, MHz")
     parser.add_argument("--pm", type=positive, default=evaluate.MARGIN_PM, help="phase margin at the locked corners, deg")
     modes.add_argument("--simulated", nargs="?", const="", metavar="VALUES",
-                        help="compare the committed sizes with the spec/values.csv of signoff sim (default "
+                        help="compare the committed sizes with the spec/values.csv of signoff sim's ac and bias benches (default "
                              f"{SIM_VALUES.format(block='BLOCK')}) instead of sizing")
     modes.add_argument("--offset", nargs="?", const="", metavar="VALUES",
                         help="compare the committed sizes' offset spread with the spec/values.csv of signoff sim's "

@@ -17,6 +17,7 @@ TOTAL_LIMIT = 8e-6
 # where the gain is least.
 MARGIN_GB, MARGIN_PM, MARGIN_GAIN = 1.1e6, 60.0, 61.0
 ROW_GB, ROW_PM = 1.0e6, 55.0
+ROW_GAIN = 60.0
 
 SWEEP = dict(start=1.0, stop=1e9, points_per_decade=10)
 

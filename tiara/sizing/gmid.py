@@ -15,60 +15,18 @@ import numpy as np
 from tiara import kit
 from tiara.sizing import spice
 from tiara.sizing.corners import format_temp, thermal_voltage
+from tiara.sizing.table_format import GEOMETRIES, MIM_SIZES, QUANTITIES, RES_LENGTHS, TableError
+from tiara.sizing.tables import Tables, summary_rows
 from tiara.tid.ngspice import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "gmid.sp.j2"
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css", "capbd", "capbs",
-              "vth")
 CHARGES = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
 VGS_STOP, VGS_STEP = 1.2, 0.01
 VSB_STOP, VSB_STEP = 0.5, 0.1
 VDS_VALUES = (0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2)
-RES_LENGTHS = (10, 100)
-MIM_SIZES = (10, 20)
 TEMPS = (-40, 27, 125)
-
-
-class TableError(ValueError):
-    """A table is missing, garbled or asked for a point it does not hold."""
-
-
-@dataclass(frozen=True)
-class Geometry:
-    """One finger of a drawn device: type, finger width and length in um."""
-
-    kind: str
-    w: float
-    l: float
-
-    @property
-    def model(self):
-        return kit.DEVICES[self.kind]
-
-    @property
-    def label(self):
-        return f"{self.kind.upper()}{format_size(self.w)}_{format_size(self.l)}"
-
-    @property
-    def inner(self):
-        return f"m{self.model}"
-
-
-def format_size(value):
-    return f"{value:g}".replace(".", "p")
-
-
-# the finger sizes that the op-amps are drawn from
-GEOMETRIES = (
-    Geometry("n", 4, 3),    # input pair
-    Geometry("n", 4, 4),    # current sources, a half unit
-    Geometry("p", 8, 4),    # load mirror, half units of 16, 20 and 24 um
-    Geometry("p", 10, 4),
-    Geometry("p", 12, 4),
-    Geometry("p", 2.5, 1),  # second stage
-)
 
 
 @dataclass(frozen=True)
@@ -238,8 +196,6 @@ def characterise(out, runs=None, jobs=None, geometries=GEOMETRIES):
 
 def write_summary(out, geometries=GEOMETRIES):
     """The tables against inversion level, one row a corner, geometry and level."""
-    from tiara.sizing.tables import Tables, summary_rows
-
     tables = Tables(out)
     path = Path(out) / "summary.csv"
     with open(path, "w", newline="") as handle:
@@ -274,7 +230,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # run the package's copy, whose Geometry the tables key on
-    from tiara.sizing import gmid
-
-    sys.exit(gmid.main())
+    sys.exit(main())

@@ -239,8 +239,12 @@ def node_matrices(ss):
     return index, conductance, capacitance
 
 
-def loop_gain(ss, freqs):
-    """Loop gain T = -V(out)/V(inn) with 1 V injected between out and inn, at each frequency in Hz."""
+def injection_ratios(ss, freqs):
+    """Tv and Ti of Middlebrook's double injection at INN, at each frequency in Hz.
+
+    A zero-volt source from OUT to INN carries the injected volt (Tv = -V(out)/V(inn)); with it at zero, an
+    ampere injected into INN splits into the current on into OUT and the current into the gate (Ti, their ratio).
+    """
     freqs = np.asarray(freqs, dtype=float)
     if freqs.ndim != 1 or not freqs.size:
         raise LoopError(f"frequencies must be a 1-D array with at least one point, not shape {freqs.shape}")
@@ -249,23 +253,40 @@ def loop_gain(ss, freqs):
     index, conductance, capacitance = node_matrices(ss)
     size = len(conductance)
 
-    # add the probe row and current
+    # add the probe row; its current flows from out to inn
     system = np.zeros((len(freqs), size + 1, size + 1), dtype=complex)
     system[:, :size, :size] = conductance + 2j * np.pi * freqs[:, None, None] * capacitance
     system[:, index["out"], size] = 1
     system[:, index["inn"], size] = -1
     system[:, size, index["out"]] = 1
     system[:, size, index["inn"]] = -1
-    drive = np.zeros((len(freqs), size + 1, 1), dtype=complex)
+
+    # drive a volt in the probe, then an ampere into inn
+    drive = np.zeros((len(freqs), size + 1, 2), dtype=complex)
     drive[:, size, 0] = 1
+    drive[:, index["inn"], 1] = 1
 
     # solve each frequency
     try:
-        voltages = np.linalg.solve(system, drive)[:, :, 0]
+        solution = np.linalg.solve(system, drive)
     except np.linalg.LinAlgError as error:
         raise LoopError(f"singular loop matrix ({error})") from None
+    voltages, currents = solution[:, :, 0], solution[:, :, 1]
+    probe = currents[:, size]
     with np.errstate(divide="ignore", invalid="ignore"):
-        return -voltages[:, index["out"]] / voltages[:, index["inn"]]
+        return -voltages[:, index["out"]] / voltages[:, index["inn"]], -probe / (1 + probe)
+
+
+def combine(tv, ti):
+    """Middlebrook's loop gain from the voltage and current injection ratios."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def loop_gain(ss, freqs):
+    """Loop gain T of the follower broken at INN, by double injection, at each frequency in Hz."""
+    tv, ti = injection_ratios(ss, freqs)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return combine(tv, ti)
 
 
 def figures(ss, start=1.0, stop=1e9, points_per_decade=200):

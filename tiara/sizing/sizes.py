@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
-from tiara.sizing.gmid import Geometry
+from tiara.sizing.table_format import Geometry
 
 # finger sizes of each role, in um
 PAIR = Geometry("n", 4, 3)

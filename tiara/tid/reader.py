@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from tiara import kit
 
 PREFIX = "tid_"
+SENSOR = "sense_"
 
 # The gate sees Vg + sign * value, where value is the grid shift of the source's
 # fet type: Vg - dVn on an nfet and Vg + dVp on a pfet.
@@ -26,6 +27,7 @@ class Element:
     model: str | None
     params: list
     line: int
+    last: int | None = None
 
 
 @dataclass
@@ -49,17 +51,13 @@ class Fet:
     gate: str
     inner: str | None
     params: tuple = ()
+    drain: str | None = None
+    source: str | None = None
+    bulk: str | None = None
 
     def parameter(self, name):
         """A numeric instance parameter, such as l or w in um."""
-        for word in self.params:
-            key, _, value = word.partition("=")
-            if key.lower() == name:
-                try:
-                    return float(value)
-                except ValueError as error:
-                    raise ReaderError(f"{self.element}: cannot read {word}") from error
-        raise ReaderError(f"{self.element} has no parameter {name}")
+        return _parameter(self.element, self.params, name)
 
     def device(self):
         """The kit's inner BSIM4 device, for @...[delvto]."""
@@ -89,6 +87,7 @@ class Netlist:
 
     def __init__(self, text, source="netlist"):
         self.source = source
+        self.text = text
         self.subckts = {}
         self.top = []
         self._parse(text)
@@ -97,7 +96,7 @@ class Netlist:
     # read the cards
     def _parse(self, text):
         current = None
-        for number, card in _cards(text, self.source):
+        for number, last, card in _cards(text, self.source):
             words = card.split()
             head = words[0].lower()
             where = f"{self.source}:{number}"
@@ -122,7 +121,7 @@ class Netlist:
                 if head not in DOT_CARDS:
                     raise ReaderError(f"{where}: cannot read card {words[0]}")
             else:
-                element = _element(words, where, number)
+                element = _element(words, where, number, last)
                 owner = current.elements if current is not None else self.top
                 if any(other.name.lower() == element.name.lower() for other in owner):
                     raise ReaderError(f"{where}: element {element.name} appears twice")
@@ -160,7 +159,7 @@ class Netlist:
 
 
 def _cards(text, source):
-    """Join continuation lines and drop comments, keeping the first line's number."""
+    """Join continuation lines and drop comments, keeping the first and last line numbers."""
     cards = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -169,10 +168,11 @@ def _cards(text, source):
         if line.startswith("+"):
             if not cards:
                 raise ReaderError(f"{source}:{number}: continuation line with nothing to continue")
-            cards[-1][1] += " " + line[1:]
+            cards[-1][2] += " " + line[1:]
+            cards[-1][1] = number
             continue
-        cards.append([number, line])
-    return [(number, re.sub(r"\s*=\s*", "=", card)) for number, card in cards]
+        cards.append([number, number, line])
+    return [(number, last, re.sub(r"\s*=\s*", "=", card)) for number, last, card in cards]
 
 
 def _split_params(words, where):
@@ -185,7 +185,7 @@ def _split_params(words, where):
     return nodes, params
 
 
-def _element(words, where, number):
+def _element(words, where, number, last):
     name = words[0]
     if not re.fullmatch(r"[A-Za-z][\w.]*", name):
         raise ReaderError(f"{where}: cannot read element name {name!r}")
@@ -193,10 +193,10 @@ def _element(words, where, number):
         nodes, params = _split_params(words[1:], where)
         if len(nodes) < 2:
             raise ReaderError(f"{where}: instance {name} lacks nodes or a subcircuit")
-        return Element(name, nodes[:-1], nodes[-1], params, number)
+        return Element(name, nodes[:-1], nodes[-1], params, number, last)
     if len(words) < 4 and name[0].lower() in PASSIVE_LETTERS:
         raise ReaderError(f"{where}: element {name} lacks nodes or a value")
-    return Element(name, words[1:3], None, words[3:], number)
+    return Element(name, words[1:3], None, words[3:], number, last)
 
 
 def _node(path, node, ports):
@@ -238,8 +238,9 @@ def list_fets(netlist, cell, instance, connections):
         device = devices.get((element.model or "").lower())
         if device is None or device.kind is None:
             continue
+        drain, gate, source, bulk = (_node(path, node, ports) for node in element.nodes)
         fets.append(Fet(device.kind, device.name, element.name, owner.name, path + (element.name.lower(),),
-                        _node(path, element.nodes[1], ports), device.inner, tuple(element.params)))
+                        gate, device.inner, tuple(element.params), drain, source, bulk))
     if not fets:
         raise ReaderError(f"{netlist.source}: {cell} holds no fet")
     return fets
@@ -300,3 +301,140 @@ def _card(element, netlist, suffix, nodes=None):
         return " ".join([element.name, *nodes, *element.params])
     model = element.model + suffix if element.model.lower() in netlist.subckts else element.model
     return " ".join([element.name, *nodes, model, *element.params])
+
+
+@dataclass(frozen=True)
+class Finger:
+    """One fet of a device found by its nets, with the card's own nodes on the wanted drain and source."""
+
+    kind: str
+    model: str
+    element: str
+    subckt: str
+    path: tuple
+    flipped: bool
+    drain: str
+    source: str
+    params: tuple = ()
+
+    def parameter(self, name):
+        return _parameter(self.element, self.params, name)
+
+    def sensor(self, instance):
+        """The ngspice name of the finger's series sensor under the top instance."""
+        return "v." + ".".join((instance.lower(),) + self.path[:-1] + (f"v{SENSOR}{self.element}".lower(),))
+
+
+def _parameter(element, params, name):
+    for word in params:
+        key, _, value = word.partition("=")
+        if key.lower() == name:
+            try:
+                return float(value)
+            except ValueError as error:
+                raise ReaderError(f"{element}: cannot read {word}") from error
+    raise ReaderError(f"{element} has no parameter {name}")
+
+
+def base_name(net):
+    """The net an extracted piece belongs to: the part before __, lower case; None stays None."""
+    if net is None:
+        return None
+    return net.split("__", 1)[0].lower()
+
+
+def _cell_net(node, ports, path):
+    """A node named as the cell sees it: a port or a net of the top cell, None inside a sub-instance."""
+    if node == "0" or node.lower() == "gnd":
+        return "0"
+    if node.lower() in ports:
+        return ports[node.lower()]
+    return None if path else node.lower()
+
+
+def _cell_leaves(netlist, owner, path, ports, chain):
+    for element in owner.elements:
+        nets = [_cell_net(node, ports, path) for node in element.nodes]
+        model = (element.model or "").lower()
+        if model in netlist.subckts:
+            if model in chain:
+                raise ReaderError(f"{netlist.source}: {element.model} instantiates itself through {' '.join(chain)}")
+            child = netlist.subckts[model]
+            yield from _cell_leaves(netlist, child, path + (element.name.lower(),),
+                                    dict(zip((p.lower() for p in child.ports), nets)), chain + (model,))
+        else:
+            yield element, owner, path, nets
+
+
+def find_fingers(netlist, cell, kind, gate, drain, source):
+    """Every fet of one type in cell with its gate on gate and its channel between drain and source.
+
+    Nets are compared by base name, so the pieces of an rc extraction count as their
+    net. Drain and source may be listed in either order, and each finger records which.
+    """
+    if kind not in GATE_SIGN:
+        raise ReaderError(f"fet type {kind!r} is not one of {', '.join(GATE_SIGN)}")
+    gate, drain, source = (net.lower() for net in (gate, drain, source))
+    if drain == source:
+        raise ReaderError(f"drain and source are both {drain}, so a finger's orientation is unknown")
+    devices = kit.kit_devices()
+    subckt = netlist.subckt(cell)
+    ports = {port.lower(): port.lower() for port in subckt.ports}
+    fingers = []
+    for element, owner, path, nets in _cell_leaves(netlist, subckt, (), ports, (subckt.name.lower(),)):
+        device = devices.get((element.model or "").lower())
+        if device is None or device.kind != kind:
+            continue
+        listed_drain, listed_gate, listed_source, _ = (base_name(net) for net in nets)
+        if listed_gate != gate:
+            continue
+        if (listed_drain, listed_source) == (drain, source):
+            flipped = False
+        elif (listed_drain, listed_source) == (source, drain):
+            flipped = True
+        else:
+            continue
+        nodes = (element.nodes[2], element.nodes[0]) if flipped else (element.nodes[0], element.nodes[2])
+        fingers.append(Finger(device.kind, device.name, element.name, owner.name, path + (element.name.lower(),),
+                              flipped, *nodes, tuple(element.params)))
+    return fingers
+
+
+def insert_sensors(netlist, fingers, side="drain"):
+    """Netlist text with a zero-volt source in series with one side of every finger.
+
+    The source runs from the net to the finger, so its current is the current into
+    the finger from that side, whatever order the card lists drain and source in.
+    Every other line of the netlist is kept as it was.
+    """
+    if side not in ("drain", "source"):
+        raise ReaderError(f"sensor side {side!r} is neither drain nor source")
+    cards = {}
+    for finger in fingers:
+        owner = netlist.subckt(finger.subckt)
+        element = next((item for item in owner.elements if item.name.lower() == finger.element.lower()), None)
+        if element is None:
+            raise ReaderError(f"{netlist.source}: {finger.subckt} holds no {finger.element}")
+        index = 2 if finger.flipped == (side == "drain") else 0
+        key = (owner.name.lower(), element.name.lower())
+        if cards.setdefault(key, (owner, element, index))[2] != index:
+            raise ReaderError(f"{netlist.source}: {element.name} in {owner.name} is a finger in both orders, "
+                              "so one sensor cannot serve every instance")
+
+    # rewrite each sensed card in place
+    lines = [[line] for line in netlist.text.splitlines()]
+    for owner, element, index in cards.values():
+        nets = {node.lower() for item in owner.elements for node in item.nodes} | {p.lower() for p in owner.ports}
+        names = {item.name.lower() for item in owner.elements}
+        node = element.nodes[index]
+        sensed = f"{node}__{SENSOR}{element.name}"
+        sensor = f"V{SENSOR}{element.name}"
+        if sensed.lower() in nets or sensor.lower() in names:
+            raise ReaderError(f"{netlist.source}: {sensed} or {sensor} already exists in {owner.name}")
+        nodes = list(element.nodes)
+        nodes[index] = sensed
+        for number in range(element.line, element.last):
+            if lines[number][0].lstrip().startswith("+"):
+                lines[number] = []
+        lines[element.line - 1] = [_card(element, netlist, "", nodes), f"{sensor} {node} {sensed} dc 0"]
+    return "\n".join(line for group in lines for line in group) + "\n"
