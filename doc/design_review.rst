@@ -3,7 +3,7 @@ Design review
 
 Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
 
-At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac and offset benches on the schematic. The op-amp's tid and tran benches, its layout, the PMOS-input dual and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit 008c4ec (the NMOS-input op-amp page).
+At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac, bias and offset benches on the schematic. The op-amp's tid and tran benches, its layout, the PMOS-input dual and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438 (the NMOS-input op-amp page).
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - A load mirror held at gm3/gm1 = 0.35 for offset caps gm6 near 2.3 gm1 through the systematic-offset rule. The second pole then falls to about 0.56 GB and the phase margin reads 41 to 52 deg at tt_room, under the 55 deg row.
      - high
      - gm6 is sized first, for p2 of at least 1.2 GB (gm6 of 5 gm1 or more). The load mirror runs near weak inversion (gm3/gm1 about 0.6) and gets its matching from 80 to 100 um2 of gate per side. The phase budget counts the mirror doublet and the spread of Rz against 1/gm6.
-     - The p2/GB column of ``python -m tiara.sizing opamp_nmos`` and its refusal check of 1.2 at every locked corner: 1.200 (ff_cold) to 1.393 (fs_hot), with a predicted phase margin of 68.6 to 78.1 deg. ``tests/test_sizing_design.py`` compares the predicted phase margin with ngspice at the fifteen corners (within 1.0 deg). The phase_margin/schematic row reads 68.1 (fs_hot) to 77.3 deg (sf_cold) in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961. The mirror's matching: gm3/gm1 is 0.536 to 0.619, and input_offset/schematic reads -3.074 to +2.369 mV (mean minus and plus three sigma of 40 samples at tt_room) in ``signoff run signoff/opamp_nmos.toml`` at commit d5ef02d, and -3.808 to +3.343 mV over 500 samples at every corner in ``make mc`` at the same commit, against 8 mV. Planned: the extracted rows (release 0.3).
+     - The p2/GB column of ``python -m tiara.sizing opamp_nmos`` and its refusal check of 1.2 at every locked corner: 1.203 (ff_cold) to 1.397 (fs_hot), with a predicted phase margin of 66.2 to 74.7 deg on the double-injection loop gain. ``tests/test_sizing_design.py`` compares the predicted phase margin with ngspice at the fifteen corners (0.3 to 1.1 deg high). The phase_margin/schematic row reads 65.5 (fs_hot) to 73.8 deg (sf_cold) in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. The mirror's matching: gm3/gm1 is 0.536 to 0.619, and input_offset/schematic reads -3.074 to +2.369 mV (mean minus and plus three sigma of 40 samples at tt_room) in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438, and -3.808 to +3.343 mV over 500 samples at every corner in ``make mc`` at the same commit, against 8 mV. Planned: the extracted rows (release 0.3).
    * - 2
      - At sf_cold, an nfet shift of -100 mV together with a pfet shift of +100 mV raises the tail node and lowers the first-stage output by 100 mV each. With VSG3 near 0.9 V, VDS1 is left at 7 to 46 mV and the gain drops to 26 dB, against the 50 dB grid row.
      - high
@@ -46,7 +46,7 @@ Findings of the first review
      - With the earlier typical total of 6.3 uA, a doubled tail draws 17 Iref, 7.65 uA at tt_room. Because the corners move the healthy total by only -8 to +6 percent, the fault crossed 8 uA only at sf_hot and by about 1 percent, so a 1.3 percent lower Iref would hide it.
      - medium
      - Iref is raised to about 0.49 uA, for 6.9 uA typical and about 7.3 uA at the worst corner, so the doubled tail reads about 8.3 uA already at tt_room. The sizing script prints the doubled-tail total at every corner.
-     - The doubled-tail table of the sizing command at every locked corner: 7.643 uA at fs_cold, 7.979 to 7.991 uA at tt_cold, ss_cold and ff_cold, and 8.067 to 8.966 uA at the other eleven. The test at tt_room was dropped by finding 13. The tail_double fault is caught by tail_current/schematic (2.381 to 2.886 uA against 1.00 to 1.68 uA) and by supply_current/schematic (over 8 uA at twelve corners, 8.906 uA at sf_hot) in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961.
+     - The doubled-tail table of the sizing command at every locked corner: 7.643 uA at fs_cold, 7.979 to 7.991 uA at tt_cold, ss_cold and ff_cold, and 8.067 to 8.966 uA at the other eleven. The test at tt_room was dropped by finding 13. The tail_double fault is caught by tail_current/schematic (2.381 to 2.886 uA against 1.00 to 1.68 uA) and by supply_current/schematic (over 8 uA at twelve corners, 8.906 uA at sf_hot) in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438.
    * - 7
      - A res_high_po_0p35 string of 200.0 kohm at tt_room reads 187.9 kohm at ss_cold and 219.6 kohm at ff_hot, a spread of 1.168. The former window of 185 to 215 kohm allows only 1.162, so no string could pass at both ends.
      - medium
@@ -66,7 +66,7 @@ Findings of the first review
 Findings of the later reviews
 -----------------------------
 
-Findings 10 to 14 were raised against the supply and resistor window, and findings 15 to 18 against the first-stage runs made after release 0.1.
+Findings 10 to 14 were raised against the supply and resistor window, findings 15 to 18 against the first-stage runs made after release 0.1, and findings 19 and 20 against the benches of release 0.2 before the layout is given to signoff.
 
 .. list-table::
    :header-rows: 1
@@ -80,13 +80,13 @@ Findings 10 to 14 were raised against the supply and resistor window, and findin
    * - 10
      - At a tt_room total of 5.8 uA a doubled tail reads at most 7.45 uA at sf_hot, under the 8 uA row, and a trial with Rz on p2 kept 55.9 deg of phase margin with the tail doubled, so the fault escaped every named row.
      - high
-     - The ac bench prints tail_current, the drain current of M5, and a row of the project's own holds it within a window from the sizing code. supply_current is a second entry only where the doubled total passes 8 uA at a locked corner.
-     - The doubled-tail table of the sizing command (over 8 uA at eleven of fifteen corners at the design point, 8.966 uA at sf_hot). The tail_double fault against tail_current/schematic reads 2.381 to 2.886 uA at every corner, and its second entry against supply_current/schematic reads over 8 uA at twelve, in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961. Planned: the extracted rows (release 0.3).
+     - The bias bench prints tail_current, the drain current of M5, and a row of the project's own holds it within a window from the sizing code. supply_current is a second entry only where the doubled total passes 8 uA at a locked corner.
+     - The doubled-tail table of the sizing command (over 8 uA at eleven of fifteen corners at the design point, 8.966 uA at sf_hot). The tail_double fault against tail_current/schematic reads 2.381 to 2.886 uA at every corner, and its second entry against supply_current/schematic reads over 8 uA at twelve, in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. Planned: the extracted rows (release 0.3).
    * - 11
      - GB falls by 22 to 24 percent from -40 to 125 C in weak inversion, and a trial met 1 MHz at every slow and cold crossing but read 0.87 to 0.93 MHz at 125 C with 1.08 V and high passives, a crossing that was not on the list.
      - high
      - The slow and hot crossing at low supply (ss, sf, fs and tt at 125 C, 1.08 V, high passives) is on the list and in T_min.
-     - ``tiara.sizing.corners.crossings`` holds it, and ``tests/test_sizing_tables.py`` checks the 40 crossings. The sizing predicts 0.769 to 0.901 MHz there at the design point; no total up to 8 uA meets 1 MHz there with p2/GB of 1.2 at the locked corners, so T_min is taken on the locked corners and the miss is listed under ``sizing:opamp_nmos``. Planned: ``make crossings``.
+     - ``tiara.sizing.corners.crossings`` holds it, and ``tests/test_sizing_tables.py`` checks the 40 crossings. The sizing predicts 0.767 to 0.900 MHz there at the design point; no total up to 8 uA meets 1 MHz there with p2/GB of 1.2 at the locked corners, so T_min is taken on the locked corners and the miss is listed under ``sizing:opamp_nmos``. Planned: ``make crossings``.
    * - 12
      - Depending on the crossing set and the bounds used, one trial's lowest total came out at 5.41, 5.95, 6.38 or 7.0 uA, and the rule for placing the design had a band where it could only catch the fault by adding current and a band that was empty.
      - medium
@@ -101,7 +101,7 @@ Findings 10 to 14 were raised against the supply and resistor window, and findin
      - The trial op-amp spread about 1 percent more than the bias branch alone, and a doubled tail added 1.205 times rather than 17/14, so a total said to hold every crossing read 8.04 uA.
      - low
      - The sizing takes each crossing's ratio from the op-amp's own totals.
-     - The placement ratios come from the predicted op-amp totals at T_min, which ``tests/test_sizing_design.py`` compares with ngspice at the fifteen locked corners (within 0.94 percent). ``python -m tiara.sizing opamp_nmos --simulated`` sets the prediction against signoff's runs at commit 02e5961, where the totals agree within 0.95 percent.
+     - The placement ratios come from the predicted op-amp totals at T_min, which ``tests/test_sizing_design.py`` compares with ngspice at the fifteen locked corners (within 0.94 percent). ``python -m tiara.sizing opamp_nmos --simulated`` sets the prediction against signoff's runs at commit e07d438, where the totals agree within 0.95 percent.
    * - 15
      - The plan's pair of W/L 5 with its 20/4 mirror left 57 mV across the tail at fs_cold with +50 mV, because fs is the slow corner of nfet_01v8_lvt.
      - high
@@ -111,7 +111,7 @@ Findings 10 to 14 were raised against the supply and resistor window, and findin
      - A 60/2 load mirror read VSG3 of 75 to 82 mV at fs_hot and put VSD4 = VSG6 at 49 mV, so the loop gain fell to 35.7 dB and the offset rose to 11.8 mV.
      - high
      - The load stays at W/L 5 and the sizing code checks VSG3 and VSG6 of 5 UT at every corner.
-     - The VSG3 and VSG6 checks of the sizing command: 188 and 194 mV at fs_hot against 171.5 mV. M6 is also held to a predicted gain of 61 dB, which it meets with 61.05 dB at fs_hot. The dc_gain/schematic row reads 61.7 dB at fs_hot and 66.8 dB at ff_hot in ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961. The mean offset over 500 samples is -0.261 mV at fs_hot in ``make mc`` at commit d5ef02d.
+     - The VSG3 and VSG6 checks of the sizing command: 188 and 194 mV at fs_hot against 171.5 mV. M6 is also held to a predicted gain of 61 dB, which it meets with 61.05 dB at fs_hot. The dc_gain/schematic row reads 61.7 dB at fs_hot and 66.8 dB at ff_hot in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. The mean offset over 500 samples is -0.261 mV at fs_hot in ``make mc`` at commit e07d438.
    * - 17
      - M6 at M4's density and length put 1.72 pF on the first-stage output, and no Rz from 30 to 90 kohm reached 55 deg. The simple form gm6/(2 pi CL) had read the second pole twice too high.
      - high
@@ -121,7 +121,17 @@ Findings 10 to 14 were raised against the supply and resistor window, and findin
      - With the wider pair, gm6 of 5 gm1 needed about 11 Iref in the second stage, while the budget gave 10.
      - medium
      - The rule gm6 >= 5 gm1 is replaced by p2 >= 1.2 GB by the full expression, and the second stage is budgeted at 10 to 11 Iref.
-     - The sizing command takes 11 Iref for the second stage, which has the larger least margin at 7.0 uA, and reaches p2/GB of 1.200 to 1.393 with gm6/gm1 of 3.94 at tt_room.
+     - The sizing command takes 11 Iref for the second stage, which has the larger least margin at 7.0 uA, and reaches p2/GB of 1.203 to 1.397 with gm6/gm1 of 3.94 at tt_room.
+   * - 19
+     - The ac bench broke the loop at INN with a voltage injection alone. The gate of the pair is a finite load against the output impedance of the second stage near the crossing, so the bench read the phase margin 2.9 to 3.9 deg high and the unity-gain frequency 1.6 to 2.0 percent low at every locked corner of the schematic at commit 224b3b9 (71.8 deg and 1.426 MHz at tt_room, against 68.3 deg and 1.452 MHz by double injection).
+     - medium
+     - The ac bench, the sizing's loop model and the follower decks of the tests measure Tv and Ti in two AC runs and take the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2). The Bode view draws T.
+     - In ``make test`` at commit e07d438, ``tests/test_ac_bench.py`` runs the bench on a one-pole amplifier with a 10 kohm output and a 1 pF gate, whose loop it matches within 1e-7 dB and 5e-7 deg of the closed form from 1 Hz to 100 MHz, while voltage injection alone reads its phase margin 3.6 deg high. ``tests/test_loop_break.py`` matches a plain double-injection deck at tt_room and fs_hot (within 0.001 deg), and an inductor break with a replica gate on OUT within 0.02 deg at tt_room. ``tests/test_loop.py`` holds the model's loop gain equal to the voltage ratio with the gate's load moved onto OUT. On the new loop gain the sizing moved Cc from 1.711 to 1.746 pF, and phase_margin/schematic reads 65.5 to 73.8 deg in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438.
+   * - 20
+     - The ac bench read the tail current as ``@m.xdut.xm5...[id]``. On an extracted netlist the devices are renumbered, ngspice stops with "no such device", and signoff voids the whole ac run, so every ac row would fail once the layout is given. A match by net names that keeps the listed order reads half the current on an rc extraction, where Magic lists drain and source either way, and then misses tail_double.
+     - high
+     - tail_current leaves the ac deck for the bias command bench, which finds the fingers of M5 by the base name of each net with drain and source as an unordered pair, senses each finger's current on its TAIL side, and fails unless the matched width is the schematic's.
+     - In ``make test`` at commit e07d438, ``tests/test_bias_bench.py`` gives the bench a netlist written as Magic writes an rc extraction (split nets, every second finger source first) and reads 1.34026 uA against 1.34023 uA from the schematic's M5 by name, and fails with one finger dropped. The tail_double fault is caught through the bias bench at 2.381 to 2.886 uA in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. Planned: the extracted layout (release 0.3).
 
 Cases from the second review
 ----------------------------

@@ -64,25 +64,25 @@ Devices
    * - Cc
      - Miller capacitor
      - cap_mim_m3_1
-     - 1.711 pF
-     - ``mim``, 9 units of 9.6 x 9.6, top plate on the Rz side
+     - 1.746 pF
+     - ``mim``, 9 units of 9.7 x 9.7, top plate on the Rz side
    * - Rz
      - nulling resistor
      - res_high_po_0p35
-     - 55.8 kohm
-     - ``resistor``, 4 units of 13.065
+     - 55.0 kohm
+     - ``resistor``, 4 units of 12.855
    * - Rref
      - bias reference
      - res_high_po_0p35
      - 1.643 Mohm
      - ``resistor``, 40 units of 40.32
 
-Values of Cc, Rz and Rref are at tt and 27 C. The figures on this page come from ``python -m tiara.sizing opamp_nmos`` at commit 008c4ec, on the tables that ``python -m tiara.sizing.gmid`` made at that commit, as ``make test`` runs both in ``.ci/run``, unless a row names another run.
+Values of Cc, Rz and Rref are at tt and 27 C. The figures on this page come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438, on the tables that ``python -m tiara.sizing.gmid`` made at that commit, as ``make test`` runs both in ``.ci/run``, unless a row names another run.
 
 Operating point at tt_room
 --------------------------
 
-The predicted column is the sizing's operating point. The ngspice column is the schematic in a unity-gain follower at vcm = 0.6 V with the kit's models, as ``tests/test_sizing_design.py`` runs it in ``make test`` at commit 008c4ec (ngspice 45).
+The predicted column is the sizing's operating point. The ngspice column is the schematic in a unity-gain follower at vcm = 0.6 V with the kit's models, as ``tests/test_sizing_design.py`` runs it in ``make test`` at commit e07d438 (ngspice 45). Its loop is measured by double injection, as the ac testbench measures it.
 
 .. list-table::
    :header-rows: 1
@@ -112,20 +112,20 @@ The predicted column is the sizing's operating point. The ngspice column is the 
      - 70.37
      - 70.37
    * - unity-gain frequency (MHz)
-     - 1.458
+     - 1.457
      - 1.426
    * - phase margin (deg)
-     - 72.6
-     - 71.8
+     - 69.7
+     - 68.7
 
-The sizing's model of the loop is a nodal analysis of the follower at each frequency, with every transistor's gm, gmb, gds and the nine charge derivatives of BSIM4 (so the drain and source take their shares of the gate charge), the diffusion junctions on each node, and Cc and Rz. ``tests/test_sizing_design.py`` compares it with ngspice at the fifteen locked corners (``make test`` at commit 87efe25). The total agrees within 0.94 percent, the unity-gain frequency reads 2.3 to 6.5 percent high (highest at the cold corners), the phase margin 0.1 to 1.0 deg high, and the DC gain within 0.2 dB except at ff_hot and fs_hot, where it reads 1.42 and 0.70 dB low. The predicted against simulated table below sets the prediction against signoff's own runs.
+The sizing's model of the loop is a nodal analysis of the follower at each frequency, with every transistor's gm, gmb, gds and the nine charge derivatives of BSIM4 (so the drain and source take their shares of the gate charge), the diffusion junctions on each node, and Cc and Rz. It breaks the loop at INN by the same double injection as the ac testbench. ``tests/test_sizing_design.py`` compares it with ngspice at the fifteen locked corners (``make test`` at commit e07d438). The total agrees within 0.94 percent, the unity-gain frequency reads 2.2 to 6.4 percent high (highest at the cold corners), the phase margin 0.3 to 1.1 deg high, and the DC gain within 0.2 dB except at ff_hot and fs_hot, where it reads 1.42 and 0.70 dB low. The predicted against simulated table below sets the prediction against signoff's own runs.
 
 Sign-off on the schematic
 -------------------------
 
-``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives. It has two testbenches, ac and offset (see Input offset below).
+``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives. It has three testbenches: ac, bias and offset (see Input offset below).
 
-The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, and runs one ngspice process a corner.
+The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, and runs one ngspice process a corner. It breaks the loop at INN by Middlebrook's double injection. A zero-volt source in the feedback wire injects a voltage in one AC run, which gives Tv = -v(OUT)/v(INN). An AC current into INN in a second run splits into the current on into OUT and the current into the gate of M1, and their ratio is Ti. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). A voltage injection alone is not enough here, because the gate of the pair is a finite load against the output impedance of the second stage near the crossing. A copy of the testbench that prints Tv in place of T, run through ``signoff sim`` at commit e07d438, reads 1.400 MHz and 72.1 deg at tt_room, where T gives 1.426 MHz and 68.7 deg. Over the fifteen locked corners it reads the phase margin 2.9 to 3.9 deg high and the unity-gain frequency 1.7 to 2.0 percent low, so the error is on the optimistic side of the phase margin row.
 
 .. list-table::
    :header-rows: 1
@@ -136,17 +136,14 @@ The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower a
    * - supply_current
      - operating point, current drawn from vdd
      - uA
-   * - tail_current
-     - operating point, drain current of M5
-     - uA
    * - dc_gain
-     - loop gain at 1 Hz, through a 0 V AC probe in the feedback wire at INN
+     - loop gain T at 1 Hz
      - dB
    * - unity_gain_freq
-     - first fall of the loop gain through 0 dB
+     - first fall of T through 0 dB
      - MHz
    * - phase_margin
-     - 180 deg plus the loop phase at that frequency
+     - 180 deg plus the phase of T at that frequency
      - deg
    * - psrr_1k
      - AC on vdd, the follower's output referred to the input at 1 kHz
@@ -155,48 +152,72 @@ The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower a
      - noise at OUT referred to INP, at 10 kHz
      - nV/rtHz
 
+The bias testbench is a command (``python3 -m tiara.tid.bias``, with the deck template ``benches/bias.sp.j2``). It prints tail_current, the drain current of M5 in uA, at the operating point of the same follower. It reads the netlist that signoff gives it through the project's netlist reader and finds the fingers of M5 by their nets, never by an instance name, because extraction renumbers the devices. A finger of M5 is an nfet with its gate on BIAS and its drain and source on TAIL and VSS in either order, each net taken by its base name (the part before ``__``, since an rc extraction splits a net into pieces). A zero-volt source is put in series with the TAIL side of each finger, so each reading is the current into the finger from TAIL whatever order the card lists drain and source in, and the bench prints their sum. It exits non-zero when no finger matches, when the matched width differs from the width of M5 that the schematic writer draws from the sizes (24 um) by more than 2.5 nm (half the 5 nm drawing grid), when a sensor is not read back or carries no current from TAIL, and on any ngspice error.
+
 The tail_current row is the project's own. Its window of 1.00 to 1.68 uA is the tail current that ``python -m tiara.sizing opamp_nmos`` predicts at the locked corners (1.187 to 1.459 uA), widened by 15 percent. That margin holds the 3-sigma mismatch of the M8 to M5 mirror (about 10 percent) and the model's 1 percent against ngspice, and a doubled tail ratio still reads 2.375 uA or more, far above the top. The command prints the window and fails if a doubled tail at the corner of least current would stay inside it.
 
-``tests/test_ac_bench.py`` runs the bench on a two-pole macromodel of ideal elements (``tests/cases/ac_macromodel.spice``, a test fixture) and compares every figure with its hand value. The loop read with the wrong sign puts the phase margin 180 deg off, the probe's ratio read the other way finds no falling crossing and fails, and a second pole moved by a factor of 2 moves the phase margin by 12 deg, each outside the 1 dB, 5 percent and 2 deg tolerances.
+``tests/test_ac_bench.py`` runs the ac testbench on two kit-free loops of ideal elements (test fixtures), and ``tests/test_bias_bench.py`` runs the bias testbench. The figures are from ``make test`` at commit e07d438.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expects
+   * - ac, two-pole macromodel (``tests/cases/ac_macromodel.spice``)
+     - every figure within 1 dB, 5 percent or 2 deg of its hand value. The voltage ratio read with the wrong sign puts the phase margin 180 deg off, read the other way it finds no falling crossing and fails, and a second pole moved by a factor of 2 moves the phase margin by 12 deg.
+   * - ac, one-pole amplifier whose 10 kohm output drives CL and a 1 pF gate at INN (``tests/cases/ac_loaded_loop.spice``)
+     - the written loop within 0.1 dB and 0.2 deg of the closed form a0 / ((1 + s/w1)(1 + s Rout (CL + Cin))) from 1 Hz to 100 MHz. It is within 1e-7 dB and 5e-7 deg, and the phase margin reads 70.503 deg against 70.504 deg by hand.
+   * - ac, the same loop by voltage injection alone, with the current ratio inverted, or with the probe reversed
+     - 74.088 deg, more than 1 deg high. The inverted ratio finds no crossing, and the reversed probe misses the closed form by 69 dB.
+   * - bias, the schematic at tt_room
+     - 1.34023 uA, the drain current that a second simulation of the same follower reads from the schematic's M5 by name
+   * - bias, a netlist written as Magic writes an rc extraction (``tests/cases/bias/opamp_nmos_rc.spice``: M5, M8 and M7 in 4 um fingers on net pieces, every second finger listed source first)
+     - 1.34026 uA, within 0.5 percent of the second simulation, with every finger at 0.2234 uA
+   * - bias, one finger dropped, 24.003 um in all, no finger on BIAS, a garbled netlist, a missing file or variable, a header without models, or the sensors put on the VSS side by a deliberate-bug patch
+     - exit 1. 24.002 um passes.
+   * - bias, the M5 to M8 ratio doubled in a patched copy of the sizes
+     - 2.66646 uA, with the expected width following the sizes to 48 um
+
+``tests/test_loop_break.py`` sets the ac testbench against two plain ngspice decks of the committed schematic with the kit's models (``make test`` at commit e07d438). A double-injection deck written apart from the testbench reads the same unity-gain frequency and phase margin at tt_room (1.4259 MHz and 68.725 deg) and at fs_hot (1.0793 MHz and 65.509 deg), within the allowed 1 percent and 0.5 deg. A loop opened for AC by a 1 TH inductor in the feedback wire, driven at INN through a 1 F capacitor, with a replica of the op-amp whose input hangs the pair's gate back on OUT, reads 68.741 deg at tt_room, within 1 deg of the testbench. Without the replica the inductor also takes the gate off OUT, and the phase margin reads 70.680 deg, 1.955 deg high.
 
 Results at the locked corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures are from ``signoff run signoff/opamp_nmos.toml`` at commit 02e5961. Every row passes on the schematic at all fifteen corners. PSRR and noise are stretch rows, which gate nothing.
+These figures are from ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. Every row passes on the schematic at all fifteen corners. The tail current is the bias testbench's and the rest are the ac testbench's. PSRR and noise are stretch rows, which gate nothing.
 
 =======  ===========  =========  =========  ========  ========  =========  ===============
 Corner   Supply (uA)  Tail (uA)  Gain (dB)  GB (MHz)  PM (deg)  PSRR (dB)  Noise (nV/rtHz)
 =======  ===========  =========  =========  ========  ========  =========  ===============
-tt_cold  6.762        1.251      69.5       1.605     75.2      65.3       46.1
-tt_room  7.070        1.340      70.4       1.426     71.8      64.7       56.3
-tt_hot   7.266        1.405      69.7       1.176     69.7      63.2       73.6
-ss_cold  6.804        1.251      69.4       1.600     75.4      65.3       46.1
-ss_room  7.126        1.345      70.4       1.430     71.9      64.7       56.4
-ss_hot   7.334        1.414      70.6       1.184     69.7      63.3       73.6
-ff_cold  6.707        1.247      69.6       1.602     74.9      65.4       46.0
-ff_room  7.002        1.333      70.2       1.416     71.6      64.7       56.3
-ff_hot   7.188        1.394      66.8       1.158     69.8      63.0       73.4
-sf_cold  6.983        1.302      68.9       1.718     77.3      65.3       45.2
-sf_room  7.285        1.389      70.1       1.519     74.0      64.8       55.5
-sf_hot   7.471        1.451      70.6       1.245     71.7      63.4       72.7
-fs_cold  6.538        1.199      69.8       1.485     72.3      65.1       46.7
-fs_room  6.854        1.292      69.9       1.328     69.0      64.5       57.0
-fs_hot   7.061        1.360      61.7       1.080     68.1      62.4       74.0
+tt_cold  6.762        1.251      69.5       1.606     71.8      65.2       46.1
+tt_room  7.070        1.340      70.4       1.426     68.7      64.5       56.3
+tt_hot   7.266        1.405      69.7       1.176     67.0      63.0       73.6
+ss_cold  6.804        1.251      69.4       1.602     72.0      65.1       46.1
+ss_room  7.126        1.345      70.4       1.430     68.9      64.5       56.4
+ss_hot   7.334        1.414      70.6       1.185     67.0      63.1       73.6
+ff_cold  6.707        1.247      69.6       1.602     71.4      65.2       46.0
+ff_room  7.002        1.333      70.2       1.416     68.5      64.5       56.3
+ff_hot   7.188        1.394      66.8       1.158     67.1      62.8       73.4
+sf_cold  6.983        1.302      68.9       1.718     73.8      65.1       45.2
+sf_room  7.285        1.389      70.1       1.519     70.8      64.6       55.5
+sf_hot   7.471        1.451      70.6       1.245     69.0      63.2       72.7
+fs_cold  6.538        1.199      69.8       1.487     69.1      64.9       46.7
+fs_room  6.854        1.292      69.9       1.329     66.1      64.3       57.0
+fs_hot   7.061        1.360      61.7       1.079     65.5      62.2       74.0
 =======  ===========  =========  =========  ========  ========  =========  ===============
 
-The least margins are at fs_hot, with 61.7 dB of gain against 60 dB, 1.080 MHz against 1 MHz and 68.1 deg against 55 deg. The highest total is 7.471 uA at sf_hot, against 8 uA.
+The least margins are at fs_hot, with 61.7 dB of gain against 60 dB, 1.079 MHz against 1 MHz and 65.5 deg against 55 deg. The highest total is 7.471 uA at sf_hot, against 8 uA. The unity-gain frequency at fs_hot is under the sizing's design margin of 1.1 MHz, because the model reads it 2.4 percent high there (see Predicted against simulated), and that miss is listed under ``sizing:opamp_nmos``.
 
 .. figure:: opamp_nmos_bode.png
    :alt: Loop gain and phase of the follower at tt_room and fs_hot
 
-   Loop gain of the follower at tt_room and at fs_hot, the corner of least gain, GB and phase margin (``make bode`` at commit 02e5961).
+   Loop gain T of the follower at tt_room and at fs_hot, the corner of least gain, GB and phase margin (``make bode`` at commit e07d438).
 
-Above about 10 MHz the loop levels off near -21 dB with a phase near 0 deg. This is the capacitive divider that the probe sees between CL and the gate of M1 at INN, not a property of the amplifier. The same run with cload = 10 pF at tt_room puts the level at -27.0 dB, 6 dB lower, as the divider predicts. It lies a decade above the crossing and moves no figure of the table.
+The loop falls through the crossing and keeps falling, to -37 dB at 100 MHz and -52 dB at 1 GHz at tt_room. A voltage injection alone levelled off near -21 dB above about 10 MHz, where the injected volt divides between CL and the gate of M1. Double injection carries that gate on OUT, as it is in the follower.
 
 Faults
 ~~~~~~
 
-Each fault is a patch in ``tests/faults``, applied by the faults check to a copy of the project, after which ``make schematic`` rewrites the schematic. cc_third and tail_double patch the sizes in ``cells/opamp_nmos.toml``. input_w_half patches the schematic writer (``tiara/sizing/schematic.py``), because the sizes give both input devices one finger count. The figures of the first three are from the same run as the table above, and those of input_w_half from ``signoff run signoff/opamp_nmos.toml`` at commit d5ef02d.
+Each fault is a patch in ``tests/faults``, applied by the faults check to a copy of the project, after which ``make schematic`` rewrites the schematic. cc_third and tail_double patch the sizes in ``cells/opamp_nmos.toml``. input_w_half patches the schematic writer (``tiara/sizing/schematic.py``), because the sizes give both input devices one finger count. The figures are from the same run as the table above. tail_double is caught through the bias testbench, which finds the doubled M5 at its doubled width, because the expected width follows the sizes.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +229,7 @@ Each fault is a patch in ``tests/faults``, applied by the faults check to a copy
    * - cc_third
      - Cc of 3 units instead of 9
      - phase_margin/schematic
-     - 25.2 to 31.5 deg at every corner
+     - 23.8 (fs_room) to 29.5 deg at every corner
    * - tail_double
      - M5 of 6 units instead of 3
      - tail_current/schematic
@@ -225,7 +246,7 @@ Each fault is a patch in ``tests/faults``, applied by the faults check to a copy
 Predicted against simulated
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make simulated`` runs the ac bench through ``signoff sim`` and then ``python -m tiara.sizing opamp_nmos --simulated``, which predicts the committed sizes at every locked corner and prints the predicted and simulated total, tail current, GB, phase margin and gain side by side. It exits 1 if the predicted GB differs from the simulated one by more than a factor of 1.10 at any corner, because the sizing keeps 10 percent of GB above the 1 MHz row, and a larger error could turn a predicted pass into a simulated miss. ``tests/test_sizing_compare.py`` runs it on a fresh ``signoff sim`` run and on a copy with one GB halved, which must fail. At commit 02e5961 the predicted GB is 1.023 to 1.065 times the simulated one, the total and the tail current agree within 0.95 percent, the phase margin reads 0.1 to 1.0 deg high, and the gain agrees within 0.1 dB except at ff_hot and fs_hot (1.42 and 0.70 dB low).
+``make simulated`` runs the ac and bias testbenches through ``signoff sim`` and then ``python -m tiara.sizing opamp_nmos --simulated``, which predicts the committed sizes at every locked corner and prints the predicted and simulated total, tail current, GB, phase margin and gain side by side. It exits 1 if the predicted GB differs from the simulated one by more than a factor of 1.10 at any corner, because the sizing keeps 10 percent of GB above the 1 MHz row, and a larger error could turn a predicted pass into a simulated miss. ``tests/test_sizing_compare.py`` runs it on a fresh ``signoff sim`` run and on a copy with one GB halved, which must fail. At commit e07d438, with both the model and the testbench on the double-injection loop gain, the predicted GB is 1.022 to 1.064 times the simulated one, the total and the tail current agree within 0.95 percent, the phase margin reads 0.2 to 1.1 deg high, and the gain agrees within 0.2 dB except at ff_hot and fs_hot (1.4 and 0.7 dB low). At fs_hot the prediction is 1.105 MHz against the 1.1 MHz design margin, and ngspice reads 1.079 MHz.
 
 Input offset
 ~~~~~~~~~~~~
@@ -240,17 +261,17 @@ The offset testbench (``benches/offset.sp``) holds the op-amp as a unity-gain fo
      - Mean - 3 sigma (mV)
      - Mean + 3 sigma (mV)
      - Sigma (mV)
-   * - ``signoff run signoff/opamp_nmos.toml`` at commit d5ef02d, tt_room
+   * - ``signoff run signoff/opamp_nmos.toml`` at commit e07d438, tt_room
      - 40
      - -3.074
      - +2.369
      - 0.907
-   * - ``make mc`` at commit d5ef02d, tt_room
+   * - ``make mc`` at commit e07d438, tt_room
      - 500
      - -3.423
      - +3.225
      - 1.108
-   * - ``make mc`` at commit d5ef02d, every corner
+   * - ``make mc`` at commit e07d438, every corner
      - 500 each
      - -3.808 (sf_hot) or above
      - +3.343 (sf_hot) or below
@@ -267,20 +288,20 @@ The sizing predicts the spread from the kit's threshold mismatch coefficients, 5
      - Simulated sigma (mV)
      - Predicted over simulated
      - Systematic, predicted against mean (mV)
-   * - ``make offset`` at commit d5ef02d, 40 samples at tt_room
+   * - ``make offset`` at commit e07d438, 40 samples at tt_room
      - 0.570
      - 1.147
      - 0.907
      - 1.265
      - -0.089 against -0.352
-   * - ``python -m tiara.sizing opamp_nmos --offset build/mc/opamp_nmos/spec/values.csv`` after ``make mc``, at commit d5ef02d, 500 samples at every corner
+   * - ``python -m tiara.sizing opamp_nmos --offset build/mc/opamp_nmos/spec/values.csv`` after ``make mc``, at commit e07d438, 500 samples at every corner
      - 0.536 (fs_room) to 0.619 (sf_hot)
      - 1.098 to 1.221
      - 1.076 to 1.192
      - 1.008 to 1.036
      - within 0.036 mV at every corner
 
-The load mirror gives about three quarters of the variance. The 40 samples at tt_room read a sigma 18 percent under the 500-sample one, which is within the spread of 40 samples.
+Cc and Rz do not move the operating point, so these figures are the same as at commit d5ef02d, before Cc and Rz were sized again. The load mirror gives about three quarters of the variance. The 40 samples at tt_room read a sigma 18 percent under the 500-sample one, which is within the spread of 40 samples.
 
 ``tests/test_offset_bench.py`` checks the bench and the prediction:
 
@@ -348,6 +369,8 @@ The design margins are a unity-gain frequency of 1.1 MHz, a phase margin of 60 d
 Design point
 ------------
 
+The loop model broke the loop by voltage injection alone until commit e07d438. On the double-injection loop gain the committed sizes of before (9 units of 9.6 x 9.6, 55.8 kohm) read 1.124 MHz and 65.8 deg at fs_hot instead of 1.106 MHz and 68.6 deg, so the largest Cc that holds 1.1 MHz grew to 9 units of 9.7 x 9.7 (1.746 pF) and Rz fell to 55.0 kohm. T_min, T_max, the design total and every other size stayed where they were.
+
 The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps, each total sized twice: once with Cc for the locked corners alone, and once with the smaller Cc that also holds 1 MHz at every crossing. The second-stage ratio, the pair and the load are chosen once at 7.0 uA for the scan (11 Iref, 14 fingers and 20 um), and the pair and load are chosen again at the design point.
 
 .. list-table::
@@ -358,7 +381,7 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - What sets it
    * - T_min
      - 7.060 uA
-     - p2/GB at ff_cold, 1.200. No total up to 8 uA meets the crossing rows, because the Cc that holds 1 MHz at the slow and hot crossings at 1.08 V takes p2/GB to 0.86 to 0.98, so T_min is taken on the locked corners alone.
+     - p2/GB at ff_cold, which reads 1.173 at 7.04 uA. No total up to 8 uA meets the crossing rows, because the Cc that holds 1 MHz at the slow and hot crossings at 1.08 V takes p2/GB to 0.87 to 0.99, so T_min is taken on the locked corners alone.
    * - T_max
      - 7.081 uA
      - fs_hot at 1.32 V with the section's resistance, ratio 1.130. The 25 crossings whose ratio takes T_min over 8 uA are left out.
@@ -366,7 +389,7 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 7.071 uA at tt_room
      - the geometric mean of T_min and T_max
    * - least margins
-     - p2/GB 1.200 at ff_cold (+0.0 %), DC gain 61.05 dB at fs_hot (+0.1 %), GB 1.106 MHz at fs_hot (+0.6 %), total 7.521 uA at sf_hot (+6.0 %)
+     - p2/GB 1.203 at ff_cold (+0.2 %), DC gain 61.05 dB at fs_hot (+0.1 %), GB 1.105 MHz at fs_hot (+0.4 %), total 7.521 uA at sf_hot (+6.0 %)
      - the design sits between the second pole at the cold corners and the current at 1.32 V
 
 .. list-table:: Predicted figures at the locked corners (VDS1 and VDS5 at the worst grid point)
@@ -384,9 +407,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - VDS5 (mV)
    * - tt_cold
      - 6.762
-     - 1.696
-     - 1.229
-     - 75.7
+     - 1.694
+     - 1.231
+     - 72.4
      - 69.6
      - 617
      - 624
@@ -394,9 +417,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 111
    * - tt_room
      - 7.070
-     - 1.458
-     - 1.282
-     - 72.6
+     - 1.457
+     - 1.284
+     - 69.7
      - 70.4
      - 497
      - 504
@@ -404,9 +427,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 159
    * - tt_hot
      - 7.266
-     - 1.218
-     - 1.361
-     - 70.4
+     - 1.216
+     - 1.364
+     - 67.8
      - 69.5
      - 327
      - 341
@@ -414,9 +437,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 225
    * - ss_cold
      - 6.759
-     - 1.675
-     - 1.264
-     - 75.5
+     - 1.674
+     - 1.266
+     - 72.3
      - 69.4
      - 698
      - 711
@@ -424,9 +447,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 94
    * - ss_room
      - 7.086
-     - 1.474
-     - 1.289
-     - 72.3
+     - 1.473
+     - 1.292
+     - 69.5
      - 70.4
      - 577
      - 591
@@ -434,9 +457,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 142
    * - ss_hot
      - 7.299
-     - 1.221
-     - 1.382
-     - 70.2
+     - 1.220
+     - 1.384
+     - 67.7
      - 70.6
      - 408
      - 428
@@ -444,9 +467,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 208
    * - ff_cold
      - 6.749
-     - 1.699
-     - 1.200
-     - 75.6
+     - 1.696
+     - 1.203
+     - 72.3
      - 69.7
      - 537
      - 537
@@ -454,9 +477,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 129
    * - ff_room
      - 7.041
-     - 1.478
-     - 1.238
-     - 72.4
+     - 1.476
+     - 1.240
+     - 69.5
      - 70.2
      - 416
      - 418
@@ -464,9 +487,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 177
    * - ff_hot
      - 7.222
-     - 1.194
-     - 1.360
-     - 70.8
+     - 1.193
+     - 1.363
+     - 68.2
      - 65.4
      - 247
      - 254
@@ -474,9 +497,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 243
    * - sf_cold
      - 7.046
-     - 1.830
-     - 1.215
-     - 78.1
+     - 1.827
+     - 1.218
+     - 74.7
      - 68.8
      - 754
      - 768
@@ -484,9 +507,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 132
    * - sf_room
      - 7.342
-     - 1.583
-     - 1.261
-     - 75.0
+     - 1.581
+     - 1.264
+     - 71.9
      - 70.1
      - 633
      - 648
@@ -494,9 +517,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 180
    * - sf_hot
      - 7.521
-     - 1.293
-     - 1.365
-     - 72.7
+     - 1.291
+     - 1.368
+     - 70.1
      - 70.6
      - 463
      - 484
@@ -505,8 +528,8 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
    * - fs_cold
      - 6.477
      - 1.538
-     - 1.245
-     - 72.4
+     - 1.247
+     - 69.3
      - 69.8
      - 476
      - 476
@@ -514,9 +537,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 91
    * - fs_room
      - 6.800
-     - 1.370
-     - 1.260
-     - 69.4
+     - 1.369
+     - 1.262
+     - 66.5
      - 69.8
      - 356
      - 357
@@ -524,9 +547,9 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - 139
    * - fs_hot
      - 7.013
-     - 1.106
-     - 1.393
-     - 68.6
+     - 1.105
+     - 1.397
+     - 66.2
      - 61.0
      - 188
      - 194
@@ -538,7 +561,7 @@ VDS1 is least at -100 mV with +100 mV and VDS5 at +50 mV at every corner. ``test
 Crossings and the doubled tail
 ------------------------------
 
-The crossings of the plan are predicted at the design point. These miss a row and stand in ``signoff/pending`` under ``sizing:opamp_nmos`` until the crossing runs of ``make crossings`` replace the prediction:
+The crossings of the plan are predicted at the design point, with the GB, phase margin and DC gain of the model's loop gain. These miss a row and stand in ``signoff/pending`` under ``sizing:opamp_nmos`` until the crossing runs of ``make crossings`` replace the prediction:
 
 .. list-table::
    :header-rows: 1
@@ -547,8 +570,11 @@ The crossings of the plan are predicted at the design point. These miss a row an
      - Predicted figure
      - Row
    * - ss, sf, fs and tt at 125 C, 1.08 V, high resistance and capacitance
-     - GB 0.853, 0.901, 0.769 and 0.853 MHz
+     - GB 0.852, 0.900, 0.767 and 0.851 MHz
      - 1 MHz
+   * - fs at 125 C, 1.08 V, high resistance and capacitance
+     - DC gain 57.65 dB
+     - 60 dB
    * - ss at 27 C, 1.2 V, low resistance
      - 8.222 uA
      - 8 uA

@@ -24,14 +24,18 @@ def simulate(config, benches, out, *options, check=True, schematic=True, corners
     return result
 
 
-def edited_deck(source, target, edits):
-    """A copy of a deck with each old text, found exactly once, replaced."""
-    text = source.read_text()
+def edited(text, edits, where="text"):
+    """Text with each old part, found exactly once, replaced."""
     for old, new in edits.items():
         if text.count(old) != 1:
-            pytest.fail(f"{source.name}: {old!r} is not found exactly once")
+            pytest.fail(f"{where}: {old!r} is not found exactly once")
         text = text.replace(old, new)
-    target.write_text(text)
+    return text
+
+
+def edited_deck(source, target, edits):
+    """A copy of a deck with each old text, found exactly once, replaced."""
+    target.write_text(edited(source.read_text(), edits, source.name))
     return target
 
 

@@ -11,6 +11,7 @@ from tiara.results import ResultError, read_printed
 from tiara.tid import ngspice
 from tiara.views.bode import read_loop
 from conftest import CASES, ROOT
+from signoff_sim import edited
 
 BENCH = ROOT / "benches" / "ac.sp"
 MACROMODEL = CASES / "ac_macromodel.spice"
@@ -103,14 +104,6 @@ def misses(simulated, hand_values):
     """Names of the figures outside their tolerance."""
     limits = allowed(hand_values)
     return [name for name in NAMES if abs(simulated[name] - hand_values[name]) > limits[name]]
-
-
-def edited(text, edits):
-    for old, new in edits.items():
-        if text.count(old) != 1:
-            pytest.fail(f"{old!r} is not found exactly once")
-        text = text.replace(old, new)
-    return text
 
 
 def run_bench(folder, bench_edits=None, model_edits=None, model=True, fixture=MACROMODEL):

@@ -13,7 +13,7 @@ from tiara.sizing import corners, spice
 from tiara.tid import bias, reader
 from tiara.tid.ngspice import BenchError, echoed
 from conftest import CASES, ROOT
-from signoff_sim import simulate
+from signoff_sim import edited, simulate
 
 BIAS = CASES / "bias"
 SCHEMATIC = ROOT / "cells" / "opamp_nmos.spice"
@@ -52,14 +52,6 @@ echo value tail $&value
 def cell(name):
     path = BIAS / name
     return reader.Netlist(path.read_text(), path.name)
-
-
-def edited(text, edits):
-    for old, new in edits.items():
-        if text.count(old) != 1:
-            pytest.fail(f"{old!r} is not found exactly once")
-        text = text.replace(old, new)
-    return text
 
 
 def header_text(corner, models=True):
