@@ -9,7 +9,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from tiara import kit
@@ -17,6 +16,7 @@ from tiara.sizing import spice
 from tiara.sizing.corners import format_temp, thermal_voltage
 from tiara.sizing.table_format import GEOMETRIES, MIM_SIZES, QUANTITIES, RES_LENGTHS, TableError
 from tiara.sizing.tables import Tables, summary_rows
+from tiara.tid import ngspice
 from tiara.tid.ngspice import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -51,14 +51,11 @@ def all_runs():
 
 
 def render(run, folder, geometries):
-    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
-    deck = folder / "gmid.sp"
-    deck.write_text(environment.from_string(TEMPLATE.read_text()).render(
-        corner=run.name, models=spice.model_lines(run.process, run.passives), temp=run.temp,
-        fets=list(geometries) if run.fets else [], quantities=QUANTITIES, vds_values=VDS_VALUES,
+    return ngspice.render(
+        TEMPLATE, folder / "gmid.sp", corner=run.name, models=spice.model_lines(run.process, run.passives),
+        temp=run.temp, fets=list(geometries) if run.fets else [], quantities=QUANTITIES, vds_values=VDS_VALUES,
         vgs_stop=VGS_STOP, vgs_step=VGS_STEP, vsb_stop=VSB_STOP, vsb_step=VSB_STEP,
-        res_lengths=RES_LENGTHS, res_model=kit.PASSIVES["res"], mim_sizes=MIM_SIZES, mim_model=kit.PASSIVES["mim"]))
-    return deck
+        res_lengths=RES_LENGTHS, res_model=kit.PASSIVES["res"], mim_sizes=MIM_SIZES, mim_model=kit.PASSIVES["mim"])
 
 
 def characterise_run(run, out, geometries=GEOMETRIES):

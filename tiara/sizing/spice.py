@@ -62,6 +62,5 @@ def run(deck, log):
     """Run a deck in its own folder with the kit's compatibility mode, and return its checked log."""
     (deck.parent / ".spiceinit").write_text(STARTUP)
     text = ngspice.run(deck, log)
-    if "Compatibility modes selected: hs" not in text:
-        raise BenchError(f"{log}: ngspice ran without the kit's hsa compatibility mode")
+    ngspice.check_kit_mode(text, str(log))
     return text

@@ -1,11 +1,7 @@
 """Tail current bench of opamp_nmos."""
 
-import os
-import re
 import sys
 from pathlib import Path
-
-import jinja2
 
 from tiara import kit as pdk
 from tiara.sizing import schematic, sizes
@@ -23,19 +19,6 @@ KIND, GATE, DRAIN, SOURCE = "n", "BIAS", "TAIL", "VSS"
 # Every finger is drawn on the 5 nm grid at exactly W / nf, so an extraction gives the
 # schematic's width. Half a grid step absorbs the printed decimals and no more.
 WIDTH_TOLERANCE = 0.0025
-
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}")
-    folder, header, netlist = (Path(os.environ[name]) for name in names)
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"no file {path}")
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder.resolve(), header.resolve(), netlist
 
 
 def schematic_width():
@@ -79,13 +62,6 @@ def sense(netlist, fingers, folder):
     return sensed_path
 
 
-def render(folder, **values):
-    templates = jinja2.Environment(undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
-    deck = folder / "bias.sp"
-    deck.write_text(templates.from_string(TEMPLATE.read_text()).render(**values))
-    return deck
-
-
 def read_currents(log, sensors):
     """Current of every sensor in A, each read back exactly once."""
     currents = ngspice.echoed(log, "sensor_current")
@@ -98,7 +74,8 @@ def read_currents(log, sensors):
 
 
 def main():
-    folder, header, netlist_path = environment()
+    folder, header, netlist_path = ngspice.command_files()
+    folder, header = folder.resolve(), header.resolve()
     expected = schematic_width()
 
     # find and sense the fingers
@@ -112,10 +89,10 @@ def main():
 
     # run the operating point
     sensors = [finger.sensor(INSTANCE) for finger in fingers]
-    deck = render(folder, header=header, netlist=sensed_path.resolve(), cell=CELL, sensors=sensors)
+    deck = ngspice.render(TEMPLATE, folder / "bias.sp", header=header, netlist=sensed_path.resolve(), cell=CELL,
+                          sensors=sensors)
     log = ngspice.run(deck, folder / "bias.log")
-    if not re.search(r"Compatibility modes selected:.*\bhs\b.*\ba\b", log):
-        raise BenchError("ngspice ran without the kit's compatibility mode (ngbehavior=hsa)")
+    ngspice.check_kit_mode(log, deck.name)
     currents = read_currents(log, sensors)
     for finger, sensor in zip(fingers, sensors):
         print(f"{'.'.join(finger.path)}: {currents[sensor] * 1e6:.6g} uA", flush=True)

@@ -4,6 +4,9 @@ import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
+
+import jinja2
 
 # ngspice exits 0 after each of these, so the log is read instead
 FAILURES = [
@@ -17,6 +20,7 @@ FAILURES = [
 ]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+KIT_MODE = re.compile(r"Compatibility modes selected:.*\bhs\b.*\ba\b")
 
 
 class BenchError(RuntimeError):
@@ -61,3 +65,30 @@ def echoed(text, tag):
             raise BenchError(f"{tag} {words[1]} printed twice")
         found[words[1]] = float(words[2])
     return found
+
+
+def check_kit_mode(text, where="log"):
+    """Fail unless ngspice ran with the kit's compatibility mode (ngbehavior=hsa)."""
+    if not KIT_MODE.search(text):
+        raise BenchError(f"{where}: ngspice ran without the kit's compatibility mode (ngbehavior=hsa)")
+
+
+def command_files():
+    """The run folder, header and netlist that signoff gives a command bench, each checked."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    folder, header, netlist = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"no file {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, header, netlist
+
+
+def render(template, deck, **values):
+    """Write a deck from a jinja2 template; a value the template names and is not given fails."""
+    templates = jinja2.Environment(undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
+    deck.write_text(templates.from_string(Path(template).read_text()).render(**values))
+    return deck

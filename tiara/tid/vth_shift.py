@@ -3,12 +3,10 @@
 import json
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from tiara import kit as pdk
@@ -62,19 +60,13 @@ def case_name(kind, shift):
 
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}")
-    folder, header, netlist = (Path(os.environ[name]) for name in names[:3])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"no file {path}")
+    folder, header, netlist = ngspice.command_files()
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise BenchError("environment lacks SIGNOFF_TEMP")
     try:
         temp_c = float(os.environ["SIGNOFF_TEMP"])
     except ValueError as error:
         raise BenchError(f"cannot read SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r}") from error
-    folder.mkdir(parents=True, exist_ok=True)
     return folder, header, netlist, temp_c
 
 
@@ -102,10 +94,7 @@ def check_counts(cell, fets, sources):
 
 
 def render(folder, stage, **values):
-    templates = jinja2.Environment(undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
-    deck = folder / f"vth_shift_{stage}.sp"
-    deck.write_text(templates.from_string(TEMPLATE.read_text()).render(stage=stage, **values))
-    return deck
+    return ngspice.render(TEMPLATE, folder / f"vth_shift_{stage}.sp", stage=stage, **values)
 
 
 def read_model_cards(text, devices):
@@ -256,8 +245,7 @@ def main():
     devices = [fet.device() for kind in CELLS for fet in fets[kind]]
     probe_log = ngspice.run(render(folder, "probe", fets=[fet for kind in CELLS for fet in fets[kind]],
                                    model_params=" ".join(MODEL_PARAMS), **common), folder / "probe.log")
-    if not re.search(r"Compatibility modes selected:.*\bhs\b.*\ba\b", probe_log):
-        raise BenchError("ngspice ran without the kit's compatibility mode (ngbehavior=hsa)")
+    ngspice.check_kit_mode(probe_log, "probe.log")
     kit = ngspice.echoed(probe_log, "kit_delvto")
     kit_vth = ngspice.echoed(probe_log, "kit_vth")
     for name, values in (("delvto", kit), ("threshold", kit_vth)):
