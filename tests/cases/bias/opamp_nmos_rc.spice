@@ -1,4 +1,4 @@
-* opamp_nmos as an rc extraction by Magic writes it, from cells/opamp_nmos.spice at tail_units = 3
+* opamp_nmos from cells/opamp_nmos.spice at tail_units = 3, written in the form of a Magic rc extraction (not one)
 * M5, M8 and M7 are split into fingers of w=4 on net pieces joined by Rw resistors. Every second
 * finger is listed source first, and four shorted dummies sit on VSS.
 .subckt opamp_nmos VDD VSS INP INN OUT
