@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml
 
-.PHONY: all build cells schematic signoff tables sizing simulated offset mc bode test install clean
+.PHONY: all build cells schematic signoff tables sizing simulated offset mc bode tid test install clean
 
 all: signoff
 
@@ -63,6 +63,17 @@ mc:
 bode:
 	signoff sim signoff/opamp_nmos.toml ac --schematic --corner tt_room,fs_hot
 	$(PYTHON) -m tiara.views.bode doc/opamp_nmos_bode.png build/signoff/opamp_nmos.sim.ac/spec/ac tt_room fs_hot
+
+# run the threshold-shift grid at every corner and redraw its views
+TID_OUT := build/signoff/opamp_nmos.sim.tid
+tid:
+	run="signoff sim signoff/opamp_nmos.toml tid --schematic -j $(JOBS)" && \
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	rm -rf $(TID_OUT) && \
+	{ $$run --out $(TID_OUT); status=$$?; } && \
+	$(PYTHON) -m tiara.views.tid_map opamp_nmos $(TID_OUT)/spec/tid doc/opamp_nmos_tid_table.rst \
+		doc/opamp_nmos_tid.png doc/opamp_nmos_tid_points.csv --commit $$commit --run "$$run" && \
+	exit $$status
 
 install:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt

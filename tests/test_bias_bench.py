@@ -9,10 +9,11 @@ import tomllib
 
 import pytest
 
-from tiara.sizing import corners, spice
+from tiara.sizing import spice
 from tiara.tid import bias, reader
 from tiara.tid.ngspice import BenchError, echoed
 from conftest import CASES, ROOT
+from kit_header import header_text, locked_corner, write_kit_files
 from signoff_sim import edited, simulate
 
 BIAS = CASES / "bias"
@@ -54,31 +55,14 @@ def cell(name):
     return reader.Netlist(path.read_text(), path.name)
 
 
-def header_text(corner, models=True):
-    lines = [f"* {corner.name}"]
-    if models:
-        lines += spice.model_lines(corner.process, corner.passives)
-    lines.append(f".temp {corner.temp}")
-    lines += [f".param {name}={value}" for name, value in (("vdd", corner.vdd), *corner.params.items())]
-    return "\n".join(lines) + "\n"
-
-
 @pytest.fixture(scope="module")
 def corner():
-    found = [item for item in corners.locked() if item.name == CORNER]
-    if len(found) != 1:
-        pytest.fail(f"{len(found)} locked corners named {CORNER}")
-    return found[0]
+    return locked_corner(CORNER)
 
 
 @pytest.fixture(scope="module")
 def kit_files(corner, tmp_path_factory):
-    """A header as signoff writes one at the corner, and a startup file with the kit's compatibility mode."""
-    folder = tmp_path_factory.mktemp("bias_kit")
-    header = folder / "header.spice"
-    header.write_text(header_text(corner))
-    (folder / ".spiceinit").write_text(spice.STARTUP)
-    return {"header": header, "init": folder}
+    return write_kit_files(corner, tmp_path_factory.mktemp("bias_kit"))
 
 
 def run_bench(kit_files, folder, netlist, root=ROOT, **changes):

@@ -21,12 +21,12 @@ KIND, GATE, DRAIN, SOURCE = "n", "BIAS", "TAIL", "VSS"
 WIDTH_TOLERANCE = 0.0025
 
 
-def schematic_width():
-    """Total width of M5 in um as the schematic writer draws it from the sizes file."""
+def schematic_width(name=DEVICE):
+    """Total width of one device in um as the schematic writer draws it from the sizes file."""
     cell = schematic.opamp_nmos(sizes.read(schematic.SIZES))
-    found = [device for device in cell.devices if device.name == DEVICE]
+    found = [device for device in cell.devices if device.name == name]
     if len(found) != 1:
-        raise BenchError(f"the schematic of {CELL} holds {len(found)} devices named {DEVICE}")
+        raise BenchError(f"the schematic of {CELL} holds {len(found)} devices named {name}")
     return float(found[0].w)
 
 
@@ -46,10 +46,10 @@ def find_tail(netlist):
     return fingers
 
 
-def check_width(fingers, expected):
+def check_width(fingers, expected, name=DEVICE):
     width = sum(finger_width(finger) for finger in fingers)
     if not abs(width - expected) <= WIDTH_TOLERANCE:
-        raise BenchError(f"fingers of {DEVICE} add up to {width:g} um, the schematic has {expected:g} um "
+        raise BenchError(f"fingers of {name} add up to {width:g} um, the schematic has {expected:g} um "
                          f"(tolerance {WIDTH_TOLERANCE:g} um)")
     return width
 

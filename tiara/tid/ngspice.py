@@ -32,11 +32,13 @@ def run(deck, log):
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     print(f"running ngspice on {deck.name}", flush=True)
-    with open(log, "w") as out:
-        # name the deck from its own folder, where ngspice runs
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = log.read_text(errors="replace")
+    # name the deck from its own folder, where ngspice runs
+    # Notes on stderr can land inside an echoed line of stdout, so the two are kept apart.
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = (result.stdout.decode(errors="replace") + "\n* ngspice stderr\n"
+            + result.stderr.decode(errors="replace"))
+    log.write_text(text)
     if result.returncode:
         raise BenchError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
     check_log(text, log)

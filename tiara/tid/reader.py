@@ -316,9 +316,16 @@ class Finger:
     drain: str
     source: str
     params: tuple = ()
+    inner: str | None = None
 
     def parameter(self, name):
         return _parameter(self.element, self.params, name)
+
+    def device(self, instance):
+        """The kit's inner BSIM4 device under the top instance, for @...[gm]."""
+        if self.inner is None:
+            raise ReaderError(f"{self.model} has no inner BSIM4 element")
+        return "m." + ".".join((instance.lower(),) + self.path + (self.inner,))
 
     def sensor(self, instance):
         """The ngspice name of the finger's series sensor under the top instance."""
@@ -396,7 +403,7 @@ def find_fingers(netlist, cell, kind, gate, drain, source):
             continue
         nodes = (element.nodes[2], element.nodes[0]) if flipped else (element.nodes[0], element.nodes[2])
         fingers.append(Finger(device.kind, device.name, element.name, owner.name, path + (element.name.lower(),),
-                              flipped, *nodes, tuple(element.params)))
+                              flipped, *nodes, tuple(element.params), device.inner))
     return fingers
 
 

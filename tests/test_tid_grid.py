@@ -1,0 +1,441 @@
+"""Threshold-shift grid bench: the grid, its checks, deliberate bugs and a second simulation."""
+
+import csv
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from tiara.tid import grid, reader
+from tiara.tid.ngspice import BenchError
+from conftest import CASES, ROOT
+from follower import run as run_follower
+from kit_header import locked_corner, write_kit_files
+
+FAULTS = ROOT / "tests" / "faults"
+SCHEMATIC = ROOT / "cells" / "opamp_nmos.spice"
+LIMITS = ROOT / "signoff" / "opamp_nmos.limits.toml"
+COMMAND = "python3 -m tiara.tid.grid"
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+
+# the corner with the least unity-gain frequency over the grid
+CORNER = "fs_hot"
+LOCKED = {"tid_n_low": -0.1, "tid_n_high": 0.05, "tid_p_high": 0.1, "tid_step": 0.025}
+
+
+def parameters(**changes):
+    return {**LOCKED, **changes}
+
+
+def environ(values):
+    return {"SIGNOFF_" + name.upper(): str(value) for name, value in values.items()}
+
+
+# grid reader
+def test_locked_grid_has_both_ends_of_both_types():
+    points = grid.grid(parameters())
+    nfet = sorted({point.dvn for point in points})
+    pfet = sorted({point.dvp for point in points})
+    print("nfet", nfet, "pfet", pfet)
+    assert len(points) == 35
+    assert nfet == [-0.1, -0.075, -0.05, -0.025, 0.0, 0.025, 0.05]
+    assert pfet == [0.0, 0.025, 0.05, 0.075, 0.1]
+    assert [point.index for point in points] == list(range(35))
+    assert len({(point.dvn, point.dvp) for point in points}) == 35
+
+
+@pytest.mark.parametrize("name, value", [
+    ("tid_n_low", -0.1 - 2e-6), ("tid_n_high", 0.05 + 2e-6), ("tid_p_high", 0.1 + 2e-6),
+    ("tid_n_low", -0.1 + 2e-6), ("tid_n_high", 0.05 - 2e-6), ("tid_p_high", 0.1 - 2e-6),
+])
+def test_end_just_off_a_whole_step_fails(name, value):
+    with pytest.raises(BenchError, match="whole number"):
+        grid.grid(parameters(**{name: value}))
+
+
+@pytest.mark.parametrize("name, value", [("tid_n_low", -0.1 - 5e-7), ("tid_n_high", 0.05 + 5e-7),
+                                         ("tid_p_high", 0.1 + 5e-7)])
+def test_end_within_the_tolerance_passes(name, value):
+    assert len(grid.grid(parameters(**{name: value}))) == 35
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"tid_n_low": 0.001, "tid_n_high": 0.051}, "does not hold 0"),
+    ({"tid_n_high": -0.001, "tid_n_low": -0.101}, "does not hold 0"),
+    ({"tid_p_high": -0.025}, "down to"),
+    ({"tid_step": 0.0}, "not positive"),
+    ({"tid_step": -0.025}, "not positive"),
+])
+def test_grid_past_its_ends_fails(changes, message):
+    with pytest.raises(BenchError, match=message):
+        grid.grid(parameters(**changes))
+
+
+def test_parameters_are_read_from_the_corner():
+    values = grid.read_parameters(environ(LOCKED))
+    assert values == LOCKED
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("tid_step", None, "lacks SIGNOFF_TID_STEP"), ("tid_p_high", "", "lacks SIGNOFF_TID_P_HIGH"),
+    ("tid_n_low", "-100m", "cannot read"), ("tid_n_high", "nan", "is nan"),
+])
+def test_missing_or_garbled_parameter_fails(name, text, message):
+    variables = environ(LOCKED)
+    if text is None:
+        del variables["SIGNOFF_" + name.upper()]
+    else:
+        variables["SIGNOFF_" + name.upper()] = text
+    with pytest.raises(BenchError, match=message):
+        grid.read_parameters(variables)
+
+
+# counts, read-backs and the worst point
+def fet(kind, name):
+    return reader.Fet(kind, NFET if kind == "n" else PFET, name, "opamp_nmos", ("xdut", name.lower()), "g", None)
+
+
+def source(kind, name):
+    return reader.Source(kind, f"Vtid_{name}", ("xdut", f"vtid_{name.lower()}"), "a", "b", "g", "g_shifted")
+
+
+def test_counts_of_sources_are_checked():
+    fets = [fet("n", "XM1"), fet("p", "XM3")]
+    grid.check_counts(fets, [source("n", "XM1"), source("p", "XM3")])
+    with pytest.raises(BenchError, match="no gate-series source"):
+        grid.check_counts(fets, [])
+    with pytest.raises(BenchError, match="1 sources for 2 fets"):
+        grid.check_counts(fets, [source("n", "XM1")])
+    with pytest.raises(BenchError, match="2 sources on nfets for 1 nfets"):
+        grid.check_counts(fets, [source("n", "XM1"), source("n", "XM3")])
+
+
+def read_backs(point, sources, offset=0.0, sense=None):
+    values, shifts = {}, {}
+    for item in sources:
+        key = f"{point.key}:{item.device()}"
+        shift = point.shift(item.kind)
+        values[key] = shift + offset
+        shifts[key] = (sense or {"n": -1, "p": +1})[item.kind] * shift + offset
+    return values, shifts
+
+
+@pytest.mark.parametrize("offset, passes", [(0.99e-3, True), (-0.99e-3, True), (1.01e-3, False), (-1.01e-3, False)])
+def test_read_back_tolerance(offset, passes):
+    point = grid.Point(3, -0.05, 0.075)
+    sources = [source("n", "XM1"), source("p", "XM3")]
+    values, shifts = read_backs(point, sources, offset)
+    if passes:
+        grid.check_read_back(point, sources, values, shifts)
+    else:
+        with pytest.raises(BenchError, match="reads"):
+            grid.check_read_back(point, sources, values, shifts)
+
+
+def test_read_back_in_the_wrong_sense_or_missing_fails():
+    point = grid.Point(3, -0.05, 0.075)
+    sources = [source("n", "XM1"), source("p", "XM3")]
+    values, shifts = read_backs(point, sources, sense={"n": -1, "p": -1})
+    with pytest.raises(BenchError, match="vtid_xm3 gate shift reads -75.000 mV, the grid gives 75.000 mV"):
+        grid.check_read_back(point, sources, values, shifts)
+    values, shifts = read_backs(point, sources)
+    del values[f"p3:{sources[0].device()}"]
+    with pytest.raises(BenchError, match="source value was not read back"):
+        grid.check_read_back(point, sources, values, shifts)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 1.1), (1.1, 0.9)])
+def test_worst_is_the_least_in_either_order(first, second):
+    rows = [{"unity_gain_freq": first, "dc_gain": second}, {"unity_gain_freq": second, "dc_gain": first}]
+    assert grid.worst(rows, "unity_gain_freq")["unity_gain_freq"] == min(first, second)
+    assert grid.worst(rows, "dc_gain")["dc_gain"] == min(first, second)
+    with pytest.raises(BenchError, match="no grid point"):
+        grid.worst([], "dc_gain")
+
+
+def point_readings(point, fingers, drop=None):
+    readings = {tag: {} for tag in grid.READINGS}
+    for name, value in (("supply_current", 7e-6), ("dc_gain", 65.0), ("unity_gain_freq", 1.2), ("phase_margin", 66.0)):
+        readings["point_value"][f"{point.key}:{name}"] = value
+    for finger in fingers["M5"]:
+        readings["sensor_current"][f"{point.key}:{finger.sensor('xdut')}"] = 0.7e-6
+    for name in ("M1", "M5", "M6"):
+        for finger in fingers[name]:
+            readings["finger_gm"][f"{point.key}:{finger.device('xdut')}"] = 10e-6
+            readings["finger_vds"][f"{point.key}:{finger.device('xdut')}"] = -0.2 if finger.flipped else 0.2
+    if drop:
+        tag, key = drop
+        del readings[tag][f"{point.key}:{key}"]
+    return readings
+
+
+def finger(name, kind, flipped):
+    return reader.Finger(kind, NFET if kind == "n" else PFET, name, "opamp_nmos_tid", (name.lower(),), flipped,
+                         "d", "s", ("w=4",), "m" + (NFET if kind == "n" else PFET))
+
+
+def test_point_row_adds_fingers_and_signs_vds():
+    fingers = {"M1": [finger("X1", "n", False), finger("X2", "n", True)],
+               "M5": [finger("X3", "n", True), finger("X4", "n", False)], "M6": [finger("X5", "p", False)]}
+    point = grid.Point(0, 0.0, 0.0)
+    row = grid.point_row(point, point_readings(point, fingers), fingers)
+    print(row)
+    assert row["tail_current"] == pytest.approx(1.4)
+    assert row["gm1"] == pytest.approx(20)
+    assert row["gm6"] == pytest.approx(10)
+    assert row["vds1"] == pytest.approx(200)
+    assert row["vds5"] == pytest.approx(200)
+    assert row["supply_current"] == pytest.approx(7)
+
+    # untouched, part-measured and reversed points
+    assert grid.point_row(grid.Point(1, 0.0, 0.025), point_readings(point, fingers), fingers) is None
+    with pytest.raises(BenchError, match="measured in part"):
+        grid.point_row(point, point_readings(point, fingers, ("finger_gm", fingers["M6"][0].device("xdut"))), fingers)
+    readings = point_readings(point, fingers)
+    readings["sensor_current"][f"p0:{fingers['M5'][1].sensor('xdut')}"] = -0.7e-6
+    with pytest.raises(BenchError, match="no current flows"):
+        grid.point_row(point, readings, fingers)
+
+
+# runs of the bench
+@pytest.fixture(scope="module")
+def corner():
+    return locked_corner(CORNER)
+
+
+@pytest.fixture(scope="module")
+def kit_files(corner, tmp_path_factory):
+    return write_kit_files(corner, tmp_path_factory.mktemp("tid_kit"))
+
+
+def run_bench(kit_files, corner, folder, netlist=SCHEMATIC, root=ROOT, **changes):
+    """Run the bench as signoff would at the corner; changes override or, when None, drop variables."""
+    env = dict(os.environ, SIGNOFF_DIR=str(folder / "run"), SIGNOFF_HEADER=str(kit_files["header"]),
+               SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER=corner.name, SPICE_USERINIT_DIR=str(kit_files["init"]),
+               OMP_NUM_THREADS="1", PYTHONPATH=str(root), **environ({key: corner.params[key] for key in LOCKED}))
+    for name, value in changes.items():
+        if value is None:
+            env.pop(name, None)
+        else:
+            env[name] = str(value)
+    print("running", COMMAND, "on", netlist.name, "at", corner.name)
+    result = subprocess.run(COMMAND.split(), cwd=root, capture_output=True, text=True, env=env, timeout=600)
+    print(result.stdout.strip())
+    print(result.stderr.strip())
+    return result
+
+
+def figures(result):
+    if result.returncode:
+        pytest.fail(f"the bench exited {result.returncode}: {result.stderr.strip()}")
+    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    assert sorted(found) == ["dc_gain", "grid_points", "unity_gain_freq"]
+    return {name: float(value) for name, value in found.items()}
+
+
+def table(folder):
+    with open(folder / "run" / "tid_points.csv") as rows:
+        return [{key: (value if key == "corner" else float(value)) for key, value in row.items()} for row in csv.DictReader(rows)]
+
+
+def patched_copy(tmp_path, patch):
+    """A copy of the package, benches and sizes with a deliberate-bug patch applied."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "tiara", copy / "tiara", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "benches", copy / "benches")
+    shutil.copytree(ROOT / "cells", copy / "cells")
+    print("applying", patch.name)
+    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True)
+    return copy
+
+
+@pytest.fixture(scope="module")
+def schematic_run(kit_files, corner, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tid_schematic")
+    values = figures(run_bench(kit_files, corner, folder))
+    return {"figures": values, "rows": table(folder)}
+
+
+def test_schematic_grid_is_whole(schematic_run):
+    rows = schematic_run["rows"]
+    assert schematic_run["figures"]["grid_points"] == 35 == len(rows)
+    assert {(row["dvn_mv"], row["dvp_mv"]) for row in rows} == {
+        (round(point.dvn * 1000, 6), round(point.dvp * 1000, 6)) for point in grid.grid(LOCKED)}
+    assert schematic_run["figures"]["unity_gain_freq"] == pytest.approx(min(row["unity_gain_freq"] for row in rows), rel=1e-5)
+    assert schematic_run["figures"]["dc_gain"] == pytest.approx(min(row["dc_gain"] for row in rows), rel=1e-5)
+
+
+def test_shifts_move_the_operating_point_in_their_sense(schematic_run):
+    rows = {(row["dvn_mv"], row["dvp_mv"]): row for row in schematic_run["rows"]}
+    # a lower nfet threshold raises the reference current and the tail node
+    assert rows[(-100, 0)]["tail_current"] > rows[(0, 0)]["tail_current"] > rows[(50, 0)]["tail_current"]
+    assert rows[(-100, 0)]["vds5"] > rows[(0, 0)]["vds5"] > rows[(50, 0)]["vds5"]
+    # a higher pfet threshold magnitude lowers the first-stage output, so VDS1 shrinks
+    assert rows[(0, 0)]["vds1"] - rows[(0, 100)]["vds1"] == pytest.approx(100, abs=10)
+
+
+def hand_shifted(text, dvn, dvp):
+    """The schematic with a source typed in series with every fet gate: Vg - dVn on an nfet, Vg + dVp on a pfet."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and words[5] in (NFET, PFET):
+            name, drain, gate, source, bulk = words[:5]
+            moved = f"{gate}_hand_{name}"
+            lines.append(" ".join([name, drain, moved, source, bulk, *words[5:]]))
+            if words[5] == NFET:
+                lines.append(f"Vhand_{name} {gate} {moved} dc {dvn}")
+            else:
+                lines.append(f"Vhand_{name} {moved} {gate} dc {dvp}")
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def second_simulation(corner, folder, dvn_mv, dvp_mv):
+    text = hand_shifted(SCHEMATIC.read_text(), dvn_mv / 1000, dvp_mv / 1000)
+    assert text.count("Vhand_") == 8
+    values = run_follower(folder, corner, text, devices=[("xm1", NFET, "gm"), ("xm6", PFET, "gm"), ("xm5", NFET, "id")])
+    return {"dc_gain": values["gain"], "unity_gain_freq": values["unity"] / 1e6, "phase_margin": values["phase_margin"],
+            "supply_current": values["total"] * 1e6, "tail_current": values["xm5_id"] * 1e6,
+            "gm1": values["xm1_gm"] * 1e6, "gm6": values["xm6_gm"] * 1e6,
+            "vds1": (values["v_n1"] - values["v_tail"]) * 1000, "vds5": values["v_tail"] * 1000}
+
+
+@pytest.mark.parametrize("which", ["worst", "zero"])
+def test_point_matches_a_hand_shifted_deck(schematic_run, corner, tmp_path, which):
+    rows = schematic_run["rows"]
+    row = (grid.worst(rows, "unity_gain_freq") if which == "worst"
+           else next(row for row in rows if row["dvn_mv"] == 0 and row["dvp_mv"] == 0))
+    hand = second_simulation(corner, tmp_path, row["dvn_mv"], row["dvp_mv"])
+    print(f"{which} point at {CORNER}, nfet {row['dvn_mv']:+g} mV, pfet {row['dvp_mv']:+g} mV")
+    for name, value in hand.items():
+        print(f"  {name}: bench {row[name]:.6g}, hand-shifted deck {value:.6g}")
+    assert row["unity_gain_freq"] == pytest.approx(hand["unity_gain_freq"], rel=0.02)
+    for name in ("unity_gain_freq", "supply_current", "tail_current", "gm1", "gm6"):
+        assert row[name] == pytest.approx(hand[name], rel=1e-3), name
+    for name in ("dc_gain", "phase_margin"):
+        assert row[name] == pytest.approx(hand[name], abs=0.01), name
+    for name in ("vds1", "vds5"):
+        assert row[name] == pytest.approx(hand[name], abs=0.1), name
+
+
+def split_fingers(text, name, count, reverse):
+    """The schematic with one device split into count fingers on net pieces, every second one listed source first if reverse."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != name:
+            lines.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        width = float(re.search(r"W=(\S+)", line).group(1)) / count
+        length = re.search(r"L=(\S+)", line).group(1)
+        for index in range(count):
+            pieces = [f"{net}__{name}p{index}" for net in (drain, gate, source)]
+            for net, piece in zip((drain, gate, source), pieces):
+                lines.append(f"Rw{name}p{index}{net} {net} {piece} 0.5")
+            nodes = (pieces[2], pieces[1], pieces[0]) if reverse and index % 2 else tuple(pieces)
+            lines.append(f"X{name}f{index} {' '.join(nodes)} {bulk} {model} w={width:g} l={length}")
+    return "\n".join(lines) + "\n"
+
+
+def split_run(kit_files, corner, folder, reverse):
+    text = SCHEMATIC.read_text()
+    for name, count in (("XM1", 14), ("XM5", 6), ("XM6", 8)):
+        text = split_fingers(text, name, count, reverse)
+    folder.mkdir()
+    netlist = folder / "split.spice"
+    netlist.write_text(text)
+    result = run_bench(kit_files, corner, folder, netlist)
+    figures(result)
+    return result, {(row["dvn_mv"], row["dvp_mv"]): row for row in table(folder)}
+
+
+def test_reversed_fingers_read_as_forward_ones(kit_files, corner, tmp_path):
+    # The split fingers are compared with the same split listed drain first, since fingers at nf = 1
+    # differ from the schematic's nf devices in the kit's model (1.4 percent in tail current at fs_hot).
+    forward, forward_rows = split_run(kit_files, corner, tmp_path / "forward", reverse=False)
+    reversed_, reversed_rows = split_run(kit_files, corner, tmp_path / "reversed", reverse=True)
+    assert "M1: 14 fingers, 0 listed source first" in forward.stdout
+    for line in ("M1: 14 fingers, 7 listed source first", "M5: 6 fingers, 3 listed source first",
+                 "M6: 8 fingers, 4 listed source first"):
+        assert line in reversed_.stdout
+    assert sorted(forward_rows) == sorted(reversed_rows)
+    for key, expected in forward_rows.items():
+        row = reversed_rows[key]
+        for name in ("vds1", "vds5"):
+            assert row[name] == pytest.approx(expected[name], abs=0.1), name
+            assert row[name] > 50, name
+        for name in ("tail_current", "gm1", "gm6", "unity_gain_freq", "dc_gain"):
+            assert row[name] == pytest.approx(expected[name], rel=1e-3), name
+
+
+# deliberate bugs and missing inputs
+def limit(name):
+    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == name]
+    assert len(rows) == 1
+    return rows[0]
+
+
+def test_grid_that_skips_a_point_fails_its_row(kit_files, corner, tmp_path):
+    copy = patched_copy(tmp_path, FAULTS / "tid_grid_skip.patch")
+    values = figures(run_bench(kit_files, corner, tmp_path, root=copy))
+    row = limit("tid_grid_points")
+    print(f"grid_points {values['grid_points']:g} against {row['min']} to {row['max']}")
+    assert values["grid_points"] == 34
+    assert not row["min"] <= values["grid_points"] <= row["max"]
+
+
+@pytest.mark.parametrize("patch, message", [
+    ("tid_dropped_prefix.patch", "no such device|missing vector or device|ngspice error"),
+    ("tid_pfet_sign.patch", "gate shift reads -25.000 mV, the grid gives 25.000 mV"),
+    ("tid_failed_measure.patch", "failed step or measure|ngspice error"),
+    ("tid_no_operating_point.patch", "ngspice exited|singular matrix|failed step"),
+])
+def test_deliberate_bug_fails_the_bench(kit_files, corner, tmp_path, patch, message):
+    copy = patched_copy(tmp_path, FAULTS / patch)
+    result = run_bench(kit_files, corner, tmp_path, root=copy)
+    assert result.returncode != 0
+    assert "grid_points" not in result.stdout
+    assert re.search(message, result.stderr), result.stderr
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_NETLIST", "SIGNOFF_TID_STEP"])
+def test_missing_environment_fails(kit_files, corner, tmp_path, name):
+    result = run_bench(kit_files, corner, tmp_path, **{name: None})
+    assert result.returncode != 0
+    assert re.search(f"lacks {name}", result.stderr)
+
+
+def test_netlist_without_the_cell_fails(kit_files, corner, tmp_path):
+    result = run_bench(kit_files, corner, tmp_path, CASES / "tid" / "two_types.spice")
+    assert result.returncode != 0
+    assert "no subcircuit opamp_nmos" in result.stderr
+
+
+def test_width_off_the_schematic_fails(kit_files, corner, tmp_path):
+    text, count = re.subn(r"^(XM6 .* W=)(\S+)", lambda match: f"{match.group(1)}{float(match.group(2)) - 0.01:g}",
+                          SCHEMATIC.read_text(), flags=re.M)
+    assert count == 1
+    netlist = tmp_path / "narrow.spice"
+    netlist.write_text(text)
+    result = run_bench(kit_files, corner, tmp_path, netlist)
+    assert result.returncode != 0
+    assert re.search(r"fingers of M6 add up to \S+ um, the schematic has", result.stderr)
+
+
+def test_timing_sums_the_corners(tmp_path):
+    for corner, seconds in (("tt_room", 30), ("fs_hot", 60)):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "tid.json").write_text(f'{{"corner": "{corner}", "seconds": {seconds}}}')
+    assert grid.timing(tmp_path) == f"{'tid bench, runs summed':<28}    1.5 min over 2 corners"
+    (tmp_path / "fs_hot" / "tid.json").write_text('{"corner": "fs_hot"}')
+    with pytest.raises(BenchError, match="cannot read the run's time"):
+        grid.timing(tmp_path)
+    with pytest.raises(BenchError, match="no tid run recorded its time"):
+        grid.timing(tmp_path / "absent")
