@@ -3,7 +3,7 @@ Design review
 
 Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
 
-At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac, bias and offset benches on the schematic. The op-amp's tid and tran benches, its layout, the PMOS-input dual and the tid command come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438 (the NMOS-input op-amp page).
+At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac, bias, tid and offset benches on the schematic. The op-amp's tran bench, its layout and the PMOS-input dual come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438 (the NMOS-input op-amp page).
 
 Findings of the first review
 ----------------------------
@@ -26,7 +26,7 @@ Findings of the first review
      - At sf_cold, an nfet shift of -100 mV together with a pfet shift of +100 mV raises the tail node and lowers the first-stage output by 100 mV each. With VSG3 near 0.9 V, VDS1 is left at 7 to 46 mV and the gain drops to 26 dB, against the 50 dB grid row.
      - high
      - The weak-inversion mirror of row 1 brings VSG3 down to about 0.77 V at sf_cold. The headroom table holds the combined point at sf_cold, ss_cold and sf_room, and the sizing code rejects a design whose VDS1 is under 80 mV at the worst grid point of any corner.
-     - The VDS1 check of the sizing code at the worst of the 35 grid points of every locked corner: 88 mV at sf_cold with -100 and +100 mV, where ``tests/test_sizing_design.py`` reads 88.5 mV from ngspice with a gate-series source on every fet. Planned: the tid_dc_gain row of the tid bench.
+     - The VDS1 check of the sizing code at the worst of the 35 grid points of every locked corner: 88 mV at sf_cold with -100 and +100 mV, where ``tests/test_sizing_design.py`` reads 88.5 mV from ngspice with a gate-series source on every fet. The tid_dc_gain/schematic row reads 57.9 dB at that point of sf_cold, against 50 dB, and the tid bench reads VDS1 of 88 mV there (``signoff run signoff/opamp_nmos.toml`` and ``make tid`` at commit d1aab9b). Planned: the row on the extracted layout (release 0.3).
    * - 3
      - On a pfet_01v8_lvt 2/2 at tt_room and VDS = 0.6 V, a delvto of -100 mV and a gate-series source of +100 mV differ by 7.7 mV at 10 nA, 16.5 mV at 1 uA and about 30 mV at 10 uA. The kit's BSIM4 models use mobMod = 0, so a delvto change also moves the pfet mobility, and the grid would have applied only 70 to 92 percent of each pfet shift.
      - high
@@ -36,12 +36,12 @@ Findings of the first review
      - ngspice 45 in batch mode exits 0 when an ``alter`` matches no device, when an operating point does not converge and when a measure fails. A deck writer that lost the instance prefix printed the unshifted sf_cold result (63.7 dB, 1.47 MHz) at all 35 points with grid_points = 35, while the real worst point is at 26 dB.
      - high
      - The tid command exits non-zero when it inserts no source or a different number of sources than there are fets, when a read-back source value is more than 1 mV from its grid value, when the log holds an error or a failed measure, and when an operating point fails. grid_points counts only fully measured points. vth_shift uses the same writer.
-     - ``tests/test_vth_shift.py`` patches a copy of the reader with a dropped instance prefix and with a flipped pfet sign, and the vth_shift command fails on each. It also feeds the log checks with hand-written logs of a failed operating point, an ngspice error and a failed measure. Planned: the same patches, and a grid that skips a point, on the tid bench (release 0.3).
+     - ``tests/test_vth_shift.py`` patches a copy of the reader with a dropped instance prefix and with a flipped pfet sign, and the vth_shift command fails on each. It also feeds the log checks with hand-written logs of a failed operating point, an ngspice error and a failed measure. ``tests/test_tid_grid.py`` applies the same two patches, a grid that skips a point, a measure that cannot succeed and a supply that makes the operating point unsolvable to a copy of the tid bench. Each run exits non-zero, except the skipped point, which prints grid_points = 34 against the row's 35. The same file checks source read-backs 0.99 and 1.01 mV off, the count of sources of each fet type and a part-measured point.
    * - 5
      - Extraction renumbers the devices, so an ``alter`` with a fixed instance path in a plain deck matches nothing on fet_n or fet_p. The run is void and both vth_shift rows fail at every corner.
      - medium
      - vth_shift is a command bench with cell = fet_n and fet_p, built on the same netlist reader as tid.
-     - The vth_shift rows in every ``signoff run`` of ``signoff/primitives.toml``. The command reads signoff's extracted netlist of both cells, so the renumbered fingers are found by the reader.
+     - The vth_shift rows in every ``signoff run`` of ``signoff/primitives.toml``. The command reads signoff's extracted netlist of both cells, so the renumbered fingers are found by the reader. The tid bench finds M1, M5 and M6 by their nets, and ``tests/test_tid_grid.py`` gives it a copy of the schematic with those devices split into fingers on net pieces, every second one listed source first, which reads the same as the copy listed drain first.
    * - 6
      - With the earlier typical total of 6.3 uA, a doubled tail draws 17 Iref, 7.65 uA at tt_room. Because the corners move the healthy total by only -8 to +6 percent, the fault crossed 8 uA only at sf_hot and by about 1 percent, so a 1.3 percent lower Iref would hide it.
      - medium

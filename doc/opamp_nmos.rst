@@ -123,7 +123,7 @@ The sizing's model of the loop is a nodal analysis of the follower at each frequ
 Sign-off on the schematic
 -------------------------
 
-``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives. It has three testbenches: ac, bias and offset (see Input offset below).
+``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives. It has four testbenches: ac, bias, tid (see Threshold-shift grid below) and offset (see Input offset below).
 
 The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, and runs one ngspice process a corner. It breaks the loop at INN by Middlebrook's double injection. A zero-volt source in the feedback wire injects a voltage in one AC run, which gives Tv = -v(OUT)/v(INN). An AC current into INN in a second run splits into the current on into OUT and the current into the gate of M1, and their ratio is Ti. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). A voltage injection alone is not enough here, because the gate of the pair is a finite load against the output impedance of the second stage near the crossing. A copy of the testbench that prints Tv in place of T, run through ``signoff sim`` at commit e07d438, reads 1.400 MHz and 72.1 deg at tt_room, where T gives 1.426 MHz and 68.7 deg. Over the fifteen locked corners it reads the phase margin 2.9 to 3.9 deg high and the unity-gain frequency 1.7 to 2.0 percent low, so the error is on the optimistic side of the phase margin row.
 
@@ -213,6 +213,74 @@ The least margins are at fs_hot, with 61.7 dB of gain against 60 dB, 1.079 MHz a
    Loop gain T of the follower at tt_room and at fs_hot, the corner of least gain, GB and phase margin (``make bode`` at commit e07d438).
 
 The loop falls through the crossing and keeps falling, to -37 dB at 100 MHz and -52 dB at 1 GHz at tt_room. A voltage injection alone levelled off near -21 dB above about 10 MHz, where the injected volt divides between CL and the gate of M1. Double injection carries that gate on OUT, as it is in the follower.
+
+Threshold-shift grid
+~~~~~~~~~~~~~~~~~~~~
+
+Total ionizing dose moves the thresholds, so the op-amp must keep a unity-gain frequency of 0.5 MHz and a DC gain of 50 dB at every point of a grid of shifts at every corner. The grid moves every nfet threshold by tid_n_low to tid_n_high (-100 to +50 mV) and every pfet threshold magnitude by 0 to tid_p_high (+100 mV), tid_step (25 mV) apart, which gives 35 points. The tid testbench takes these four values from the corner's parameters.
+
+The testbench is a command (``python3 -m tiara.tid.grid``, with the deck template ``benches/tid.sp.j2``). It reads the netlist that signoff gives it through the project's netlist reader and puts a voltage source in series with the gate of every fet, so that an nfet's gate sees Vg - dVn and a pfet's gate sees Vg + dVp (the method of the Threshold-shift method page). It then writes one ngspice deck for the corner that steps through the 35 points with ``alter`` on those sources. At each point it runs the operating point of the same follower as the ac testbench and the same two AC runs of double injection at INN, and it reads the operating data below from M1, M5 and M6, found by their nets as the bias testbench finds M5. It prints the least unity-gain frequency and the least DC gain over the grid, and grid_points, the count of points that were fully measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column of ``tid_points.csv``
+     - Reading at each point
+     - Unit
+   * - dc_gain, unity_gain_freq, phase_margin
+     - loop gain T as the ac testbench reads it
+     - dB, MHz, deg
+   * - supply_current
+     - current drawn from vdd
+     - uA
+   * - tail_current
+     - sum of the sensors on the TAIL side of every finger of M5
+     - uA
+   * - gm1, gm6
+     - sum of gm over the fingers of M1 and of M6
+     - uS
+   * - vds1, vds5
+     - least VDS over the fingers of M1 and of M5, each finger's VDS signed by the order in which its card lists drain and source
+     - mV
+
+ngspice exits 0 when an ``alter`` names no device, when a measure fails and when an operating point is lost, so the testbench checks its own run. It exits non-zero when it inserted no source, or a different number of sources of either fet type than there are fets of that type, when the value of a source read back at a point is more than 1 mV from the grid's value, or the voltage across it is not that value in the sense above, when the log holds an ngspice error, a failed measure or a failed operating point, and when a point was measured in part. It also exits non-zero when a device's fingers do not add up to the width that the schematic writer draws from the sizes. A point the deck never reached is left out of grid_points, so that the tid_grid_points row fails. Each run writes ``tid_points.csv`` and ``tid.json`` (the run's seconds) in its run folder, and ``.ci/run`` prints the seconds of the fifteen runs, summed, among its stage times.
+
+``make tid`` runs the testbench at every corner through ``signoff sim`` and rewrites ``doc/opamp_nmos_tid_table.rst``, ``doc/opamp_nmos_tid.png`` and ``doc/opamp_nmos_tid_points.csv`` (every point of the two worst corners) with ``python -m tiara.views.tid_map``. The table below is that file. ``signoff run signoff/opamp_nmos.toml`` at commit d1aab9b gives the same least figures: tid_unity_gain_freq/schematic 0.99533 MHz at fs_hot, tid_dc_gain/schematic 57.9127 dB at sf_cold, and tid_grid_points/schematic 35 at every corner, so the three rows pass on the schematic at all fifteen corners.
+
+.. include:: opamp_nmos_tid_table.rst
+
+.. figure:: opamp_nmos_tid.png
+   :alt: Unity-gain frequency over the grid at fs_hot and DC gain over the grid at sf_cold
+
+   Unity-gain frequency over the grid at fs_hot and DC gain over the grid at sf_cold, the worst point of each outlined (``make tid`` at commit d1aab9b).
+
+The unity-gain frequency is least at nfet +50 mV at every corner. That shift lowers VGS8 and with it Iref, which every current of the block mirrors, so gm1 falls with it (14.43 to 13.43 uS at fs_hot). At a fixed nfet shift the pfet shift moves it by under 3 percent, except at sf_cold (9 percent). The DC gain is least at nfet -100 mV at the five cold corners, at tt_room, ss_room, ff_room and sf_room, and at sf_hot, with pfet +100 mV at all of them but ff_room. That is the combined case of the plan's headroom table: the tail node rises and the first-stage output falls, and VDS1 comes down to 88 mV at sf_cold, as the sizing's VDS1 check predicts for that point. At tt_hot, ss_hot, ff_hot, fs_room and fs_hot the gain is least at nfet +50 mV with no pfet shift instead, the point of least current and lowest pfet threshold. The least VDS5 is 91 mV, at fs_cold.
+
+``tests/test_tid_grid.py`` runs the testbench at fs_hot (``make test`` at commit d1aab9b). A second deck, in which a test function types a source in series with every gate of the schematic and writes the shifts by hand, gives 0.99533 MHz and 61.3343 dB at the worst point (nfet +50 mV, pfet 0), the same as the testbench, and the same operating data within 0.01 mV and 0.1 percent. At the unshifted point both read 1.07928 MHz, which is the ac testbench's figure at fs_hot. A copy of the schematic with M1, M5 and M6 split into fingers on separate net pieces, every second finger listed source first, reads the same as the split copy listed drain first, within 0.1 mV and 0.1 percent. Deliberate-bug patches in ``tests/faults`` are applied to a copy of the project, and each run fails:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Deliberate bug
+     - What the testbench does
+   * - ``tid_dropped_prefix.patch``
+     - the sources lose the top instance from their names
+     - exits on the ngspice error "no such device"
+   * - ``tid_pfet_sign.patch``
+     - the pfet sources are written in the nfet sense
+     - exits at the first point with a pfet shift, where the gate moves -25 mV against the grid's +25 mV
+   * - ``tid_grid_skip.patch``
+     - the grid drops its last point
+     - prints grid_points = 34, which fails the tid_grid_points row of 35
+   * - ``tid_failed_measure.patch``
+     - the crossing is sought at 200 dB
+     - exits on the failed measure
+   * - ``tid_no_operating_point.patch``
+     - a second source ties VDD to ground
+     - exits on the failed operating point
+
+The tests also give the grid reader ends just off a whole number of steps (2 uV past each end fails, 0.5 uV passes), a grid that does not hold zero, a step of zero, missing and garbled parameters, source read-backs 0.99 and 1.01 mV off, and a part-measured point. On the schematic one corner's run takes about 2 s.
 
 Faults
 ~~~~~~
