@@ -105,13 +105,13 @@ def source(kind, name):
 
 def test_counts_of_sources_are_checked():
     fets = [fet("n", "XM1"), fet("p", "XM3")]
-    grid.check_counts(fets, [source("n", "XM1"), source("p", "XM3")])
+    grid.check_counts("opamp_nmos", fets, [source("n", "XM1"), source("p", "XM3")])
     with pytest.raises(BenchError, match="no gate-series source"):
-        grid.check_counts(fets, [])
+        grid.check_counts("opamp_nmos", fets, [])
     with pytest.raises(BenchError, match="1 sources for 2 fets"):
-        grid.check_counts(fets, [source("n", "XM1")])
+        grid.check_counts("opamp_nmos", fets, [source("n", "XM1")])
     with pytest.raises(BenchError, match="2 sources on nfets for 1 nfets"):
-        grid.check_counts(fets, [source("n", "XM1"), source("n", "XM3")])
+        grid.check_counts("opamp_nmos", fets, [source("n", "XM1"), source("n", "XM3")])
 
 
 def read_backs(point, sources, offset=0.0, sense=None):

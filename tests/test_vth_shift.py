@@ -301,3 +301,17 @@ def test_garbled_temperature_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_TEMP", "cold")
     with pytest.raises(BenchError, match="SIGNOFF_TEMP"):
         vth_shift.environment()
+
+
+def test_cell_holding_the_other_type_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(""".subckt fet_n D G S B
+X0 D G S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+X1 D G S B sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+.ends fet_n
+.subckt fet_p D G S B
+X0 D G S B sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+.ends fet_p
+""")
+    with pytest.raises(BenchError, match="fet_n holds a fet that is not a nfet"):
+        vth_shift.read_cells(netlist)

@@ -13,7 +13,7 @@ from tiara import kit as pdk
 from tiara.sizing import sizes
 from tiara.tid import bias, ngspice, reader
 from tiara.tid.ngspice import BenchError
-from tiara.tid.vth_shift import PLAN_GATE
+from tiara.tid.vth_shift import PLAN_GATE, check_counts
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "tid.sp.j2"
@@ -91,19 +91,6 @@ def grid(parameters):
     nfet = steps(parameters["tid_n_low"], parameters["tid_n_high"], parameters["tid_step"], "nfet")
     pfet = steps(0.0, parameters["tid_p_high"], parameters["tid_step"], "pfet")
     return [Point(index, dvn, dvp) for index, (dvn, dvp) in enumerate((n, p) for n in nfet for p in pfet)]
-
-
-def check_counts(fets, sources):
-    """Exactly one source on every fet, of its type."""
-    if not sources:
-        raise BenchError(f"{CELL}: no gate-series source was inserted")
-    if len(sources) != len(fets):
-        raise BenchError(f"{CELL}: {len(sources)} sources for {len(fets)} fets")
-    for kind in PLAN_GATE:
-        have = sum(source.kind == kind for source in sources)
-        want = sum(fet.kind == kind for fet in fets)
-        if have != want:
-            raise BenchError(f"{CELL}: {have} sources on {kind}fets for {want} {kind}fets")
 
 
 def find_devices(netlist, cell):
@@ -194,7 +181,7 @@ def main():
     fets = reader.list_fets(netlist, CELL, INSTANCE, CONNECTIONS)
     shifted = reader.Netlist(reader.shift_gates(netlist, SUFFIX), "shifted netlist")
     sources = reader.list_sources(shifted, CELL + SUFFIX, INSTANCE, CONNECTIONS)
-    check_counts(fets, sources)
+    check_counts(CELL, fets, sources)
     print(f"gate-series sources: {len(sources)} on {len(fets)} fets, {len(points)} grid points", flush=True)
 
     # find the read devices and sense the tail

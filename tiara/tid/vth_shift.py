@@ -80,17 +80,22 @@ def read_cells(netlist_path):
         fets[kind] = reader.list_fets(netlist, cell["cell"], cell["delvto"], cell["delvto_nets"])
         sources[kind] = reader.list_sources(shifted, cell["cell"] + SUFFIX, cell["source"], cell["source_nets"])
         check_counts(cell["cell"], fets[kind], sources[kind])
+        if any(fet.kind != kind for fet in fets[kind]):
+            raise BenchError(f"{cell['cell']} holds a fet that is not a {kind}fet")
     return fets, sources, shifted_text
 
 
 def check_counts(cell, fets, sources):
+    """Exactly one source on every fet, of its type."""
     if not sources:
         raise BenchError(f"{cell}: no gate-series source was inserted")
     if len(sources) != len(fets):
         raise BenchError(f"{cell}: {len(sources)} sources for {len(fets)} fets")
-    wrong = [source.element for source in sources if source.kind != fets[0].kind]
-    if any(fet.kind != fets[0].kind for fet in fets) or wrong:
-        raise BenchError(f"{cell}: fets of both types, or sources on the wrong type ({', '.join(wrong)})")
+    for kind in PLAN_GATE:
+        have = sum(source.kind == kind for source in sources)
+        want = sum(fet.kind == kind for fet in fets)
+        if have != want:
+            raise BenchError(f"{cell}: {have} sources on {kind}fets for {want} {kind}fets, so a source is on the wrong type")
 
 
 def render(folder, stage, **values):

@@ -29,8 +29,8 @@ class Limits:
     corners: tuple = ()
 
 
-def row_limits(block, row=ROW, root=ROOT):
-    """The min and max of a spec row in a block's locked limits file."""
+def row_entry(block, row, keys, root=ROOT):
+    """A spec row of a block's locked limits file, with a number for each key."""
     try:
         path, data = corner_list.limits_file(block, root)
     except CornerError as error:
@@ -39,10 +39,21 @@ def row_limits(block, row=ROW, root=ROOT):
     if len(entries) != 1:
         raise TableError(f"{path}: {len(entries)} [[spec]] rows named {row}")
     entry = entries[0]
-    for key in ("min", "max"):
+    for key in keys:
         value = entry.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise TableError(f"{path}: row {row} has no number for {key}")
+    return path, entry
+
+
+def row_min(block, row, root=ROOT):
+    """The min of a spec row in a block's locked limits file."""
+    return float(row_entry(block, row, ("min",), root)[1]["min"])
+
+
+def row_limits(block, row=ROW, root=ROOT):
+    """The min and max of a spec row in a block's locked limits file."""
+    path, entry = row_entry(block, row, ("min", "max"), root)
     if entry["min"] >= entry["max"]:
         raise TableError(f"{path}: row {row} has min {entry['min']} at or above max {entry['max']}")
     return Limits(float(entry["min"]), float(entry["max"]), entry.get("unit", ""), entry.get("samples", 0),

@@ -13,7 +13,7 @@ from matplotlib.patches import Rectangle
 
 from tiara.sizing import corners as corner_list
 from tiara.sizing.corners import CornerError
-from tiara.views.mc import COMMIT, TableError, rst_table
+from tiara.views.mc import COMMIT, TableError, row_min, rst_table
 
 POINTS_FILE = "tid_points.csv"
 COLUMNS = ("corner", "dvn_mv", "dvp_mv", "dc_gain", "unity_gain_freq", "phase_margin", "supply_current",
@@ -92,7 +92,7 @@ def table_rows(run):
 
 def document(block, run, command, commit):
     """The reStructuredText fragment with the worst point at each corner."""
-    frequency_row, gain_row = row_limits_min(block, "tid_unity_gain_freq"), row_limits_min(block, "tid_dc_gain")
+    frequency_row, gain_row = row_min(block, "tid_unity_gain_freq"), row_min(block, "tid_dc_gain")
     frequency_corner, gain_corner = worst_corner(run, "unity_gain_freq"), worst_corner(run, "dc_gain")
     frequency = least(run[frequency_corner], "unity_gain_freq")
     gain = least(run[gain_corner], "dc_gain")
@@ -107,21 +107,6 @@ def document(block, run, command, commit):
              f"The least DC gain is {gain['dc_gain']:.1f} dB at {gain_corner} "
              f"(nfet {gain['dvn_mv']:+.0f} mV, pfet {gain['dvp_mv']:+.0f} mV), against {gain_row:g} dB."]
     return "\n".join(lines) + "\n"
-
-
-def row_limits_min(block, row):
-    """The min of a spec row that has no max."""
-    try:
-        path, data = corner_list.limits_file(block)
-    except CornerError as error:
-        raise TableError(str(error)) from None
-    entries = [entry for entry in data.get("spec", []) if entry.get("name") == row]
-    if len(entries) != 1:
-        raise TableError(f"{path}: {len(entries)} [[spec]] rows named {row}")
-    value = entries[0].get("min")
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise TableError(f"{path}: row {row} has no number for min")
-    return float(value)
 
 
 def grid_array(rows, column):
@@ -163,7 +148,7 @@ def plot(block, run, out):
     for axes, corner, column, title, unit, row in (
             (left, frequency_corner, "unity_gain_freq", f"GB (MHz) at {frequency_corner}", "MHz", "tid_unity_gain_freq"),
             (right, gain_corner, "dc_gain", f"DC gain (dB) at {gain_corner}", "dB", "tid_dc_gain")):
-        image = draw_map(axes, run[corner], column, title, unit, row_limits_min(block, row))
+        image = draw_map(axes, run[corner], column, title, unit, row_min(block, row))
         figure.colorbar(image, ax=axes, shrink=0.9)
     figure.savefig(out, dpi=DPI)
 
@@ -192,7 +177,7 @@ def main(argv=None):
     if not COMMIT.match(args.commit):
         parser.error(f"--commit {args.commit!r} is not a short or full commit hash")
     try:
-        count = round(row_limits_min(args.block, "tid_grid_points"))
+        count = round(row_min(args.block, "tid_grid_points"))
         run = read_run(args.folder, corner_list.locked(args.block), count)
         text = document(args.block, run, args.run.strip(), args.commit)
     except (TableError, CornerError) as error:
