@@ -13,7 +13,7 @@ from tiara.sizing import spice
 from tiara.tid import bias, reader
 from tiara.tid.ngspice import BenchError, echoed
 from conftest import CASES, ROOT
-from kit_header import header_text, locked_corner, write_kit_files
+from command_bench import header_text, locked_corner, run_command, write_kit_files
 from signoff_sim import edited, simulate
 
 BIAS = CASES / "bias"
@@ -67,19 +67,7 @@ def kit_files(corner, tmp_path_factory):
 
 def run_bench(kit_files, folder, netlist, root=ROOT, **changes):
     """Run the bench as signoff would; changes override or, when None, drop environment variables."""
-    env = dict(os.environ, SIGNOFF_DIR=str(folder / "run"), SIGNOFF_HEADER=str(kit_files["header"]),
-               SIGNOFF_NETLIST=str(netlist), SPICE_USERINIT_DIR=str(kit_files["init"]), OMP_NUM_THREADS="1",
-               PYTHONPATH=str(root))
-    for name, value in changes.items():
-        if value is None:
-            env.pop(name, None)
-        else:
-            env[name] = str(value)
-    print("running", COMMAND, "on", netlist.name)
-    result = subprocess.run(COMMAND.split(), cwd=root, capture_output=True, text=True, env=env, timeout=300)
-    print(result.stdout.strip())
-    print(result.stderr.strip())
-    return result
+    return run_command(COMMAND, kit_files, folder, netlist, root, changes=changes, timeout=300)
 
 
 def tail_current(result):

@@ -1,7 +1,6 @@
 """Threshold-shift grid bench: the grid, its checks, deliberate bugs and a second simulation."""
 
 import csv
-import os
 import re
 import shutil
 import subprocess
@@ -13,7 +12,7 @@ from tiara.tid import grid, reader
 from tiara.tid.ngspice import BenchError
 from conftest import CASES, ROOT
 from follower import run as run_follower
-from kit_header import locked_corner, write_kit_files
+from command_bench import locked_corner, run_command, write_kit_files
 
 FAULTS = ROOT / "tests" / "faults"
 SCHEMATIC = ROOT / "cells" / "opamp_nmos.spice"
@@ -214,19 +213,8 @@ def kit_files(corner, tmp_path_factory):
 
 def run_bench(kit_files, corner, folder, netlist=SCHEMATIC, root=ROOT, **changes):
     """Run the bench as signoff would at the corner; changes override or, when None, drop variables."""
-    env = dict(os.environ, SIGNOFF_DIR=str(folder / "run"), SIGNOFF_HEADER=str(kit_files["header"]),
-               SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER=corner.name, SPICE_USERINIT_DIR=str(kit_files["init"]),
-               OMP_NUM_THREADS="1", PYTHONPATH=str(root), **environ({key: corner.params[key] for key in LOCKED}))
-    for name, value in changes.items():
-        if value is None:
-            env.pop(name, None)
-        else:
-            env[name] = str(value)
-    print("running", COMMAND, "on", netlist.name, "at", corner.name)
-    result = subprocess.run(COMMAND.split(), cwd=root, capture_output=True, text=True, env=env, timeout=600)
-    print(result.stdout.strip())
-    print(result.stderr.strip())
-    return result
+    variables = {"SIGNOFF_CORNER": corner.name, **environ({key: corner.params[key] for key in LOCKED})}
+    return run_command(COMMAND, kit_files, folder, netlist, root, variables, changes)
 
 
 def figures(result):
