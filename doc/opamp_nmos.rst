@@ -243,7 +243,7 @@ The testbench is a command (``python3 -m tiara.tid.grid``, with the deck templat
      - least VDS over the fingers of M1 and of M5, each finger's VDS signed by the order in which its card lists drain and source
      - mV
 
-ngspice exits 0 when an ``alter`` names no device, when a measure fails and when an operating point is lost, so the testbench checks its own run. It exits non-zero when it inserted no source, or a different number of sources of either fet type than there are fets of that type, when the value of a source read back at a point is more than 1 mV from the grid's value, or the voltage across it is not that value in the sense above, when the log holds an ngspice error, a failed measure or a failed operating point, and when a point was measured in part. It also exits non-zero when a device's fingers do not add up to the width that the schematic writer draws from the sizes. A point the deck never reached is left out of grid_points, so that the tid_grid_points row fails. Each run writes ``tid_points.csv`` and ``tid.json`` (the run's seconds) in its run folder, and ``.ci/run`` prints the seconds of the fifteen runs, summed, among its stage times.
+ngspice exits 0 when an ``alter`` names no device, when a measure fails and when an operating point is lost, so the testbench checks its own run. It exits non-zero when it inserted no source, or a different number of sources of either fet type than there are fets of that type, when the value of a source read back at a point is more than 1 mV from the grid's value, or the voltage across it is not that value in the sense above, when the log holds an ngspice error, a failed measure or a failed operating point, and when a point was measured in part. It also exits non-zero when a device's fingers do not add up to the width that the schematic writer draws from the sizes. A point the deck never reached is left out of grid_points, so that the tid_grid_points row fails. Each run writes ``tid_points.csv`` and ``tid.json`` (the run's seconds) in its run folder, and ``.ci/run`` prints the minutes of the fifteen runs, summed, among its stage times.
 
 ``make tid`` runs the testbench at every corner through ``signoff sim`` and rewrites ``doc/opamp_nmos_tid_table.rst``, ``doc/opamp_nmos_tid.png`` and ``doc/opamp_nmos_tid_points.csv`` (every point of the two worst corners) with ``python -m tiara.views.tid_map``. The table below is that file. ``signoff run signoff/opamp_nmos.toml`` at commit d1aab9b gives the same least figures: tid_unity_gain_freq/schematic 0.99533 MHz at fs_hot, tid_dc_gain/schematic 57.9127 dB at sf_cold, and tid_grid_points/schematic 35 at every corner, so the three rows pass on the schematic at all fifteen corners.
 
