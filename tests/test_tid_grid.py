@@ -10,6 +10,7 @@ import pytest
 
 from tiara.tid import grid, reader
 from tiara.tid.ngspice import BenchError
+from tiara.views import tid_map
 from conftest import CASES, ROOT
 from follower import run as run_follower
 from command_bench import locked_corner, run_command, write_kit_files
@@ -245,11 +246,12 @@ def patched_copy(tmp_path, patch):
 def schematic_run(kit_files, corner, tmp_path_factory):
     folder = tmp_path_factory.mktemp("tid_schematic")
     values = figures(run_bench(kit_files, corner, folder))
-    return {"figures": values, "rows": table(folder)}
+    return {"figures": values, "rows": table(folder), "folder": folder}
 
 
 def test_schematic_grid_is_whole(schematic_run):
     rows = schematic_run["rows"]
+    assert tid_map.read_points(schematic_run["folder"] / "run" / grid.POINTS_FILE, CORNER, 35) == rows
     assert schematic_run["figures"]["grid_points"] == 35 == len(rows)
     assert {(row["dvn_mv"], row["dvp_mv"]) for row in rows} == {
         (round(point.dvn * 1000, 6), round(point.dvp * 1000, 6)) for point in grid.grid(LOCKED)}

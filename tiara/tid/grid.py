@@ -39,6 +39,8 @@ DEVICES = {
 COLUMNS = ("dvn_mv", "dvp_mv", "dc_gain", "unity_gain_freq", "phase_margin", "supply_current", "tail_current",
            "gm1", "gm6", "vds1", "vds5")
 LOOP_VALUES = ("dc_gain", "unity_gain_freq", "phase_margin")
+POINTS_FILE = "tid_points.csv"
+FIELDS = ("corner",) + COLUMNS
 
 
 @dataclass(frozen=True)
@@ -159,12 +161,13 @@ def worst(rows, column):
     return min(rows, key=lambda row: row[column])
 
 
-def write_table(path, corner, rows):
+def write_table(path, rows):
+    """Grid points as a CSV table, each row with its corner."""
     with open(path, "w", newline="") as out:
-        writer = csv.DictWriter(out, fieldnames=("corner",) + COLUMNS)
+        writer = csv.DictWriter(out, fieldnames=FIELDS)
         writer.writeheader()
         for row in rows:
-            writer.writerow({"corner": corner, **{name: f"{row[name]:.6g}" for name in COLUMNS}})
+            writer.writerow({"corner": row["corner"], **{name: f"{row[name]:.6g}" for name in COLUMNS}})
 
 
 READINGS = ("source_value", "gate_shift", "point_value", "sensor_current", "finger_gm", "finger_vds")
@@ -203,14 +206,14 @@ def main():
     readings = {tag: ngspice.echoed(log, tag) for tag in READINGS}
 
     # check and tabulate every point
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     rows = []
     for point in points:
         row = point_row(point, readings, devices)
         if row is not None:
             check_read_back(point, sources, readings["source_value"], readings["gate_shift"])
-            rows.append(row)
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    write_table(folder / "tid_points.csv", corner, rows)
+            rows.append({"corner": corner, **row})
+    write_table(folder / POINTS_FILE, rows)
     seconds = time.monotonic() - started
     (folder / "tid.json").write_text(json.dumps({"corner": corner, "points": len(points), "measured": len(rows),
                                                  "seconds": round(seconds, 2)}))

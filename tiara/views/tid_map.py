@@ -13,11 +13,11 @@ from matplotlib.patches import Rectangle
 
 from tiara.sizing import corners as corner_list
 from tiara.sizing.corners import CornerError
+from tiara.tid import grid
 from tiara.views.mc import COMMIT, TableError, row_min, rst_table
 
-POINTS_FILE = "tid_points.csv"
-COLUMNS = ("corner", "dvn_mv", "dvp_mv", "dc_gain", "unity_gain_freq", "phase_margin", "supply_current",
-           "tail_current", "gm1", "gm6", "vds1", "vds5")
+POINTS_FILE = grid.POINTS_FILE
+COLUMNS = grid.FIELDS
 HEADER = ("Corner", "Least GB (MHz)", "at nfet, pfet (mV)", "Least gain (dB)", "at nfet, pfet (mV)",
           "Least VDS1 (mV)", "Least VDS5 (mV)")
 SIZE = (9.0, 4.2)
@@ -156,12 +156,7 @@ def plot(block, run, out):
 def write_points(run, out):
     """The grid points of the worst corners as a CSV table."""
     corners = dict.fromkeys((worst_corner(run, "unity_gain_freq"), worst_corner(run, "dc_gain")))
-    with open(out, "w", newline="") as target:
-        writer = csv.DictWriter(target, fieldnames=COLUMNS)
-        writer.writeheader()
-        for corner in corners:
-            for row in run[corner]:
-                writer.writerow({name: row[name] if name == "corner" else f"{row[name]:.6g}" for name in COLUMNS})
+    grid.write_table(out, [row for corner in corners for row in run[corner]])
 
 
 def main(argv=None):
