@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml
 
-.PHONY: all build cells schematic signoff tables sizing simulated offset mc bode tid test install clean
+.PHONY: all build cells schematic signoff tables sizing simulated offset mc bode tid crossings test install clean
 
 all: signoff
 
@@ -73,6 +73,30 @@ tid:
 	{ $$run --out $(TID_OUT); status=$$?; } && \
 	$(PYTHON) -m tiara.views.tid_map opamp_nmos $(TID_OUT)/spec/tid doc/opamp_nmos_tid_table.rst \
 		doc/opamp_nmos_tid.png doc/opamp_nmos_tid_points.csv --commit $$commit --run "$$run" && \
+	exit $$status
+
+# run the ac bench at every corner crossing and the start-up, outside CI
+# signoff sim exits 1 on a missed row, so the table judges the runs and sets the exit status.
+CROSSINGS_CONFIG := signoff/crossings/opamp_nmos.toml
+CROSSINGS_OUT := build/crossings/opamp_nmos
+crossings: tables
+	$(PYTHON) -m tiara.views.crossings config opamp_nmos $(CROSSINGS_CONFIG)
+	run="signoff sim $(CROSSINGS_CONFIG) ac --schematic -j $(JOBS)" && \
+	corners=$$($(PYTHON) -m tiara.views.crossings startup opamp_nmos) && \
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	rm -rf $(CROSSINGS_OUT) && \
+	{ $$run --out $(CROSSINGS_OUT)/ac; \
+	  signoff sim $(CROSSINGS_CONFIG) startup --schematic --corner $$corners -j $(JOBS) --out $(CROSSINGS_OUT)/startup; \
+	  $(PYTHON) -m tiara.views.crossings table opamp_nmos $(CROSSINGS_OUT)/ac/spec/values.csv \
+		$(CROSSINGS_OUT)/startup/spec/values.csv doc/crossings_table.rst --commit $$commit --run "$$run"; \
+	  status=$$?; } && \
+	[ $$status -le 1 ] && \
+	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --jobs $(JOBS) \
+		--crossings $(CROSSINGS_OUT)/ac/spec/values.csv > $(CROSSINGS_OUT)/placement.txt && \
+	{ echo "python -m tiara.sizing opamp_nmos --crossings at commit $$commit"; echo; \
+	  sed -n '/^Predicted against simulated/,$$p' $(CROSSINGS_OUT)/placement.txt | grep -v '^  \['; \
+	} > doc/crossings_placement.txt && \
+	cat doc/crossings_placement.txt && \
 	exit $$status
 
 install:

@@ -8,7 +8,7 @@ import sys
 from tiara.sizing import compare
 from tiara.sizing import corners as corner_list
 from tiara.sizing import design as sizing
-from tiara.sizing import evaluate, mismatch, sizes as sizes_file
+from tiara.sizing import evaluate, feedback, mismatch, sizes as sizes_file
 from tiara.sizing.corners import CornerError
 from tiara.sizing.opamp import DesignError
 from tiara.sizing.placement import PlacementError
@@ -18,6 +18,7 @@ from tiara.sizing.sizes import PAIR, SINK, STAGE
 BLOCKS = ("opamp_nmos",)
 SIM_VALUES = "build/signoff/{block}.sim.ac+bias/spec/values.csv"
 SIM_OFFSET = "build/signoff/{block}.sim.offset/spec/values.csv"
+SIM_CROSSINGS = "build/signoff/{block}_crossings.sim.ac/spec/values.csv"
 
 
 def positive(text):
@@ -197,6 +198,59 @@ def offset(args):
     return 1 if misses else 0
 
 
+def placement_rows(label, result, place):
+    if place is None:
+        return [(label, "none", "", "", "no total from 5 to 8 uA passes every check and design margin")]
+    basis = "crossing rows and locked margins" if result.t_min_rows else "locked margins alone"
+    rule = "T_min, above T_max" if place.crossed else "geometric mean"
+    return [(label, f"{place.t_min * 1e6:.3f}", f"{place.t_max * 1e6:.3f} ({place.binding})", f"{place.total * 1e6:.3f}",
+             f"T_min on the {basis}; design at the {rule}")]
+
+
+def fed_crossings(args):
+    """T_min, T_max and the design point again, with the GB and totals of a crossing run fed back."""
+    tables, sizes, locked = committed(args, args.crossings)
+    reference = sizing.reference_corner(locked)
+    crossing_list = corner_list.crossings(reference.params)
+    grid = corner_list.grid(reference.params)
+    runs = feedback.corner_runs(tables, sizes, locked, crossing_list, args.crossings)
+
+    print("\nPredicted against simulated total and GB of the committed sizes")
+    base = {run.name: run for run in runs}[reference.name]
+    print_table(("corner", "total uA", "sim", "ratio", "sim", "GB MHz", "sim", "sim/model"),
+                [(run.name, f"{run.predicted_total * 1e6:.3f}", f"{run.total * 1e6:.3f}",
+                  f"{run.predicted_total / base.predicted_total:.3f}", f"{run.total / base.total:.3f}",
+                  f"{run.predicted_gb / 1e6:.3f}", f"{run.gb / 1e6:.3f}", f"{run.scale:.3f}") for run in runs])
+
+    # size on the model, then with each corner's GB scaled to the run
+    progress = lambda text: print(text, flush=True)
+    targets = sizing.Targets(gb=args.gb * 1e6, pm=args.pm)
+    print("\nSizing on the model")
+    model = sizing.search(tables, locked, crossing_list, grid, progress=progress, jobs=args.jobs, targets=targets)
+    fed_targets = sizing.Targets(gb=args.gb * 1e6, pm=args.pm, gb_scale=feedback.gb_scales(runs))
+    print("\nSizing with the simulated GB")
+    fed = sizing.search(tables, locked, crossing_list, grid, progress=progress, jobs=args.jobs, targets=fed_targets)
+    fed_place = None if fed.t_min is None else feedback.simulated_placement(fed.t_min, runs, reference.name)
+
+    print("\nPlacement (uA at tt_room)")
+    print_table(("basis", "T_min", "T_max", "design", "rule"),
+                placement_rows("model", model, model.placement)
+                + placement_rows("simulated GB and totals", fed, fed_place))
+    if model.placement is None or fed_place is None:
+        print("\nno design point to compare")
+        return 1
+    change = feedback.moved(model.placement.total, fed_place.total)
+    if change:
+        print(f"\nThe design point moves from {model.placement.total * 1e6:.3f} to {fed_place.total * 1e6:.3f} uA "
+              f"({change / model.placement.total:+.1%}).")
+    else:
+        print(f"\nThe design point does not move: {model.placement.total * 1e6:.3f} and {fed_place.total * 1e6:.3f} uA "
+              f"are within the scan's step of {sizing.FINE_STEP * 1e6:.2f} uA.")
+    if fed_place.listed:
+        print(f"Crossings whose simulated ratio takes T_min over 8 uA: {', '.join(fed_place.listed)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tiara.sizing", description=__doc__)
     parser.add_argument("block", choices=BLOCKS)
@@ -212,21 +266,27 @@ def main(argv=None):
     modes.add_argument("--offset", nargs="?", const="", metavar="VALUES",
                         help="compare the committed sizes' offset spread with the spec/values.csv of signoff sim's "
                              f"offset bench (default {SIM_OFFSET.format(block='BLOCK')}) instead of sizing")
-    parser.add_argument("--sizes", default="cells/{block}.toml", help="sizes that --simulated and --offset predict")
+    modes.add_argument("--crossings", nargs="?", const="", metavar="VALUES",
+                       help="place the design again with the totals and GB of make crossings' ac run (default "
+                            f"{SIM_CROSSINGS.format(block='BLOCK')}) fed back")
+    parser.add_argument("--sizes", default="cells/{block}.toml",
+                        help="sizes that --simulated, --offset and --crossings predict")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error(f"--jobs {args.jobs} must be 1 or more")
 
     # compare the committed sizes with a run
     for name, run, default, refusal in (("simulated", simulated, SIM_VALUES, compare.CompareError),
-                                        ("offset", offset, SIM_OFFSET, mismatch.MismatchError)):
+                                        ("offset", offset, SIM_OFFSET, mismatch.MismatchError),
+                                        ("crossings", fed_crossings, SIM_CROSSINGS, feedback.FeedbackError)):
         if getattr(args, name) is None:
             continue
         setattr(args, name, getattr(args, name) or default.format(block=args.block))
         args.sizes = args.sizes.format(block=args.block)
         try:
             return run(args)
-        except (TableError, CornerError, DesignError, sizes_file.SizesError, refusal) as error:
+        except (TableError, CornerError, DesignError, PlacementError, sizing.SizingError, sizes_file.SizesError,
+                refusal) as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
     targets = sizing.Targets(gb=args.gb * 1e6, pm=args.pm)

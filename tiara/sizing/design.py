@@ -42,12 +42,23 @@ class Targets:
     gain: float = MARGIN_GAIN
     row_gb: float = ROW_GB
     row_pm: float = ROW_PM
+    gb_scale: tuple = ()   # (corner, simulated over predicted GB) pairs; 1 at a corner not named
 
     def __post_init__(self):
         for name in ("gb", "pm", "gain", "row_gb", "row_pm"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or value == float("inf"):
                 raise SizingError(f"target {name} = {value!r} must be a number above zero")
+        names = [pair[0] for pair in self.gb_scale]
+        if len(set(names)) != len(names):
+            raise SizingError("a corner has two GB scales")
+        for name, value in self.gb_scale:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < float("inf"):
+                raise SizingError(f"GB scale {value!r} at {name} must be a number above zero")
+
+    def scale(self, corner):
+        """The factor from the model's GB to the simulated one at a corner."""
+        return dict(self.gb_scale).get(corner, 1.0)
 
 
 DEFAULT_TARGETS = Targets()
@@ -201,7 +212,8 @@ def compensation(tables, sizes, locked, crossings, reference, targets=DEFAULT_TA
         for corner in corners:
             floor = targets.gb if corner in locked else targets.row_gb
             try:
-                if evaluate.corner_figures(tables, candidate, corner, point=points[corner.name]).gb < floor:
+                figures = evaluate.corner_figures(tables, candidate, corner, point=points[corner.name])
+                if figures.gb * targets.scale(corner.name) < floor:
                     return False
             except DesignError:
                 return False
@@ -230,11 +242,11 @@ def assess(tables, sizes, locked, crossings, grid, targets=DEFAULT_TARGETS):
             crossing_figures.append(evaluate.corner_figures(tables, sizes, corner))
         except DesignError as error:
             notes.append(str(error))
-    rows = evaluate.goals(crossing_figures, targets.row_gb, targets.row_pm)
+    rows = evaluate.goals(crossing_figures, targets.row_gb, targets.row_pm, scale=targets.scale)
     for note in notes:
         rows.append(evaluate.Check("operating point", note.split(":")[0], 0.0, 1.0, "", -1.0, note))
     return Design(sizes, locked_figures, crossing_figures, evaluate.checks(locked_figures),
-                  evaluate.goals(locked_figures, targets.gb, targets.pm, targets.gain), rows, notes)
+                  evaluate.goals(locked_figures, targets.gb, targets.pm, targets.gain, scale=targets.scale), rows, notes)
 
 
 def size_at(tables, total, locked, crossings, grid, stage_units, window=None, full_grid=False, with_crossings=True,

@@ -190,12 +190,16 @@ def checks(figures):
     return found
 
 
-def goals(figures, gb, pm, gain=None):
-    """GB, phase margin and optionally gain bounds (design margins or rows) at each corner."""
+def goals(figures, gb, pm, gain=None, scale=lambda name: 1.0):
+    """GB, phase margin and optionally gain bounds (design margins or rows) at each corner.
+
+    scale gives each corner's factor from the model's GB to the simulated one, where a run has set it.
+    """
     found = []
     for item in figures:
         name = item.corner.name
-        found.append(Check("GB", name, item.gb, gb, "MHz", item.gb / gb - 1))
+        value = item.gb * scale(name)
+        found.append(Check("GB", name, value, gb, "MHz", value / gb - 1))
         found.append(Check("phase margin", name, item.pm, pm, "deg", item.pm / pm - 1))
         if gain is not None:
             found.append(Check("DC gain", name, item.gain, gain, "dB", item.gain / gain - 1))
