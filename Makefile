@@ -94,7 +94,8 @@ crossings: tables
 	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --jobs $(JOBS) \
 		--crossings $(CROSSINGS_OUT)/ac/spec/values.csv > $(CROSSINGS_OUT)/placement.txt && \
 	{ echo "python -m tiara.sizing opamp_nmos --crossings at commit $$commit"; echo; \
-	  sed -n '/^Predicted against simulated/,$$p' $(CROSSINGS_OUT)/placement.txt | grep -v '^  \['; \
+	  sed -n '/^Predicted against simulated/,$$p' $(CROSSINGS_OUT)/placement.txt | \
+		sed '/^Sizing on the model/,/^Placement/{/^Placement/!d}'; \
 	} > doc/crossings_placement.txt && \
 	cat doc/crossings_placement.txt && \
 	exit $$status
