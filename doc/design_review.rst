@@ -3,7 +3,7 @@ Design review
 
 Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
 
-At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac, bias, tid and offset benches on the schematic. The op-amp's tran bench, its layout and the PMOS-input dual come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438 (the NMOS-input op-amp page).
+At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac, bias, tran, tid and offset benches on the schematic, and the op-amp's corner crossings, which ``make crossings`` runs outside sign-off. The op-amp's layout and the PMOS-input dual come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438 (the NMOS-input op-amp page).
 
 Findings of the first review
 ----------------------------
@@ -56,7 +56,7 @@ Findings of the first review
      - The THD stretch row drives a 0.4 V peak sine around vcm = 0.6 V, so the input swings from 0.2 to 1.0 V. The NMOS pair only works from about 0.5 to 0.85 V at 1.2 V.
      - low
      - None. This design has no rail-to-rail input, so the row stays printed as a miss. Rail-to-rail operation belongs to the class-AB variant of the next phase.
-     - Planned: the thd figure of the tran bench (release 0.2).
+     - The thd figure of the tran testbench in ``signoff run signoff/opamp_nmos.toml`` at commit da2a08c: 0.239 (sf_hot) to 10.13 percent (fs_cold) on the schematic, over 1 percent at 11 of 15 corners, worst when cold. The miss is listed under ``stretch:opamp_nmos:thd``.
    * - 9
      - About 85 bench runs and 70 fault runs for each op-amp at about 6 s each, plus DRC, LVS and extraction, add up to about 45 minutes on 2 cores against the 60 minute limit.
      - low
@@ -86,12 +86,12 @@ Findings 10 to 14 were raised against the supply and resistor window, findings 1
      - GB falls by 22 to 24 percent from -40 to 125 C in weak inversion, and a trial met 1 MHz at every slow and cold crossing but read 0.87 to 0.93 MHz at 125 C with 1.08 V and high passives, a crossing that was not on the list.
      - high
      - The slow and hot crossing at low supply (ss, sf, fs and tt at 125 C, 1.08 V, high passives) is on the list and in T_min.
-     - ``tiara.sizing.corners.crossings`` holds it, and ``tests/test_sizing_tables.py`` checks the 40 crossings. The sizing predicts 0.767 to 0.900 MHz there at the design point; no total up to 8 uA meets 1 MHz there with p2/GB of 1.2 at the locked corners, so T_min is taken on the locked corners and the miss is listed under ``sizing:opamp_nmos``. Planned: ``make crossings``.
+     - ``tiara.sizing.corners.crossings`` holds it, and ``tests/test_sizing_tables.py`` checks the 40 crossings. The sizing predicts 0.767 to 0.900 MHz there at the design point; no total up to 8 uA meets 1 MHz there with p2/GB of 1.2 at the locked corners, so T_min is taken on the locked corners and the miss is listed under ``sizing:opamp_nmos``. ``make crossings`` at commit da2a08c runs the ac testbench there on the schematic and reads 0.825 (tt), 0.827 (ss), 0.873 (sf) and 0.752 MHz (fs), listed under ``crossings:opamp_nmos`` (Corner crossings of opamp_nmos).
    * - 12
      - Depending on the crossing set and the bounds used, one trial's lowest total came out at 5.41, 5.95, 6.38 or 7.0 uA, and the rule for placing the design had a band where it could only catch the fault by adding current and a band that was empty.
      - medium
      - One rule: T_min meets the rows at every crossing and the design margins at the locked corners, T_max keeps every corner that can hold within 8 uA, the design sits at their geometric mean, and if T_min is above T_max the binding rows come first.
-     - ``tiara.sizing.placement.place``, with ``tests/test_sizing_checks.py`` placing T_min below, inside and above the window and giving the ratios in both orders. At the design point T_min is 7.060 uA, T_max 7.081 uA (fs_hot at 1.32 V) and the total 7.071 uA.
+     - ``tiara.sizing.placement.place``, with ``tests/test_sizing_checks.py`` placing T_min below, inside and above the window and giving the ratios in both orders. At the design point T_min is 7.060 uA, T_max 7.081 uA (fs_hot at 1.32 V) and the total 7.071 uA. ``python -m tiara.sizing opamp_nmos --crossings`` feeds the simulated GB and totals of ``make crossings`` back into the same rule, and ``tests/test_sizing_feedback.py`` checks its placement against a hand calculation and with the ratios in both orders. At commit da2a08c T_min becomes 7.300 uA, T_max 7.312 uA (ff_cold at 1.32 V) and the total 7.306 uA.
    * - 13
      - Iref of 0.49 uA gives 6.87 uA, which reads 8.46 uA at sf_hot with 1.2 V and low resistance, and the planned test of a doubled tail 2 percent over 8 uA at tt_room would fail every design inside the window.
      - medium

@@ -123,7 +123,7 @@ The sizing's model of the loop is a nodal analysis of the follower at each frequ
 Sign-off on the schematic
 -------------------------
 
-``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives. It has four testbenches: ac, bias, tid (see Threshold-shift grid below) and offset (see Input offset below).
+``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives. It has five testbenches: ac, bias, tran (see Transient testbench below), tid (see Threshold-shift grid below) and offset (see Input offset below).
 
 The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, and runs one ngspice process a corner. It breaks the loop at INN by Middlebrook's double injection. A zero-volt source in the feedback wire injects a voltage in one AC run, which gives Tv = -v(OUT)/v(INN). An AC current into INN in a second run splits into the current on into OUT and the current into the gate of M1, and their ratio is Ti. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). A voltage injection alone is not enough here, because the gate of the pair is a finite load against the output impedance of the second stage near the crossing. A copy of the testbench that prints Tv in place of T, run through ``signoff sim`` at commit e07d438, reads 1.400 MHz and 72.1 deg at tt_room, where T gives 1.426 MHz and 68.7 deg. Over the fifteen locked corners it reads the phase margin 2.9 to 3.9 deg high and the unity-gain frequency 1.7 to 2.0 percent low, so the error is on the optimistic side of the phase margin row.
 
@@ -213,6 +213,61 @@ The least margins are at fs_hot, with 61.7 dB of gain against 60 dB, 1.079 MHz a
    Loop gain T of the follower at tt_room and at fs_hot, the corner of least gain, GB and phase margin (``make bode`` at commit e07d438).
 
 The loop falls through the crossing and keeps falling, to -37 dB at 100 MHz and -52 dB at 1 GHz at tt_room. A voltage injection alone levelled off near -21 dB above about 10 MHz, where the injected volt divides between CL and the gate of M1. Double injection carries that gate on OUT, as it is in the follower.
+
+Transient testbench
+~~~~~~~~~~~~~~~~~~~
+
+The tran testbench (``benches/tran.sp``) drives the same follower with CL = cload in two transient runs of one ngspice process, and its post script (``python3 -m tiara.waveform``) reads the waveforms that the runs write into the run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Stimulus
+     - Taken as
+     - Unit
+   * - thd
+     - 0.4 V peak sine at 10 kHz around vcm, five periods from the operating point
+     - harmonics 2 to 6 against the fundamental, over the last two periods
+     - %
+   * - slew_rate
+     - input step from vcm - 0.2 V to vcm + 0.2 V at 5 us and back at 105 us
+     - 10 to 90 percent of the output's own swing, slower edge
+     - V/us
+   * - settling_time
+     - the same steps
+     - from the input step until the output stays within 0.1 percent of its swing around its final level, slower edge
+     - us
+
+The script also prints each edge's figures (slew_rise, slew_fall, settling_rise, settling_fall). It exits non-zero, which voids the run, when a waveform file is missing or garbled, when the input is not the deck's sine or step within 1 percent, when the output moves by less than half the input, and when an edge settles in the last fifth of its 100 us window, where settling is not decided.
+
+The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit da2a08c. All three are stretch rows, which gate nothing. slew_rate and settling_time have no limit.
+
+=======  ========  ================  ===================  =====================
+Corner   THD (%)   Slew rate (V/us)  Settling (us)        Rising edge (V/us, us)
+=======  ========  ================  ===================  =====================
+tt_cold  7.889     0.596             2.070                0.671, 0.759
+tt_room  2.579     0.623             1.302                0.665, 0.854
+tt_hot   0.319     0.623             1.466                0.636, 0.992
+ss_cold  9.568     0.592             2.739                0.685, 0.767
+ss_room  3.793     0.625             1.642                0.680, 0.850
+ss_hot   0.476     0.635             1.496                0.649, 0.979
+ff_cold  6.258     0.596             1.465                0.658, 0.764
+ff_room  1.612     0.618             1.269                0.649, 0.868
+ff_hot   0.264     0.584             1.316                0.625, 1.008
+sf_cold  9.146     0.639             1.423                0.702, 0.854
+sf_room  2.623     0.656             1.262                0.686, 0.777
+sf_hot   0.239     0.659             1.244                0.659, 0.918
+fs_cold  10.134    0.554             3.190                0.654, 0.862
+fs_room  4.195     0.584             1.850                0.647, 0.931
+fs_hot   2.054     0.506             1.475                0.614, 1.066
+=======  ========  ================  ===================  =====================
+
+The falling edge is the slower one in both figures at every corner but sf_hot, where the two slew rates are within 0.3 percent. It ends at vcm - 0.2 V = 0.4 V, where the tail source has the least headroom. The rising slew rate is near the tail current over Cc, 1.340 uA / 1.746 pF = 0.77 V/us at tt_room, less the rounding of the last part of the swing that the 10 to 90 percent window takes in.
+
+thd misses its 1 percent row at 11 of 15 corners, worst at the cold corners (10.1 percent at fs_cold). The sine takes the input from 0.2 to 1.0 V, and the NMOS input pair cannot follow it to 0.2 V, least of all when cold. This is finding 8 of the design review. The design has no rail-to-rail input, so the miss stays listed under ``stretch:opamp_nmos:thd`` in ``signoff/pending``.
+
+``tests/test_waveform.py`` checks the arithmetic on waveforms of known form, written at uneven time steps as ngspice writes them: a 1 percent third harmonic reads 1.000 percent, the sixth harmonic counts and the seventh does not, and a ramp of 1 V/us and ramps that end in exponential tails read their hand slew rate and settling time within 1 percent, with the slower edge picked whichever edge it is. ``tests/test_tran_bench.py`` runs the testbench deck and the script on a kit-free follower with a clipped transconductor (``tests/cases/tran_macromodel.spice``), which slews at I/C until its error falls to I/gm and then settles with tau = C/gm. With 1 uA one way and 0.6 uA the other it reads 0.5686 and 0.3698 V/us against 0.5688 and 0.3700 V/us by hand, and 1.362 and 1.707 us against 1.363 and 1.708 us. The same test reads THD of a sine with 1 percent third and 0.5 percent fifth harmonic as 1.11802 percent, where ngspice's own ``fourier`` reads 1.11803 percent.
 
 Threshold-shift grid
 ~~~~~~~~~~~~~~~~~~~~
@@ -629,30 +684,6 @@ VDS1 is least at -100 mV with +100 mV and VDS5 at +50 mV at every corner. ``test
 Crossings and the doubled tail
 ------------------------------
 
-The crossings of the plan are predicted at the design point, with the GB, phase margin and DC gain of the model's loop gain. These miss a row and stand in ``signoff/pending`` under ``sizing:opamp_nmos`` until the crossing runs of ``make crossings`` replace the prediction:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Predicted figure
-     - Row
-   * - ss, sf, fs and tt at 125 C, 1.08 V, high resistance and capacitance
-     - GB 0.852, 0.900, 0.767 and 0.851 MHz
-     - 1 MHz
-   * - fs at 125 C, 1.08 V, high resistance and capacitance
-     - DC gain 57.65 dB
-     - 60 dB
-   * - ss at 27 C, 1.2 V, low resistance
-     - 8.222 uA
-     - 8 uA
-   * - 1.32 V with the section's resistance, at tt_room, tt_hot, ss_room, ss_hot, ff_room, ff_hot and at sf at every temperature
-     - 8.049 to 8.504 uA (sf_hot)
-     - 8 uA
-   * - 1.32 V with low resistance, at every corner
-     - 8.756 (fs_cold) to 9.869 uA (sf_hot)
-     - 8 uA
-
-The crossings at 1.08 V and -40 C, ff at 125 C and 1.08 V with low passives, ff at 27 C with high passives, and 1.32 V with the section's resistance at the cold corners and at fs meet every row.
+The sizing predicts the crossings of the plan at the design point, and ``make crossings`` runs them. The runs and what was done where a row missed are on their own page (Corner crossings of opamp_nmos). In short, ten of forty crossings hold every row. The slow and hot crossings at 1.08 V read GB of 0.752 to 0.873 MHz, and the crossings at 1.32 V and ss at 27 C with low resistance read totals over 8 uA. With the simulated GB fed back, the design point moves from 7.071 to 7.306 uA.
 
 With the M5 to M8 ratio doubled the sizing predicts 7.643 uA at fs_cold, 7.979 to 7.991 uA at tt_cold, ss_cold and ff_cold, and 8.067 to 8.966 uA at the other eleven locked corners, highest at sf_hot. In signoff's run of the tail_double fault ss_cold reads 8.038 uA, so the supply_current row catches it at twelve corners (see Faults), and the tail_current row at all fifteen.

@@ -20,15 +20,15 @@ SAMPLES_PER_PERIOD = 4096
 HARMONICS = 5
 
 SETTLE_BAND = 1e-3
+SLEW_LOW, SLEW_HIGH = 0.1, 0.9
 
 # an amplitude in V below this is rounding noise
 NUMERICAL_ZERO = 1e-12
-SLEW_LOW, SLEW_HIGH = 0.1, 0.9
 
 # The input must be the deck's own within this, or the deck and this script disagree.
 INPUT_TOLERANCE = 0.01
 
-# The output must move at least this share of the input step, or it stuck.
+# The output must move by at least this share of the input, or it has stuck.
 FOLLOW_SHARE = 0.5
 
 # The output must hold inside its band for this share of an edge's window at its end,

@@ -15,7 +15,7 @@ Every layout is drawn by the project's own Python generators (gdstk) and netlist
 
 Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`, and that configuration ends `SIGNOFF PASS`. Its benches measure pair offset, mirror ratio, MiM capacitance and resistance, and the `vth_shift` command bench proves on fet_n and fet_p that a gate-series source is the same threshold shift as the kit's delvto. The netlist reader behind it (`tiara.tid.reader`) puts a gate-series source on every fet of an extracted netlist, for the op-amps' threshold-shift grid, and finds the fingers of one device by the base names of their nets, as an rc extraction splits them.
 
-The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of the kit's lvt devices at every locked corner. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice` from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on 500 samples at every corner and writes the table in `doc/mc_opamp_nmos.rst`. The rows on the layout stay open until the op-amp layout is drawn.
+The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of the kit's lvt devices at every locked corner. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice` from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the tran testbench, which prints the distortion of a 0.4 V peak sine and the slew rate and settling time of a 0.4 V step, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on 500 samples at every corner and writes the table in `doc/mc_opamp_nmos.rst`. `make crossings` runs the ac testbench at the forty corner crossings of supply, temperature and passives and the start-up from a zero-volt supply, and writes `doc/crossings_table.rst`. The rows on the layout stay open until the op-amp layout is drawn.
 
 The open items, with their reasons, are listed in `signoff/pending`.
 
@@ -35,6 +35,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make mc` | runs the offset testbench on 500 mismatch samples at each of the fifteen corners, on every core (`make mc JOBS=N` for fewer), and rewrites `doc/mc_opamp_nmos.rst` |
 | `make bode` | runs the ac testbench at tt_room and fs_hot and redraws `doc/opamp_nmos_bode.png` |
 | `make tid` | runs the tid testbench at every corner and rewrites the grid table, heat map and point table in `doc/` |
+| `make crossings` | runs the ac testbench at every corner crossing and the start-up testbench, rewrites `doc/crossings_table.rst` and `doc/crossings_placement.txt`, and exits 1 while a crossing misses a row; it runs `make tables` first |
 
 Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff run signoff/opamp_nmos.toml` ends `SIGNOFF OPEN` until the op-amp layout is drawn, because every row on the layout is open. `signoff/pending` lists those rows and everything else not built yet.
 
@@ -50,11 +51,12 @@ Sign-off compares the locked specification in `signoff/` with the one in `../sha
 | `tiara/build.py` | the list of cells and their parameters |
 | `tiara/tid/` | the netlist reader, the vth_shift command bench and the op-amp's bias and tid command benches |
 | `tiara/sizing/` | gm/Id characterisation, the op-amp's operating point and loop model, the sizing command, its comparison with simulation and the schematic writer |
-| `tiara/views/` | the Bode plot of the op-amp's loop, the Monte Carlo offset table and the threshold-shift grid views |
-| `benches/` | ngspice testbenches (pair, mirror, passive, and the op-amp's ac and offset), and the vth_shift, bias, tid and gm/Id deck templates |
+| `tiara/views/` | the Bode plot of the op-amp's loop, the Monte Carlo offset table, the threshold-shift grid views and the crossing configuration and table |
+| `tiara/waveform.py` | the tran testbench's post script: distortion, slew rate and settling time from the written waveforms |
+| `benches/` | ngspice testbenches (pair, mirror, passive, and the op-amp's ac, tran, start-up and offset), and the vth_shift, bias, tid and gm/Id deck templates |
 | `cells/` | generated netlists and the op-amp's sizes, committed |
-| `signoff/` | sign-off configurations, the locked specification and `pending` |
+| `signoff/` | sign-off configurations, the locked specification and `pending`; `signoff/crossings/` holds the generated crossing configuration |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 
-The guides in `doc/` give the generators' parameters and ports (Primitives), the threshold-shift method (Threshold-shift method) and the NMOS-input op-amp with its sizing (NMOS-input op-amp), and the Monte Carlo offset table of that op-amp (Input offset of opamp_nmos over 500 mismatch samples).
+The guides in `doc/` give the generators' parameters and ports (Primitives), the threshold-shift method (Threshold-shift method) and the NMOS-input op-amp with its sizing (NMOS-input op-amp), the Monte Carlo offset table of that op-amp (Input offset of opamp_nmos over 500 mismatch samples), and its runs at the corner crossings (Corner crossings of opamp_nmos).
