@@ -47,7 +47,7 @@ Running the crossings
 3. writes ``doc/crossings_table.rst`` with ``python -m tiara.views.crossings table``, which judges each crossing against the locked rows of supply current, DC gain, unity-gain frequency and phase margin;
 4. places the design again with the simulated GB and totals fed back (``python -m tiara.sizing opamp_nmos --crossings``) and writes ``doc/crossings_placement.txt``.
 
-The target exits 1 while any crossing or start-up run misses, after it has written both files. A missing or unreadable value at any crossing stops it with exit 2. On the schematic the two ``signoff sim`` runs take about 5 s on 4 cores, and the two sizing searches about 25 s.
+The target exits 1 while any crossing or start-up run misses, after it has written both files. A missing or unreadable value at any crossing stops it with exit 2. On 2 cores the whole target, ``make tables`` included, took 1 min 40 s on a clean clone at commit e6764a4, and wrote both files with the same figures as the run below.
 
 Results
 -------
