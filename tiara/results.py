@@ -89,6 +89,19 @@ def read_corner_values(path, row):
     return values
 
 
+def read_corner_rows(path, rows, corners):
+    """Each named corner's value of every row, as {corner: {row: value}}; a corner without a value fails."""
+    found = {name: {} for name in corners}
+    for row in rows:
+        values = read_corner_values(path, row)
+        missing = [name for name in corners if name not in values]
+        if missing:
+            raise ResultError(f"{path}: row {row} has no value at {', '.join(missing)}")
+        for name in corners:
+            found[name][row] = values[name]
+    return found
+
+
 @dataclass(frozen=True)
 class Spread:
     """Mean minus and plus three sigma of a row's mismatch samples at one corner."""

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from tiara.results import ResultError, read_corner_values
+from tiara.results import ResultError, read_corner_rows
 from tiara.sizing import evaluate
 
 # The sizing keeps 10 percent of GB above the 1 MHz row at the locked corners. A prediction more
@@ -41,19 +41,17 @@ class Comparison:
 
 def simulated_figures(path, corners):
     """Figures of the ac rows at each named corner, in SI units."""
+    try:
+        table = read_corner_rows(path, [row for _, row, _ in FIGURES], corners)
+    except ResultError as error:
+        raise CompareError(str(error)) from None
     found = {name: {} for name in corners}
     for figure, row, scale in FIGURES:
-        try:
-            values = read_corner_values(path, row)
-        except ResultError as error:
-            raise CompareError(str(error)) from None
-        missing = [name for name in corners if name not in values]
-        if missing:
-            raise CompareError(f"{path}: row {row} has no value at {', '.join(missing)}")
         for name in corners:
-            if values[name] <= 0 and figure != "pm":
-                raise CompareError(f"{path}: row {row} reads {values[name]} at {name}")
-            found[name][figure] = values[name] * scale
+            value = table[name][row]
+            if value <= 0 and figure != "pm":
+                raise CompareError(f"{path}: row {row} reads {value} at {name}")
+            found[name][figure] = value * scale
     return found
 
 

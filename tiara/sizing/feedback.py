@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from tiara.results import ResultError, read_corner_values
+from tiara.results import ResultError, read_corner_rows
 from tiara.sizing import evaluate, placement
 from tiara.sizing.design import FINE_STEP
 from tiara.sizing.opamp import DesignError
@@ -34,19 +34,18 @@ class CornerRun:
 
 def simulated(path, names):
     """Total and GB in SI units at each named corner of a spec/values.csv."""
+    fields = (("total", TOTAL_ROW), ("gb", GB_ROW))
+    try:
+        table = read_corner_rows(path, [row for _, (row, _) in fields], names)
+    except ResultError as error:
+        raise FeedbackError(str(error)) from None
     found = {}
-    for key, (row, unit) in (("total", TOTAL_ROW), ("gb", GB_ROW)):
-        try:
-            values = read_corner_values(path, row)
-        except ResultError as error:
-            raise FeedbackError(str(error)) from None
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise FeedbackError(f"{path}: row {row} has no value at {', '.join(missing)}")
+    for key, (row, unit) in fields:
         for name in names:
-            if not values[name] > 0:
-                raise FeedbackError(f"{path}: row {row} reads {values[name]} at {name}")
-            found.setdefault(name, {})[key] = values[name] * unit
+            value = table[name][row]
+            if not value > 0:
+                raise FeedbackError(f"{path}: row {row} reads {value} at {name}")
+            found.setdefault(name, {})[key] = value * unit
     return found
 
 

@@ -4,11 +4,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from tiara.results import ResultError, read_corner_values, read_printed
+from tiara.results import ResultError, read_corner_rows, read_printed
 from tiara.sizing import corners as corner_list
 from tiara.sizing.corners import CornerError
 from tiara.sizing.design import reference_corner
-from tiara.views.mc import COMMIT, TableError, row_entry, rst_table
+from tiara.views.mc import TableError, add_run_options, check_run, row_entry, rst_table
 
 PARAMS = ("cload", "vcm")
 STARTUP_CORNERS = ("ss_cold_1v08_high", "sf_cold_1v08_high", "fs_cold_1v08_high", "ss_cold")
@@ -114,38 +114,21 @@ def misses(values, bounds):
 
 def read_runs(path, names):
     """Each ac row's value at every named corner of a spec/values.csv."""
-    found = {name: {} for name in names}
-    for row in AC_ROWS:
-        try:
-            values = read_corner_values(path, row)
-        except ResultError as error:
-            raise CrossingError(str(error)) from None
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise CrossingError(f"{path}: row {row} has no value at {', '.join(missing)}")
-        for name in names:
-            found[name][row] = values[name]
-    return found
+    try:
+        return read_corner_rows(path, AC_ROWS, names)
+    except ResultError as error:
+        raise CrossingError(str(error)) from None
 
 
 def read_startup(values_path, names):
     """The start-up error and the operating point's error at each named corner, in percent of vcm."""
+    runs = Path(values_path).parent / "startup"
     try:
-        errors = read_corner_values(values_path, "startup_error")
+        errors = read_corner_rows(values_path, ["startup_error"], names)
+        return {name: (errors[name]["startup_error"],
+                       read_printed(runs / name / "run.log", ["startup_rest"])["startup_rest"]) for name in names}
     except ResultError as error:
         raise CrossingError(str(error)) from None
-    missing = [name for name in names if name not in errors]
-    if missing:
-        raise CrossingError(f"{values_path}: row startup_error has no value at {', '.join(missing)}")
-    runs = Path(values_path).parent / "startup"
-    found = {}
-    for name in names:
-        try:
-            rest = read_printed(runs / name / "run.log", ["startup_rest"])["startup_rest"]
-        except ResultError as error:
-            raise CrossingError(str(error)) from None
-        found[name] = (errors[name], rest)
-    return found
 
 
 def document(block, corners, runs, reference, bounds, startup, command, commit):
@@ -192,8 +175,7 @@ def main(argv=None):
     table.add_argument("ac", help="spec/values.csv of the ac run at every corner")
     table.add_argument("startup", help="spec/values.csv of the start-up run")
     table.add_argument("out", help="reStructuredText file to write")
-    table.add_argument("--run", required=True, help="the signoff sim command of the ac run")
-    table.add_argument("--commit", required=True, help="commit of the project that ran")
+    add_run_options(table, "the signoff sim command of the ac run")
     args = parser.parse_args(argv)
 
     if args.command == "startup":
@@ -206,11 +188,7 @@ def main(argv=None):
             print(f"wrote {args.out}")
             return 0
 
-        # check the run's description
-        if not COMMIT.match(args.commit):
-            parser.error(f"--commit {args.commit!r} is not a short or full commit hash")
-        if not args.run.strip():
-            parser.error("--run is empty")
+        check_run(parser, args)
 
         # read limits and runs
         locked = corner_list.locked(args.block)

@@ -98,6 +98,20 @@ def rst_table(header, rows):
     return lines
 
 
+def add_run_options(parser, run_help):
+    """The --run and --commit options that name the run behind a view."""
+    parser.add_argument("--run", required=True, help=run_help)
+    parser.add_argument("--commit", required=True, help="commit of the project that ran")
+
+
+def check_run(parser, args):
+    """Refuse a commit that is not a hash and an empty run."""
+    if not COMMIT.match(args.commit):
+        parser.error(f"--commit {args.commit!r} is not a short or full commit hash")
+    if not args.run.strip():
+        parser.error("--run is empty")
+
+
 def signoff_samples(limits):
     """What the locked row has sign-off run, as a sentence after the row's description."""
     if not limits.samples:
@@ -142,8 +156,7 @@ def main(argv=None):
     table.add_argument("values", help="spec/values.csv of signoff sim's offset bench")
     table.add_argument("out", help="reStructuredText page to write")
     table.add_argument("--samples", type=int, required=True, help="samples that every corner must hold")
-    table.add_argument("--run", required=True, help="the signoff sim command that made the values")
-    table.add_argument("--commit", required=True, help="commit of the project that ran")
+    add_run_options(table, "the signoff sim command that made the values")
     args = parser.parse_args(argv)
 
     try:
@@ -158,10 +171,7 @@ def main(argv=None):
     # check the run's description
     if args.samples < 2:
         parser.error(f"--samples {args.samples} must be 2 or more")
-    if not COMMIT.match(args.commit):
-        parser.error(f"--commit {args.commit!r} is not a short or full commit hash")
-    if not args.run.strip():
-        parser.error("--run is empty")
+    check_run(parser, args)
 
     # read limits and offsets
     try:

@@ -14,7 +14,7 @@ from matplotlib.patches import Rectangle
 from tiara.sizing import corners as corner_list
 from tiara.sizing.corners import CornerError
 from tiara.tid import grid
-from tiara.views.mc import COMMIT, TableError, row_min, rst_table
+from tiara.views.mc import TableError, add_run_options, check_run, row_min, rst_table
 
 POINTS_FILE = grid.POINTS_FILE
 COLUMNS = grid.FIELDS
@@ -166,11 +166,9 @@ def main(argv=None):
     parser.add_argument("table", help="reStructuredText fragment to write")
     parser.add_argument("picture", help="PNG heat map to write")
     parser.add_argument("points", help="CSV of the worst corners' points to write")
-    parser.add_argument("--commit", required=True, help="commit of the project that ran")
-    parser.add_argument("--run", required=True, help="the command that made the run")
+    add_run_options(parser, "the command that made the run")
     args = parser.parse_args(argv)
-    if not COMMIT.match(args.commit):
-        parser.error(f"--commit {args.commit!r} is not a short or full commit hash")
+    check_run(parser, args)
     try:
         count = round(row_min(args.block, "tid_grid_points"))
         run = read_run(args.folder, corner_list.locked(args.block), count)
