@@ -8,7 +8,7 @@ from tiara.results import ResultError, read_corner_rows, read_printed
 from tiara.sizing import corners as corner_list
 from tiara.sizing.corners import CornerError
 from tiara.sizing.design import reference_corner
-from tiara.views.mc import TableError, add_run_options, check_run, row_entry, rst_table
+from tiara.views.mc import TableError, add_run_options, check_run, row_entry, rst_table, write_page
 
 PARAMS = ("cload", "vcm")
 STARTUP_CORNERS = ("ss_cold_1v08_high", "sf_cold_1v08_high", "fs_cold_1v08_high", "ss_cold")
@@ -203,13 +203,8 @@ def main(argv=None):
 
     # write the table
     text, missed, stuck = document(args.block, crossings, runs, reference, bounds, startup, args.run.strip(), args.commit)
-    try:
-        Path(args.out).write_text(text)
-    except OSError as error:
-        print(f"error: {args.out}: {error.strerror or error}", file=sys.stderr)
+    if not write_page(args.out, text):
         return 2
-    print(text)
-    print(f"wrote {args.out}")
     for name in missed:
         print(f"miss: {name}")
     for name in stuck:

@@ -112,6 +112,18 @@ def check_run(parser, args):
         parser.error("--run is empty")
 
 
+def write_page(path, text):
+    """Write a generated page and print it; False when the file cannot be written."""
+    try:
+        Path(path).write_text(text)
+    except OSError as error:
+        print(f"error: {path}: {error.strerror or error}", file=sys.stderr)
+        return False
+    print(text)
+    print(f"wrote {path}")
+    return True
+
+
 def signoff_samples(limits):
     """What the locked row has sign-off run, as a sentence after the row's description."""
     if not limits.samples:
@@ -183,13 +195,8 @@ def main(argv=None):
 
     # write the page
     text, misses = document(args.block, spreads, limits, args.samples, args.run.strip(), args.commit)
-    try:
-        Path(args.out).write_text(text)
-    except OSError as error:
-        print(f"error: {args.out}: {error.strerror or error}", file=sys.stderr)
+    if not write_page(args.out, text):
         return 2
-    print(text)
-    print(f"wrote {args.out}")
     for name in misses:
         print(f"miss: input_offset at {name}")
     return 1 if misses else 0
