@@ -47,7 +47,7 @@ Running the crossings
 3. writes ``doc/crossings_table.rst`` with ``python -m tiara.views.crossings table``, which judges each crossing against the locked rows of supply current, DC gain, unity-gain frequency and phase margin;
 4. places the design again with the simulated GB and totals fed back (``python -m tiara.sizing opamp_nmos --crossings``) and writes ``doc/crossings_placement.txt``.
 
-The target exits 1 while any crossing or start-up run misses, after it has written both files. A missing or unreadable value at any crossing stops it with exit 2. On 2 cores the whole target, ``make tables`` included, took 1 min 40 s on a clean clone at commit e6764a4, and wrote both files with the same figures as the run below.
+While any crossing or start-up run misses, make stops with an error after both files are written. A missing or unreadable value at any crossing stops it before the placement. On 2 cores the whole target, ``make tables`` included, took 1 min 40 s on a clean clone at commit e6764a4, and wrote both files with the same figures as the run below.
 
 Results
 -------
@@ -90,7 +90,7 @@ The start-up testbench (``benches/startup.sp``) starts every node of the followe
 Design point with the crossings fed back
 ----------------------------------------
 
-``python -m tiara.sizing opamp_nmos --crossings`` sets the model against the crossing run at the committed sizes. At each of the 55 corners it takes the ratio of the simulated GB to the predicted one (0.936 to 0.980, since the model reads GB 2 to 6 percent high) and sizes again with the model's GB scaled by that ratio, which gives T_min. It then takes T_max from the simulated totals' ratios to tt_room by the rule of the Supply and resistor window section, leaving out each crossing whose ratio already takes T_min over 8 uA. The scaling assumes that the model's GB error at a corner stays the same over the totals that the sizing scans, which are within 5 to 8 uA.
+``python -m tiara.sizing opamp_nmos --crossings`` sets the model against the crossing run at the committed sizes. At each of the 55 corners it takes the ratio of the simulated GB to the predicted one (0.936 to 0.980, since the model reads GB 2 to 7 percent high) and sizes again with the model's GB scaled by that ratio, which gives T_min. It then takes T_max from the simulated totals' ratios to tt_room by the rule of the Supply and resistor window section, leaving out each crossing whose ratio already takes T_min over 8 uA. The scaling assumes that the model's GB error at a corner stays the same over the totals that the sizing scans, which are within 5 to 8 uA.
 
 .. literalinclude:: crossings_placement.txt
 

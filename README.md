@@ -35,7 +35,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make mc` | runs the offset testbench on 500 mismatch samples at each of the fifteen corners, on every core (`make mc JOBS=N` for fewer), and rewrites `doc/mc_opamp_nmos.rst` |
 | `make bode` | runs the ac testbench at tt_room and fs_hot and redraws `doc/opamp_nmos_bode.png` |
 | `make tid` | runs the tid testbench at every corner and rewrites the grid table, heat map and point table in `doc/` |
-| `make crossings` | runs the ac testbench at every corner crossing and the start-up testbench, rewrites `doc/crossings_table.rst` and `doc/crossings_placement.txt`, and exits 1 while a crossing misses a row; it runs `make tables` first |
+| `make crossings` | runs the ac testbench at every corner crossing and the start-up testbench, rewrites `doc/crossings_table.rst` and `doc/crossings_placement.txt`, and stops with an error while a crossing misses a row; it runs `make tables` first |
 
 Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff run signoff/opamp_nmos.toml` ends `SIGNOFF OPEN` until the op-amp layout is drawn, because every row on the layout is open. `signoff/pending` lists those rows and everything else not built yet.
 
