@@ -165,3 +165,11 @@ def test_bad_commit_is_refused(tmp_path):
 def test_read_runs_names_the_file(tmp_path):
     with pytest.raises(CrossingError, match="no value at"):
         crossings.read_runs(ac_file(tmp_path / "ac.csv", drop=("dc_gain", "tt_room")), ["tt_room"])
+
+
+def test_reference_without_common_mode_fails(tmp_path):
+    limits = (ROOT / "signoff" / "opamp_nmos.limits.toml").read_text().replace(", vcm = 0.6", "")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "opamp_nmos.limits.toml").write_text(limits)
+    with pytest.raises(CrossingError, match="tt_room has no vcm"):
+        crossings.crossing_corners("opamp_nmos", root=tmp_path)

@@ -18,7 +18,7 @@ from tiara.sizing.sizes import PAIR, SINK, STAGE
 BLOCKS = ("opamp_nmos",)
 SIM_VALUES = "build/signoff/{block}.sim.ac+bias/spec/values.csv"
 SIM_OFFSET = "build/signoff/{block}.sim.offset/spec/values.csv"
-SIM_CROSSINGS = "build/signoff/{block}_crossings.sim.ac/spec/values.csv"
+SIM_CROSSINGS = "build/crossings/{block}/ac/spec/values.csv"
 
 
 def positive(text):

@@ -8,7 +8,7 @@ from tiara.results import ResultError, read_corner_rows, read_printed
 from tiara.sizing import corners as corner_list
 from tiara.sizing.corners import CornerError
 from tiara.sizing.design import reference_corner
-from tiara.views.mc import TableError, add_run_options, check_run, row_entry, rst_table, write_page
+from tiara.views.mc import TableError, add_run_options, check_run, row_bounds, rst_table, write_page
 
 PARAMS = ("cload", "vcm")
 STARTUP_CORNERS = ("ss_cold_1v08_high", "sf_cold_1v08_high", "fs_cold_1v08_high", "ss_cold")
@@ -66,37 +66,32 @@ def number(value):
     return f"{value:g}" if isinstance(value, (int, float)) else str(value)
 
 
-def config_text(block="opamp_nmos", root=None):
-    """The crossing configuration of a block, every crossing with the locked corners' load and common mode."""
+def crossing_corners(block="opamp_nmos", root=None):
+    """The locked corners, their reference, and every crossing with the reference's load and common mode."""
     locked = corner_list.locked(block, **({"root": root} if root else {}))
     reference = reference_corner(locked)
     missing = [name for name in PARAMS if name not in reference.params]
     if missing:
         raise CrossingError(f"{reference.name} has no {', '.join(missing)}")
     params = {name: reference.params[name] for name in PARAMS}
-    text = CONFIG_HEAD.format(block=block, limit=STARTUP_LIMIT, startup=", ".join(f'"{name}"' for name in STARTUP_CORNERS))
+    crossings = corner_list.crossings(params)
     names = {corner.name for corner in locked}
-    for corner in corner_list.crossings(params):
+    for corner in crossings:
         if corner.name in names:
             raise CrossingError(f"crossing {corner.name} has the name of a locked corner")
+    return locked, reference, crossings
+
+
+def config_text(block="opamp_nmos", root=None):
+    """The crossing configuration of a block, every crossing with the locked corners' load and common mode."""
+    _, _, crossings = crossing_corners(block, root)
+    text = CONFIG_HEAD.format(block=block, limit=STARTUP_LIMIT, startup=", ".join(f'"{name}"' for name in STARTUP_CORNERS))
+    for corner in crossings:
         passives = "" if corner.passives == "typical" else f'res = "{corner.passives}"\ncap = "{corner.passives}"\n'
+        params = ", ".join(f"{key} = {number(value)}" for key, value in corner.params.items())
         text += CORNER.format(name=corner.name, process=corner.process, vdd=number(corner.vdd), temp=number(corner.temp),
-                              passives=passives, params=", ".join(f"{key} = {number(value)}" for key, value in params.items()))
+                              passives=passives, params=params)
     return text
-
-
-def row_bounds(block, row, root=None):
-    """The min and max of a locked spec row, None where the row has none."""
-    path, entry = row_entry(block, row, (), **({"root": root} if root else {}))
-    bounds = []
-    for key in ("min", "max"):
-        value = entry.get(key)
-        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
-            raise TableError(f"{path}: row {row} has {key} = {value!r}")
-        bounds.append(value)
-    if bounds == [None, None]:
-        raise TableError(f"{path}: row {row} has no min or max")
-    return tuple(bounds), entry.get("unit", "")
 
 
 def misses(values, bounds):
@@ -191,9 +186,8 @@ def main(argv=None):
         check_run(parser, args)
 
         # read limits and runs
-        locked = corner_list.locked(args.block)
-        reference = reference_corner(locked).name
-        crossings = corner_list.crossings({name: reference_corner(locked).params[name] for name in PARAMS})
+        _, reference, crossings = crossing_corners(args.block)
+        reference = reference.name
         bounds = {row: row_bounds(args.block, row) for row in AC_ROWS}
         runs = read_runs(args.ac, [corner.name for corner in crossings] + [reference])
         startup = read_startup(args.startup, STARTUP_CORNERS)

@@ -46,6 +46,20 @@ def row_entry(block, row, keys, root=ROOT):
     return path, entry
 
 
+def row_bounds(block, row, root=ROOT):
+    """The min and max of a locked spec row, None where the row has none."""
+    path, entry = row_entry(block, row, (), root)
+    bounds = []
+    for key in ("min", "max"):
+        value = entry.get(key)
+        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
+            raise TableError(f"{path}: row {row} has {key} = {value!r}")
+        bounds.append(value)
+    if bounds == [None, None]:
+        raise TableError(f"{path}: row {row} has no min or max")
+    return tuple(bounds), entry.get("unit", "")
+
+
 def row_min(block, row, root=ROOT):
     """The min of a spec row in a block's locked limits file."""
     return float(row_entry(block, row, ("min",), root)[1]["min"])
