@@ -52,7 +52,7 @@ While any crossing or start-up run misses, make stops with an error after both f
 Results
 -------
 
-The table is from ``make crossings`` at commit da2a08c, on the schematic ``cells/opamp_nmos.spice``.
+The table is from ``make crossings`` at commit e305d8f, on the schematic ``cells/opamp_nmos.spice``.
 
 .. include:: crossings_table.rst
 

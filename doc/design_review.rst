@@ -86,12 +86,12 @@ Findings 10 to 14 were raised against the supply and resistor window, findings 1
      - GB falls by 22 to 24 percent from -40 to 125 C in weak inversion, and a trial met 1 MHz at every slow and cold crossing but read 0.87 to 0.93 MHz at 125 C with 1.08 V and high passives, a crossing that was not on the list.
      - high
      - The slow and hot crossing at low supply (ss, sf, fs and tt at 125 C, 1.08 V, high passives) is on the list and in T_min.
-     - ``tiara.sizing.corners.crossings`` holds it, and ``tests/test_sizing_tables.py`` checks the 40 crossings. The sizing predicts 0.767 to 0.900 MHz there at the design point; no total up to 8 uA meets 1 MHz there with p2/GB of 1.2 at the locked corners, so T_min is taken on the locked corners and the miss is listed under ``sizing:opamp_nmos``. ``make crossings`` at commit da2a08c runs the ac testbench there on the schematic and reads 0.825 (tt), 0.827 (ss), 0.873 (sf) and 0.752 MHz (fs), listed under ``crossings:opamp_nmos`` (Corner crossings of opamp_nmos).
+     - ``tiara.sizing.corners.crossings`` holds it, and ``tests/test_sizing_tables.py`` checks the 40 crossings. The sizing predicts 0.767 to 0.900 MHz there at the design point; no total up to 8 uA meets 1 MHz there with p2/GB of 1.2 at the locked corners, so T_min is taken on the locked corners and the miss is listed under ``sizing:opamp_nmos``. ``make crossings`` at commit e305d8f runs the ac testbench there on the schematic and reads 0.825 (tt), 0.827 (ss), 0.873 (sf) and 0.752 MHz (fs), listed under ``crossings:opamp_nmos`` (Corner crossings of opamp_nmos).
    * - 12
      - Depending on the crossing set and the bounds used, one trial's lowest total came out at 5.41, 5.95, 6.38 or 7.0 uA, and the rule for placing the design had a band where it could only catch the fault by adding current and a band that was empty.
      - medium
      - One rule: T_min meets the rows at every crossing and the design margins at the locked corners, T_max keeps every corner that can hold within 8 uA, the design sits at their geometric mean, and if T_min is above T_max the binding rows come first.
-     - ``tiara.sizing.placement.place``, with ``tests/test_sizing_checks.py`` placing T_min below, inside and above the window and giving the ratios in both orders. At the design point T_min is 7.060 uA, T_max 7.081 uA (fs_hot at 1.32 V) and the total 7.071 uA. ``python -m tiara.sizing opamp_nmos --crossings`` feeds the simulated GB and totals of ``make crossings`` back into the same rule, and ``tests/test_sizing_feedback.py`` checks its placement against a hand calculation and with the ratios in both orders. At commit da2a08c T_min becomes 7.300 uA, T_max 7.312 uA (ff_cold at 1.32 V) and the total 7.306 uA.
+     - ``tiara.sizing.placement.place``, with ``tests/test_sizing_checks.py`` placing T_min below, inside and above the window and giving the ratios in both orders. At the design point T_min is 7.060 uA, T_max 7.081 uA (fs_hot at 1.32 V) and the total 7.071 uA. ``python -m tiara.sizing opamp_nmos --crossings`` feeds the simulated GB and totals of ``make crossings`` back into the same rule, and ``tests/test_sizing_feedback.py`` checks its placement against a hand calculation and with the ratios in both orders. At commit e305d8f T_min becomes 7.300 uA, T_max 7.312 uA (ff_cold at 1.32 V) and the total 7.306 uA.
    * - 13
      - Iref of 0.49 uA gives 6.87 uA, which reads 8.46 uA at sf_hot with 1.2 V and low resistance, and the planned test of a doubled tail 2 percent over 8 uA at tt_room would fail every design inside the window.
      - medium
