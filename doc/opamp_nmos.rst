@@ -152,7 +152,7 @@ The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower a
      - noise at OUT referred to INP, at 10 kHz
      - nV/rtHz
 
-The bias testbench is a command (``python3 -m tiara.tid.bias``, with the deck template ``benches/bias.sp.j2``). It prints tail_current, the drain current of M5 in uA, at the operating point of the same follower. It reads the netlist that signoff gives it through the project's netlist reader and finds the fingers of M5 by their nets, never by an instance name, because extraction renumbers the devices. A finger of M5 is an nfet with its gate on BIAS and its drain and source on TAIL and VSS in either order, each net taken by its base name (the part before ``__``, since an rc extraction splits a net into pieces). A zero-volt source is put in series with the TAIL side of each finger, so each reading is the current into the finger from TAIL whatever order the card lists drain and source in, and the bench prints their sum. It exits non-zero when no finger matches, when the matched width differs from the width of M5 that the schematic writer draws from the sizes (24 um) by more than 2.5 nm (half the 5 nm drawing grid), when a sensor is not read back or carries no current from TAIL, and on any ngspice error.
+The bias testbench is a command (``python3 -m tiara.benches.bias``, with the deck template ``benches/bias.sp.j2``). It prints tail_current, the drain current of M5 in uA, at the operating point of the same follower. It reads the netlist that signoff gives it through the project's netlist reader and finds the fingers of M5 by their nets, never by an instance name, because extraction renumbers the devices. A finger of M5 is an nfet with its gate on BIAS and its drain and source on TAIL and VSS in either order, each net taken by its base name (the part before ``__``, since an rc extraction splits a net into pieces). A zero-volt source is put in series with the TAIL side of each finger, so each reading is the current into the finger from TAIL whatever order the card lists drain and source in, and the bench prints their sum. It exits non-zero when no finger matches, when the matched width differs from the width of M5 that the schematic writer draws from the sizes (24 um) by more than 2.5 nm (half the 5 nm drawing grid), when a sensor is not read back or carries no current from TAIL, and on any ngspice error.
 
 The tail_current row is the project's own. Its window of 1.00 to 1.68 uA is the tail current that ``python -m tiara.sizing opamp_nmos`` predicts at the locked corners (1.187 to 1.459 uA), widened by 15 percent. That margin holds the 3-sigma mismatch of the M8 to M5 mirror (about 10 percent) and the model's 1 percent against ngspice, and a doubled tail ratio still reads 2.375 uA or more, far above the top. The command prints the window and fails if a doubled tail at the corner of least current would stay inside it.
 
@@ -217,7 +217,7 @@ The loop falls through the crossing and keeps falling, to -37 dB at 100 MHz and 
 Transient testbench
 ~~~~~~~~~~~~~~~~~~~
 
-The tran testbench (``benches/tran.sp``) drives the same follower with CL = cload in two transient runs of one ngspice process, and its post script (``python3 -m tiara.waveform``) reads the waveforms that the runs write into the run folder.
+The tran testbench (``benches/tran.sp``) drives the same follower with CL = cload in two transient runs of one ngspice process, and its post script (``python3 -m tiara.benches.waveform``) reads the waveforms that the runs write into the run folder.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +274,7 @@ Threshold-shift grid
 
 Total ionizing dose moves the thresholds, so the op-amp must keep a unity-gain frequency of 0.5 MHz and a DC gain of 50 dB at every point of a grid of shifts at every corner. The grid moves every nfet threshold by tid_n_low to tid_n_high (-100 to +50 mV) and every pfet threshold magnitude by 0 to tid_p_high (+100 mV), tid_step (25 mV) apart, which gives 35 points. The tid testbench takes these four values from the corner's parameters.
 
-The testbench is a command (``python3 -m tiara.tid.grid``, with the deck template ``benches/tid.sp.j2``). It reads the netlist that signoff gives it through the project's netlist reader and puts a voltage source in series with the gate of every fet, so that an nfet's gate sees Vg - dVn and a pfet's gate sees Vg + dVp (the method of the Threshold-shift method page). It then writes one ngspice deck for the corner that steps through the 35 points with ``alter`` on those sources. At each point it runs the operating point of the same follower as the ac testbench and the same two AC runs of double injection at INN, and it reads the operating data below from M1, M5 and M6, found by their nets as the bias testbench finds M5. It prints the least unity-gain frequency and the least DC gain over the grid, and grid_points, the count of points that were fully measured.
+The testbench is a command (``python3 -m tiara.benches.tid``, with the deck template ``benches/tid.sp.j2``). It reads the netlist that signoff gives it through the project's netlist reader and puts a voltage source in series with the gate of every fet, so that an nfet's gate sees Vg - dVn and a pfet's gate sees Vg + dVp (the method of the Threshold-shift method page). It then writes one ngspice deck for the corner that steps through the 35 points with ``alter`` on those sources. At each point it runs the operating point of the same follower as the ac testbench and the same two AC runs of double injection at INN, and it reads the operating data below from M1, M5 and M6, found by their nets as the bias testbench finds M5. It prints the least unity-gain frequency and the least DC gain over the grid, and grid_points, the count of points that were fully measured.
 
 .. list-table::
    :header-rows: 1

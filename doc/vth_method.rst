@@ -34,9 +34,9 @@ The kit's transistor subcircuits already set delvto on their inner BSIM4 device,
 Netlist reader
 --------------
 
-``tiara.tid.reader`` reads a SPICE netlist, such as the one that Magic extracts, and inserts the sources. You use it as follows::
+``tiara.netlist.reader`` reads a SPICE netlist, such as the one that Magic extracts, and inserts the sources. You use it as follows::
 
-    from tiara.tid import reader
+    from tiara.netlist import reader
 
     netlist = reader.Netlist(text, "cells.spice")
     fets = reader.list_fets(netlist, "fet_n", "xdut", ("d", "g", "0", "0"))
@@ -52,7 +52,7 @@ The reader raises ``ReaderError`` for a cell with no fet, for a device that is n
 The vth_shift bench
 -------------------
 
-``vth_shift`` is a command bench of ``signoff/primitives.toml`` with cell = fet_n and fet_p. Signoff runs ``python3 -m tiara.tid.vth_shift`` once at each corner. You can run it alone with::
+``vth_shift`` is a command bench of ``signoff/primitives.toml`` with cell = fet_n and fet_p. Signoff runs ``python3 -m tiara.benches.vth_shift`` once at each corner. You can run it alone with::
 
     signoff sim signoff/primitives.toml vth_shift --corner ss_cold
 

@@ -2,9 +2,9 @@
 
 import re
 
+from tiara.netlist import reader
+from tiara.ngspice import echoed
 from tiara.sizing import spice
-from tiara.tid import reader
-from tiara.tid.ngspice import echoed
 
 DECK = """follower of {cell} at {corner}
 {models}

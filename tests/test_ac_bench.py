@@ -7,8 +7,8 @@ import pytest
 
 import numpy as np
 
+from tiara import ngspice
 from tiara.results import ResultError, read_printed
-from tiara.tid import ngspice
 from tiara.views.bode import read_loop
 from conftest import CASES, ROOT
 from signoff_sim import edited

@@ -9,9 +9,10 @@ import tomllib
 
 import pytest
 
+from tiara.benches import bias
+from tiara.netlist import reader
+from tiara.ngspice import BenchError, echoed
 from tiara.sizing import spice
-from tiara.tid import bias, reader
-from tiara.tid.ngspice import BenchError, echoed
 from conftest import CASES, ROOT
 from command_bench import header_text, locked_corner, run_command, write_kit_files
 from signoff_sim import edited, simulate
@@ -20,7 +21,7 @@ BIAS = CASES / "bias"
 SCHEMATIC = ROOT / "cells" / "opamp_nmos.spice"
 RC = BIAS / "opamp_nmos_rc.spice"
 CONFIG = ROOT / "signoff" / "opamp_nmos.toml"
-COMMAND = "python3 -m tiara.tid.bias"
+COMMAND = "python3 -m tiara.benches.bias"
 CORNER = "tt_room"
 PORTS = ("VDD", "VSS", "BIAS", "OUT")
 DEVICE = "m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt"

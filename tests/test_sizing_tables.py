@@ -20,7 +20,7 @@ from tiara.sizing.gmid import VDS_VALUES, Run
 from tiara.sizing.table_format import Geometry, TableError
 from tiara.sizing.tables import (INVERSION_LEVELS, OutsideTable, Tables, inversion_level, slope_factor,
                                  summary_rows)
-from tiara.tid.ngspice import NUMBER
+from tiara.ngspice import NUMBER
 
 PAIR = Geometry("n", 4, 3)
 LOAD = Geometry("p", 8, 4)

@@ -8,8 +8,9 @@ import tomllib
 
 import pytest
 
-from tiara.tid import grid, reader
-from tiara.tid.ngspice import BenchError
+from tiara.benches import tid
+from tiara.netlist import reader
+from tiara.ngspice import BenchError
 from tiara.views import tid_map
 from conftest import CASES, ROOT
 from follower import run as run_follower
@@ -18,7 +19,7 @@ from command_bench import locked_corner, run_command, write_kit_files
 FAULTS = ROOT / "tests" / "faults"
 SCHEMATIC = ROOT / "cells" / "opamp_nmos.spice"
 LIMITS = ROOT / "signoff" / "opamp_nmos.limits.toml"
-COMMAND = "python3 -m tiara.tid.grid"
+COMMAND = "python3 -m tiara.benches.tid"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
@@ -37,7 +38,7 @@ def environ(values):
 
 # grid reader
 def test_locked_grid_has_both_ends_of_both_types():
-    points = grid.grid(parameters())
+    points = tid.grid(parameters())
     nfet = sorted({point.dvn for point in points})
     pfet = sorted({point.dvp for point in points})
     print("nfet", nfet, "pfet", pfet)
@@ -54,13 +55,13 @@ def test_locked_grid_has_both_ends_of_both_types():
 ])
 def test_end_just_off_a_whole_step_fails(name, value):
     with pytest.raises(BenchError, match="whole number"):
-        grid.grid(parameters(**{name: value}))
+        tid.grid(parameters(**{name: value}))
 
 
 @pytest.mark.parametrize("name, value", [("tid_n_low", -0.1 - 5e-7), ("tid_n_high", 0.05 + 5e-7),
                                          ("tid_p_high", 0.1 + 5e-7)])
 def test_end_within_the_tolerance_passes(name, value):
-    assert len(grid.grid(parameters(**{name: value}))) == 35
+    assert len(tid.grid(parameters(**{name: value}))) == 35
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -72,11 +73,11 @@ def test_end_within_the_tolerance_passes(name, value):
 ])
 def test_grid_past_its_ends_fails(changes, message):
     with pytest.raises(BenchError, match=message):
-        grid.grid(parameters(**changes))
+        tid.grid(parameters(**changes))
 
 
 def test_parameters_are_read_from_the_corner():
-    values = grid.read_parameters(environ(LOCKED))
+    values = tid.read_parameters(environ(LOCKED))
     assert values == LOCKED
 
 
@@ -91,7 +92,7 @@ def test_missing_or_garbled_parameter_fails(name, text, message):
     else:
         variables["SIGNOFF_" + name.upper()] = text
     with pytest.raises(BenchError, match=message):
-        grid.read_parameters(variables)
+        tid.read_parameters(variables)
 
 
 # counts, read-backs and the worst point
@@ -105,13 +106,13 @@ def source(kind, name):
 
 def test_counts_of_sources_are_checked():
     fets = [fet("n", "XM1"), fet("p", "XM3")]
-    grid.check_counts("opamp_nmos", fets, [source("n", "XM1"), source("p", "XM3")])
+    tid.check_counts("opamp_nmos", fets, [source("n", "XM1"), source("p", "XM3")])
     with pytest.raises(BenchError, match="no gate-series source"):
-        grid.check_counts("opamp_nmos", fets, [])
+        tid.check_counts("opamp_nmos", fets, [])
     with pytest.raises(BenchError, match="1 sources for 2 fets"):
-        grid.check_counts("opamp_nmos", fets, [source("n", "XM1")])
+        tid.check_counts("opamp_nmos", fets, [source("n", "XM1")])
     with pytest.raises(BenchError, match="2 sources on nfets for 1 nfets"):
-        grid.check_counts("opamp_nmos", fets, [source("n", "XM1"), source("n", "XM3")])
+        tid.check_counts("opamp_nmos", fets, [source("n", "XM1"), source("n", "XM3")])
 
 
 def read_backs(point, sources, offset=0.0, sense=None):
@@ -126,39 +127,39 @@ def read_backs(point, sources, offset=0.0, sense=None):
 
 @pytest.mark.parametrize("offset, passes", [(0.99e-3, True), (-0.99e-3, True), (1.01e-3, False), (-1.01e-3, False)])
 def test_read_back_tolerance(offset, passes):
-    point = grid.Point(3, -0.05, 0.075)
+    point = tid.Point(3, -0.05, 0.075)
     sources = [source("n", "XM1"), source("p", "XM3")]
     values, shifts = read_backs(point, sources, offset)
     if passes:
-        grid.check_read_back(point, sources, values, shifts)
+        tid.check_read_back(point, sources, values, shifts)
     else:
         with pytest.raises(BenchError, match="reads"):
-            grid.check_read_back(point, sources, values, shifts)
+            tid.check_read_back(point, sources, values, shifts)
 
 
 def test_read_back_in_the_wrong_sense_or_missing_fails():
-    point = grid.Point(3, -0.05, 0.075)
+    point = tid.Point(3, -0.05, 0.075)
     sources = [source("n", "XM1"), source("p", "XM3")]
     values, shifts = read_backs(point, sources, sense={"n": -1, "p": -1})
     with pytest.raises(BenchError, match="vtid_xm3 gate shift reads -75.000 mV, the grid gives 75.000 mV"):
-        grid.check_read_back(point, sources, values, shifts)
+        tid.check_read_back(point, sources, values, shifts)
     values, shifts = read_backs(point, sources)
     del values[f"p3:{sources[0].device()}"]
     with pytest.raises(BenchError, match="source value was not read back"):
-        grid.check_read_back(point, sources, values, shifts)
+        tid.check_read_back(point, sources, values, shifts)
 
 
 @pytest.mark.parametrize("first, second", [(0.9, 1.1), (1.1, 0.9)])
 def test_worst_is_the_least_in_either_order(first, second):
     rows = [{"unity_gain_freq": first, "dc_gain": second}, {"unity_gain_freq": second, "dc_gain": first}]
-    assert grid.worst(rows, "unity_gain_freq")["unity_gain_freq"] == min(first, second)
-    assert grid.worst(rows, "dc_gain")["dc_gain"] == min(first, second)
+    assert tid.worst(rows, "unity_gain_freq")["unity_gain_freq"] == min(first, second)
+    assert tid.worst(rows, "dc_gain")["dc_gain"] == min(first, second)
     with pytest.raises(BenchError, match="no grid point"):
-        grid.worst([], "dc_gain")
+        tid.worst([], "dc_gain")
 
 
 def point_readings(point, fingers, drop=None):
-    readings = {tag: {} for tag in grid.READINGS}
+    readings = {tag: {} for tag in tid.READINGS}
     for name, value in (("supply_current", 7e-6), ("dc_gain", 65.0), ("unity_gain_freq", 1.2), ("phase_margin", 66.0)):
         readings["point_value"][f"{point.key}:{name}"] = value
     for finger in fingers["M5"]:
@@ -181,8 +182,8 @@ def finger(name, kind, flipped):
 def test_point_row_adds_fingers_and_signs_vds():
     fingers = {"M1": [finger("X1", "n", False), finger("X2", "n", True)],
                "M5": [finger("X3", "n", True), finger("X4", "n", False)], "M6": [finger("X5", "p", False)]}
-    point = grid.Point(0, 0.0, 0.0)
-    row = grid.point_row(point, point_readings(point, fingers), fingers)
+    point = tid.Point(0, 0.0, 0.0)
+    row = tid.point_row(point, point_readings(point, fingers), fingers)
     print(row)
     assert row["tail_current"] == pytest.approx(1.4)
     assert row["gm1"] == pytest.approx(20)
@@ -192,13 +193,13 @@ def test_point_row_adds_fingers_and_signs_vds():
     assert row["supply_current"] == pytest.approx(7)
 
     # untouched, part-measured and reversed points
-    assert grid.point_row(grid.Point(1, 0.0, 0.025), point_readings(point, fingers), fingers) is None
+    assert tid.point_row(tid.Point(1, 0.0, 0.025), point_readings(point, fingers), fingers) is None
     with pytest.raises(BenchError, match="measured in part"):
-        grid.point_row(point, point_readings(point, fingers, ("finger_gm", fingers["M6"][0].device("xdut"))), fingers)
+        tid.point_row(point, point_readings(point, fingers, ("finger_gm", fingers["M6"][0].device("xdut"))), fingers)
     readings = point_readings(point, fingers)
     readings["sensor_current"][f"p0:{fingers['M5'][1].sensor('xdut')}"] = -0.7e-6
     with pytest.raises(BenchError, match="no current flows"):
-        grid.point_row(point, readings, fingers)
+        tid.point_row(point, readings, fingers)
 
 
 # runs of the bench
@@ -251,10 +252,10 @@ def schematic_run(kit_files, corner, tmp_path_factory):
 
 def test_schematic_grid_is_whole(schematic_run):
     rows = schematic_run["rows"]
-    assert tid_map.read_points(schematic_run["folder"] / "run" / grid.POINTS_FILE, CORNER, 35) == rows
+    assert tid_map.read_points(schematic_run["folder"] / "run" / tid.POINTS_FILE, CORNER, 35) == rows
     assert schematic_run["figures"]["grid_points"] == 35 == len(rows)
     assert {(row["dvn_mv"], row["dvp_mv"]) for row in rows} == {
-        (round(point.dvn * 1000, 6), round(point.dvp * 1000, 6)) for point in grid.grid(LOCKED)}
+        (round(point.dvn * 1000, 6), round(point.dvp * 1000, 6)) for point in tid.grid(LOCKED)}
     assert schematic_run["figures"]["unity_gain_freq"] == pytest.approx(min(row["unity_gain_freq"] for row in rows), rel=1e-5)
     assert schematic_run["figures"]["dc_gain"] == pytest.approx(min(row["dc_gain"] for row in rows), rel=1e-5)
 
@@ -299,7 +300,7 @@ def second_simulation(corner, folder, dvn_mv, dvp_mv):
 @pytest.mark.parametrize("which", ["worst", "zero"])
 def test_point_matches_a_hand_shifted_deck(schematic_run, corner, tmp_path, which):
     rows = schematic_run["rows"]
-    row = (grid.worst(rows, "unity_gain_freq") if which == "worst"
+    row = (tid.worst(rows, "unity_gain_freq") if which == "worst"
            else next(row for row in rows if row["dvn_mv"] == 0 and row["dvp_mv"] == 0))
     hand = second_simulation(corner, tmp_path, row["dvn_mv"], row["dvp_mv"])
     print(f"{which} point at {CORNER}, nfet {row['dvn_mv']:+g} mV, pfet {row['dvp_mv']:+g} mV")
@@ -423,9 +424,9 @@ def test_timing_sums_the_corners(tmp_path):
     for corner, seconds in (("tt_room", 30), ("fs_hot", 60)):
         (tmp_path / corner).mkdir()
         (tmp_path / corner / "tid.json").write_text(f'{{"corner": "{corner}", "seconds": {seconds}}}')
-    assert grid.timing(tmp_path) == f"{'tid bench, runs summed':<28}    1.5 min over 2 corners"
+    assert tid.timing(tmp_path) == f"{'tid bench, runs summed':<28}    1.5 min over 2 corners"
     (tmp_path / "fs_hot" / "tid.json").write_text('{"corner": "fs_hot"}')
     with pytest.raises(BenchError, match="cannot read the run's time"):
-        grid.timing(tmp_path)
+        tid.timing(tmp_path)
     with pytest.raises(BenchError, match="no tid run recorded its time"):
-        grid.timing(tmp_path / "absent")
+        tid.timing(tmp_path / "absent")

@@ -4,12 +4,12 @@ import csv
 
 import pytest
 
+from tiara.benches import tid
 from tiara.sizing import corners
-from tiara.tid import grid
 from tiara.views import tid_map
 from tiara.views.mc import TableError
 
-POINTS = grid.grid({"tid_n_low": -0.1, "tid_n_high": 0.05, "tid_p_high": 0.1, "tid_step": 0.025})
+POINTS = tid.grid({"tid_n_low": -0.1, "tid_n_high": 0.05, "tid_p_high": 0.1, "tid_step": 0.025})
 
 
 def point_rows(corner, frequency=1.2, gain=65.0, low=None):

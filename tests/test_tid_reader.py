@@ -2,8 +2,8 @@
 
 import pytest
 
-from tiara.tid import reader
-from tiara.tid.reader import ReaderError
+from tiara.netlist import reader
+from tiara.netlist.reader import ReaderError
 from conftest import CASES
 
 TID = CASES / "tid"

@@ -5,8 +5,8 @@ import re
 
 import pytest
 
-from tiara import waveform
-from tiara.tid import ngspice
+from tiara import ngspice
+from tiara.benches import waveform
 from conftest import CASES, ROOT
 from signoff_sim import edited
 

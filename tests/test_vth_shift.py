@@ -8,9 +8,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from tiara import build
-from tiara.tid import ngspice, vth_shift
-from tiara.tid.ngspice import BenchError
+from tiara import build, ngspice
+from tiara.benches import vth_shift
+from tiara.ngspice import BenchError
 from conftest import CASES, ROOT
 
 TID = CASES / "tid"
@@ -60,7 +60,7 @@ def run_copy(extracted_run, tmp_path, patch=None, netlist=None):
     env = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_HEADER=str(folder / "header.spice"),
                SIGNOFF_NETLIST=str(netlist or folder / "cells.spice"), SIGNOFF_TEMP=str(TEMP),
                SPICE_USERINIT_DIR=str(extracted_run["out"] / "spice"), PYTHONPATH=str(copy))
-    result = subprocess.run(["python3", "-m", "tiara.tid.vth_shift"], cwd=copy, capture_output=True, text=True, env=env)
+    result = subprocess.run(["python3", "-m", "tiara.benches.vth_shift"], cwd=copy, capture_output=True, text=True, env=env)
     print(result.stdout.strip(), result.stderr.strip())
     return result
 

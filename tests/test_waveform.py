@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from tiara import waveform
-from tiara.waveform import WaveError
+from tiara.benches import waveform
+from tiara.benches.waveform import WaveError
 
 FREQUENCY = 10e3
 VCM = 0.6

@@ -11,13 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from tiara import kit
+from tiara import kit, ngspice
+from tiara.ngspice import BenchError
 from tiara.sizing import spice
 from tiara.sizing.corners import format_temp, thermal_voltage
 from tiara.sizing.table_format import GEOMETRIES, MIM_SIZES, QUANTITIES, RES_LENGTHS, TableError
 from tiara.sizing.tables import Tables, summary_rows
-from tiara.tid import ngspice
-from tiara.tid.ngspice import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "gmid.sp.j2"

@@ -2,9 +2,8 @@
 
 import re
 
-from tiara import kit
-from tiara.tid import ngspice
-from tiara.tid.ngspice import BenchError
+from tiara import kit, ngspice
+from tiara.ngspice import BenchError
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typical", "low", "high")

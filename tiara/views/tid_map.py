@@ -11,13 +11,13 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.patches import Rectangle
 
+from tiara.benches import tid
 from tiara.sizing import corners as corner_list
 from tiara.sizing.corners import CornerError
-from tiara.tid import grid
 from tiara.views.mc import TableError, add_run_options, check_run, row_min, rst_table
 
-POINTS_FILE = grid.POINTS_FILE
-COLUMNS = grid.FIELDS
+POINTS_FILE = tid.POINTS_FILE
+COLUMNS = tid.FIELDS
 HEADER = ("Corner", "Least GB (MHz)", "at nfet, pfet (mV)", "Least gain (dB)", "at nfet, pfet (mV)",
           "Least VDS1 (mV)", "Least VDS5 (mV)")
 SIZE = (9.0, 4.2)
@@ -156,7 +156,7 @@ def plot(block, run, out):
 def write_points(run, out):
     """The grid points of the worst corners as a CSV table."""
     corners = dict.fromkeys((worst_corner(run, "unity_gain_freq"), worst_corner(run, "dc_gain")))
-    grid.write_table(out, [row for corner in corners for row in run[corner]])
+    tid.write_table(out, [row for corner in corners for row in run[corner]])
 
 
 def main(argv=None):

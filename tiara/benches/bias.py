@@ -4,9 +4,10 @@ import sys
 from pathlib import Path
 
 from tiara import kit as pdk
+from tiara import ngspice
+from tiara.netlist import reader
+from tiara.ngspice import BenchError
 from tiara.sizing import schematic, sizes
-from tiara.tid import ngspice, reader
-from tiara.tid.ngspice import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "bias.sp.j2"

@@ -270,7 +270,7 @@ def list_sources(netlist, cell, instance, connections):
 def shift_gates(netlist, suffix=""):
     """Netlist text with each fet gate behind its own source, and subcircuits renamed with suffix."""
     devices = kit.kit_devices()
-    lines = [f"* {netlist.source} with a gate-series source on every fet, written by tiara.tid.reader"]
+    lines = [f"* {netlist.source} with a gate-series source on every fet, written by tiara.netlist.reader"]
     for subckt in netlist.subckts.values():
         nets = {node.lower() for element in subckt.elements for node in element.nodes} | {p.lower() for p in subckt.ports}
         names = {element.name.lower() for element in subckt.elements}

@@ -10,10 +10,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tiara import kit as pdk
+from tiara import ngspice
+from tiara.benches import bias
+from tiara.benches.vth_shift import PLAN_GATE, check_counts
+from tiara.netlist import reader
+from tiara.ngspice import BenchError
 from tiara.sizing import sizes
-from tiara.tid import bias, ngspice, reader
-from tiara.tid.ngspice import BenchError
-from tiara.tid.vth_shift import PLAN_GATE, check_counts
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "tid.sp.j2"

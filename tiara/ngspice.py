@@ -1,4 +1,4 @@
-"""ngspice runs for the threshold-shift benches."""
+"""ngspice runs and their logs."""
 
 import os
 import re

@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from tiara import kit as pdk
-from tiara.tid import ngspice, reader
-from tiara.tid.ngspice import BenchError
+from tiara import ngspice
+from tiara.netlist import reader
+from tiara.ngspice import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "vth_shift.sp.j2"

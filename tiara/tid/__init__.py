@@ -1,1 +1,0 @@
-"""Threshold-shift benches."""

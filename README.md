@@ -13,7 +13,7 @@ Every layout is drawn by the project's own Python generators (gdstk) and netlist
 | `mim` | square array of cap_mim_m3_1 units, tops on met4 and bottoms on met3 | mim_1p, mim_min, mim3 |
 | `resistor` | res_high_po_0p35 units in series on li, with end dummies | res_200k, res_min, res3_bare |
 
-Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`, and that configuration ends `SIGNOFF PASS`. Its benches measure pair offset, mirror ratio, MiM capacitance and resistance, and the `vth_shift` command bench proves on fet_n and fet_p that a gate-series source is the same threshold shift as the kit's delvto. The netlist reader behind it (`tiara.tid.reader`) puts a gate-series source on every fet of an extracted netlist, for the op-amps' threshold-shift grid, and finds the fingers of one device by the base names of their nets, as an rc extraction splits them.
+Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`, and that configuration ends `SIGNOFF PASS`. Its benches measure pair offset, mirror ratio, MiM capacitance and resistance, and the `vth_shift` command bench proves on fet_n and fet_p that a gate-series source is the same threshold shift as the kit's delvto. The netlist reader behind it (`tiara.netlist.reader`) puts a gate-series source on every fet of an extracted netlist, for the op-amps' threshold-shift grid, and finds the fingers of one device by the base names of their nets, as an rc extraction splits them.
 
 The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of the kit's lvt devices at every locked corner. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice` from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the tran testbench, which prints the distortion of a 0.4 V peak sine and the slew rate and settling time of a 0.4 V step, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on 500 samples at every corner and writes the table in `doc/mc_opamp_nmos.rst`. `make crossings` runs the ac testbench at the forty corner crossings of supply, temperature and passives and the start-up from a zero-volt supply, and writes `doc/crossings_table.rst`. The rows on the layout stay open until the op-amp layout is drawn.
 
@@ -46,13 +46,13 @@ Sign-off compares the locked specification in `signoff/` with the one in `../sha
 | Path | Holds |
 |---|---|
 | `tiara/kit.py` | layers, rules and size floors, read from the kit's own files |
+| `tiara/ngspice.py` | ngspice runs, deck templates and the log checks |
 | `tiara/layout/` | one module for each generator |
-| `tiara/netlist/` | the subcircuit writer and its jinja2 template |
+| `tiara/netlist/` | the subcircuit writer with its jinja2 template, and the netlist reader |
 | `tiara/build.py` | the list of cells and their parameters |
-| `tiara/tid/` | the netlist reader, the vth_shift command bench and the op-amp's bias and tid command benches |
 | `tiara/sizing/` | gm/Id characterisation, the op-amp's operating point and loop model, the sizing command, its comparison with simulation and the schematic writer |
+| `tiara/benches/` | the command benches (vth_shift, and the op-amp's bias and tid) and the tran testbench's post script (`waveform`) |
 | `tiara/views/` | the Bode plot of the op-amp's loop, the Monte Carlo offset table, the threshold-shift grid views and the crossing configuration and table |
-| `tiara/waveform.py` | the tran testbench's post script: distortion, slew rate and settling time from the written waveforms |
 | `benches/` | ngspice testbenches (pair, mirror, passive, and the op-amp's ac, tran, start-up and offset), and the vth_shift, bias, tid and gm/Id deck templates |
 | `cells/` | generated netlists and the op-amp's sizes, committed |
 | `signoff/` | sign-off configurations, the locked specification and `pending`; `signoff/crossings/` holds the generated crossing configuration |
