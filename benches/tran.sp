@@ -1,30 +1,46 @@
-Unity-gain follower of opamp_nmos: distortion, slew rate and settling
+Follower and inverting unity-gain circuits of opamp_nmos: distortion, slew rate and settling
 
 vdd vdd 0 dc {vdd}
 vmid mid 0 dc {vcm}
+
+* unity-gain follower
 vstep step mid dc -0.2 pulse(-0.2 0.2 5u 1n 1n 100u 1)
 vsine inp step dc 0 sin(0 0 10k)
 xdut vdd 0 inp out out opamp_nmos
 cload out 0 {cload}
 
-* Both runs start from the operating point at their first input. The step
-* run starts at vcm - 0.2 V, steps up at 5 us and down at 105 us. The sine
-* run sets the step source to zero and puts 0.4 V peak on vsine. Each run
-* writes its waveform for the post script, which prints thd, slew_rate and
-* settling_time.
+* inverting unity gain, R1 = R2
+vdrive drive mid dc 0 sin(0 0 10k)
+r1 drive inn_inv 1meg
+r2 out_inv inn_inv 1meg
+xinv vdd 0 mid inn_inv out_inv opamp_nmos
+cload_inv out_inv 0 {cload}
+
+* Every run starts from the operating point at its first input, and the circuit
+* that a run does not drive sits at vcm. The step run starts the follower at
+* vcm - 0.2 V, steps it up at 5 us and down at 105 us. The follower's sine run
+* sets the step source to zero and puts 0.4 V peak on vsine. The inverting run
+* moves that sine to vdrive. Each run writes its waveform for the post script,
+* which prints thd (inverting), thd_follower, slew_rate and settling_time.
 .control
 set wr_singlescale
 set wr_vecnames
 
-* step both ways
+* step the follower
 tran 5n 205u 0 20n
 wrdata tran_step.txt v(inp) v(out)
 
-* sine at 10 kHz
+* sine on the follower
 alter @vstep[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vsine[sin] = [ 0 0.4 10k ]
 tran 20n 500u 0 50n
 wrdata tran_sine.txt v(inp) v(out)
+
+* sine on the inverting circuit
+alter @vsine[sin] = [ 0 0 10k ]
+alter @vdrive[sin] = [ 0 0.4 10k ]
+tran 20n 500u 0 50n
+wrdata tran_inverting.txt v(drive) v(out_inv)
 .endc
 
 .end

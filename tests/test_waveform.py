@@ -30,8 +30,8 @@ def sine_wave(orders, periods=5.0, steps=20000):
     return time, out
 
 
-def write(path, time, inp, out):
-    lines = [" time              v(inp)            v(out)"]
+def write(path, time, inp, out, columns=waveform.FOLLOWER_COLUMNS):
+    lines = [" time              " + "  ".join(f"{name:<16}" for name in columns)]
     lines += [f" {t:.10e}  {i:.10e}  {o:.10e}" for t, i, o in zip(time, inp, out)]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -221,19 +221,96 @@ def test_output_that_does_not_follow_the_sine_fails(gain, passes):
             waveform.check_sine(wave)
 
 
+def inverting_wave(gain=1.0, lag=1.5, orders=None):
+    """The inverting circuit's input sine and its output, the given times larger and lagging in degrees."""
+    time, _ = sine_wave({})
+    phase = 2 * math.pi * FREQUENCY * time
+    inp = VCM + 0.4 * np.sin(phase)
+    out = VCM - gain * 0.4 * np.sin(phase - math.radians(lag))
+    for order, peak in (orders or {}).items():
+        out = out + peak * np.sin(order * phase + 0.3)
+    return waveform.Wave(time, inp, out)
+
+
+@pytest.mark.parametrize("gain, lag, passes", [
+    (1.0, 1.5, True), (0.991, 0.0, True), (1.009, 0.0, True), (0.989, 0.0, False), (1.011, 0.0, False),
+    (1.0, 9.5, True), (1.0, -9.5, True), (1.0, 10.5, False), (1.0, -10.5, False)])
+def test_inverted_output_within_its_tolerance(gain, lag, passes):
+    wave = inverting_wave(gain, lag)
+    if passes:
+        waveform.check_inverted(wave)
+    else:
+        with pytest.raises(WaveError, match="not the inverted input"):
+            waveform.check_inverted(wave)
+
+
+def test_follower_output_is_not_inverted():
+    time, out = sine_wave({})
+    wave = waveform.Wave(time, VCM + 0.4 * np.sin(2 * math.pi * FREQUENCY * time), out)
+    with pytest.raises(WaveError, match="at 180.0 degrees from inverted"):
+        waveform.check_inverted(wave)
+
+
+@pytest.mark.parametrize("peak, passes", [(0.403, True), (0.405, False)])
+def test_inverting_input_sine_must_be_the_decks(peak, passes):
+    wave = inverting_wave()
+    wave = waveform.Wave(wave.time, VCM + peak / 0.4 * (wave.inp - VCM), wave.out - (peak - 0.4) / 0.4 * (wave.inp - VCM))
+    if passes:
+        waveform.check_inverted(wave)
+    else:
+        with pytest.raises(WaveError, match="input sine"):
+            waveform.check_inverted(wave)
+
+
 # files
-def test_run_folder_prints_every_figure(tmp_path, capsys):
-    time, out = sine_wave({3: 0.004})
-    write(tmp_path / waveform.SINE_FILE, time, VCM + 0.4 * np.sin(2 * math.pi * FREQUENCY * time), out)
+def write_run(folder, follower_orders, inverting_orders):
+    """One run folder: the follower's sine and step, and the inverting circuit's sine."""
+    time, out = sine_wave(follower_orders)
+    write(folder / waveform.SINE_FILE, time, VCM + 0.4 * np.sin(2 * math.pi * FREQUENCY * time), out)
     wave = ramp_wave(1e6, 0.5e6)
-    write(tmp_path / waveform.STEP_FILE, wave.time, wave.inp, wave.out)
+    write(folder / waveform.STEP_FILE, wave.time, wave.inp, wave.out)
+    wave = inverting_wave(orders=inverting_orders)
+    write(folder / waveform.INVERTING_FILE, wave.time, wave.inp, wave.out, waveform.INVERTING_COLUMNS)
+    return folder
+
+
+@pytest.mark.parametrize("follower, inverting", [(0.012, 0.004), (0.004, 0.012)])
+def test_run_folder_prints_every_figure(tmp_path, capsys, follower, inverting):
+    write_run(tmp_path, {3: follower}, {3: inverting})
     assert waveform.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     print(printed)
     values = dict(line.split(" = ") for line in printed.splitlines())
-    assert float(values["thd"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(values["thd"]) == pytest.approx(100 * inverting / 0.4, rel=1e-3)
+    assert float(values["thd_follower"]) == pytest.approx(100 * follower / 0.4, rel=1e-3)
     assert float(values["slew_rate"]) == pytest.approx(0.5, rel=1e-2)
     assert float(values["slew_rise"]) == pytest.approx(1.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("name", [waveform.SINE_FILE, waveform.STEP_FILE, waveform.INVERTING_FILE])
+def test_run_folder_missing_one_wave_fails(tmp_path, capsys, name):
+    write_run(tmp_path, {3: 0.004}, {3: 0.004})
+    (tmp_path / name).unlink()
+    assert waveform.main([str(tmp_path)]) == 1
+    assert f"{name}: file missing" in capsys.readouterr().err
+
+
+def test_inverting_wave_under_follower_names_fails(tmp_path, capsys):
+    write_run(tmp_path, {3: 0.004}, {3: 0.004})
+    wave = waveform.read_wave(tmp_path / waveform.INVERTING_FILE, waveform.INVERTING_COLUMNS)
+    write(tmp_path / waveform.INVERTING_FILE, wave.time, wave.inp, wave.out)
+    assert waveform.main([str(tmp_path)]) == 1
+    assert "expected time v(drive) v(out_inv)" in capsys.readouterr().err
+
+
+def test_garbled_inverting_wave_fails(tmp_path, capsys):
+    write_run(tmp_path, {3: 0.004}, {3: 0.004})
+    path = tmp_path / waveform.INVERTING_FILE
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].rsplit(maxsplit=1)[0] + " 0.6x"
+    path.write_text("\n".join(lines) + "\n")
+    assert waveform.main([str(tmp_path)]) == 1
+    assert "is not three numbers" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text, message", [

@@ -1,4 +1,4 @@
-"""Transient figures of the follower."""
+"""Transient figures of the follower and the inverting unity-gain circuit."""
 
 import math
 import os
@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy
 
-# Both must match benches/tran.sp.
-SINE_FILE, STEP_FILE = "tran_sine.txt", "tran_step.txt"
+# All must match benches/tran.sp.
+SINE_FILE, STEP_FILE, INVERTING_FILE = "tran_sine.txt", "tran_step.txt", "tran_inverting.txt"
+FOLLOWER_COLUMNS = ("v(inp)", "v(out)")
+INVERTING_COLUMNS = ("v(drive)", "v(out_inv)")
 FREQUENCY = 10e3
 SINE_PEAK = 0.4
 STEP = 0.4
@@ -30,6 +32,12 @@ INPUT_TOLERANCE = 0.01
 
 # The output must move by at least this share of the input, or it has stuck.
 FOLLOW_SHARE = 0.5
+
+# The inverting circuit's output fundamental must equal the input's in size within this
+# share, and lie within this phase of the inverted input. The loop leaves about 1 degree
+# of lag at 10 kHz, and a follower's output reads 180 degrees off.
+INVERT_TOLERANCE = 0.01
+INVERT_PHASE = 10.0
 
 # The output must hold inside its band for this share of an edge's window at its end,
 # or the settling is not decided.
@@ -61,17 +69,18 @@ class Edge:
     settling: float   # s from the input step
 
 
-def read_wave(path):
-    """time, v(inp) and v(out) from an ngspice wrdata file with vector names."""
+def read_wave(path, columns=FOLLOWER_COLUMNS):
+    """Time, input and output from an ngspice wrdata file with vector names."""
     path = Path(path)
+    expected = ["time", *columns]
     if not path.is_file():
         raise WaveError(f"{path}: file missing")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise WaveError(f"{path}: empty")
     header = lines[0].split()
-    if header != ["time", "v(inp)", "v(out)"]:
-        raise WaveError(f"{path}: header {header}, expected time v(inp) v(out)")
+    if header != expected:
+        raise WaveError(f"{path}: header {header}, expected {' '.join(expected)}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -90,8 +99,8 @@ def read_wave(path):
     return Wave(table[:, 0], table[:, 1], table[:, 2])
 
 
-def harmonics(time, values, frequency, periods=PERIODS, count=HARMONICS + 1):
-    """Peak amplitudes of harmonics 1 to count over the last whole periods."""
+def phasors(time, values, frequency, periods=PERIODS, count=HARMONICS + 1):
+    """Complex peak amplitudes of harmonics 1 to count over the last whole periods, as cosine minus j sine."""
     period = 1 / frequency
     end = time[-1]
     start = end - periods * period
@@ -109,8 +118,13 @@ def harmonics(time, values, frequency, periods=PERIODS, count=HARMONICS + 1):
     for order in range(1, count + 1):
         cosine = 2 * numpy.mean(level * numpy.cos(order * phase))
         sine = 2 * numpy.mean(level * numpy.sin(order * phase))
-        found.append(math.hypot(cosine, sine))
+        found.append(complex(cosine, -sine))
     return found
+
+
+def harmonics(time, values, frequency, periods=PERIODS, count=HARMONICS + 1):
+    """Peak amplitudes of harmonics 1 to count over the last whole periods."""
+    return [abs(value) for value in phasors(time, values, frequency, periods, count)]
 
 
 def thd(time, values, frequency=FREQUENCY):
@@ -215,24 +229,44 @@ def slowest(found):
     return slew, settling
 
 
+def check_input_sine(wave):
+    """The deck's input sine, as a phasor."""
+    given = phasors(wave.time, wave.inp, FREQUENCY)[0]
+    if abs(abs(given) - SINE_PEAK) > INPUT_TOLERANCE * SINE_PEAK:
+        raise WaveError(f"the input sine is {abs(given) * 1e3:.1f} mV peak, not {SINE_PEAK * 1e3:.0f} mV")
+    return given
+
+
 def check_sine(wave):
     """The deck's input sine, and an output that follows it."""
-    amplitude = harmonics(wave.time, wave.inp, FREQUENCY)[0]
-    if abs(amplitude - SINE_PEAK) > INPUT_TOLERANCE * SINE_PEAK:
-        raise WaveError(f"the input sine is {amplitude * 1e3:.1f} mV peak, not {SINE_PEAK * 1e3:.0f} mV")
+    check_input_sine(wave)
     answer = harmonics(wave.time, wave.out, FREQUENCY)[0]
     if answer < FOLLOW_SHARE * SINE_PEAK:
         raise WaveError(f"the output's fundamental is {answer * 1e3:.1f} mV peak against {SINE_PEAK * 1e3:.0f} mV in")
 
 
+def check_inverted(wave):
+    """The deck's input sine, and an output that is that sine inverted."""
+    given = check_input_sine(wave)
+    ratio = phasors(wave.time, wave.out, FREQUENCY)[0] / given
+    off = 180 - abs(math.degrees(math.atan2(ratio.imag, ratio.real)))
+    if abs(abs(ratio) - 1) > INVERT_TOLERANCE or off > INVERT_PHASE:
+        raise WaveError(f"the output's fundamental is {abs(ratio):.4f} times the input at "
+                        f"{off:.1f} degrees from inverted, not the inverted input within "
+                        f"{INVERT_TOLERANCE * 100:g} percent and {INVERT_PHASE:g} degrees")
+
+
 def figures(folder):
-    """thd in percent, slew_rate in V/us and settling_time in us, with each edge's figures."""
+    """thd of each circuit in percent, slew_rate in V/us and settling_time in us, with each edge's figures."""
     folder = Path(folder)
+    inverting = read_wave(folder / INVERTING_FILE, INVERTING_COLUMNS)
+    check_inverted(inverting)
     sine = read_wave(folder / SINE_FILE)
     check_sine(sine)
     found = edges(read_wave(folder / STEP_FILE))
     slew, settling = slowest(found)
-    printed = {"thd": thd(sine.time, sine.out), "slew_rate": slew.slew / 1e6, "settling_time": settling.settling * 1e6}
+    printed = {"thd": thd(inverting.time, inverting.out), "thd_follower": thd(sine.time, sine.out),
+               "slew_rate": slew.slew / 1e6, "settling_time": settling.settling * 1e6}
     for item in found:
         sense = "rise" if item.rising else "fall"
         printed.setdefault(f"slew_{sense}", item.slew / 1e6)
