@@ -109,6 +109,15 @@ def test_slew_and_settling_match_hand_in_both_orders(tmp_path, capsys, source, s
     assert found["thd"] < 1e-3
     assert found["thd_follower"] < 1e-3
 
+    # inverting loop T = gm / (2 j w cint) at 10 kHz
+    loop = model["gm"] / (2j * 2 * math.pi * waveform.FREQUENCY * model["cint"])
+    closed = loop / (1 + loop)
+    lag = 180 - abs(math.degrees(math.atan2(-closed.imag, -closed.real)))
+    print(f"  inverting gain {values['inverting_gain']:.5f} at {values['inverting_lag']:.3f} deg lag, "
+          f"{abs(closed):.5f} at {lag:.3f} deg by hand")
+    assert values["inverting_gain"] == pytest.approx(abs(closed), abs=1e-4)
+    assert values["inverting_lag"] == pytest.approx(lag, abs=0.02)
+
 
 def test_distortion_of_each_circuit_matches_hand(tmp_path, capsys):
     model = run_bench(tmp_path, {"cubic=0": "cubic=0.01"})

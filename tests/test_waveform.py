@@ -285,6 +285,8 @@ def test_run_folder_prints_every_figure(tmp_path, capsys, follower, inverting):
     assert float(values["thd_follower"]) == pytest.approx(100 * follower / 0.4, rel=1e-3)
     assert float(values["slew_rate"]) == pytest.approx(0.5, rel=1e-2)
     assert float(values["slew_rise"]) == pytest.approx(1.0, rel=1e-2)
+    assert float(values["inverting_gain"]) == pytest.approx(1.0, rel=1e-4)
+    assert float(values["inverting_lag"]) == pytest.approx(1.5, abs=1e-2)
 
 
 @pytest.mark.parametrize("name", [waveform.SINE_FILE, waveform.STEP_FILE, waveform.INVERTING_FILE])
