@@ -56,7 +56,7 @@ Findings of the first review
      - The THD stretch row drives a 0.4 V peak sine around vcm = 0.6 V, so the input swings from 0.2 to 1.0 V. The NMOS pair only works from about 0.5 to 0.85 V at 1.2 V.
      - low
      - None. This design has no rail-to-rail input, so the row stays printed as a miss. Rail-to-rail operation belongs to the class-AB variant of the next phase.
-     - The thd figure of the tran testbench in ``signoff run signoff/opamp_nmos.toml`` at commit da2a08c: 0.239 (sf_hot) to 10.13 percent (fs_cold) on the schematic, over 1 percent at 11 of 15 corners, worst when cold. The miss is listed under ``stretch:opamp_nmos:thd``.
+     - The follower's distortion, now the thd_follower figure of the tran testbench (finding 24), in ``signoff run signoff/opamp_nmos.toml`` at commit 1766c78: 0.239 (sf_hot) to 10.13 percent (fs_cold) on the schematic, over 1 percent at 11 of 15 corners, worst when cold. The miss is listed under ``stretch:opamp_nmos:thd_follower``.
    * - 9
      - About 85 bench runs and 70 fault runs for each op-amp at about 6 s each, plus DRC, LVS and extraction, add up to about 45 minutes on 2 cores against the 60 minute limit.
      - low
@@ -66,7 +66,7 @@ Findings of the first review
 Findings of the later reviews
 -----------------------------
 
-Findings 10 to 14 were raised against the supply and resistor window, findings 15 to 18 against the first-stage runs made after release 0.1, and findings 19 and 20 against the benches of release 0.2 before the layout is given to signoff.
+Findings 10 to 14 were raised against the supply and resistor window, findings 15 to 18 against the first-stage runs made after release 0.1, findings 19 and 20 against the benches of release 0.2 before the layout is given to signoff, and finding 24 against the circuit of the distortion row.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,11 @@ Findings 10 to 14 were raised against the supply and resistor window, findings 1
      - high
      - tail_current leaves the ac deck for the bias command bench, which finds the fingers of M5 by the base name of each net with drain and source as an unordered pair, senses each finger's current on its TAIL side, and fails unless the matched width is the schematic's.
      - In ``make test`` at commit e07d438, ``tests/test_bias_bench.py`` gives the bench a netlist written as Magic writes an rc extraction (split nets, every second finger source first) and reads 1.34026 uA against 1.34023 uA from the schematic's M5 by name, and fails with one finger dropped. The tail_double fault is caught through the bias bench at 2.381 to 2.886 uA in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. Planned: the extracted layout (release 0.3).
+   * - 24
+     - The distortion row was taken on the unity-gain follower, whose input swings from 0.2 to 1.0 V, outside the range of the NMOS input pair, so it missed 1 percent at 11 of 15 corners. The thesis studied (Total ionizing dose effects on operational amplifiers and their basic building blocks, sections 5.2 and 5.5) measures distortion in the inverting circuit at unity gain, where both inputs stay at the common mode.
+     - low
+     - thd is taken on the inverting circuit with R1 = R2 = 1 Mohm, and the follower's figure is kept as its own stretch row, thd_follower, under the same 1 percent limit. At 1 Mohm the feedback current is at most 0.4 uA, a small part of the second stage's current.
+     - The tran testbench's inverting run in ``signoff run signoff/opamp_nmos.toml`` at commit 1766c78: thd 0.0102 to 0.0341 percent at the fifteen corners, and thd_follower as in finding 8. In ``make test`` at the same commit, ``tests/test_tran_bench.py`` reads the inverting circuit and the follower of a kit-free op-amp with a known cubic within 0.1 percent of their hand values, fails on two deliberate-bug copies that take thd from the follower, and reads thd at tt_room on the schematic equal to ngspice's own ``fourier`` to four digits.
 
 Cases from the second review
 ----------------------------

@@ -217,57 +217,65 @@ The loop falls through the crossing and keeps falling, to -37 dB at 100 MHz and 
 Transient testbench
 ~~~~~~~~~~~~~~~~~~~
 
-The tran testbench (``benches/tran.sp``) drives the same follower with CL = cload in two transient runs of one ngspice process, and its post script (``python3 -m tiara.benches.waveform``) reads the waveforms that the runs write into the run folder.
+The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL = cload each: the same follower as the ac testbench, and an inverting amplifier of unity gain with R1 = R2 = 1 Mohm, INP at vcm and the input sine fed through R1 to INN. This is the circuit in which the thesis studied (Total ionizing dose effects on operational amplifiers and their basic building blocks, sections 5.2 and 5.5) measures distortion. Both inputs stay at the common mode, and only the output swings. One ngspice process runs three transients, and the circuit that a run does not drive sits at vcm. The post script (``python3 -m tiara.benches.waveform``) reads the waveforms that the runs write into the run folder.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Stimulus
+     - Circuit and stimulus
      - Taken as
      - Unit
    * - thd
-     - 0.4 V peak sine at 10 kHz around vcm, five periods from the operating point
+     - inverting, 0.4 V peak sine at 10 kHz around vcm, five periods from the operating point
      - harmonics 2 to 6 against the fundamental, over the last two periods
      - %
+   * - thd_follower
+     - follower, the same sine, so the input common mode swings from 0.2 to 1.0 V
+     - as thd
+     - %
    * - slew_rate
-     - input step from vcm - 0.2 V to vcm + 0.2 V at 5 us and back at 105 us
+     - follower, input step from vcm - 0.2 V to vcm + 0.2 V at 5 us and back at 105 us
      - 10 to 90 percent of the output's own swing, slower edge
      - V/us
    * - settling_time
-     - the same steps
+     - follower, the same steps
      - from the input step until the output stays within 0.1 percent of its swing around its final level, slower edge
      - us
 
-The script also prints each edge's figures (slew_rise, slew_fall, settling_rise, settling_fall). It exits non-zero, which voids the run, when a waveform file is missing or garbled, when the input is not the deck's sine or step within 1 percent, when the output moves by less than half the input, and when an edge settles in the last fifth of its 100 us window, where settling is not decided.
+The script also prints each edge's figures (slew_rise, slew_fall, settling_rise, settling_fall). It exits non-zero, which voids the run, when a waveform file is missing or garbled or its columns are not the circuit's, when an input is not the deck's sine or step within 1 percent, when the follower's output moves by less than half the input, when an edge settles in the last fifth of its 100 us window, where settling is not decided, and when the inverting circuit's output fundamental is not the inverted input within 1 percent in size and 10 deg in phase. The script prints what this check saw as inverting_gain and inverting_lag (degrees from inverted). On the schematic they read 0.9970 to 0.9991 and 0.68 to 0.97 deg over the fifteen corners.
 
-The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit da2a08c. All three are stretch rows, which gate nothing. slew_rate and settling_time have no limit.
+The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit 1766c78. All four are stretch rows, which gate nothing. slew_rate and settling_time have no limit.
 
-=======  ========  ================  ===================  =====================
-Corner   THD (%)   Slew rate (V/us)  Settling (us)        Rising edge (V/us, us)
-=======  ========  ================  ===================  =====================
-tt_cold  7.889     0.596             2.070                0.671, 0.759
-tt_room  2.579     0.623             1.302                0.665, 0.854
-tt_hot   0.319     0.623             1.466                0.636, 0.992
-ss_cold  9.568     0.592             2.739                0.685, 0.767
-ss_room  3.793     0.625             1.642                0.680, 0.850
-ss_hot   0.476     0.635             1.496                0.649, 0.979
-ff_cold  6.258     0.596             1.465                0.658, 0.764
-ff_room  1.612     0.618             1.269                0.649, 0.868
-ff_hot   0.264     0.584             1.316                0.625, 1.008
-sf_cold  9.146     0.639             1.423                0.702, 0.854
-sf_room  2.623     0.656             1.262                0.686, 0.777
-sf_hot   0.239     0.659             1.244                0.659, 0.918
-fs_cold  10.134    0.554             3.190                0.654, 0.862
-fs_room  4.195     0.584             1.850                0.647, 0.931
-fs_hot   2.054     0.506             1.475                0.614, 1.066
-=======  ========  ================  ===================  =====================
+=======  =======  ================  ================  =============  ======================
+Corner   thd (%)  thd_follower (%)  Slew rate (V/us)  Settling (us)  Rising edge (V/us, us)
+=======  =======  ================  ================  =============  ======================
+tt_cold  0.0109   7.889             0.596             2.071          0.671, 0.759
+tt_room  0.0165   2.579             0.623             1.302          0.665, 0.854
+tt_hot   0.0285   0.319             0.623             1.467          0.636, 0.992
+ss_cold  0.0103   9.568             0.593             2.741          0.685, 0.768
+ss_room  0.0155   3.793             0.625             1.642          0.680, 0.850
+ss_hot   0.0267   0.476             0.635             1.496          0.649, 0.979
+ff_cold  0.0117   6.258             0.596             1.465          0.658, 0.764
+ff_room  0.0176   1.612             0.618             1.269          0.649, 0.868
+ff_hot   0.0306   0.264             0.584             1.315          0.625, 1.009
+sf_cold  0.0102   9.146             0.640             1.423          0.702, 0.854
+sf_room  0.0149   2.623             0.656             1.262          0.686, 0.777
+sf_hot   0.0251   0.239             0.659             1.243          0.659, 0.918
+fs_cold  0.0126   10.134            0.554             3.190          0.654, 0.860
+fs_room  0.0191   4.195             0.584             1.851          0.647, 0.931
+fs_hot   0.0341   2.054             0.506             1.470          0.614, 1.066
+=======  =======  ================  ================  =============  ======================
 
-The falling edge is the slower one in both figures at every corner but sf_hot, where the two slew rates are within 0.3 percent. It ends at vcm - 0.2 V = 0.4 V, where the tail source has the least headroom. The rising slew rate is near the tail current over Cc, 1.340 uA / 1.746 pF = 0.77 V/us at tt_room, less the rounding of the last part of the swing that the 10 to 90 percent window takes in.
+thd meets its 1 percent row at every corner, 0.0102 to 0.0341 percent. It is highest when hot, where the unity-gain frequency, and with it the loop gain at the harmonics, is lowest.
 
-thd misses its 1 percent row at 11 of 15 corners, worst at the cold corners (10.1 percent at fs_cold). The sine takes the input from 0.2 to 1.0 V, and the NMOS input pair cannot follow it to 0.2 V, least of all when cold. This is finding 8 of the design review. The design has no rail-to-rail input, so the miss stays listed under ``stretch:opamp_nmos:thd`` in ``signoff/pending``.
+thd_follower misses the same limit at 11 of 15 corners, worst at the cold corners (10.1 percent at fs_cold). The follower's sine takes the input from 0.2 to 1.0 V. The tail source needs the input above VGS1 plus its own saturation voltage, and the load needs it below the pair's drains plus VT1, which leaves the NMOS pair about 0.5 to 0.85 V at 1.2 V. This is finding 8 of the design review. The range is narrowest when cold, where the thresholds are highest. The design has no rail-to-rail input, so the miss stays listed under ``stretch:opamp_nmos:thd_follower`` in ``signoff/pending``.
 
-``tests/test_waveform.py`` checks the arithmetic on waveforms of known form, written at uneven time steps as ngspice writes them: a 1 percent third harmonic reads 1.000 percent, the sixth harmonic counts and the seventh does not, and a ramp of 1 V/us and ramps that end in exponential tails read their hand slew rate and settling time within 1 percent, with the slower edge picked whichever edge it is. ``tests/test_tran_bench.py`` runs the testbench deck and the script on a kit-free follower with a clipped transconductor (``tests/cases/tran_macromodel.spice``), which slews at I/C until its error falls to I/gm and then settles with tau = C/gm. With 1 uA one way and 0.6 uA the other it reads 0.5686 and 0.3698 V/us against 0.5688 and 0.3700 V/us by hand, and 1.362 and 1.707 us against 1.363 and 1.708 us. The same test reads THD of a sine with 1 percent third and 0.5 percent fifth harmonic as 1.11802 percent, where ngspice's own ``fourier`` reads 1.11803 percent.
+The falling edge is the slower one in both step figures at every corner but sf_hot, where the two slew rates are within 0.3 percent. It ends at vcm - 0.2 V = 0.4 V, where the tail source has the least headroom. The rising slew rate is near the tail current over Cc, 1.340 uA / 1.746 pF = 0.77 V/us at tt_room, less the rounding of the last part of the swing that the 10 to 90 percent window takes in.
+
+``tests/test_waveform.py`` checks the arithmetic on waveforms of known form, written at uneven time steps as ngspice writes them. A 1 percent third harmonic reads 1.000 percent, the sixth harmonic counts and the seventh does not, and a ramp of 1 V/us and ramps that end in exponential tails read their hand slew rate and settling time within 1 percent, with the slower edge picked whichever edge it is. thd and thd_follower are each read from their own run, with 1 and 3 percent in either order, and an inverting output of 0.991 or 1.009 times the input or 9.5 deg off passes, where 0.989, 1.011 or 10.5 deg fails, as does a follower's output.
+
+``tests/test_tran_bench.py`` runs the testbench deck and the script on a kit-free op-amp with a clipped transconductor (``tests/cases/tran_macromodel.spice``), which slews at I/C until its error falls to I/gm and then settles with tau = C/gm. With 1 uA one way and 0.6 uA the other it reads 0.5686 and 0.3698 V/us against 0.5688 and 0.3700 V/us by hand, and 1.362 and 1.707 us against 1.363 and 1.708 us. The same op-amp with an input offset of 0.01 /V2 times the cube of its output holds the output on a known cubic of the input, and the inverting circuit reads 0.08060 percent against 0.08064 percent by hand, the follower 0.04017 percent against 0.04018 percent. Two deliberate-bug patches make a copy of the bench take thd from the follower: the post script reading the follower's file fails on the phase check, and the deck writing the follower's nodes fails on the columns. On the schematic at tt_room, ngspice's own ``fourier`` over the last period of the inverting run reads 0.01648 percent, the same as the post script to four digits, and on a sine with 1 percent third and 0.5 percent fifth harmonic the two read 1.11802 and 1.11803 percent. These figures are from ``make test`` at commit 1766c78.
 
 Threshold-shift grid
 ~~~~~~~~~~~~~~~~~~~~

@@ -15,7 +15,7 @@ Every layout is drawn by the project's own Python generators (gdstk) and netlist
 
 Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`, and that configuration ends `SIGNOFF PASS`. Its benches measure pair offset, mirror ratio, MiM capacitance and resistance, and the `vth_shift` command bench proves on fet_n and fet_p that a gate-series source is the same threshold shift as the kit's delvto. The netlist reader behind it (`tiara.netlist.reader`) puts a gate-series source on every fet of an extracted netlist, for the op-amps' threshold-shift grid, and finds the fingers of one device by the base names of their nets, as an rc extraction splits them.
 
-The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of the kit's lvt devices at every locked corner. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice` from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the tran testbench, which prints the distortion of a 0.4 V peak sine and the slew rate and settling time of a 0.4 V step, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on 500 samples at every corner and writes the table in `doc/mc_opamp_nmos.rst`. `make crossings` runs the ac testbench at the forty corner crossings of supply, temperature and passives and the start-up from a zero-volt supply, and writes `doc/crossings_table.rst`. The rows on the layout stay open until the op-amp layout is drawn.
+The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of the kit's lvt devices at every locked corner. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice` from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the tran testbench, which prints the distortion of a 0.4 V peak sine in the inverting unity-gain circuit (thd) and in the follower (thd_follower) and the slew rate and settling time of a 0.4 V step, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on 500 samples at every corner and writes the table in `doc/mc_opamp_nmos.rst`. `make crossings` runs the ac testbench at the forty corner crossings of supply, temperature and passives and the start-up from a zero-volt supply, and writes `doc/crossings_table.rst`. The rows on the layout stay open until the op-amp layout is drawn.
 
 The open items, with their reasons, are listed in `signoff/pending`.
 
@@ -58,5 +58,7 @@ Sign-off compares the locked specification in `signoff/` with the one in `../sha
 | `signoff/` | sign-off configurations, the locked specification and `pending`; `signoff/crossings/` holds the generated crossing configuration |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
+
+The packages import one way, from `kit`, `ngspice` and `results` at the bottom through `netlist`, `layout` and `sizing` to `benches` and `views`. `tests/test_imports.py` fails on an import that runs back.
 
 The guides in `doc/` give the generators' parameters and ports (Primitives), the threshold-shift method (Threshold-shift method) and the NMOS-input op-amp with its sizing (NMOS-input op-amp), the Monte Carlo offset table of that op-amp (Input offset of opamp_nmos over 500 mismatch samples), and its runs at the corner crossings (Corner crossings of opamp_nmos).
