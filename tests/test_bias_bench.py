@@ -3,7 +3,6 @@
 import dataclasses
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 
@@ -14,6 +13,7 @@ from tiara.netlist import reader
 from tiara.ngspice import BenchError, echoed
 from tiara.sizing import spice
 from conftest import CASES, ROOT
+from project_copy import patched_copy
 from command_bench import header_text, locked_corner, run_command, write_kit_files
 from signoff_sim import edited, simulate
 
@@ -272,14 +272,6 @@ def test_run_without_kit_mode_fails(kit_files, tmp_path):
                  "compatibility mode")
 
 
-def patched_copy(tmp_path, patch):
-    """A copy of the project's code, benches and cells with a deliberate-bug patch applied."""
-    copy = tmp_path / "copy"
-    for folder in ("tiara", "benches", "cells"):
-        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    print("applying", patch.name)
-    subprocess.run(["git", "apply", "--unidiff-zero", str(patch)], cwd=copy, check=True)
-    return copy
 
 
 @pytest.fixture

@@ -1,7 +1,6 @@
 """Import order of the packages under tiara."""
 
 import ast
-from pathlib import Path
 
 import pytest
 

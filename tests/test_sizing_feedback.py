@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from tiara.sizing import design, evaluate, feedback
+from tiara.sizing import evaluate, feedback
 from tiara.sizing.design import SizingError, Targets
 from tiara.sizing.evaluate import MARGIN_GB, MARGIN_PM, TOTAL_LIMIT
 from tiara.sizing.feedback import CornerRun, FeedbackError

@@ -2,8 +2,6 @@
 
 import csv
 import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
@@ -13,6 +11,7 @@ from tiara.netlist import reader
 from tiara.ngspice import BenchError
 from tiara.views import tid_map
 from conftest import CASES, ROOT
+from project_copy import patched_copy
 from follower import run as run_follower
 from command_bench import locked_corner, run_command, write_kit_files
 
@@ -232,15 +231,6 @@ def table(folder):
         return [{key: (value if key == "corner" else float(value)) for key, value in row.items()} for row in csv.DictReader(rows)]
 
 
-def patched_copy(tmp_path, patch):
-    """A copy of the package, benches and sizes with a deliberate-bug patch applied."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "tiara", copy / "tiara", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "benches", copy / "benches")
-    shutil.copytree(ROOT / "cells", copy / "cells")
-    print("applying", patch.name)
-    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True)
-    return copy
 
 
 @pytest.fixture(scope="module")

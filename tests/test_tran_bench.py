@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -12,6 +11,7 @@ import pytest
 from tiara import ngspice
 from tiara.benches import waveform
 from conftest import CASES, ROOT
+from project_copy import patched_copy
 from signoff_sim import edited, edited_deck, simulate
 
 BENCH = ROOT / "benches" / "tran.sp"
@@ -130,14 +130,6 @@ def test_distortion_of_each_circuit_matches_hand(tmp_path, capsys):
     assert values["thd"] == pytest.approx(2 * values["thd_follower"], rel=0.05)
 
 
-def patched_copy(tmp_path, patch):
-    """A copy of the package and the benches with a deliberate-bug patch applied."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "tiara", copy / "tiara", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "benches", copy / "benches")
-    print("applying", patch.name)
-    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True)
-    return copy
 
 
 @pytest.mark.parametrize("patch, message", [

@@ -12,6 +12,7 @@ from tiara import build, ngspice
 from tiara.benches import vth_shift
 from tiara.ngspice import BenchError
 from conftest import CASES, ROOT
+from project_copy import patched_copy
 
 TID = CASES / "tid"
 FAULTS = ROOT / "tests" / "faults"
@@ -49,12 +50,7 @@ def extracted_run(tmp_path_factory):
 
 def run_copy(extracted_run, tmp_path, patch=None, netlist=None):
     """Run the bench from a copy of the package, with a deliberate-bug patch applied."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "tiara", copy / "tiara", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "benches", copy / "benches")
-    if patch:
-        print("applying", patch.name)
-        subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True)
+    copy = patched_copy(tmp_path, patch)
     folder = extracted_run["folder"]
     run_dir = tmp_path / "run"
     env = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_HEADER=str(folder / "header.spice"),

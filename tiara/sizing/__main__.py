@@ -314,7 +314,7 @@ def main(argv=None):
     if design.passed:
         print(f"  every check passes; least margin: {least.describe()}")
     else:
-        print(f"  no size passes every check; this is the size with the largest least margin, and it misses")
+        print("  no size passes every check; this is the size with the largest least margin, and it misses")
         for check in sorted(design.checks, key=lambda item: item.margin):
             if not check.passed:
                 print(f"  {check.describe()}")
