@@ -243,7 +243,7 @@ The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL 
      - from the input step until the output stays within 0.1 percent of its swing around its final level, slower edge
      - us
 
-The script also prints each edge's figures (slew_rise, slew_fall, settling_rise, settling_fall). It exits non-zero, which voids the run, when a waveform file is missing or garbled or its columns are not the circuit's, when an input is not the deck's sine or step within 1 percent, when the follower's output moves by less than half the input, when an edge settles in the last fifth of its 100 us window, where settling is not decided, and when the inverting circuit's output fundamental is not the inverted input within 1 percent in size and 10 deg in phase. The script prints what this check saw as inverting_gain and inverting_lag (degrees from inverted). On the schematic they read 0.9970 to 0.9991 and 0.68 to 0.97 deg over the fifteen corners.
+The script also prints each edge's figures (slew_rise, slew_fall, settling_rise, settling_fall). It exits non-zero, which voids the run, when a waveform file is missing or garbled or its columns are not the circuit's, when an input is not the deck's sine or step within 1 percent, when the follower's output moves by less than half the input, when an edge settles in the last fifth of its 100 us window, where settling is not decided, and when the inverting circuit's output fundamental is not the inverted input within 1 percent in size and 10 deg in phase. The script prints what this check saw as inverting_gain and inverting_lag, the degrees by which the output lags the inverted input. On the schematic they read 0.9970 to 0.9991 and 0.68 to 0.97 deg over the fifteen corners.
 
 The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit 1766c78. All four are stretch rows, which gate nothing. slew_rate and settling_time have no limit.
 

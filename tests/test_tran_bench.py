@@ -1,5 +1,6 @@
 """Transient bench on a slew-limited loop with a known cubic, and a second THD computation by ngspice."""
 
+import cmath
 import math
 import os
 import re
@@ -112,7 +113,7 @@ def test_slew_and_settling_match_hand_in_both_orders(tmp_path, capsys, source, s
     # inverting loop T = gm / (2 j w cint) at 10 kHz
     loop = model["gm"] / (2j * 2 * math.pi * waveform.FREQUENCY * model["cint"])
     closed = loop / (1 + loop)
-    lag = 180 - abs(math.degrees(math.atan2(-closed.imag, -closed.real)))
+    lag = -math.degrees(cmath.phase(closed))
     print(f"  inverting gain {values['inverting_gain']:.5f} at {values['inverting_lag']:.3f} deg lag, "
           f"{abs(closed):.5f} at {lag:.3f} deg by hand")
     assert values["inverting_gain"] == pytest.approx(abs(closed), abs=1e-4)
@@ -133,7 +134,7 @@ def test_distortion_of_each_circuit_matches_hand(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("patch, message", [
-    ("tran_thd_from_follower.patch", "degrees from inverted, not the inverted input"),
+    ("tran_thd_from_follower.patch", "degrees, not the inverted input"),
     ("tran_inverting_nodes.patch", "expected time v(drive) v(out_inv)"),
 ])
 def test_bench_that_reads_the_follower_for_thd_fails(tmp_path, patch, message):

@@ -247,7 +247,7 @@ def test_inverted_output_within_its_tolerance(gain, lag, passes):
 def test_follower_output_is_not_inverted():
     time, out = sine_wave({})
     wave = waveform.Wave(time, VCM + 0.4 * np.sin(2 * math.pi * FREQUENCY * time), out)
-    with pytest.raises(WaveError, match="at 180.0 degrees from inverted"):
+    with pytest.raises(WaveError, match=r"lags the inverted input by [+-]180.0 degrees"):
         waveform.check_inverted(wave)
 
 

@@ -1,5 +1,6 @@
 """Transient figures of the follower and the inverting unity-gain circuit."""
 
+import cmath
 import math
 import os
 import sys
@@ -246,30 +247,30 @@ def check_sine(wave):
 
 
 def check_inverted(wave):
-    """The deck's input sine, and an output that is that sine inverted; gives the gain and degrees off."""
+    """The deck's input sine, and an output that is that sine inverted; gives the gain and the lag in degrees."""
     given = check_input_sine(wave)
     ratio = phasors(wave.time, wave.out, FREQUENCY)[0] / given
-    off = 180 - abs(math.degrees(math.atan2(ratio.imag, ratio.real)))
-    if abs(abs(ratio) - 1) > INVERT_TOLERANCE or off > INVERT_PHASE:
-        raise WaveError(f"the output's fundamental is {abs(ratio):.4f} times the input at "
-                        f"{off:.1f} degrees from inverted, not the inverted input within "
+    lag = -math.degrees(cmath.phase(-ratio))
+    if abs(abs(ratio) - 1) > INVERT_TOLERANCE or abs(lag) > INVERT_PHASE:
+        raise WaveError(f"the output's fundamental is {abs(ratio):.4f} times the input and lags the inverted "
+                        f"input by {lag:+.1f} degrees, not the inverted input within "
                         f"{INVERT_TOLERANCE * 100:g} percent and {INVERT_PHASE:g} degrees")
-    return abs(ratio), off
+    return abs(ratio), lag
 
 
 def figures(folder):
     """thd of each circuit in percent, slew_rate in V/us and settling_time in us, with the inverting gain, its
-    lag from inverted in degrees and each edge's figures."""
+    lag behind the inverted input in degrees and each edge's figures."""
     folder = Path(folder)
     inverting = read_wave(folder / INVERTING_FILE, INVERTING_COLUMNS)
-    gain, off = check_inverted(inverting)
+    gain, lag = check_inverted(inverting)
     sine = read_wave(folder / SINE_FILE)
     check_sine(sine)
     found = edges(read_wave(folder / STEP_FILE))
     slew, settling = slowest(found)
     printed = {"thd": thd(inverting.time, inverting.out), "thd_follower": thd(sine.time, sine.out),
                "slew_rate": slew.slew / 1e6, "settling_time": settling.settling * 1e6,
-               "inverting_gain": gain, "inverting_lag": off}
+               "inverting_gain": gain, "inverting_lag": lag}
     for item in found:
         sense = "rise" if item.rising else "fall"
         printed.setdefault(f"slew_{sense}", item.slew / 1e6)
