@@ -155,7 +155,7 @@ def test_schematic_thd_matches_ngspice_fourier(tmp_path):
             "wrdata tran_inverting.txt v(drive) v(out_inv)\nset nfreqs = 7\nset fourgridsize = 4096\n"
             "fourier 10k v(out_inv)\n"})
     config = tmp_path / CONFIG.name
-    config.write_text(CONFIG.read_text().replace('deck = "benches/tran.sp"', f'deck = "{deck}"'))
+    config.write_text(edited(CONFIG.read_text(), {'deck = "benches/tran.sp"': f'deck = "{deck}"'}, CONFIG.name))
     out = tmp_path / "out"
     simulate(config, ["tran"], out)
     folder = out / "spec" / "tran" / "tt_room"
