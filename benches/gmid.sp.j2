@@ -15,12 +15,12 @@ vgp pgate 0 0
 vdp pdrain 0 -0.6
 vbp pbulk 0 0
 
-* one two-finger device a geometry
+* one single-finger device a geometry, as the schematic and Magic give each finger
 {% for fet in fets %}
 {% if fet.kind == "n" %}
-X{{ fet.label }} ndrain ngate 0 nbulk {{ fet.model }} L={{ fet.l }} W={{ 2 * fet.w }} nf=2
+X{{ fet.label }} ndrain ngate 0 nbulk {{ fet.model }} L={{ fet.l }} W={{ fet.w }} nf=1
 {% else %}
-X{{ fet.label }} pdrain pgate 0 pbulk {{ fet.model }} L={{ fet.l }} W={{ 2 * fet.w }} nf=2
+X{{ fet.label }} pdrain pgate 0 pbulk {{ fet.model }} L={{ fet.l }} W={{ fet.w }} nf=1
 {% endif %}
 {% endfor %}
 {% endif %}

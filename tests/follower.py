@@ -96,15 +96,25 @@ def shifted_netlist(text, cell, dvn, dvp):
     return "\n".join(lines) + "\n"
 
 
+def fingers(netlist_text, instance):
+    """The finger instances (xm1_1, xm1_2, ...) of one device (xm1) of a schematic, in lower case."""
+    found = re.findall(rf"^({re.escape(instance)}_\d+)\s", netlist_text, re.I | re.M)
+    if not found:
+        raise AssertionError(f"the schematic holds no finger of {instance}")
+    return [name.lower() for name in found]
+
+
 def run(folder, corner, netlist_text, cell="opamp_nmos", devices=()):
-    """Operating point and loop figures of the follower; devices lists (instance, quantity) probes."""
+    """Operating point and loop figures of the follower; devices lists (instance, model, quantity) probes, each
+    summed over the instance's fingers."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{cell}.spice"
     netlist.write_text(netlist_text)
     probes = [f"let node = v(xdut.{node})\necho \"value v_{node} $&node\"" for node in NODES]
     probes.append("let node = v(out)\necho \"value v_out $&node\"")
     for instance, model, quantity in devices:
-        probes.append(f"let device = @m.xdut.{instance}.m{model}[{quantity}]\n"
+        terms = " + ".join(f"@m.xdut.{finger}.m{model}[{quantity}]" for finger in fingers(netlist_text, instance))
+        probes.append(f"let device = {terms}\n"
                       f"echo \"value {instance}_{quantity} $&device\"")
     deck = folder / "follower.sp"
     deck.write_text(DECK.format(cell=cell, corner=corner.name, models="\n".join(spice.model_lines(corner.process, corner.passives)),

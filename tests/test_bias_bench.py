@@ -24,7 +24,7 @@ CONFIG = ROOT / "signoff" / "opamp_nmos.toml"
 COMMAND = "python3 -m tiara.benches.bias"
 CORNER = "tt_room"
 PORTS = ("VDD", "VSS", "BIAS", "OUT")
-DEVICE = "m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt"
+MODEL = "msky130_fd_pr__nfet_01v8_lvt"
 CARD_END = "ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4"
 
 # allowed deviation of the bench from the second simulation
@@ -44,7 +44,7 @@ cload out 0 {{cload}}
 .control
 set numdgt = 10
 op
-let value = @{device}[id]
+let value = {current}
 echo value tail $&value
 .endc
 .end
@@ -89,15 +89,18 @@ def assert_fails(result, message):
 
 @pytest.fixture(scope="module")
 def second(kit_files, tmp_path_factory):
-    """Drain current of M5 in uA from the schematic's own device, in a deck of its own."""
+    """Drain current of M5 in uA, summed over the schematic's own fingers, in a deck of its own."""
     folder = tmp_path_factory.mktemp("bias_second")
     deck = folder / "second.sp"
-    deck.write_text(SECOND.format(header=kit_files["header"], netlist=SCHEMATIC, device=DEVICE))
+    fingers = re.findall(r"^(XM5_\d+) ", SCHEMATIC.read_text(), re.M)
+    assert fingers, "the schematic holds no finger of M5"
+    current = " + ".join(f"@m.xdut.{finger.lower()}.{MODEL}[id]" for finger in fingers)
+    deck.write_text(SECOND.format(header=kit_files["header"], netlist=SCHEMATIC, current=current))
     values = echoed(spice.run(deck, folder / "second.log"), "value")
     if "tail" not in values:
         pytest.fail("the second simulation printed no tail current")
     current = values["tail"] * 1e6
-    print(f"second simulation: {DEVICE}[id] = {current:.6g} uA")
+    print(f"second simulation: M5 drain current summed over {len(fingers)} fingers = {current:.6g} uA")
     return current
 
 

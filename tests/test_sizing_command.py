@@ -17,7 +17,7 @@ from tiara.layout.mirror import mirror
 from tiara.layout.pair import pair
 from tiara.sizing import corners, evaluate, schematic, sizes
 from tiara.sizing.__main__ import CROSSING_HEADER, crossing_rows, print_table
-from tiara.sizing.sizes import PAIR, SizesError
+from tiara.sizing.sizes import PAIR, SINK, STAGE, SizesError
 
 SIZES = ROOT / "cells" / "opamp_nmos.toml"
 NETLIST = ROOT / "cells" / "opamp_nmos.spice"
@@ -183,12 +183,21 @@ def test_schematic_holds_kit_devices_split_as_drawn():
     models = {next(word for word in words if word.startswith("sky130_")) for words in devices}
     assert models <= allowed, models - allowed
 
-    # compare the pair and the load with their generators' own subcircuits
+    # compare the fingers of each device with its generator's own subcircuit
     _, pair_cell = pair("check", "n", w=PAIR.w, l=PAIR.l, fingers=chosen.pair_fingers)
     _, load_cell = mirror("check", "p", w=chosen.load_w, l=chosen.load.l, ratio=(1, 1))
-    by_name = {words[0]: words for words in devices}
-    for name, device in (("XM1", pair_cell.devices[0]), ("XM3", load_cell.devices[0])):
-        assert f"W={device.w:g}" in by_name[name] and f"nf={device.nf}" in by_name[name]
+    _, sink_cell = mirror("check", "n", w=2 * SINK.w, l=SINK.l, ratio=chosen.ratio)
+    for name, device in (("M1", pair_cell.devices[0]), ("M2", pair_cell.devices[1]), ("M3", load_cell.devices[0]),
+                         ("M4", load_cell.devices[1]), ("M8", sink_cell.devices[0]), ("M5", sink_cell.devices[1]),
+                         ("M7", sink_cell.devices[2])):
+        fingers = [words for words in devices if re.fullmatch(rf"X{name}_\d+", words[0])]
+        print(f"{name}: {len(fingers)} instances of {fingers[0][-2]} {fingers[0][-1]}, the generator's W={device.w:g} "
+              f"nf={device.nf}")
+        assert len(fingers) == device.nf
+        assert all(words[-2:] == [f"W={device.w / device.nf:g}", "nf=1"] for words in fingers)
+    stage = [words for words in devices if re.fullmatch(r"XM6_\d+", words[0])]
+    assert len(stage) == chosen.stage_fingers and all(words[-2:] == [f"W={STAGE.w:g}", "nf=1"] for words in stage)
+    assert not any(re.fullmatch(r"XM\d+", words[0]) for words in devices)
     counts = {prefix: sum(1 for words in devices if re.fullmatch(rf"X{prefix}\d+", words[0])) for prefix in ("CC", "RZ", "RR")}
     print(f"{len(devices)} kit devices; Cc {counts['CC']} units, Rz {counts['RZ']} units, Rref {counts['RR']} units; "
           f"models {sorted(models)}")

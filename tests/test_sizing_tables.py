@@ -118,11 +118,11 @@ def test_table_matches_an_operating_point(table, tmp_path):
     between = dict(vgs=0.455, vds=0.55, vsb=0.25)
     devices = "\n".join([
         "vgn ng 0 0.45", "vdn nd 0 0.6", "vbn nb 0 -0.2",
-        f"xn nd ng 0 nb {PAIR.model} L=3 W=8 nf=2",
+        f"xn nd ng 0 nb {PAIR.model} L=3 W=4 nf=1",
         f"vgm mg 0 {between['vgs']}", f"vdm md 0 {between['vds']}", f"vbm mb 0 {-between['vsb']}",
-        f"xm md mg 0 mb {PAIR.model} L=3 W=8 nf=2",
+        f"xm md mg 0 mb {PAIR.model} L=3 W=4 nf=1",
         "vgp pg 0 -0.45", "vdp pd 0 -0.6", "vbp pb 0 0.2",
-        f"xp pd pg 0 pb {LOAD.model} L=4 W=16 nf=2",
+        f"xp pd pg 0 pb {LOAD.model} L=4 W=8 nf=1",
     ])
     prints = control({"nid": f"{inner('n', 'xn')}[id]", "ngm": f"{inner('n', 'xn')}[gm]",
                       "mid": f"{inner('n', 'xm')}[id]",
@@ -131,13 +131,13 @@ def test_table_matches_an_operating_point(table, tmp_path):
     pair, load = table.at(PAIR, 0.45, 0.6, 0.2), table.at(LOAD, 0.45, 0.6, 0.2)
     middle = table.at(PAIR, **between)
     print(f"table against ngspice at 0.45/0.6/0.2 V: nfet id {pair['id']:.6g} A, pfet id {load['id']:.6g} A; "
-          f"between grid points {middle['id']:.6g} A against {values['mid'] / 2:.6g} A")
+          f"between grid points {middle['id']:.6g} A against {values['mid']:.6g} A")
     assert 0.6 in VDS_VALUES
-    assert pair["id"] == pytest.approx(values["nid"] / 2, rel=1e-4)
-    assert pair["gm"] == pytest.approx(values["ngm"] / 2, rel=1e-4)
-    assert load["id"] == pytest.approx(abs(values["pid"]) / 2, rel=1e-4)
-    assert load["gm"] == pytest.approx(abs(values["pgm"]) / 2, rel=1e-4)
-    assert middle["id"] == pytest.approx(values["mid"] / 2, rel=0.02)
+    assert pair["id"] == pytest.approx(values["nid"], rel=1e-4)
+    assert pair["gm"] == pytest.approx(values["ngm"], rel=1e-4)
+    assert load["id"] == pytest.approx(abs(values["pid"]), rel=1e-4)
+    assert load["gm"] == pytest.approx(abs(values["pgm"]), rel=1e-4)
+    assert middle["id"] == pytest.approx(values["mid"], rel=0.02)
 
 
 # solver

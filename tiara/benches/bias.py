@@ -23,12 +23,12 @@ WIDTH_TOLERANCE = 0.0025
 
 
 def schematic_width(name=DEVICE):
-    """Total width of one device in um as the schematic writer draws it from the sizes file."""
+    """Total width of one device in um, summed over the fingers that the schematic writer draws from the sizes file."""
     cell = schematic.opamp_nmos(sizes.read(schematic.SIZES))
-    found = [device for device in cell.devices if device.name == name]
-    if len(found) != 1:
-        raise BenchError(f"the schematic of {CELL} holds {len(found)} devices named {name}")
-    return float(found[0].w)
+    found = schematic.fingers_of(cell, name)
+    if not found:
+        raise BenchError(f"the schematic of {CELL} holds no finger of {name}")
+    return float(sum(device.w for device in found))
 
 
 def finger_width(finger):

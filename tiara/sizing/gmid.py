@@ -137,13 +137,11 @@ def read_sweeps(folder, kind, geometries, log):
 
 
 def to_magnitude(name, values):
-    """Per-finger values of one quantity of a two-finger device."""
+    """Values of one quantity of a single-finger device."""
     # The charge derivatives keep their signs, which a pfet shares with an nfet; a pfet's current is negative.
-    if name == "vth":
-        return np.abs(values)
     if name in CHARGES:
-        return values / 2
-    return np.abs(values) / 2
+        return values
+    return np.abs(values)
 
 
 def grid_values(stop, step):
