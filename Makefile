@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml
 
-.PHONY: all build cells schematic signoff tables sizing simulated offset mc bode tid crossings test install clean
+.PHONY: all build cells schematic signoff tables parts sizing simulated offset mc bode tid crossings test install clean
 
 all: signoff
 
@@ -15,9 +15,14 @@ build:
 tables:
 	$(PYTHON) -m tiara.sizing.gmid --out build/gmid
 
-# size the NMOS-input op-amp and rewrite its committed sizes
-sizing: tables
-	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --write cells/opamp_nmos.toml
+# draw and extract the op-amp's primitives at the committed sizes
+parts:
+	$(PYTHON) -m tiara.sizing.parts opamp_nmos --out build/parts/opamp_nmos
+
+# size the NMOS-input op-amp on its parasitic budget and rewrite its committed sizes
+# Run it again while it says that the parts were drawn at other sizes.
+sizing: tables parts
+	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --parts build/parts/opamp_nmos --write cells/opamp_nmos.toml
 
 # refresh the committed netlists from a build
 cells: build
@@ -79,7 +84,7 @@ tid:
 # signoff sim exits 1 on a missed row, so the table judges the runs and sets the exit status.
 CROSSINGS_CONFIG := signoff/crossings/opamp_nmos.toml
 CROSSINGS_OUT := build/crossings/opamp_nmos
-crossings: tables
+crossings: tables parts
 	$(PYTHON) -m tiara.views.crossings config opamp_nmos $(CROSSINGS_CONFIG)
 	run="signoff sim $(CROSSINGS_CONFIG) ac --schematic -j $(JOBS)" && \
 	corners=$$($(PYTHON) -m tiara.views.crossings startup opamp_nmos) && \

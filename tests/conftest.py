@@ -25,3 +25,12 @@ def sizing_tables(tmp_path_factory):
     gmid.characterise(out, jobs=len(os.sched_getaffinity(0)))
     gmid.write_summary(out)
     return out
+
+
+@pytest.fixture(scope="session")
+def parts_folder(tmp_path_factory):
+    """The op-amp's primitives drawn at the committed sizes and extracted by signoff extract."""
+    from tiara.sizing import parts, sizes
+    out = tmp_path_factory.mktemp("parts")
+    parts.characterise(sizes.read(ROOT / "cells" / "opamp_nmos.toml"), out)
+    return out

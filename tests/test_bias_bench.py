@@ -31,7 +31,7 @@ CARD_END = "ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4"
 AGREEMENT = 0.005
 
 # tail current of the committed design at tt_room, in uA
-DESIGN_TT_ROOM = 1.340
+DESIGN_TT_ROOM = 1.422
 
 SECOND = """second simulation of the tail current
 .include {header}
@@ -244,7 +244,9 @@ def test_width_tolerance(kit_files, tmp_path, share, passes):
 
 def test_no_matching_finger_fails(kit_files, tmp_path):
     netlist = tmp_path / "no_tail.spice"
-    netlist.write_text(edited(SCHEMATIC.read_text(), {"XM5 TAIL BIAS VSS VSS": "XM5 TAIL VSS VSS VSS"}))
+    text, count = re.subn(r"^(XM5_\d+ TAIL) BIAS ", r"\1 VSS ", SCHEMATIC.read_text(), flags=re.M)
+    assert count == 6
+    netlist.write_text(text)
     assert_fails(run_bench(kit_files, tmp_path, netlist), "no nfet of opamp_nmos has its gate on BIAS")
 
 

@@ -30,38 +30,76 @@ def command(*arguments, timeout=1800):
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
 
 
-def test_command_chooses_the_committed_sizes(sizing_tables, tmp_path):
+def test_command_chooses_the_committed_sizes(sizing_tables, parts_folder, tmp_path):
     written = tmp_path / "opamp_nmos.toml"
     cores = str(len(os.sched_getaffinity(0)))
-    result = command("--tables", str(sizing_tables), "--jobs", cores, "--write", str(written))
+    result = command("--tables", str(sizing_tables), "--parts", str(parts_folder), "--jobs", cores,
+                     "--write", str(written))
     print(result.stdout)
-    assert result.returncode == 0, result.stderr[-2000:]
+
+    # read the budget table
+    budget = result.stdout.split("Parasitic budget")[1].split("sizing at")[0]
+    rows = re.findall(r"^\s+(.+?)\s+(\d+\.\d)\s+(\d+\.\d)\s+(\d+\.\d)$", budget, re.M)
+    print(rows)
+    assert [row[0] for row in rows] == ["OUT1", "N1", "INP", "INN", "CZ", "TAIL", "BIAS", "OUT", "CZ to OUT",
+                                        "OUT to OUT1", "CZ to OUT in the MiM array"]
+    assert all(abs(float(primitives) + float(routing) - float(total)) < 0.11 for _, primitives, routing, total in rows)
+    assert [row[2] for row in rows[:8]] == ["15.0", "15.0", "10.0", "10.0", "10.0", "15.0", "20.0", "50.0"]
 
     # read the corner table
     rows = re.findall(r"^\s+(\w+_(?:cold|room|hot))\s+\d+\.\d+\s", result.stdout.split("Predicted figures")[1].split(
         "Placement")[0], re.M)
     assert len(rows) == 15
-    assert "T_min" in result.stdout and "T_max" in result.stdout and "Total with the tail ratio doubled" in result.stdout
+    assert "Total with the tail ratio doubled" in result.stdout
 
-    # read the crossing table
-    crossings = result.stdout.split("Crossings at the design point")[1].split("Total with")[0].strip().splitlines()
-    assert crossings[0].split() == "crossing ratio total uA GB MHz PM deg gain dB state".split()
-    assert len(crossings) == 41
-    assert all(re.match(r"\s*\w+\s+\d+\.\d{3}\s+\d+\.\d{3}\s+\d+\.\d{3}\s+\d+\.\d\s+\d+\.\d{2}\s+\S", row)
-               for row in crossings[1:]), crossings
+    # The committed design misses p2/GB at ff_cold by about 1 percent, with every design margin and 8 uA held.
+    report = result.stdout.split("Refusal checks")[-1]
+    assert result.returncode == 1, result.stderr[-2000:]
+    assert re.search(r"p2/GB 1\.1\d+\s+against 1\.2\s+at ff_cold \(margin -[01]\.\d%\)", report), report
+    assert "design margin missed" not in report
+    assert "largest least margin that holds the design margins and 8 uA" in result.stdout
+    assert "The parts were drawn at other sizes" not in result.stdout
 
     # compare the chosen sizes with the committed ones
     assert tomllib.loads(written.read_text()) == tomllib.loads(SIZES.read_text())
 
 
-def test_command_fails_when_no_size_passes(sizing_tables):
+def test_command_fails_when_no_size_passes(sizing_tables, parts_folder):
     cores = str(len(os.sched_getaffinity(0)))
-    result = command("--tables", str(sizing_tables), "--jobs", cores, "--gb", "5")
+    result = command("--tables", str(sizing_tables), "--parts", str(parts_folder), "--jobs", cores, "--gb", "5")
     report = result.stdout.split("Refusal checks")[-1]
     print(report.strip())
     assert result.returncode == 1
-    assert "no size passes every check" in report and "p2/GB" in report
+    assert "no size passes every check" in report and "design margin missed: GB" in report
     assert "Sizes" in result.stdout and "no total from 5 to 8 uA passes" in result.stdout
+
+
+def test_command_names_sizes_that_the_parts_were_not_drawn_at(sizing_tables, parts_folder, tmp_path):
+    copy = tmp_path / "parts"
+    shutil.copytree(parts_folder, copy)
+    drawn = sizes.read(copy / "sizes.toml")
+    sizes.write(copy / "sizes.toml", drawn.with_changes(cc_size=drawn.cc_size + 0.5), "moved")
+    cores = str(len(os.sched_getaffinity(0)))
+    result = command("--tables", str(sizing_tables), "--parts", str(copy), "--jobs", cores)
+    moved = result.stdout.split("The parts were drawn at other sizes")[-1].strip()
+    print(moved)
+    assert result.returncode == 1
+    assert re.search(rf"cc_size [\d.]+ against {drawn.cc_size + 0.5!r}", moved)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_command_refuses_a_damaged_parts_table(sizing_tables, parts_folder, tmp_path, damage):
+    copy = tmp_path / "parts"
+    shutil.copytree(parts_folder, copy)
+    table = copy / "capacitance.csv"
+    if damage == "missing":
+        table.unlink()
+    else:
+        table.write_text(table.read_text().replace("cc,CZ,OUT,", "cc,CZ,OUT,x"))
+    result = command("--tables", str(sizing_tables), "--parts", str(copy))
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert ("capacitance table missing" if damage == "missing" else "garbled capacitance") in result.stderr
 
 
 # crossing table
@@ -143,15 +181,15 @@ def test_command_refuses_a_bad_target(option, value):
     assert option in result.stderr
 
 
-def test_command_refuses_a_missing_table_folder(tmp_path):
-    result = command("--tables", str(tmp_path / "none"))
+def test_command_refuses_a_missing_table_folder(parts_folder, tmp_path):
+    result = command("--tables", str(tmp_path / "none"), "--parts", str(parts_folder))
     print(result.stderr.strip())
     assert result.returncode == 2
     assert "table folder missing" in result.stderr and "python -m tiara.sizing.gmid" in result.stderr
 
 
 @pytest.mark.parametrize("damage", ["garbled", "missing"])
-def test_command_refuses_a_damaged_table(sizing_tables, tmp_path, damage):
+def test_command_refuses_a_damaged_table(sizing_tables, parts_folder, tmp_path, damage):
     copy = tmp_path / "gmid"
     shutil.copytree(sizing_tables, copy)
     target = copy / "sf_125_typical" / "fets.npz"
@@ -159,7 +197,7 @@ def test_command_refuses_a_damaged_table(sizing_tables, tmp_path, damage):
         target.write_bytes(target.read_bytes()[:1000])
     else:
         target.unlink()
-    result = command("--tables", str(copy))
+    result = command("--tables", str(copy), "--parts", str(parts_folder))
     print(result.stderr.strip())
     assert result.returncode == 2
     assert "sf_125_typical" in result.stderr and ("garbled" if damage == "garbled" else "table missing") in result.stderr

@@ -205,9 +205,9 @@ def test_passives_match_hand_values(characterised):
     assert resistance == pytest.approx(hand, rel=0.1)
     assert 0.8 <= low.resistance(40) / resistance <= 0.9
     assert typical.resistance(40, 3) == pytest.approx(3 * resistance)
-    assert capacitance == pytest.approx(MIM_AREA * (10 + MIM_GROWTH) ** 2, rel=0.01)
+    assert capacitance == pytest.approx(MIM_AREA * (10 + MIM_GROWTH) ** 2, rel=0.01, abs=0)
     assert low.capacitance(10) < capacitance
-    assert typical.capacitance(10, 4) == pytest.approx(4 * capacitance)
+    assert typical.capacitance(10, 4) == pytest.approx(4 * capacitance, abs=0)
 
 
 # garbled fet tables

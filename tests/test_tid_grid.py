@@ -279,7 +279,8 @@ def hand_shifted(text, dvn, dvp):
 
 def second_simulation(corner, folder, dvn_mv, dvp_mv):
     text = hand_shifted(SCHEMATIC.read_text(), dvn_mv / 1000, dvp_mv / 1000)
-    assert text.count("Vhand_") == 8
+    # one source a finger: 14 + 14 of the pair, 2 + 2 of the load, 8 of M6, and 2 + 6 + 22 of the sinks
+    assert text.count("Vhand_") == 70
     values = run_follower(folder, corner, text, devices=[("xm1", NFET, "gm"), ("xm6", PFET, "gm"), ("xm5", NFET, "id")])
     return {"dc_gain": values["gain"], "unity_gain_freq": values["unity"] / 1e6, "phase_margin": values["phase_margin"],
             "supply_current": values["total"] * 1e6, "tail_current": values["xm5_id"] * 1e6,
@@ -305,30 +306,31 @@ def test_point_matches_a_hand_shifted_deck(schematic_run, corner, tmp_path, whic
         assert row[name] == pytest.approx(hand[name], abs=0.1), name
 
 
-def split_fingers(text, name, count, reverse):
-    """The schematic with one device split into count fingers on net pieces, every second one listed source first if reverse."""
+def split_fingers(text, name, reverse):
+    """The schematic with the fingers of one device on net pieces, every second one listed source first if reverse."""
     lines = []
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] != name:
+        match = re.fullmatch(rf"{name}_(\d+)", words[0]) if words else None
+        if not match:
             lines.append(line)
             continue
+        index = int(match.group(1))
         drain, gate, source, bulk, model = words[1:6]
-        width = float(re.search(r"W=(\S+)", line).group(1)) / count
+        width = re.search(r"W=(\S+)", line).group(1)
         length = re.search(r"L=(\S+)", line).group(1)
-        for index in range(count):
-            pieces = [f"{net}__{name}p{index}" for net in (drain, gate, source)]
-            for net, piece in zip((drain, gate, source), pieces):
-                lines.append(f"Rw{name}p{index}{net} {net} {piece} 0.5")
-            nodes = (pieces[2], pieces[1], pieces[0]) if reverse and index % 2 else tuple(pieces)
-            lines.append(f"X{name}f{index} {' '.join(nodes)} {bulk} {model} w={width:g} l={length}")
+        pieces = [f"{net}__{name}p{index}" for net in (drain, gate, source)]
+        for net, piece in zip((drain, gate, source), pieces):
+            lines.append(f"Rw{name}p{index}{net} {net} {piece} 0.5")
+        nodes = (pieces[2], pieces[1], pieces[0]) if reverse and index % 2 else tuple(pieces)
+        lines.append(f"X{name}f{index} {' '.join(nodes)} {bulk} {model} w={width} l={length}")
     return "\n".join(lines) + "\n"
 
 
 def split_run(kit_files, corner, folder, reverse):
     text = SCHEMATIC.read_text()
-    for name, count in (("XM1", 14), ("XM5", 6), ("XM6", 8)):
-        text = split_fingers(text, name, count, reverse)
+    for name in ("XM1", "XM5", "XM6"):
+        text = split_fingers(text, name, reverse)
     folder.mkdir()
     netlist = folder / "split.spice"
     netlist.write_text(text)
@@ -338,8 +340,7 @@ def split_run(kit_files, corner, folder, reverse):
 
 
 def test_reversed_fingers_read_as_forward_ones(kit_files, corner, tmp_path):
-    # The split fingers are compared with the same split listed drain first, since fingers at nf = 1
-    # differ from the schematic's nf devices in the kit's model (1.4 percent in tail current at fs_hot).
+    # The fingers on net pieces are compared with the same fingers listed drain first.
     forward, forward_rows = split_run(kit_files, corner, tmp_path / "forward", reverse=False)
     reversed_, reversed_rows = split_run(kit_files, corner, tmp_path / "reversed", reverse=True)
     assert "M1: 14 fingers, 0 listed source first" in forward.stdout
@@ -400,7 +401,7 @@ def test_netlist_without_the_cell_fails(kit_files, corner, tmp_path):
 
 
 def test_width_off_the_schematic_fails(kit_files, corner, tmp_path):
-    text, count = re.subn(r"^(XM6 .* W=)(\S+)", lambda match: f"{match.group(1)}{float(match.group(2)) - 0.01:g}",
+    text, count = re.subn(r"^(XM6_1 .* W=)(\S+)", lambda match: f"{match.group(1)}{float(match.group(2)) - 0.01:g}",
                           SCHEMATIC.read_text(), flags=re.M)
     assert count == 1
     netlist = tmp_path / "narrow.spice"

@@ -4,7 +4,9 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import asdict
 
+from tiara.sizing import budget as budget_file
 from tiara.sizing import compare
 from tiara.sizing import corners as corner_list
 from tiara.sizing import design as sizing
@@ -19,6 +21,7 @@ BLOCKS = ("opamp_nmos",)
 SIM_VALUES = "build/signoff/{block}.sim.ac+bias/spec/values.csv"
 SIM_OFFSET = "build/signoff/{block}.sim.offset/spec/values.csv"
 SIM_CROSSINGS = "build/crossings/{block}/ac/spec/values.csv"
+PARTS = "build/parts/{block}"
 
 
 def positive(text):
@@ -139,6 +142,23 @@ def report(result, tables):
     return design
 
 
+def print_budget(budget):
+    """The budget of every net: the primitives' extracted capacitance and the routing allowance apart."""
+    print(f"\nParasitic budget (fF): the primitives as drawn at cc_size {budget.drawn.cc_size:g}, "
+          f"pair_fingers {budget.drawn.pair_fingers}, stage_fingers {budget.drawn.stage_fingers}, "
+          f"stage_units {budget.drawn.stage_units} and rref_length {budget.drawn.rref_length:g}, and the routing allowance")
+    print_table(("net", "primitives", "routing", "budget"),
+                [(name, f"{primitives * 1e15:.1f}", f"{routing * 1e15:.1f}", f"{total * 1e15:.1f}")
+                 for name, primitives, routing, total in budget.rows()])
+    print("  Only the routing column is the layout's to meet. Cc is carried at the kit's MiM value and the plate term.")
+
+
+def drawn_elsewhere(budget, chosen):
+    """The sizes on which the chosen design differs from the drawing that the budget was extracted from."""
+    drawn = asdict(budget.drawn)
+    return [f"{name} {value!r} against {drawn[name]!r}" for name, value in asdict(chosen).items() if drawn[name] != value]
+
+
 def print_tail_window(tails):
     """Print the tail_current row's window; False when no window catches a doubled tail."""
     try:
@@ -222,7 +242,8 @@ def fed_crossings(args):
                   f"{run.predicted_total / base.predicted_total:.3f}", f"{run.total / base.total:.3f}",
                   f"{run.predicted_gb / 1e6:.3f}", f"{run.gb / 1e6:.3f}", f"{run.scale:.3f}") for run in runs])
 
-    # size on the model, then with each corner's GB scaled to the run
+    # size on the model with the budget, then with each corner's GB scaled to the run
+    tables = Tables(args.tables, budget_file.load(args.parts.format(block=args.block)))
     progress = lambda text: print(text, flush=True)
     targets = sizing.Targets(gb=args.gb * 1e6, pm=args.pm)
     print("\nSizing on the model")
@@ -269,6 +290,9 @@ def main(argv=None):
     modes.add_argument("--crossings", nargs="?", const="", metavar="VALUES",
                        help="place the design again with the totals and GB of make crossings' ac run (default "
                             f"{SIM_CROSSINGS.format(block='BLOCK')}) fed back")
+    parser.add_argument("--parts", default=PARTS,
+                        help="folder of python -m tiara.sizing.parts, whose capacitance the sizing carries "
+                             f"(default {PARTS.format(block='BLOCK')})")
     parser.add_argument("--sizes", default="cells/{block}.toml",
                         help="sizes that --simulated, --offset and --crossings predict")
     args = parser.parse_args(argv)
@@ -286,26 +310,29 @@ def main(argv=None):
         try:
             return run(args)
         except (TableError, CornerError, DesignError, PlacementError, sizing.SizingError, sizes_file.SizesError,
-                refusal) as error:
+                budget_file.BudgetError, refusal) as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
     targets = sizing.Targets(gb=args.gb * 1e6, pm=args.pm)
 
     try:
-        tables = Tables(args.tables)
+        budget = budget_file.load(args.parts.format(block=args.block))
+        tables = Tables(args.tables, budget)
         locked = corner_list.locked(args.block)
         crossings = corner_list.crossings(sizing.reference_corner(locked).params)
         grid = corner_list.grid(sizing.reference_corner(locked).params)
         for corner in locked + crossings:
             tables.fets(corner.process, corner.temp)
             tables.passives(corner.process, corner.temp, corner.passives)
-        print(f"{args.block} sizing from {args.tables}: {len(locked)} locked corners, {len(crossings)} crossings, "
-              f"{len(grid)} grid points")
+        print(f"{args.block} sizing from {args.tables} and {args.parts.format(block=args.block)}: {len(locked)} locked "
+              f"corners, {len(crossings)} crossings, {len(grid)} grid points")
+        print_budget(budget)
         result = sizing.search(tables, locked, crossings, grid, progress=lambda text: print(text, flush=True),
                                jobs=args.jobs, targets=targets)
         design = report(result, tables)
         windowed = print_tail_window({item.corner.name: item.point.tail for item in design.locked})
-    except (TableError, CornerError, DesignError, PlacementError, sizing.SizingError, sizes_file.SizesError) as error:
+    except (TableError, CornerError, DesignError, PlacementError, sizing.SizingError, sizes_file.SizesError,
+            budget_file.BudgetError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
@@ -324,7 +351,13 @@ def main(argv=None):
     if args.write:
         sizes_file.write(args.write, design.sizes, f"{args.block} sizes")
         print(f"\nwrote {args.write}")
-    return 0 if design.passed and windowed else 1
+
+    # the budget holds only for the sizes that were drawn
+    moved = drawn_elsewhere(budget, design.sizes)
+    if moved:
+        print(f"\nThe parts were drawn at other sizes ({', '.join(moved)}), so the budget is not yet this design's: "
+              f"draw the parts again at these sizes and size again (make sizing).")
+    return 0 if design.passed and windowed and not misses and not moved else 1
 
 
 if __name__ == "__main__":

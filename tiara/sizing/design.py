@@ -203,7 +203,7 @@ def compensation(tables, sizes, locked, crossings, reference, targets=DEFAULT_TA
     cload = reference.params["cload"]
 
     def trial(size):
-        cc = passives.capacitance(size, CC_COUNT)
+        cc = evaluate.cc_value(tables, passives, size, CC_COUNT)
         rz = loop.nulling_resistor(base.devices["M6"].gm, cc, cload)
         return sizes.with_changes(cc_size=size, cc_count=CC_COUNT, rz_length=length_for(passives, rz, RZ_COUNT),
                                   rz_count=RZ_COUNT)
@@ -284,6 +284,7 @@ class ScanPoint:
     miss_locked: str
     least_margin: float
     totals: dict
+    holds_rows: bool = False   # the design margins and the 8 uA total hold at every locked corner
 
     def meets(self, with_rows):
         return self.meets_rows if with_rows else self.meets_locked
@@ -324,17 +325,18 @@ def scan_point(tables, total, locked, crossings, grid, units, window, targets=DE
         return ScanPoint(total, False, False, str(error), str(error), -1.0, {})
     locked_design = designs[False]
     totals = {item.corner.name: item.point.total for item in locked_design.locked + locked_design.crossings}
+    holds = locked_design.margins_met and all(check.passed for check in locked_design.checks if check.name == "total")
     return ScanPoint(total, feasible(designs[True], True), feasible(designs[False], False),
                      describe_miss(designs[True], True), describe_miss(designs[False], False),
-                     evaluate.least(locked_design.checks + locked_design.margins).margin, totals)
+                     evaluate.least(locked_design.checks + locked_design.margins).margin, totals, holds)
 
 
 WORKER = {}
 
 
-def start_worker(folder):
+def start_worker(folder, budget=None):
     from tiara.sizing.tables import Tables
-    WORKER["tables"] = Tables(folder)
+    WORKER["tables"] = Tables(folder, budget)
 
 
 def run_scan_point(arguments):
@@ -360,6 +362,13 @@ def lowest(points, with_rows):
     return None
 
 
+def fallback(points):
+    """The total with the largest least margin when none meets, among those that hold the design margins and the
+    8 uA total if any do, so that a refusal check is missed before a row; the lowest of equal ones."""
+    holding = [total for total in points if points[total].holds_rows]
+    return max(sorted(holding or points), key=lambda total: points[total].least_margin)
+
+
 def doubled_tail(tables, sizes, locked):
     doubled = sizes.with_changes(tail_units=2 * sizes.tail_units)
     return {corner.name: operating_point(tables, doubled, corner).total for corner in locked}
@@ -368,7 +377,8 @@ def doubled_tail(tables, sizes, locked):
 def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFAULT_TARGETS):
     """T_min, T_max and the design at their geometric mean, by the plan's rule."""
     reference = reference_corner(locked)
-    with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker, initargs=(str(tables.folder),)) as pool:
+    with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker,
+                             initargs=(str(tables.folder), tables.budget)) as pool:
 
         # stage ratio and input window at the reference total
         progress(f"sizing at {REFERENCE_TOTAL * 1e6:.2f} uA for a second stage of {' and '.join(map(str, STAGE_UNITS))} Iref")
@@ -407,8 +417,9 @@ def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFA
             t_min = lowest(points, with_rows)
 
     if t_min is None:
-        best = max(sorted(points), key=lambda total: points[total].least_margin)
-        progress(f"no total meets; sizing at {best * 1e6:.2f} uA, the largest least margin")
+        best = fallback(points)
+        basis = "that holds the design margins and 8 uA" if points[best].holds_rows else "of all"
+        progress(f"no total meets; sizing at {best * 1e6:.2f} uA, the largest least margin {basis}")
         design = size_at(tables, best, locked, crossings, grid, units, full_grid=True, with_crossings=False,
                          targets=targets)
         return Search(units, window, points, None, False, None, design, doubled_tail(tables, design.sizes, locked),

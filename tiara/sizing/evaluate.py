@@ -94,26 +94,53 @@ def junctions(point, cload):
     }
 
 
-def small_signal(point, cc, rz, cload):
+def small_signal(point, cc, rz, cload, budget=None):
+    """The follower's loop model; a budget adds the primitives' and the routing's capacitance."""
     devices = {name: scaled(device) for name, device in point.devices.items()}
-    return loop.nmos_follower(devices, junctions(point, cload), cc, rz)
+    caps, branches = junctions(point, cload), ()
+    if budget is not None:
+        for node, value in budget.node_caps().items():
+            caps[node] = caps.get(node, 0.0) + value
+        branches = budget.branch_caps()
+    return loop.nmos_follower(devices, caps, cc, rz, branches)
 
 
-def first_stage_capacitance(point):
-    """C1 of the second pole: the gate of M6 and the drains of M2 and M4."""
+def budget_between(budget, first, second):
+    """The budget's capacitance between two loop nodes, or zero without a budget."""
+    if budget is None:
+        return 0.0
+    return sum(value for a, b, value in budget.branch_caps() if {a, b} == {first, second})
+
+
+def first_stage_capacitance(point, budget=None):
+    """C1 of the second pole: the gate of M6, the drains of M2 and M4, and the budget on OUT1 but for OUT."""
     d = point.devices
-    return d["M6"].cgg + d["M2"].cdd + d["M2"].capbd + d["M4"].cdd + d["M4"].capbd
+    own = d["M6"].cgg + d["M2"].cdd + d["M2"].capbd + d["M4"].cdd + d["M4"].capbd
+    if budget is None:
+        return own
+    wired = budget.node_caps()["out1"] + sum(value for a, b, value in budget.branch_caps()
+                                             if "out1" in (a, b) and "out" not in (a, b))
+    return own + wired
 
 
-def output_capacitance(point, cload):
-    """CL' of the second pole: the load, the drains on OUT and the input gate that the follower hangs on it."""
+def output_capacitance(point, cload, budget=None):
+    """CL' of the second pole: the load, the drains on OUT, the input gate that the follower hangs on it, and the
+    budget on OUT."""
     d = point.devices
-    return cload + d["M6"].cdd + d["M6"].capbd + d["M7"].cdd + d["M7"].capbd + d["M1"].cgg
+    own = cload + d["M6"].cdd + d["M6"].capbd + d["M7"].cdd + d["M7"].capbd + d["M1"].cgg
+    return own + (budget.node_caps()["out"] + budget.node_caps()["inn"] if budget is not None else 0.0)
 
 
 def passives_of(tables, sizes, corner):
+    """Cc and Rz at a corner; with a budget, Cc is the extracted value, the kit's model and the plate term."""
     passives = tables.passives(corner.process, corner.temp, corner.passives)
-    return passives.capacitance(sizes.cc_size, sizes.cc_count), passives.resistance(sizes.rz_length, sizes.rz_count)
+    return cc_value(tables, passives, sizes.cc_size, sizes.cc_count), passives.resistance(sizes.rz_length, sizes.rz_count)
+
+
+def cc_value(tables, passives, size, count):
+    """Cc of an array; with a budget, as extraction gives it."""
+    cc = passives.capacitance(size, count)
+    return cc if tables.budget is None else tables.budget.cc(cc, size, count)
 
 
 def corner_figures(tables, sizes, corner, grid=None, point=None):
@@ -124,12 +151,15 @@ def corner_figures(tables, sizes, corner, grid=None, point=None):
     point = point or operating_point(tables, sizes, corner)
     cload = corner.params["cload"]
     cc, rz = passives_of(tables, sizes, corner)
-    small = small_signal(point, cc, rz, cload)
+    budget = tables.budget
+    small = small_signal(point, cc, rz, cload, budget)
     try:
         figures = loop.figures(small, **SWEEP)
     except loop.LoopError as error:
         raise DesignError(f"{corner.name}: {error}") from None
-    p2 = loop.second_pole_full(point.devices["M6"].gm, cc, first_stage_capacitance(point), output_capacitance(point, cload))
+    parallel = cc + budget_between(budget, "out1", "out") + budget_between(budget, "cz", "out")
+    p2 = loop.second_pole_full(point.devices["M6"].gm, parallel, first_stage_capacitance(point, budget),
+                               output_capacitance(point, cload, budget))
     result = CornerFigures(corner, point, small, figures, p2)
     if grid:
         points, error = grid_points(tables, sizes, corner, grid)
@@ -144,7 +174,7 @@ def dc_gain(tables, sizes, corner, point=None):
     """The loop gain at 1 Hz in dB, without the sweep."""
     point = point or operating_point(tables, sizes, corner)
     cc, rz = passives_of(tables, sizes, corner)
-    gain = loop.loop_gain(small_signal(point, cc, rz, corner.params["cload"]), [1.0])[0]
+    gain = loop.loop_gain(small_signal(point, cc, rz, corner.params["cload"], tables.budget), [1.0])[0]
     return 20 * math.log10(abs(gain))
 
 

@@ -1,16 +1,25 @@
 """Primitive instances of the NMOS-input op-amp."""
 
+import argparse
+import csv
+import math
+import subprocess
+import sys
 from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
 
 from tiara.layout.fet import fet
 from tiara.layout.mim import mim
 from tiara.layout.mirror import mirror
 from tiara.layout.pair import pair
 from tiara.layout.resistor import resistor
+from tiara.sizing import sizes as sizes_file
 from tiara.sizing.sizes import PAIR, SINK, STAGE
 
-# nets that hold an AC ground in the unity-gain follower
-AC_GROUND = ("VDD", "VSS", "INP", "BIAS")
+ROOT = Path(__file__).resolve().parents[2]
+PART_NAMES = ("pair", "load", "stage", "sinks", "rz", "cc", "rref")
 
 
 @dataclass(frozen=True)
@@ -62,3 +71,166 @@ def parts(sizes, block="opamp_nmos"):
     found.append(part("rref", resistor(f"{block}_rref", length=sizes.rref_length, count=sizes.rref_count),
                       ["VDD", "BIAS", "VSS"], string_names(sizes.rref_count, "RR"), "RR_"))
     return found
+
+
+# Extraction of each part
+
+class PartsError(ValueError):
+    """A part that cannot be drawn, extracted or read back."""
+
+
+# Magic's name for the p substrate of a part that holds no p-tap, which is VSS in the op-amp
+SUBSTRATE = "untied_substrate"
+TABLE_HEADER = ["part", "net", "other", "capacitance_ff"]
+RESISTOR_PARTS = ("rz", "rref")
+
+
+def draw(parts_list, out):
+    """Write each part's GDS, its subcircuit and a configuration that signoff extract reads."""
+    out = Path(out).resolve()
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "cells").mkdir(parents=True, exist_ok=True)
+    for part in parts_list:
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(part.cell)
+        library.write_gds(out / "gds" / f"{part.cell.name}.gds")
+        (out / "cells" / f"{part.cell.name}.spice").write_text(part.subcircuit.render())
+    cells = ", ".join(f'"{part.cell.name}"' for part in parts_list)
+    config = out / "extract.toml"
+    config.write_text(CONFIG.format(cells=cells, gds=out / "gds", cells_folder=out / "cells"))
+    return config
+
+
+CONFIG = """# Primitive instances of the op-amp, for signoff extract only; written by python -m tiara.sizing.parts.
+kind = "analog"
+kit = "sky130"
+name = "parts"
+
+[library]
+cells = [{cells}]
+layout = "{gds}/{{cell}}.gds"
+schematic = "{cells_folder}/{{cell}}.spice"
+parasitics = "rc"
+"""
+
+
+def extract(config, out, root=ROOT, timeout=600):
+    """Run signoff extract on the parts' configuration, from the project's root."""
+    try:
+        result = subprocess.run(["signoff", "extract", str(config), "--to", str(out)], cwd=root, capture_output=True,
+                                text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise PartsError("signoff is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise PartsError(f"signoff extract took more than {timeout} s") from None
+    if result.returncode != 0:
+        raise PartsError(f"signoff extract exited {result.returncode}: {(result.stdout + result.stderr).strip()[-2000:]}")
+    return Path(out)
+
+
+def base_net(name):
+    """The net of an rc-extracted piece: the part of its name before '__'."""
+    return name.split("__")[0]
+
+
+def read_extracted(path, part):
+    """Capacitance between the op-amp's nets from one part's extracted netlist, in F, keyed by sorted net pair."""
+    path = Path(path)
+    if not path.is_file():
+        raise PartsError(f"extracted netlist missing: {path}")
+    header = None
+    pieces = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            header = words[2:]
+            continue
+        if words[0][0].lower() != "c":
+            continue
+        if len(words) != 4:
+            raise PartsError(f"{path}:{number}: cannot read capacitor line {line.strip()!r}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise PartsError(f"{path}:{number}: garbled capacitance {words[3]!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise PartsError(f"{path}:{number}: capacitance {words[3]} is not a value of zero or more")
+        pair_key = (base_net(words[1]), base_net(words[2]))
+        pieces[pair_key] = pieces.get(pair_key, 0.0) + value
+    if header != list(part.subcircuit.ports):
+        raise PartsError(f"{path}: ports {header} are not the part's {list(part.subcircuit.ports)}")
+    if not pieces:
+        raise PartsError(f"{path}: no capacitance extracted")
+    return fold(pieces, part, path)
+
+
+def fold(pieces, part, where):
+    """Map each piece's nets onto the op-amp's nets; a resistor string's inner nets split half to each end."""
+    mapping = dict(part.mapping)
+    mapping.setdefault(SUBSTRATE, "VSS")
+    ends = [mapping["P"], mapping["M"]] if part.name in RESISTOR_PARTS else []
+    found = {}
+
+    def add(a, b, value):
+        if a == b:
+            return
+        key = tuple(sorted((a, b)))
+        found[key] = found.get(key, 0.0) + value
+
+    for (a, b), value in pieces.items():
+        nets = []
+        for net in (a, b):
+            if net in mapping:
+                nets.append([mapping[net]])
+            elif ends:
+                nets.append(ends)
+            else:
+                raise PartsError(f"{where}: net {net} is neither a port of {part.cell.name} nor a resistor's inner net")
+        for first in nets[0]:
+            for second in nets[1]:
+                add(first, second, value / (len(nets[0]) * len(nets[1])))
+    return found
+
+
+def write_table(path, terms):
+    """The capacitance table: one row a part and pair of the op-amp's nets, in fF."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(TABLE_HEADER)
+        for part, values in terms.items():
+            for (net, other), value in sorted(values.items()):
+                writer.writerow([part, net, other, f"{value * 1e15:.4f}"])
+    return Path(path)
+
+
+def characterise(sizes, out, block="opamp_nmos", root=ROOT):
+    """Draw and extract every part at the sizes, and write capacitance.csv and sizes.toml under out."""
+    out = Path(out).resolve()
+    found = parts(sizes, block)
+    config = draw(found, out)
+    extracted = extract(config, out / "extracted", root)
+    terms = {part.name: read_extracted(extracted / f"{part.cell.name}.spice", part) for part in found}
+    sizes_file.write(out / "sizes.toml", sizes, f"{block} sizes that the parts were drawn at")
+    return write_table(out / "capacitance.csv", terms)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tiara.sizing.parts", description=__doc__)
+    parser.add_argument("block", choices=("opamp_nmos",))
+    parser.add_argument("--sizes", default="cells/{block}.toml", help="sizes to draw the parts at")
+    parser.add_argument("--out", default="build/parts/{block}", help="folder of the drawings and the table")
+    args = parser.parse_args(argv)
+    try:
+        chosen = sizes_file.read(args.sizes.format(block=args.block))
+        table = characterise(chosen, args.out.format(block=args.block), args.block)
+    except (PartsError, sizes_file.SizesError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

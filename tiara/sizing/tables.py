@@ -23,10 +23,14 @@ class OutsideTable(TableError):
 
 
 class Tables:
-    """Every table of one characterisation folder, read once each."""
+    """Every table of one characterisation folder, read once each, and the parasitic budget that the loop carries.
 
-    def __init__(self, folder):
+    With no budget the loop model is the schematic's, which has no wiring.
+    """
+
+    def __init__(self, folder, budget=None):
         self.folder = Path(folder)
+        self.budget = budget
         if not self.folder.is_dir():
             raise TableError(f"table folder missing: {self.folder}; run python -m tiara.sizing.gmid --out {self.folder}")
 

@@ -2,64 +2,99 @@
 * M5, M8 and M7 are split into fingers of w=4 on net pieces joined by Rw resistors. Every second
 * finger is listed source first, and four shorted dummies sit on VSS.
 .subckt opamp_nmos VDD VSS INP INN OUT
-XM1 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=56 nf=14
-XM2 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=56 nf=14
-XM3 N1 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=2
-XM4 OUT1 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=2
-XM6 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=8
-XRZ1 OUT1 RZ_n1 VSS sky130_fd_pr__res_high_po_0p35 L=12.855
-XRZ2 RZ_n1 RZ_n2 VSS sky130_fd_pr__res_high_po_0p35 L=12.855
-XRZ3 RZ_n2 RZ_n3 VSS sky130_fd_pr__res_high_po_0p35 L=12.855
-XRZ4 RZ_n3 CZ VSS sky130_fd_pr__res_high_po_0p35 L=12.855
-XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.7 W=9.7
-XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.7 W=9.7
-XCC3 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.7 W=9.7
-XCC4 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.7 W=9.7
-XCC5 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.7 W=9.7
-XCC6 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.7 W=9.7
-XCC7 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.7 W=9.7
-XCC8 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.7 W=9.7
-XCC9 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.7 W=9.7
-XRR1 VDD RR_n1 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR2 RR_n1 RR_n2 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR3 RR_n2 RR_n3 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR4 RR_n3 RR_n4 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR5 RR_n4 RR_n5 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR6 RR_n5 RR_n6 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR7 RR_n6 RR_n7 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR8 RR_n7 RR_n8 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR9 RR_n8 RR_n9 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR10 RR_n9 RR_n10 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR11 RR_n10 RR_n11 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR12 RR_n11 RR_n12 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR13 RR_n12 RR_n13 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR14 RR_n13 RR_n14 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR15 RR_n14 RR_n15 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR16 RR_n15 RR_n16 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR17 RR_n16 RR_n17 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR18 RR_n17 RR_n18 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR19 RR_n18 RR_n19 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR20 RR_n19 RR_n20 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR21 RR_n20 RR_n21 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR22 RR_n21 RR_n22 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR23 RR_n22 RR_n23 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR24 RR_n23 RR_n24 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR25 RR_n24 RR_n25 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR26 RR_n25 RR_n26 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR27 RR_n26 RR_n27 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR28 RR_n27 RR_n28 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR29 RR_n28 RR_n29 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR30 RR_n29 RR_n30 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR31 RR_n30 RR_n31 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR32 RR_n31 RR_n32 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR33 RR_n32 RR_n33 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR34 RR_n33 RR_n34 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR35 RR_n34 RR_n35 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR36 RR_n35 RR_n36 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR37 RR_n36 RR_n37 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR38 RR_n37 RR_n38 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR39 RR_n38 RR_n39 VSS sky130_fd_pr__res_high_po_0p35 L=40.32
-XRR40 RR_n39 BIAS VSS sky130_fd_pr__res_high_po_0p35 L=40.32
+XM1_1 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_2 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_3 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_4 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_5 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_6 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_7 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_8 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_9 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_10 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_11 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_12 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_13 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM1_14 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_1 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_2 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_3 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_4 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_5 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_6 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_7 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_8 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_9 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_10 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_11 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_12 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_13 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM2_14 OUT1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1
+XM3_1 N1 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1
+XM3_2 N1 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1
+XM4_1 OUT1 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1
+XM4_2 OUT1 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1
+XM6_1 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
+XM6_2 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
+XM6_3 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
+XM6_4 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
+XM6_5 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
+XM6_6 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
+XM6_7 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
+XM6_8 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
+XRZ1 OUT1 RZ_n1 VSS sky130_fd_pr__res_high_po_0p35 L=11.98
+XRZ2 RZ_n1 RZ_n2 VSS sky130_fd_pr__res_high_po_0p35 L=11.98
+XRZ3 RZ_n2 RZ_n3 VSS sky130_fd_pr__res_high_po_0p35 L=11.98
+XRZ4 RZ_n3 CZ VSS sky130_fd_pr__res_high_po_0p35 L=11.98
+XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
+XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
+XCC3 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
+XCC4 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
+XCC5 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
+XCC6 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
+XCC7 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
+XCC8 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
+XCC9 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
+XRR1 VDD RR_n1 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR2 RR_n1 RR_n2 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR3 RR_n2 RR_n3 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR4 RR_n3 RR_n4 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR5 RR_n4 RR_n5 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR6 RR_n5 RR_n6 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR7 RR_n6 RR_n7 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR8 RR_n7 RR_n8 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR9 RR_n8 RR_n9 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR10 RR_n9 RR_n10 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR11 RR_n10 RR_n11 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR12 RR_n11 RR_n12 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR13 RR_n12 RR_n13 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR14 RR_n13 RR_n14 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR15 RR_n14 RR_n15 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR16 RR_n15 RR_n16 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR17 RR_n16 RR_n17 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR18 RR_n17 RR_n18 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR19 RR_n18 RR_n19 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR20 RR_n19 RR_n20 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR21 RR_n20 RR_n21 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR22 RR_n21 RR_n22 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR23 RR_n22 RR_n23 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR24 RR_n23 RR_n24 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR25 RR_n24 RR_n25 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR26 RR_n25 RR_n26 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR27 RR_n26 RR_n27 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR28 RR_n27 RR_n28 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR29 RR_n28 RR_n29 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR30 RR_n29 RR_n30 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR31 RR_n30 RR_n31 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR32 RR_n31 RR_n32 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR33 RR_n32 RR_n33 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR34 RR_n33 RR_n34 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR35 RR_n34 RR_n35 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR36 RR_n35 RR_n36 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR37 RR_n36 RR_n37 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR38 RR_n37 RR_n38 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR39 RR_n38 RR_n39 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRR40 RR_n39 BIAS VSS sky130_fd_pr__res_high_po_0p35 L=37.795
 X0 TAIL__label5xt0 BIAS__label2xt0 VSS__label1xt0 VSS__label1xt1 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
 X1 VSS__label1xt2 BIAS__label2xt1 TAIL__label5xt1 VSS__label1xt3 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
 X2 TAIL__label5xt2 BIAS__label2xt2 VSS__label1xt4 VSS__label1xt5 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
