@@ -34,7 +34,7 @@ def positive(text):
     return value
 
 
-def device_rows(sizes, passives):
+def device_rows(sizes, passives, budget=None):
     units = sizes.ratio
     sink_w = 2 * SINK.w
     rows = [
@@ -44,7 +44,7 @@ def device_rows(sizes, passives):
         ("M8", "bias diode", f"{sink_w:g}/{SINK.l:g}", "one unit of 2 fingers"),
         ("M5", "tail", f"{sink_w * units[1]:g}/{SINK.l:g}", f"{units[1]} units"),
         ("M7", "second-stage sink", f"{sink_w * units[2]:g}/{SINK.l:g}", f"{units[2]} units"),
-        ("Cc", "Miller capacitor", f"{passives.capacitance(sizes.cc_size, sizes.cc_count) * 1e12:.3f} pF",
+        ("Cc", "Miller capacitor", cc_text(sizes, passives, budget),
          f"{sizes.cc_count} units of {sizes.cc_size:g} x {sizes.cc_size:g}"),
         ("Rz", "nulling resistor", f"{passives.resistance(sizes.rz_length, sizes.rz_count) / 1e3:.1f} kohm",
          f"{sizes.rz_count} units of {sizes.rz_length:g}"),
@@ -52,6 +52,14 @@ def device_rows(sizes, passives):
          f"{sizes.rref_count} units of {sizes.rref_length:g}"),
     ]
     return rows
+
+
+def cc_text(sizes, passives, budget):
+    """Cc by the kit's model, and with a budget as extraction gives it."""
+    model = passives.capacitance(sizes.cc_size, sizes.cc_count)
+    if budget is None:
+        return f"{model * 1e12:.3f} pF"
+    return f"{model * 1e12:.3f} pF, {budget.cc(model, sizes.cc_size, sizes.cc_count) * 1e12:.3f} extracted"
 
 
 def print_table(header, rows):
@@ -116,7 +124,7 @@ def report(result, tables):
     passives = tables.passives(reference.process, reference.temp, reference.passives)
 
     print("\nSizes")
-    print_table(("device", "role", "size (um)", "drawn as"), device_rows(design.sizes, passives))
+    print_table(("device", "role", "size (um)", "drawn as"), device_rows(design.sizes, passives, tables.budget))
 
     print("\nPredicted figures at the locked corners (VDS1 and VDS5 at the worst grid point)")
     print_table(CORNER_HEADER, corner_rows(design))
@@ -125,6 +133,9 @@ def report(result, tables):
     place = result.placement
     if place is None:
         print("  no total from 5 to 8 uA passes every check and design margin")
+        total = design.figures(reference.name).point.total
+        print(f"  design total {total * 1e6:.3f} uA at {reference.name}, the scan's total of largest least margin; "
+              f"least margin: {design.least.describe()}")
     else:
         basis = "with the crossing rows" if result.t_min_rows else (
             "on the locked corners alone, because no total meets the GB and phase margin rows at every crossing")
