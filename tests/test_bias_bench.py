@@ -31,7 +31,7 @@ CARD_END = "ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4"
 AGREEMENT = 0.005
 
 # tail current of the committed design at tt_room, in uA
-DESIGN_TT_ROOM = 1.422
+DESIGN_TT_ROOM = 1.320
 
 SECOND = """second simulation of the tail current
 .include {header}

@@ -186,28 +186,52 @@ def test_plate_term_against_a_second_extraction(parts_folder, tmp_path):
     assert predicted < found
 
 
-# the fallback when no total meets
+# the choice of second-stage ratio and total
 
-def point(total, holds, margin):
-    return ScanPoint(total, False, False, "", "", margin, {}, holds)
+def point(total, holds, margin, meets=False):
+    return ScanPoint(total, False, meets, "", "", margin, {}, holds)
+
+
+def scans_of(entries, reverse):
+    """Scans by ratio from (ratio, point) entries, built in the given or the reversed order."""
+    scans = {}
+    for units, item in (reversed(entries) if reverse else entries):
+        scans.setdefault(units, {})[item.total] = item
+    return scans
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_fallback_prefers_totals_that_hold_the_rows(reverse):
-    points = [point(7.4e-6, True, -0.03), point(7.5e-6, True, -0.01), point(7.6e-6, False, -0.005)]
-    points = list(reversed(points)) if reverse else points
-    chosen = design.fallback({item.total: item for item in points})
-    print(f"fallback of {[item.total for item in points]}: {chosen * 1e6:.2f} uA")
-    assert chosen == 7.5e-6
+    entries = [(11, point(7.4e-6, True, -0.03)), (11, point(7.5e-6, True, -0.01)), (11, point(7.6e-6, False, -0.005))]
+    chosen = design.fallback_ratio(scans_of(entries, reverse))
+    print(f"fallback, reversed {reverse}: {chosen[0]} Iref at {chosen[1] * 1e6:.2f} uA")
+    assert chosen == (11, 7.5e-6)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_fallback_of_totals_that_all_miss_a_row(reverse):
-    points = [point(7.4e-6, False, -0.03), point(7.5e-6, False, -0.01), point(7.6e-6, False, -0.02)]
-    points = list(reversed(points)) if reverse else points
-    chosen = design.fallback({item.total: item for item in points})
-    print(f"fallback when every total misses a row: {chosen * 1e6:.2f} uA")
-    assert chosen == 7.5e-6
+    entries = [(11, point(7.4e-6, False, -0.03)), (11, point(7.5e-6, False, -0.01)), (11, point(7.6e-6, False, -0.02))]
+    chosen = design.fallback_ratio(scans_of(entries, reverse))
+    print(f"fallback when every total misses a row: {chosen[1] * 1e6:.2f} uA")
+    assert chosen == (11, 7.5e-6)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fallback_across_ratios(reverse):
+    entries = [(11, point(7.5e-6, True, -0.010)), (12, point(7.5e-6, True, -0.004)), (10, point(7.5e-6, False, 0.0))]
+    chosen = design.fallback_ratio(scans_of(entries, reverse))
+    print(f"fallback across ratios: {chosen[0]} Iref")
+    assert chosen == (12, 7.5e-6)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ratio_that_meets_lowest(reverse):
+    entries = [(11, point(7.5e-6, True, 0.01, True)), (12, point(7.4e-6, True, 0.01, True)),
+               (12, point(7.3e-6, True, -0.01)), (10, point(7.6e-6, True, 0.02, True))]
+    units, total = design.lowest_ratio(scans_of(entries, reverse), with_rows=False)
+    print(f"lowest meeting ratio: {units} Iref at {total * 1e6:.2f} uA")
+    assert (units, total) == (12, 7.4e-6)
+    assert design.lowest_ratio(scans_of(entries, reverse), with_rows=True) == (None, None)
 
 
 # the loop with the budget against ngspice

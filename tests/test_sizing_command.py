@@ -16,7 +16,7 @@ from tiara import kit
 from tiara.layout.mirror import mirror
 from tiara.layout.pair import pair
 from tiara.sizing import corners, evaluate, schematic, sizes
-from tiara.sizing.__main__ import CROSSING_HEADER, crossing_rows, print_table
+from tiara.sizing.__main__ import CROSSING_HEADER, crossing_rows, drawn_elsewhere, print_table
 from tiara.sizing.sizes import PAIR, SINK, STAGE, SizesError
 
 SIZES = ROOT / "cells" / "opamp_nmos.toml"
@@ -52,12 +52,16 @@ def test_command_chooses_the_committed_sizes(sizing_tables, parts_folder, tmp_pa
     assert len(rows) == 15
     assert "Total with the tail ratio doubled" in result.stdout
 
-    # The committed design misses p2/GB at ff_cold by about 1 percent, with every design margin and 8 uA held.
+    # read the placement and the crossing table
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert "T_min" in result.stdout and "T_max" in result.stdout
+    crossings = result.stdout.split("Crossings at the design point")[1].split("Total with")[0].strip().splitlines()
+    assert crossings[0].split() == "crossing ratio total uA GB MHz PM deg gain dB state".split()
+    assert len(crossings) == 41
+    assert all(re.match(r"\s*\w+\s+\d+\.\d{3}\s+\d+\.\d{3}\s+\d+\.\d{3}\s+\d+\.\d\s+\d+\.\d{2}\s+\S", row)
+               for row in crossings[1:]), crossings
     report = result.stdout.split("Refusal checks")[-1]
-    assert result.returncode == 1, result.stderr[-2000:]
-    assert re.search(r"p2/GB 1\.1\d+\s+against 1\.2\s+at ff_cold \(margin -[01]\.\d%\)", report), report
-    assert "design margin missed" not in report
-    assert "largest least margin that holds the design margins and 8 uA" in result.stdout
+    assert "every check passes" in report and "design margin missed" not in report
     assert "The parts were drawn at other sizes" not in result.stdout
 
     # compare the chosen sizes with the committed ones
@@ -74,17 +78,17 @@ def test_command_fails_when_no_size_passes(sizing_tables, parts_folder):
     assert "Sizes" in result.stdout and "no total from 5 to 8 uA passes" in result.stdout
 
 
-def test_command_names_sizes_that_the_parts_were_not_drawn_at(sizing_tables, parts_folder, tmp_path):
-    copy = tmp_path / "parts"
-    shutil.copytree(parts_folder, copy)
-    drawn = sizes.read(copy / "sizes.toml")
-    sizes.write(copy / "sizes.toml", drawn.with_changes(cc_size=drawn.cc_size + 0.5), "moved")
-    cores = str(len(os.sched_getaffinity(0)))
-    result = command("--tables", str(sizing_tables), "--parts", str(copy), "--jobs", cores)
-    moved = result.stdout.split("The parts were drawn at other sizes")[-1].strip()
-    print(moved)
-    assert result.returncode == 1
-    assert re.search(rf"cc_size [\d.]+ against {drawn.cc_size + 0.5!r}", moved)
+@pytest.mark.parametrize("changes, expected", [
+    ({}, []),
+    ({"cc_size": 10.1}, ["cc_size 10.1 against DRAWN"]),
+    ({"stage_units": 11, "rz_count": 5}, ["stage_units 11 against DRAWN", "rz_count 5 against DRAWN"]),
+])
+def test_sizes_that_the_parts_were_not_drawn_at(changes, expected):
+    drawn = sizes.read(SIZES)
+    found = drawn_elsewhere(SimpleNamespace(drawn=drawn), drawn.with_changes(**changes))
+    expected = [text.replace("DRAWN", repr(getattr(drawn, text.split()[0]))) for text in expected]
+    print(f"{changes}: {found}")
+    assert found == expected
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled"])

@@ -279,8 +279,8 @@ def hand_shifted(text, dvn, dvp):
 
 def second_simulation(corner, folder, dvn_mv, dvp_mv):
     text = hand_shifted(SCHEMATIC.read_text(), dvn_mv / 1000, dvp_mv / 1000)
-    # one source a finger: 14 + 14 of the pair, 2 + 2 of the load, 8 of M6, and 2 + 6 + 22 of the sinks
-    assert text.count("Vhand_") == 70
+    # one source a finger: 14 + 14 of the pair, 2 + 2 of the load, 8 of M6, and 2 + 6 + 24 of the sinks
+    assert text.count("Vhand_") == 72
     values = run_follower(folder, corner, text, devices=[("xm1", NFET, "gm"), ("xm6", PFET, "gm"), ("xm5", NFET, "id")])
     return {"dc_gain": values["gain"], "unity_gain_freq": values["unity"] / 1e6, "phase_margin": values["phase_margin"],
             "supply_current": values["total"] * 1e6, "tail_current": values["xm5_id"] * 1e6,

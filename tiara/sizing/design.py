@@ -14,7 +14,7 @@ from tiara.sizing.sizes import LOAD_WIDTHS, Sizes
 
 PAIR_FINGERS = (12, 14, 16, 18)
 STAGE_FINGERS = (6, 7, 8, 9, 10)
-STAGE_UNITS = (10, 11)
+STAGE_UNITS = (10, 11, 12)
 TAIL_UNITS = 3
 CC_COUNT = 9
 CC_SIZES = tuple(round(6 + 0.05 * index, 2) for index in range(161))
@@ -23,7 +23,6 @@ RREF_COUNT = 40
 LENGTH_STEP = 0.005
 TOTAL_LOW, TOTAL_HIGH = 5.0e-6, 8.0e-6
 SCAN_STEP, FINE_STEP = 0.1e-6, 0.02e-6
-REFERENCE_TOTAL = 7.0e-6
 
 START = Sizes(pair_fingers=12, load_w=20, stage_fingers=8, tail_units=TAIL_UNITS, stage_units=11, cc_size=10.0,
               cc_count=CC_COUNT, rz_length=16.0, rz_count=RZ_COUNT, rref_length=45.0, rref_count=RREF_COUNT)
@@ -295,7 +294,6 @@ class Search:
     """The scan over the tt_room total, the placement and the design at its point."""
 
     stage_units: int
-    window: Sizes
     scan: dict
     t_min: float
     t_min_rows: bool
@@ -312,8 +310,8 @@ def describe_miss(design, with_crossings):
     return "" if worst.passed else worst.describe()
 
 
-def scan_point(tables, total, locked, crossings, grid, units, window, targets=DEFAULT_TARGETS):
-    """Both compensations at one total, on the screening grid."""
+def scan_point(tables, total, locked, crossings, grid, units, window=None, targets=DEFAULT_TARGETS):
+    """Both compensations at one total, on the screening grid; with no window the pair and load are chosen there."""
     reference = reference_corner(locked)
     try:
         sizes = uncompensated(tables, total, locked, grid, units, window, targets)
@@ -343,12 +341,6 @@ def run_scan_point(arguments):
     return scan_point(WORKER["tables"], *arguments)
 
 
-def run_reference(arguments):
-    total, locked, crossings, grid, units, targets = arguments
-    design = size_at(WORKER["tables"], total, locked, crossings, grid, units, with_crossings=False, targets=targets)
-    return design.sizes, evaluate.least(design.checks + design.margins).margin
-
-
 def scan_totals(low=TOTAL_LOW, high=TOTAL_HIGH, step=SCAN_STEP):
     count = round((high - low) / step)
     return [round(low + index * step, 12) for index in range(count + 1)]
@@ -362,11 +354,22 @@ def lowest(points, with_rows):
     return None
 
 
-def fallback(points):
-    """The total with the largest least margin when none meets, among those that hold the design margins and the
-    8 uA total if any do, so that a refusal check is missed before a row; the lowest of equal ones."""
-    holding = [total for total in points if points[total].holds_rows]
-    return max(sorted(holding or points), key=lambda total: points[total].least_margin)
+def lowest_ratio(scans, with_rows):
+    """The second-stage ratio whose scan meets at the lowest total, and that total; the smaller of equal ones."""
+    found = {units: lowest(points, with_rows) for units, points in scans.items()}
+    found = {units: total for units, total in found.items() if total is not None}
+    if not found:
+        return None, None
+    units = min(sorted(found), key=lambda key: found[key])
+    return units, found[units]
+
+
+def fallback_ratio(scans):
+    """The ratio and total with the largest least margin when none meets, among those that hold the design margins
+    and the 8 uA total if any do, so that a refusal check is missed before a row; the lowest of equal ones."""
+    merged = {(units, total): point for units, points in scans.items() for total, point in points.items()}
+    holding = [key for key in merged if merged[key].holds_rows]
+    return max(sorted(holding or merged), key=lambda key: merged[key].least_margin)
 
 
 def doubled_tail(tables, sizes, locked):
@@ -380,49 +383,47 @@ def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFA
     with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker,
                              initargs=(str(tables.folder), tables.budget)) as pool:
 
-        # stage ratio and input window at the reference total
-        progress(f"sizing at {REFERENCE_TOTAL * 1e6:.2f} uA for a second stage of {' and '.join(map(str, STAGE_UNITS))} Iref")
-        found = dict(zip(STAGE_UNITS, pool.map(run_reference, [(REFERENCE_TOTAL, locked, crossings, grid, units, targets)
-                                                                 for units in STAGE_UNITS])))
-        units = max(sorted(found), key=lambda key: found[key][1])
-        window = found[units][0]
-        progress(f"second stage of {units} Iref, pair of {window.pair_fingers} fingers, load of {window.load_w:g} um")
-
-        # scan the total, then refine below the first that meets
-        def run(totals):
-            points = {}
-            arguments = [(total, locked, crossings, grid, units, window, targets) for total in totals]
+        # scan the total for every ratio, with the input window chosen at each total, then refine below the first
+        # that meets
+        def run(totals, ratios):
+            scans = {units: {} for units in ratios}
+            arguments = [(total, locked, crossings, grid, units, None, targets) for units in ratios for total in totals]
             for number, point in enumerate(pool.map(run_scan_point, arguments), start=1):
-                points[point.total] = point
+                units = arguments[number - 1][4]
+                scans[units][point.total] = point
                 if point.meets_rows:
                     state = "meets with the crossing rows"
                 elif point.meets_locked:
                     state = f"meets the locked corners only; with Cc for the crossings, {point.miss_rows}"
                 else:
                     state = f"misses {point.miss_locked}; with Cc for the crossings, {point.miss_rows}"
-                progress(f"  [{number}/{len(totals)}] {point.total * 1e6:.2f} uA {state}")
-            return points
+                progress(f"  [{number}/{len(arguments)}] {units} Iref, {point.total * 1e6:.2f} uA {state}")
+            return scans
 
         totals = scan_totals()
-        progress(f"scanning {len(totals)} totals from {totals[0] * 1e6:.1f} to {totals[-1] * 1e6:.1f} uA")
-        points = run(totals)
-        with_rows = lowest(points, True) is not None
-        t_min = lowest(points, with_rows)
-        if t_min is not None:
+        progress(f"scanning {len(totals)} totals from {totals[0] * 1e6:.1f} to {totals[-1] * 1e6:.1f} uA "
+                 f"for a second stage of {', '.join(map(str, STAGE_UNITS))} Iref")
+        scans = run(totals, STAGE_UNITS)
+        with_rows = any(lowest(points, True) is not None for points in scans.values())
+        units, t_min = lowest_ratio(scans, with_rows)
+        if t_min is None:
+            units, best = fallback_ratio(scans)
+        else:
             steps = round(SCAN_STEP / FINE_STEP)
             finer = [round(t_min - step * FINE_STEP, 12) for step in range(steps - 1, 0, -1)
                      if t_min - step * FINE_STEP >= TOTAL_LOW]
-            progress(f"refining below {t_min * 1e6:.2f} uA")
-            points |= run(finer)
-            t_min = lowest(points, with_rows)
+            progress(f"second stage of {units} Iref meets lowest; refining below {t_min * 1e6:.2f} uA")
+            scans[units] |= run(finer, [units])[units]
+            t_min = lowest(scans[units], with_rows)
+        points = scans[units]
 
     if t_min is None:
-        best = fallback(points)
         basis = "that holds the design margins and 8 uA" if points[best].holds_rows else "of all"
-        progress(f"no total meets; sizing at {best * 1e6:.2f} uA, the largest least margin {basis}")
+        progress(f"no total meets; sizing at {best * 1e6:.2f} uA with a second stage of {units} Iref, the largest "
+                 f"least margin {basis}")
         design = size_at(tables, best, locked, crossings, grid, units, full_grid=True, with_crossings=False,
                          targets=targets)
-        return Search(units, window, points, None, False, None, design, doubled_tail(tables, design.sizes, locked),
+        return Search(units, points, None, False, None, design, doubled_tail(tables, design.sizes, locked),
                       reference, list(crossings))
 
     # place by the ratios of the T_min design
@@ -435,5 +436,5 @@ def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFA
     progress(f"sizing at the design point, {place.total * 1e6:.3f} uA, on all {len(grid)} grid points")
     design = size_at(tables, place.total, locked, crossings, grid, units, full_grid=True, with_crossings=with_rows,
                      targets=targets)
-    return Search(units, window, points, t_min, with_rows, place, design, doubled_tail(tables, design.sizes, locked),
+    return Search(units, points, t_min, with_rows, place, design, doubled_tail(tables, design.sizes, locked),
                   reference, list(crossings))

@@ -1,4 +1,4 @@
-* opamp_nmos from cells/opamp_nmos.spice at tail_units = 3, written in the form of a Magic rc extraction (not one)
+* opamp_nmos from cells/opamp_nmos.spice at tail_units = 3 and stage_units = 12, written in the form of a Magic rc extraction (not one)
 * M5, M8 and M7 are split into fingers of w=4 on net pieces joined by Rw resistors. Every second
 * finger is listed source first, and four shorted dummies sit on VSS.
 .subckt opamp_nmos VDD VSS INP INN OUT
@@ -42,59 +42,59 @@ XM6_5 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
 XM6_6 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
 XM6_7 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
 XM6_8 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1
-XRZ1 OUT1 RZ_n1 VSS sky130_fd_pr__res_high_po_0p35 L=11.98
-XRZ2 RZ_n1 RZ_n2 VSS sky130_fd_pr__res_high_po_0p35 L=11.98
-XRZ3 RZ_n2 RZ_n3 VSS sky130_fd_pr__res_high_po_0p35 L=11.98
-XRZ4 RZ_n3 CZ VSS sky130_fd_pr__res_high_po_0p35 L=11.98
-XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
-XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
-XCC3 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
-XCC4 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
-XCC5 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
-XCC6 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
-XCC7 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
-XCC8 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
-XCC9 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.6 W=9.6
-XRR1 VDD RR_n1 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR2 RR_n1 RR_n2 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR3 RR_n2 RR_n3 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR4 RR_n3 RR_n4 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR5 RR_n4 RR_n5 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR6 RR_n5 RR_n6 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR7 RR_n6 RR_n7 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR8 RR_n7 RR_n8 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR9 RR_n8 RR_n9 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR10 RR_n9 RR_n10 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR11 RR_n10 RR_n11 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR12 RR_n11 RR_n12 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR13 RR_n12 RR_n13 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR14 RR_n13 RR_n14 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR15 RR_n14 RR_n15 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR16 RR_n15 RR_n16 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR17 RR_n16 RR_n17 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR18 RR_n17 RR_n18 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR19 RR_n18 RR_n19 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR20 RR_n19 RR_n20 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR21 RR_n20 RR_n21 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR22 RR_n21 RR_n22 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR23 RR_n22 RR_n23 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR24 RR_n23 RR_n24 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR25 RR_n24 RR_n25 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR26 RR_n25 RR_n26 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR27 RR_n26 RR_n27 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR28 RR_n27 RR_n28 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR29 RR_n28 RR_n29 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR30 RR_n29 RR_n30 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR31 RR_n30 RR_n31 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR32 RR_n31 RR_n32 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR33 RR_n32 RR_n33 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR34 RR_n33 RR_n34 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR35 RR_n34 RR_n35 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR36 RR_n35 RR_n36 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR37 RR_n36 RR_n37 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR38 RR_n37 RR_n38 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR39 RR_n38 RR_n39 VSS sky130_fd_pr__res_high_po_0p35 L=37.795
-XRR40 RR_n39 BIAS VSS sky130_fd_pr__res_high_po_0p35 L=37.795
+XRZ1 OUT1 RZ_n1 VSS sky130_fd_pr__res_high_po_0p35 L=12.46
+XRZ2 RZ_n1 RZ_n2 VSS sky130_fd_pr__res_high_po_0p35 L=12.46
+XRZ3 RZ_n2 RZ_n3 VSS sky130_fd_pr__res_high_po_0p35 L=12.46
+XRZ4 RZ_n3 CZ VSS sky130_fd_pr__res_high_po_0p35 L=12.46
+XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.3 W=9.3
+XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.3 W=9.3
+XCC3 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.3 W=9.3
+XCC4 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.3 W=9.3
+XCC5 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.3 W=9.3
+XCC6 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.3 W=9.3
+XCC7 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.3 W=9.3
+XCC8 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.3 W=9.3
+XCC9 CZ OUT sky130_fd_pr__cap_mim_m3_1 L=9.3 W=9.3
+XRR1 VDD RR_n1 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR2 RR_n1 RR_n2 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR3 RR_n2 RR_n3 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR4 RR_n3 RR_n4 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR5 RR_n4 RR_n5 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR6 RR_n5 RR_n6 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR7 RR_n6 RR_n7 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR8 RR_n7 RR_n8 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR9 RR_n8 RR_n9 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR10 RR_n9 RR_n10 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR11 RR_n10 RR_n11 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR12 RR_n11 RR_n12 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR13 RR_n12 RR_n13 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR14 RR_n13 RR_n14 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR15 RR_n14 RR_n15 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR16 RR_n15 RR_n16 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR17 RR_n16 RR_n17 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR18 RR_n17 RR_n18 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR19 RR_n18 RR_n19 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR20 RR_n19 RR_n20 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR21 RR_n20 RR_n21 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR22 RR_n21 RR_n22 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR23 RR_n22 RR_n23 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR24 RR_n23 RR_n24 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR25 RR_n24 RR_n25 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR26 RR_n25 RR_n26 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR27 RR_n26 RR_n27 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR28 RR_n27 RR_n28 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR29 RR_n28 RR_n29 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR30 RR_n29 RR_n30 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR31 RR_n30 RR_n31 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR32 RR_n31 RR_n32 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR33 RR_n32 RR_n33 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR34 RR_n33 RR_n34 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR35 RR_n34 RR_n35 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR36 RR_n35 RR_n36 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR37 RR_n36 RR_n37 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR38 RR_n37 RR_n38 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR39 RR_n38 RR_n39 VSS sky130_fd_pr__res_high_po_0p35 L=40.995
+XRR40 RR_n39 BIAS VSS sky130_fd_pr__res_high_po_0p35 L=40.995
 X0 TAIL__label5xt0 BIAS__label2xt0 VSS__label1xt0 VSS__label1xt1 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
 X1 VSS__label1xt2 BIAS__label2xt1 TAIL__label5xt1 VSS__label1xt3 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
 X2 TAIL__label5xt2 BIAS__label2xt2 VSS__label1xt4 VSS__label1xt5 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
@@ -125,6 +125,8 @@ X26 OUT__label3xt18 BIAS__label2xt28 VSS__label1xt52 VSS__label1xt53 sky130_fd_p
 X27 VSS__label1xt54 BIAS__label2xt29 OUT__label3xt19 VSS__label1xt55 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
 X28 OUT__label3xt20 BIAS__label2xt30 VSS__label1xt56 VSS__label1xt57 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
 X29 VSS__label1xt58 BIAS__label2xt31 OUT__label3xt21 VSS__label1xt59 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
+X34 OUT__label3xt22 BIAS__label2xt32 VSS__label1xt72 VSS__label1xt73 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
+X35 VSS__label1xt74 BIAS__label2xt33 OUT__label3xt23 VSS__label1xt75 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=4
 X30 VSS__label1xt60 VSS__label1xt61 VSS__label1xt60 VSS__label1xt62 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0 ps=0 w=4 l=4
 X31 VSS__label1xt63 VSS__label1xt64 VSS__label1xt63 VSS__label1xt65 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0 ps=0 w=4 l=4
 X32 VSS__label1xt66 VSS__label1xt67 VSS__label1xt66 VSS__label1xt68 sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0 ps=0 w=4 l=4
@@ -278,4 +280,12 @@ Rw145 VSS__label1xn8 VSS__label1xt68 167.6
 Rw146 VSS__label1xn8 VSS__label1xt69 150
 Rw147 VSS__label1xn8 VSS__label1xt70 154.4
 Rw148 VSS__label1xn8 VSS__label1xt71 158.8
+Rw149 OUT__label3xn2 OUT__label3xt22 158.8
+Rw150 OUT__label3xn2 OUT__label3xt23 163.2
+Rw151 BIAS__label2xn3 BIAS__label2xt32 150
+Rw152 BIAS__label2xn3 BIAS__label2xt33 154.4
+Rw153 VSS__label1xn7 VSS__label1xt72 150
+Rw154 VSS__label1xn7 VSS__label1xt73 154.4
+Rw155 VSS__label1xn7 VSS__label1xt74 158.8
+Rw156 VSS__label1xn7 VSS__label1xt75 163.2
 .ends
