@@ -3,7 +3,7 @@ Design review
 
 Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
 
-At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac, bias, tran, tid and offset benches on the schematic, and the op-amp's corner crossings, which ``make crossings`` runs outside sign-off. The op-amp's layout and the PMOS-input dual come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438 (the NMOS-input op-amp page).
+At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac, bias, tran, tid and offset benches on the schematic, and the op-amp's corner crossings, which ``make crossings`` runs outside sign-off. The op-amp's layout and the PMOS-input dual come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438 (the NMOS-input op-amp page), except in rows 21 to 23, which come from the runs after the layout-aware sizing moved the design to 7.436 uA at tt_room with 12 Iref in the second stage (commit 7cf0628). Figures of rows 1 to 20 and 24 are of the sizes before that move, and the runs named in each row made them.
 
 Findings of the first review
 ----------------------------
@@ -132,6 +132,21 @@ Findings 10 to 14 were raised against the supply and resistor window, findings 1
      - high
      - tail_current leaves the ac deck for the bias command bench, which finds the fingers of M5 by the base name of each net with drain and source as an unordered pair, senses each finger's current on its TAIL side, and fails unless the matched width is the schematic's.
      - In ``make test`` at commit e07d438, ``tests/test_bias_bench.py`` gives the bench a netlist written as Magic writes an rc extraction (split nets, every second finger source first) and reads 1.34026 uA against 1.34023 uA from the schematic's M5 by name, and fails with one finger dropped. The tail_double fault is caught through the bias bench at 2.381 to 2.886 uA in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. Planned: the extracted layout (release 0.3).
+   * - 21
+     - At fs_hot the schematic read 1.098 MHz, and the rc-extracted primitives joined without wiring read 1.028 MHz. The plan's budget to ground and 15 fF from OUT1 and CZ to OUT took it to 0.999 MHz, under the 1 MHz row. The largest step was the 84.4 fF that Magic extracts between the plates of the MiM array, 4.9 percent on Cc, for which the budget had no line.
+     - high
+     - The sizing carries Cc at its extracted value, the kit's MiM model and the plate term, and sizes the array so that this value holds the 1.1 MHz design margin. It adds 5 fF from OUT1 and from CZ to OUT. ``make sizing`` draws and extracts the parts again at the chosen size until the sizes stay.
+     - ``python -m tiara.sizing opamp_nmos`` at commit 7cf0628: 9 units of 9.3 x 9.3, 1.607 pF by the model and 1.687 pF extracted, 79.7 fF of plate term extracted at that size, and GB 1.102 MHz at fs_hot on the model with the budget. Every check and design margin holds at 7.436 uA with 12 Iref in the second stage, since at 11 Iref p2/GB at ff_cold stayed 1 percent short. In ``make test`` at commit 700ad92, ``tests/test_budget.py`` runs a plain ngspice deck of the schematic with the budget's capacitors at fs_hot: 1.0619 MHz against 1.1021 MHz on the model, and a GB step of 0.9394 against 0.9424 from adding the budget. With the simulated GB fed back no total passes, listed under ``sizing:opamp_nmos``. Planned: the unity_gain_freq row on the extracted layout (release 0.3).
+   * - 22
+     - Before any wire was drawn the primitives at the op-amp's sizes extracted more capacitance than the plan's budget gave most nets: 35.7 fF on OUT1 against 30, 41.2 on N1 against 30, 36.0 and 34.2 on INN and INP against 20, 89.8 on CZ against 20 and 67.9 on BIAS against 50. A generator's own capacitance cannot be met by routing again.
+     - medium
+     - Each net's budget is the primitives' extracted capacitance plus a routing allowance from the floorplan (OUT1 15 fF, N1 15, INP and INN 10 each, CZ 10, TAIL 15, BIAS 20, OUT 50). ``make parts`` extracts the primitives with ``signoff extract``, and the sizing prints the two parts apart.
+     - The budget table of ``python -m tiara.sizing opamp_nmos`` at commit 7cf0628: primitives 36.5 fF on OUT1, 41.2 on N1, 34.2 on INP, 36.0 on INN, 85.8 on CZ, 47.2 on TAIL, 83.3 on BIAS and 134.2 on OUT. ``tests/test_budget.py`` checks the table reader with a net missing, a garbled value and the plate term in either order, and the budget's node and branch capacitances by hand. Planned: the table against the extracted op-amp (release 0.3).
+   * - 23
+     - The schematic gave each device as one instance of its whole W and nf, while Magic extracts one instance a finger, and the kit scales each corner's threshold shift by the instance's w. Split a finger an instance, the schematic lost 0.6 dB of gain and 1 percent of GB at fs_hot and rose from 7.471 to 7.524 uA at sf_hot, which a comparison of schematic and layout would have blamed on the wiring.
+     - medium
+     - The schematic writer emits one kit instance a finger at the finger's W with nf = 1, and the gm/Id tables are made of single fingers. The tail_current window and every ROW/schematic figure come from that form.
+     - ``signoff sim signoff/opamp_nmos.toml ac bias --schematic`` at commit 0b79118, at the earlier sizes: dc_gain 61.14 dB and unity_gain_freq 1.067 MHz at fs_hot, supply_current 7.524 uA at sf_hot (the NMOS-input op-amp page, Device split). ``tests/test_sizing_command.py`` checks that every transistor of the schematic is its generator's fingers at nf = 1, and ``tests/test_sizing_tables.py`` checks the tables against one finger in ngspice. The model's total now agrees with ngspice within 0.04 percent at the fifteen corners (``make test`` at commit 700ad92). Every ROW/schematic item passes at the fifteen corners in ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628. Planned: the schematic-against-layout comparison page (release 0.3).
    * - 24
      - The distortion row was taken on the unity-gain follower, whose input swings from 0.2 to 1.0 V, outside the range of the NMOS input pair, so it missed 1 percent at 11 of 15 corners. The thesis studied (Total ionizing dose effects on operational amplifiers and their basic building blocks, sections 5.2 and 5.5) measures distortion in the inverting circuit at unity gain, where both inputs stay at the common mode.
      - low

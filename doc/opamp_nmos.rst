@@ -3,7 +3,7 @@ NMOS-input op-amp
 
 opamp_nmos is a two-stage Miller op-amp for a 1.2 V supply and a 5 pF load. An nfet_01v8_lvt pair (M1, M2) drives a pfet_01v8_lvt mirror (M3, M4), a pfet common-source stage (M6) drives the output, and Cc in series with Rz closes the Miller loop between the first-stage output and OUT. The block biases itself: Rref feeds the diode M8 from VDD, and the tail M5 and the output sink M7 mirror M8. There is no bias pin and no power-down.
 
-The schematic is ``cells/opamp_nmos.spice``. It is written by ``tiara.sizing.schematic`` from the sizes in ``cells/opamp_nmos.toml``, and every device is split into the fingers and units that the pair, mirror, fet, mim and resistor generators draw. You instantiate it as any subcircuit::
+The schematic is ``cells/opamp_nmos.spice``. It is written by ``tiara.sizing.schematic`` from the sizes in ``cells/opamp_nmos.toml``. Every transistor is one kit instance a finger, at the finger's W with nf = 1 (``XM1_1`` to ``XM1_14`` and so on), as Magic extracts the layout, and every passive one instance a unit, as the pair, mirror, fet, mim and resistor generators draw them. You instantiate it as any subcircuit::
 
     .include cells/opamp_nmos.spice
     xamp vdd 0 inp inn out opamp_nmos
@@ -59,30 +59,30 @@ Devices
    * - M8, M5, M7
      - bias diode, tail, second-stage sink
      - nfet_01v8_lvt
-     - 8/4, 24/4, 88/4
-     - ``mirror`` 1:3:11, units of two 4/4 fingers
+     - 8/4, 24/4, 96/4
+     - ``mirror`` 1:3:12, units of two 4/4 fingers
    * - Cc
      - Miller capacitor
      - cap_mim_m3_1
-     - 1.746 pF
-     - ``mim``, 9 units of 9.7 x 9.7, top plate on the Rz side
+     - 1.607 pF by the kit's model, 1.687 pF extracted
+     - ``mim``, 9 units of 9.3 x 9.3, top plate on the Rz side
    * - Rz
      - nulling resistor
      - res_high_po_0p35
-     - 55.0 kohm
-     - ``resistor``, 4 units of 12.855
+     - 53.4 kohm
+     - ``resistor``, 4 units of 12.46
    * - Rref
      - bias reference
      - res_high_po_0p35
-     - 1.643 Mohm
-     - ``resistor``, 40 units of 40.32
+     - 1.670 Mohm
+     - ``resistor``, 40 units of 40.995
 
-Values of Cc, Rz and Rref are at tt and 27 C. The figures on this page come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438, on the tables that ``python -m tiara.sizing.gmid`` made at that commit, as ``make test`` runs both in ``.ci/run``, unless a row names another run.
+Values of Cc, Rz and Rref are at tt and 27 C. Extracted Cc adds the capacitance that Magic puts between the plates of the array (79.7 fF, see Parasitic budget). The sizing figures on this page come from ``python -m tiara.sizing opamp_nmos`` at commit 7cf0628, on the tables that ``python -m tiara.sizing.gmid`` and the parts that ``python -m tiara.sizing.parts`` made at that commit, unless a row names another run.
 
 Operating point at tt_room
 --------------------------
 
-The predicted column is the sizing's operating point. The ngspice column is the schematic in a unity-gain follower at vcm = 0.6 V with the kit's models, as ``tests/test_sizing_design.py`` runs it in ``make test`` at commit e07d438 (ngspice 45). Its loop is measured by double injection, as the ac testbench measures it.
+The predicted column is the sizing's operating point. Both columns are of the schematic, without the parasitic budget. The ngspice column is the schematic in a unity-gain follower at vcm = 0.6 V with the kit's models, as ``tests/test_sizing_design.py`` runs it in ``make test`` at commit 700ad92 (ngspice 45). Its loop is measured by double injection, as the ac testbench measures it.
 
 .. list-table::
    :header-rows: 1
@@ -91,41 +91,41 @@ The predicted column is the sizing's operating point. The ngspice column is the 
      - Predicted
      - ngspice
    * - total supply current (uA)
-     - 7.071
-     - 7.070
+     - 7.436
+     - 7.435
    * - tail current, M5 (uA)
-     - 1.340
-     - 1.340
+     - 1.320
+     - 1.320
    * - gm1 (uS)
-     - 17.84
-     - 17.77
+     - 17.55
+     - 17.52
    * - gm6 (uS)
-     - 70.22
-     - 70.14
+     - 74.17
+     - 74.16
    * - VSG3 (mV)
-     - 496.6
-     - 496.6
+     - 495.6
+     - 495.6
    * - VSG6 (mV)
-     - 504.4
-     - 504.3
+     - 509.8
+     - 509.8
    * - DC gain at 1 Hz (dB)
-     - 70.37
-     - 70.37
+     - 70.29
+     - 70.30
    * - unity-gain frequency (MHz)
-     - 1.457
-     - 1.426
+     - 1.528
+     - 1.497
    * - phase margin (deg)
-     - 69.7
-     - 68.7
+     - 67.4
+     - 66.5
 
-The sizing's model of the loop is a nodal analysis of the follower at each frequency, with every transistor's gm, gmb, gds and the nine charge derivatives of BSIM4 (so the drain and source take their shares of the gate charge), the diffusion junctions on each node, and Cc and Rz. It breaks the loop at INN by the same double injection as the ac testbench. ``tests/test_sizing_design.py`` compares it with ngspice at the fifteen locked corners (``make test`` at commit e07d438). The total agrees within 0.94 percent, the unity-gain frequency reads 2.2 to 6.4 percent high (highest at the cold corners), the phase margin 0.3 to 1.1 deg high, and the DC gain within 0.2 dB except at ff_hot and fs_hot, where it reads 1.42 and 0.70 dB low. The predicted against simulated table below sets the prediction against signoff's own runs.
+The sizing's model of the loop is a nodal analysis of the follower at each frequency, with every transistor's gm, gmb, gds and the nine charge derivatives of BSIM4 (so the drain and source take their shares of the gate charge), the diffusion junctions on each node, and Cc and Rz. The sizing adds the parasitic budget to it (see Parasitic budget). It breaks the loop at INN by the same double injection as the ac testbench. ``tests/test_sizing_design.py`` compares it without the budget with ngspice on the schematic at the fifteen locked corners (``make test`` at commit 700ad92). The total agrees within 0.04 percent, the unity-gain frequency reads 2.1 to 5.6 percent high (highest at the cold corners), the phase margin 0.5 to 1.0 deg high, and the DC gain within 0.2 dB except at ff_hot, where it reads 1.32 dB low. The predicted against simulated table below sets the prediction against signoff's own runs.
 
 Sign-off on the schematic
 -------------------------
 
 ``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives. It has five testbenches: ac, bias, tran (see Transient testbench below), tid (see Threshold-shift grid below) and offset (see Input offset below).
 
-The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, and runs one ngspice process a corner. It breaks the loop at INN by Middlebrook's double injection. A zero-volt source in the feedback wire injects a voltage in one AC run, which gives Tv = -v(OUT)/v(INN). An AC current into INN in a second run splits into the current on into OUT and the current into the gate of M1, and their ratio is Ti. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). A voltage injection alone is not enough here, because the gate of the pair is a finite load against the output impedance of the second stage near the crossing. A copy of the testbench that prints Tv in place of T, run through ``signoff sim`` at commit e07d438, reads 1.400 MHz and 72.1 deg at tt_room, where T gives 1.426 MHz and 68.7 deg. Over the fifteen locked corners it reads the phase margin 2.9 to 3.9 deg high and the unity-gain frequency 1.7 to 2.0 percent low, so the error is on the optimistic side of the phase margin row.
+The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, and runs one ngspice process a corner. It breaks the loop at INN by Middlebrook's double injection. A zero-volt source in the feedback wire injects a voltage in one AC run, which gives Tv = -v(OUT)/v(INN). An AC current into INN in a second run splits into the current on into OUT and the current into the gate of M1, and their ratio is Ti. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). A voltage injection alone is not enough here, because the gate of the pair is a finite load against the output impedance of the second stage near the crossing. A copy of the testbench that prints Tv in place of T, run through ``signoff sim`` on the schematic of commit e07d438 (the sizes before the layout-aware sizing), reads 1.400 MHz and 72.1 deg at tt_room, where T gives 1.426 MHz and 68.7 deg. Over the fifteen locked corners it reads the phase margin 2.9 to 3.9 deg high and the unity-gain frequency 1.7 to 2.0 percent low, so the error is on the optimistic side of the phase margin row.
 
 .. list-table::
    :header-rows: 1
@@ -152,9 +152,9 @@ The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower a
      - noise at OUT referred to INP, at 10 kHz
      - nV/rtHz
 
-The bias testbench is a command (``python3 -m tiara.benches.bias``, with the deck template ``benches/bias.sp.j2``). It prints tail_current, the drain current of M5 in uA, at the operating point of the same follower. It reads the netlist that signoff gives it through the project's netlist reader and finds the fingers of M5 by their nets, never by an instance name, because extraction renumbers the devices. A finger of M5 is an nfet with its gate on BIAS and its drain and source on TAIL and VSS in either order, each net taken by its base name (the part before ``__``, since an rc extraction splits a net into pieces). A zero-volt source is put in series with the TAIL side of each finger, so each reading is the current into the finger from TAIL whatever order the card lists drain and source in, and the bench prints their sum. It exits non-zero when no finger matches, when the matched width differs from the width of M5 that the schematic writer draws from the sizes (24 um) by more than 2.5 nm (half the 5 nm drawing grid), when a sensor is not read back or carries no current from TAIL, and on any ngspice error.
+The bias testbench is a command (``python3 -m tiara.benches.bias``, with the deck template ``benches/bias.sp.j2``). It prints tail_current, the drain current of M5 in uA, at the operating point of the same follower. It reads the netlist that signoff gives it through the project's netlist reader and finds the fingers of M5 by their nets, never by an instance name, because extraction renumbers the devices. A finger of M5 is an nfet with its gate on BIAS and its drain and source on TAIL and VSS in either order, each net taken by its base name (the part before ``__``, since an rc extraction splits a net into pieces). A zero-volt source is put in series with the TAIL side of each finger, so each reading is the current into the finger from TAIL whatever order the card lists drain and source in, and the bench prints their sum. It exits non-zero when no finger matches, when the matched width differs from the width of M5 that the schematic writer draws from the sizes (the sum of its fingers, 24 um) by more than 2.5 nm (half the 5 nm drawing grid), when a sensor is not read back or carries no current from TAIL, and on any ngspice error.
 
-The tail_current row is the project's own. Its window of 1.00 to 1.68 uA is the tail current that ``python -m tiara.sizing opamp_nmos`` predicts at the locked corners (1.187 to 1.459 uA), widened by 15 percent. That margin holds the 3-sigma mismatch of the M8 to M5 mirror (about 10 percent) and the model's 1 percent against ngspice, and a doubled tail ratio still reads 2.375 uA or more, far above the top. The command prints the window and fails if a doubled tail at the corner of least current would stay inside it.
+The tail_current row is the project's own. Its window of 0.99 to 1.66 uA is the tail current that ``python -m tiara.sizing opamp_nmos`` predicts at the locked corners (1.168 to 1.438 uA, at commit 7cf0628), widened by 15 percent. That margin holds the 3-sigma mismatch of the M8 to M5 mirror (about 10 percent) and the model's 0.1 percent against ngspice, and a doubled tail ratio still reads 2.337 uA or more, far above the top. The command prints the window and fails if a doubled tail at the corner of least current would stay inside it.
 
 ``tests/test_ac_bench.py`` runs the ac testbench on two kit-free loops of ideal elements (test fixtures), and ``tests/test_bias_bench.py`` runs the bias testbench. The figures are from ``make test`` at commit e07d438.
 
@@ -178,39 +178,39 @@ The tail_current row is the project's own. Its window of 1.00 to 1.68 uA is the 
    * - bias, the M5 to M8 ratio doubled in a patched copy of the sizes
      - 2.66646 uA, with the expected width following the sizes to 48 um
 
-``tests/test_loop_break.py`` sets the ac testbench against two plain ngspice decks of the committed schematic with the kit's models (``make test`` at commit e07d438). A double-injection deck written apart from the testbench reads the same unity-gain frequency and phase margin at tt_room (1.4259 MHz and 68.725 deg) and at fs_hot (1.0793 MHz and 65.509 deg), within the allowed 1 percent and 0.5 deg. A loop opened for AC by a 1 TH inductor in the feedback wire, driven at INN through a 1 F capacitor, with a replica of the op-amp whose input hangs the pair's gate back on OUT, reads 68.741 deg at tt_room, within 1 deg of the testbench. Without the replica the inductor also takes the gate off OUT, and the phase margin reads 70.680 deg, 1.955 deg high.
+``tests/test_loop_break.py`` sets the ac testbench against two plain ngspice decks of the committed schematic with the kit's models (``make test`` at commit 700ad92). A double-injection deck written apart from the testbench reads the same unity-gain frequency and phase margin at tt_room (1.4974 MHz and 66.451 deg) and at fs_hot (1.1303 MHz and 63.194 deg), within the allowed 1 percent and 0.5 deg. A loop opened for AC by a 1 TH inductor in the feedback wire, driven at INN through a 1 F capacitor, with a replica of the op-amp whose input hangs the pair's gate back on OUT, reads 66.467 deg at tt_room, within 1 deg of the testbench. Without the replica the inductor also takes the gate off OUT, and the phase margin reads 68.380 deg, 1.929 deg high.
 
 Results at the locked corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures are from ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. Every row passes on the schematic at all fifteen corners. The tail current is the bias testbench's and the rest are the ac testbench's. PSRR and noise are stretch rows, which gate nothing.
+These figures are from ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628, whose schematic is the one committed. Every row passes on the schematic at all fifteen corners. The tail current is the bias testbench's and the rest are the ac testbench's. PSRR and noise are stretch rows, which gate nothing.
 
 =======  ===========  =========  =========  ========  ========  =========  ===============
 Corner   Supply (uA)  Tail (uA)  Gain (dB)  GB (MHz)  PM (deg)  PSRR (dB)  Noise (nV/rtHz)
 =======  ===========  =========  =========  ========  ========  =========  ===============
-tt_cold  6.762        1.251      69.5       1.606     71.8      65.2       46.1
-tt_room  7.070        1.340      70.4       1.426     68.7      64.5       56.3
-tt_hot   7.266        1.405      69.7       1.176     67.0      63.0       73.6
-ss_cold  6.804        1.251      69.4       1.602     72.0      65.1       46.1
-ss_room  7.126        1.345      70.4       1.430     68.9      64.5       56.4
-ss_hot   7.334        1.414      70.6       1.185     67.0      63.1       73.6
-ff_cold  6.707        1.247      69.6       1.602     71.4      65.2       46.0
-ff_room  7.002        1.333      70.2       1.416     68.5      64.5       56.3
-ff_hot   7.188        1.394      66.8       1.158     67.1      62.8       73.4
-sf_cold  6.983        1.302      68.9       1.718     73.8      65.1       45.2
-sf_room  7.285        1.389      70.1       1.519     70.8      64.6       55.5
-sf_hot   7.471        1.451      70.6       1.245     69.0      63.2       72.7
-fs_cold  6.538        1.199      69.8       1.487     69.1      64.9       46.7
-fs_room  6.854        1.292      69.9       1.329     66.1      64.3       57.0
-fs_hot   7.061        1.360      61.7       1.079     65.5      62.2       74.0
+tt_cold  7.113        1.232      69.5       1.685     69.5      65.8       46.4
+tt_room  7.435        1.320      70.3       1.497     66.5      65.1       56.7
+tt_hot   7.640        1.384      69.7       1.238     64.9      63.6       74.1
+ss_cold  7.109        1.225      69.3       1.671     69.6      65.6       46.6
+ss_room  7.450        1.318      70.3       1.494     66.5      65.0       56.9
+ss_hot   7.672        1.387      70.5       1.243     64.8      63.6       74.3
+ff_cold  7.103        1.236      69.5       1.690     69.2      65.8       46.2
+ff_room  7.408        1.319      70.1       1.494     66.3      65.2       56.5
+ff_hot   7.595        1.379      67.0       1.225     65.0      63.4       73.7
+sf_cold  7.416        1.292      68.8       1.821     71.7      65.2       45.3
+sf_room  7.725        1.378      70.0       1.609     68.7      65.1       55.6
+sf_hot   7.911        1.438      70.6       1.320     66.9      63.8       73.0
+fs_cold  6.811        1.171      69.7       1.545     66.5      65.5       47.2
+fs_room  7.147        1.263      69.8       1.384     63.6      64.9       57.6
+fs_hot   7.371        1.331      61.9       1.130     63.2      62.6       74.7
 =======  ===========  =========  =========  ========  ========  =========  ===============
 
-The least margins are at fs_hot, with 61.7 dB of gain against 60 dB, 1.079 MHz against 1 MHz and 65.5 deg against 55 deg. The highest total is 7.471 uA at sf_hot, against 8 uA. The unity-gain frequency at fs_hot is under the sizing's design margin of 1.1 MHz, because the model reads it 2.4 percent high there (see Predicted against simulated), and that miss is listed under ``sizing:opamp_nmos``.
+The least margins are at fs_hot, with 61.9 dB of gain against 60 dB, 1.130 MHz against 1 MHz and 63.2 deg against 55 deg. The highest total is 7.911 uA at sf_hot, against 8 uA. The schematic carries no wiring, so these unity-gain frequencies are above what the layout will give. The sizing predicts 1.102 MHz at fs_hot with the parasitic budget, and a plain ngspice deck of the schematic with the same capacitances reads 1.062 MHz there (see Parasitic budget).
 
 .. figure:: opamp_nmos_bode.png
    :alt: Loop gain and phase of the follower at tt_room and fs_hot
 
-   Loop gain T of the follower at tt_room and at fs_hot, the corner of least gain, GB and phase margin (``make bode`` at commit e07d438).
+   Loop gain T of the follower at tt_room and at fs_hot, the corner of least gain, GB and phase margin (``make bode`` at commit 5e5093d).
 
 The loop falls through the crossing and keeps falling, to -37 dB at 100 MHz and -52 dB at 1 GHz at tt_room. A voltage injection alone levelled off near -21 dB above about 10 MHz, where the injected volt divides between CL and the gate of M1. Double injection carries that gate on OUT, as it is in the follower.
 
@@ -243,35 +243,35 @@ The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL 
      - from the input step until the output stays within 0.1 percent of its swing around its final level, slower edge
      - us
 
-The script also prints each edge's figures (slew_rise, slew_fall, settling_rise, settling_fall). It exits non-zero, which voids the run, when a waveform file is missing or garbled or its columns are not the circuit's, when an input is not the deck's sine or step within 1 percent, when the follower's output moves by less than half the input, when an edge settles in the last fifth of its 100 us window, where settling is not decided, and when the inverting circuit's output fundamental is not the inverted input within 1 percent in size and 10 deg in phase. The script prints what this check saw as inverting_gain and inverting_lag, the degrees by which the output lags the inverted input. On the schematic they read 0.9970 to 0.9991 and 0.68 to 0.97 deg over the fifteen corners.
+The script also prints each edge's figures (slew_rise, slew_fall, settling_rise, settling_fall). It exits non-zero, which voids the run, when a waveform file is missing or garbled or its columns are not the circuit's, when an input is not the deck's sine or step within 1 percent, when the follower's output moves by less than half the input, when an edge settles in the last fifth of its 100 us window, where settling is not decided, and when the inverting circuit's output fundamental is not the inverted input within 1 percent in size and 10 deg in phase. The script prints what this check saw as inverting_gain and inverting_lag, the degrees by which the output lags the inverted input. On the schematic they read 0.9971 to 0.9991 and 0.62 to 0.91 deg over the fifteen corners (``signoff run`` at commit 7cf0628).
 
-The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit 1766c78. All four are stretch rows, which gate nothing. slew_rate and settling_time have no limit.
+The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628. All four are stretch rows, which gate nothing. slew_rate and settling_time have no limit.
 
 =======  =======  ================  ================  =============  ======================
 Corner   thd (%)  thd_follower (%)  Slew rate (V/us)  Settling (us)  Rising edge (V/us, us)
 =======  =======  ================  ================  =============  ======================
-tt_cold  0.0109   7.889             0.596             2.071          0.671, 0.759
-tt_room  0.0165   2.579             0.623             1.302          0.665, 0.854
-tt_hot   0.0285   0.319             0.623             1.467          0.636, 0.992
-ss_cold  0.0103   9.568             0.593             2.741          0.685, 0.768
-ss_room  0.0155   3.793             0.625             1.642          0.680, 0.850
-ss_hot   0.0267   0.476             0.635             1.496          0.649, 0.979
-ff_cold  0.0117   6.258             0.596             1.465          0.658, 0.764
-ff_room  0.0176   1.612             0.618             1.269          0.649, 0.868
-ff_hot   0.0306   0.264             0.584             1.315          0.625, 1.009
-sf_cold  0.0102   9.146             0.640             1.423          0.702, 0.854
-sf_room  0.0149   2.623             0.656             1.262          0.686, 0.777
-sf_hot   0.0251   0.239             0.659             1.243          0.659, 0.918
-fs_cold  0.0126   10.134            0.554             3.190          0.654, 0.860
-fs_room  0.0191   4.195             0.584             1.851          0.647, 0.931
-fs_hot   0.0341   2.054             0.506             1.470          0.614, 1.066
+tt_cold  0.0111   7.723             0.640             1.978          0.714, 0.775
+tt_room  0.0167   2.429             0.670             1.418          0.704, 0.844
+tt_hot   0.0288   0.292             0.672             1.422          0.674, 0.945
+ss_cold  0.0105   9.448             0.632             2.675          0.725, 0.784
+ss_room  0.0156   3.667             0.668             1.577          0.717, 0.839
+ss_hot   0.0268   0.437             0.680             1.443          0.683, 0.936
+ff_cold  0.0120   6.057             0.645             1.562          0.704, 0.774
+ff_room  0.0180   1.467             0.669             1.326          0.692, 0.853
+ff_hot   0.0314   0.248             0.635             1.407          0.664, 0.959
+sf_cold  0.0104   10.454            0.699             1.277          0.753, 0.724
+sf_room  0.0150   3.470             0.715             1.123          0.734, 0.780
+sf_hot   0.0252   0.306             0.701             1.271          0.701, 0.895
+fs_cold  0.0128   10.028            0.586             3.117          0.690, 0.858
+fs_room  0.0195   4.086             0.621             1.765          0.682, 0.895
+fs_hot   0.0353   2.146             0.543             1.581          0.645, 1.010
 =======  =======  ================  ================  =============  ======================
 
-thd meets its 1 percent row at every corner, 0.0102 to 0.0341 percent. It is highest when hot, where the unity-gain frequency, and with it the loop gain at the harmonics, is lowest.
+thd meets its 1 percent row at every corner, 0.0104 to 0.0353 percent. It is highest when hot, where the unity-gain frequency, and with it the loop gain at the harmonics, is lowest.
 
-thd_follower misses the same limit at 11 of 15 corners, worst at the cold corners (10.1 percent at fs_cold). The follower's sine takes the input from 0.2 to 1.0 V. The tail source needs the input above VGS1 plus its own saturation voltage, and the load needs it below the pair's drains plus VT1, which leaves the NMOS pair about 0.5 to 0.85 V at 1.2 V. This is finding 8 of the design review. The range is narrowest when cold, where the thresholds are highest. The design has no rail-to-rail input, so the miss stays listed under ``stretch:opamp_nmos:thd_follower`` in ``signoff/pending``.
+thd_follower misses the same limit at 11 of 15 corners, worst at the cold corners (10.5 percent at sf_cold). The follower's sine takes the input from 0.2 to 1.0 V. The tail source needs the input above VGS1 plus its own saturation voltage, and the load needs it below the pair's drains plus VT1, which leaves the NMOS pair about 0.5 to 0.85 V at 1.2 V. This is finding 8 of the design review. The range is narrowest when cold, where the thresholds are highest. The design has no rail-to-rail input, so the miss stays listed under ``stretch:opamp_nmos:thd_follower`` in ``signoff/pending``.
 
-The falling edge is the slower one in both step figures at every corner but sf_hot, where the two slew rates are within 0.3 percent. It ends at vcm - 0.2 V = 0.4 V, where the tail source has the least headroom. The rising slew rate is near the tail current over Cc, 1.340 uA / 1.746 pF = 0.77 V/us at tt_room, less the rounding of the last part of the swing that the 10 to 90 percent window takes in.
+The falling edge is the slower one in both step figures at every corner but sf_hot, where the rising edge slews 2.4 percent slower and the falling edge still settles later. It ends at vcm - 0.2 V = 0.4 V, where the tail source has the least headroom. The rising slew rate is near the tail current over Cc, 1.320 uA / 1.607 pF = 0.82 V/us at tt_room (0.704 V/us simulated), less the rounding of the last part of the swing that the 10 to 90 percent window takes in.
 
 ``tests/test_waveform.py`` checks the arithmetic on waveforms of known form, written at uneven time steps as ngspice writes them. A 1 percent third harmonic reads 1.000 percent, the sixth harmonic counts and the seventh does not, and a ramp of 1 V/us and ramps that end in exponential tails read their hand slew rate and settling time within 1 percent, with the slower edge picked whichever edge it is. thd and thd_follower are each read from their own run, with 1 and 3 percent in either order, and an inverting output of 0.991 or 1.009 times the input or 9.5 deg off passes, where 0.989, 1.011 or 10.5 deg fails, as does a follower's output.
 
@@ -308,18 +308,18 @@ The testbench is a command (``python3 -m tiara.benches.tid``, with the deck temp
 
 ngspice exits 0 when an ``alter`` names no device, when a measure fails and when an operating point is lost, so the testbench checks its own run. It exits non-zero when it inserted no source, or a different number of sources of either fet type than there are fets of that type, when the value of a source read back at a point is more than 1 mV from the grid's value, or the voltage across it is not that value in the sense above, when the log holds an ngspice error, a failed measure or a failed operating point, and when a point was measured in part. It also exits non-zero when a device's fingers do not add up to the width that the schematic writer draws from the sizes. A point the deck never reached is left out of grid_points, so that the tid_grid_points row fails. Each run writes ``tid_points.csv`` and ``tid.json`` (the run's seconds) in its run folder, and ``.ci/run`` prints the minutes of the fifteen runs, summed, among its stage times.
 
-``make tid`` runs the testbench at every corner through ``signoff sim`` and rewrites ``doc/opamp_nmos_tid_table.rst``, ``doc/opamp_nmos_tid.png`` and ``doc/opamp_nmos_tid_points.csv`` (every point of the two worst corners) with ``python -m tiara.views.tid_map``. The table below is that file. ``signoff run signoff/opamp_nmos.toml`` at commit d1aab9b gives the same least figures: tid_unity_gain_freq/schematic 0.99533 MHz at fs_hot, tid_dc_gain/schematic 57.9127 dB at sf_cold, and tid_grid_points/schematic 35 at every corner, so the three rows pass on the schematic at all fifteen corners.
+``make tid`` runs the testbench at every corner through ``signoff sim`` and rewrites ``doc/opamp_nmos_tid_table.rst``, ``doc/opamp_nmos_tid.png`` and ``doc/opamp_nmos_tid_points.csv`` (every point of the two worst corners) with ``python -m tiara.views.tid_map``. The table below is that file. ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628 gives the same least figures: tid_unity_gain_freq/schematic 1.04462 MHz at fs_hot, tid_dc_gain/schematic 54.685 dB at sf_cold, and tid_grid_points/schematic 35 at every corner, so the three rows pass on the schematic at all fifteen corners.
 
 .. include:: opamp_nmos_tid_table.rst
 
 .. figure:: opamp_nmos_tid.png
    :alt: Unity-gain frequency over the grid at fs_hot and DC gain over the grid at sf_cold
 
-   Unity-gain frequency over the grid at fs_hot and DC gain over the grid at sf_cold, the worst point of each outlined (``make tid`` at commit d1aab9b).
+   Unity-gain frequency over the grid at fs_hot and DC gain over the grid at sf_cold, the worst point of each outlined (``make tid`` at commit 7cf0628).
 
-The unity-gain frequency is least at nfet +50 mV at every corner. That shift lowers VGS8 and with it Iref, which every current of the block mirrors, so gm1 falls with it (14.43 to 13.43 uS at fs_hot). At a fixed nfet shift the pfet shift moves it by under 3 percent, except at sf_cold (9 percent). The DC gain is least at nfet -100 mV at the five cold corners, at tt_room, ss_room, ff_room and sf_room, and at sf_hot, with pfet +100 mV at all of them but ff_room. That is the combined case of the plan's headroom table: the tail node rises and the first-stage output falls, and VDS1 comes down to 88 mV at sf_cold, as the sizing's VDS1 check predicts for that point. At tt_hot, ss_hot, ff_hot, fs_room and fs_hot the gain is least at nfet +50 mV with no pfet shift instead, the point of least current and lowest pfet threshold. The least VDS5 is 91 mV, at fs_cold.
+The unity-gain frequency is least at nfet +50 mV at every corner. That shift lowers VGS8 and with it Iref, which every current of the block mirrors, so gm1 falls with it (14.13 to 13.15 uS at fs_hot). At a fixed nfet shift the pfet shift moves it by under 3 percent, except at sf_cold (11 percent). The DC gain is least at nfet -100 mV at the five cold corners, at tt_room, ss_room, ff_room, sf_room and fs_room, and at ss_hot and sf_hot, with pfet +100 mV at all of them but ff_room, fs_room and ss_hot. That is the combined case of the plan's headroom table: the tail node rises and the first-stage output falls, and VDS1 comes down to 88 mV at sf_cold, as the sizing's VDS1 check predicts for that point. At tt_hot, ff_hot and fs_hot the gain is least at nfet +50 mV with no pfet shift instead, the point of least current and lowest pfet threshold. The least VDS5 is 91 mV, at fs_cold. These figures are from the run of ``make tid`` at commit 7cf0628.
 
-``tests/test_tid_grid.py`` runs the testbench at fs_hot (``make test`` at commit d1aab9b). A second deck, in which a test function types a source in series with every gate of the schematic and writes the shifts by hand, gives 0.99533 MHz and 61.3343 dB at the worst point (nfet +50 mV, pfet 0), the same as the testbench, and the same operating data within 0.01 mV and 0.1 percent. At the unshifted point both read 1.07928 MHz, which is the ac testbench's figure at fs_hot. A copy of the schematic with M1, M5 and M6 split into fingers on separate net pieces, every second finger listed source first, reads the same as the split copy listed drain first, within 0.1 mV and 0.1 percent. Deliberate-bug patches in ``tests/faults`` are applied to a copy of the project, and each run fails:
+``tests/test_tid_grid.py`` runs the testbench at fs_hot (``make test`` at commit 700ad92). A second deck, in which a test function types a source in series with every gate of the schematic (72 sources, one a finger) and writes the shifts by hand, gives 1.04462 MHz and 61.4607 dB at the worst point (nfet +50 mV, pfet 0), the same as the testbench, and the same operating data within 0.01 mV and 0.1 percent. At the unshifted point both read 1.13033 MHz, which is the ac testbench's figure at fs_hot. A copy of the schematic with the fingers of M1, M5 and M6 on separate net pieces, every second finger listed source first, reads the same as the copy listed drain first, within 0.1 mV and 0.1 percent. Deliberate-bug patches in ``tests/faults`` are applied to a copy of the project, and each run fails:
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +348,7 @@ The tests also give the grid reader ends just off a whole number of steps (2 uV 
 Faults
 ~~~~~~
 
-Each fault is a patch in ``tests/faults``, applied by the faults check to a copy of the project, after which ``make schematic`` rewrites the schematic. cc_third and tail_double patch the sizes in ``cells/opamp_nmos.toml``. input_w_half patches the schematic writer (``tiara/sizing/schematic.py``), because the sizes give both input devices one finger count. The figures are from the same run as the table above. tail_double is caught through the bias testbench, which finds the doubled M5 at its doubled width, because the expected width follows the sizes.
+Each fault is a patch in ``tests/faults``, applied by the faults check to a copy of the project, after which ``make schematic`` rewrites the schematic. cc_third and tail_double patch the sizes in ``cells/opamp_nmos.toml``. input_w_half patches the schematic writer (``tiara/sizing/schematic.py``) to drop the second half of the fingers of M2, because the sizes give both input devices one finger count. The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628. tail_double is caught through the bias testbench, which finds the doubled M5 at its doubled width, because the expected width follows the sizes.
 
 .. list-table::
    :header-rows: 1
@@ -360,24 +360,24 @@ Each fault is a patch in ``tests/faults``, applied by the faults check to a copy
    * - cc_third
      - Cc of 3 units instead of 9
      - phase_margin/schematic
-     - 23.8 (fs_room) to 29.5 deg at every corner
+     - 21.4 (fs_room) to 27.0 deg at every corner
    * - tail_double
      - M5 of 6 units instead of 3
      - tail_current/schematic
-     - 2.381 to 2.886 uA at every corner
+     - 2.320 to 2.864 uA at every corner
    * - tail_double_supply
      - the same patch
      - supply_current/schematic
-     - 8.038 to 8.906 uA at twelve corners. tt_cold (7.996 uA), ff_cold (7.936 uA) and fs_cold (7.721 uA) stay under 8 uA, because the total is least when cold.
+     - 8.313 (ss_cold) to 9.337 uA (sf_hot), over 8 uA at fourteen corners. fs_cold reads 7.961 uA, because the total is least there.
    * - input_w_half
      - M2, the device on INP, of 7 fingers instead of 14
      - input_offset/schematic
-     - -30.347 to -24.038 mV (mean minus and plus three sigma of 40 samples at tt_room). For the same current the half-width device needs n UT ln 2 more gate voltage in weak inversion, about 25 mV with n = 1.4, so OUT settles that far below INP.
+     - -30.921 to -23.358 mV (mean minus and plus three sigma of 40 samples at tt_room). For the same current the half-width device needs n UT ln 2 more gate voltage in weak inversion, about 25 mV with n = 1.4, so OUT settles that far below INP.
 
 Predicted against simulated
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make simulated`` runs the ac and bias testbenches through ``signoff sim`` and then ``python -m tiara.sizing opamp_nmos --simulated``, which predicts the committed sizes at every locked corner and prints the predicted and simulated total, tail current, GB, phase margin and gain side by side. It exits 1 if the predicted GB differs from the simulated one by more than a factor of 1.10 at any corner, because the sizing keeps 10 percent of GB above the 1 MHz row, and a larger error could turn a predicted pass into a simulated miss. ``tests/test_sizing_compare.py`` runs it on a fresh ``signoff sim`` run and on a copy with one GB halved, which must fail. At commit e07d438, with both the model and the testbench on the double-injection loop gain, the predicted GB is 1.022 to 1.064 times the simulated one, the total and the tail current agree within 0.95 percent, the phase margin reads 0.2 to 1.1 deg high, and the gain agrees within 0.2 dB except at ff_hot and fs_hot (1.4 and 0.7 dB low). At fs_hot the prediction is 1.105 MHz against the 1.1 MHz design margin, and ngspice reads 1.079 MHz.
+``make simulated`` runs the ac and bias testbenches through ``signoff sim`` and then ``python -m tiara.sizing opamp_nmos --simulated``, which predicts the committed sizes at every locked corner and prints the predicted and simulated total, tail current, GB, phase margin and gain side by side. It exits 1 if the predicted GB differs from the simulated one by more than a factor of 1.10 at any corner, because the sizing keeps 10 percent of GB above the 1 MHz row, and a larger error could turn a predicted pass into a simulated miss. ``tests/test_sizing_compare.py`` runs it on a fresh ``signoff sim`` run and on a copy with one GB halved, which must fail. The comparison is of the schematic, so the prediction is made without the parasitic budget. In ``make simulated`` at commit 5e5093d the predicted GB is 1.021 to 1.056 times the simulated one, the total and the tail current agree within 0.25 percent, the phase margin reads 0.4 to 1.0 deg high, and the gain agrees within 0.2 dB except at ff_hot (1.4 dB low). Since the split into one instance a finger, the gm/Id tables and the schematic give the kit the same instance widths, and the totals agree within 0.04 percent, against 0.95 percent before (commit e07d438).
 
 Input offset
 ~~~~~~~~~~~~
@@ -392,21 +392,21 @@ The offset testbench (``benches/offset.sp``) holds the op-amp as a unity-gain fo
      - Mean - 3 sigma (mV)
      - Mean + 3 sigma (mV)
      - Sigma (mV)
-   * - ``signoff run signoff/opamp_nmos.toml`` at commit e07d438, tt_room
+   * - ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628, tt_room
      - 40
-     - -3.074
-     - +2.369
-     - 0.907
-   * - ``make mc`` at commit e07d438, tt_room
+     - -3.610
+     - +3.131
+     - 1.124
+   * - ``make mc`` at commit 700ad92, tt_room
      - 500
-     - -3.423
-     - +3.225
-     - 1.108
-   * - ``make mc`` at commit e07d438, every corner
+     - -3.318
+     - +2.898
+     - 1.036
+   * - ``make mc`` at commit 700ad92, every corner
      - 500 each
-     - -3.808 (sf_hot) or above
-     - +3.343 (sf_hot) or below
-     - 1.076 to 1.192
+     - -3.749 (sf_hot) or above
+     - +3.010 (ff_cold) or below
+     - 1.007 to 1.114
 
 The sizing predicts the spread from the kit's threshold mismatch coefficients, 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt (the plan's section Offset budget). A pair of W L per side has sigma(dVth) = sqrt(2) A / sqrt(W L): 0.595 mV for the 56/3 input pair and 1.722 mV for the 20/4 load mirror, whose part is referred to the input by gm3/gm1. The offset of the second stage is divided by the first stage's gain and left out. ``python -m tiara.sizing opamp_nmos --offset [VALUES]`` prints the two parts, their root sum of squares and the predicted systematic offset against the mean and sigma of an offset run, and exits 1 if a predicted sigma is more than a factor of 1.4 from the simulated one. Forty samples put the sample sigma within that factor of the true one in 995 draws of 1000, and a prediction off by a factor of 2 falls outside it. ``make offset`` runs it on the 40 samples of ``signoff sim``.
 
@@ -419,20 +419,20 @@ The sizing predicts the spread from the kit's threshold mismatch coefficients, 5
      - Simulated sigma (mV)
      - Predicted over simulated
      - Systematic, predicted against mean (mV)
-   * - ``make offset`` at commit e07d438, 40 samples at tt_room
-     - 0.570
-     - 1.147
-     - 0.907
-     - 1.265
-     - -0.089 against -0.352
-   * - ``python -m tiara.sizing opamp_nmos --offset build/mc/opamp_nmos/spec/values.csv`` after ``make mc``, at commit e07d438, 500 samples at every corner
-     - 0.536 (fs_room) to 0.619 (sf_hot)
-     - 1.098 to 1.221
-     - 1.076 to 1.192
-     - 1.008 to 1.036
-     - within 0.036 mV at every corner
+   * - ``make offset`` at commit 5e5093d, 40 samples at tt_room
+     - 0.572
+     - 1.151
+     - 1.123
+     - 1.024
+     - -0.162 against -0.240
+   * - ``python -m tiara.sizing opamp_nmos --offset build/mc/opamp_nmos/spec/values.csv`` after ``make mc``, at commit 700ad92, 500 samples at every corner
+     - 0.537 (fs_room) to 0.621 (sf_hot)
+     - 1.100 to 1.224
+     - 1.007 to 1.114
+     - 1.079 to 1.111
+     - within 0.072 mV at every corner
 
-Cc and Rz do not move the operating point, so these figures are the same as at commit d5ef02d, before Cc and Rz were sized again. The load mirror gives about three quarters of the variance. The 40 samples at tt_room read a sigma 18 percent under the 500-sample one, which is within the spread of 40 samples.
+The load mirror gives about three quarters of the variance. With one kit instance a finger the 500-sample sigma is 6 to 7 percent under that of the schematic of whole devices (1.108 against 1.036 mV at tt_room, ``make mc`` at commits e07d438 and 700ad92), so the prediction, which counts each device's whole area, now reads 8 to 11 percent high. The 40 samples at tt_room read a sigma 8 percent over the 500-sample one, which is within the spread of 40 samples.
 
 ``tests/test_offset_bench.py`` checks the bench and the prediction:
 
@@ -457,27 +457,31 @@ Cc and Rz do not move the operating point, so these figures are the same as at c
 Sizing
 ------
 
-``make tables`` runs ngspice once a corner on one thread each (``python -m tiara.sizing.gmid``) and writes ``build/gmid``. For each of the fifteen locked process and temperature corners it sweeps one two-finger device of each drawn finger size (the pair's 4/3, the sinks' 4/4, the load's 8/4, 10/4 and 12/4, and M6's 2.5/1) over the gate, drain and bulk voltages, and keeps the current, gm, gds, gmb, the charge derivatives, the junction capacitances and the threshold of one finger. The resistor and MiM units are measured at every corner with typical, low and high passives. ``build/gmid/summary.csv`` lists VGS, current density, gm/Id, gds/Id and gate capacitance against the inversion level. A run that fails, a missing file or a garbled table stops the sizing with the file's name.
+``make tables`` runs ngspice once a corner on one thread each (``python -m tiara.sizing.gmid``) and writes ``build/gmid``. For each of the fifteen locked process and temperature corners it sweeps one single-finger device (nf = 1) of each drawn finger size (the pair's 4/3, the sinks' 4/4, the load's 8/4, 10/4 and 12/4, and M6's 2.5/1) over the gate, drain and bulk voltages, and keeps the current, gm, gds, gmb, the charge derivatives, the junction capacitances and the threshold of that finger. The resistor and MiM units are measured at every corner with typical, low and high passives. ``build/gmid/summary.csv`` lists VGS, current density, gm/Id, gds/Id and gate capacitance against the inversion level. A run that fails, a missing file or a garbled table stops the sizing with the file's name.
 
-``make sizing`` runs ``python -m tiara.sizing opamp_nmos`` and rewrites ``cells/opamp_nmos.toml``, and ``make cells`` then refreshes the schematic. The command prints its progress and these tables:
+``make parts`` runs ``python -m tiara.sizing.parts opamp_nmos``. It draws each primitive instance of the op-amp (pair, load, stage, sinks, rz, cc and rref) at the committed sizes with the project's generators, writes its GDS and subcircuit under ``build/parts/opamp_nmos``, extracts it with ``signoff extract`` (Magic, ``parasitics = "rc"``) and writes ``capacitance.csv``: the capacitance of each part between each pair of the op-amp's nets, in fF, and ``sizes.toml``, the sizes that were drawn. Each piece of an rc-extracted net is taken by its base name. The inner nets of a resistor string are split half to each end of the string, and the p substrate that Magic leaves untied under an n-well part is VSS. It exits 1 on a missing or garbled extraction, on ports that are not the part's, and on an inner net of any other part.
+
+``make sizing`` runs ``make tables`` and ``make parts``, then ``python -m tiara.sizing opamp_nmos --parts build/parts/opamp_nmos`` and rewrites ``cells/opamp_nmos.toml``. ``make schematic`` then rewrites the schematic. The command prints its progress and these tables:
 
 .. list-table::
    :header-rows: 1
 
    * - Table
      - Holds
+   * - Parasitic budget
+     - every net with the primitives' capacitance and the routing allowance apart, and the capacitance between the MiM plates
    * - Sizes
-     - every device with its size and the fingers or units it is drawn as
+     - every device with its size and the fingers or units it is drawn as; Cc by the kit's model and as extracted
    * - Predicted figures
      - total, gm1, gm6, GB, p2/GB, phase margin, DC gain, VSG3, VSG6, VDS1 and VDS5 at the worst grid point with the point, the systematic offset and the predicted offset sigma, at each locked corner
    * - Placement
-     - T_min, T_max, the corner that sets T_max, the design's total, and each crossing with its ratio, total, GB, phase margin and state
+     - T_min, T_max, the corner that sets T_max, the design's total, and each crossing with its ratio, total, GB, phase margin and state; when no total passes, the total it sized at and its least margin
    * - Doubled tail
      - the total at each locked corner with the M5 to M8 ratio doubled
 
-It exits 0 when the design passes every refusal check, 1 when no size does (it then prints the size with the largest least margin and each check that it misses), and 2 on bad input: a target of zero or below, a missing table folder, or a missing or garbled table.
+It exits 0 when the design passes every refusal check and every design margin at the sizes that the parts were drawn at. It exits 1 when no size passes: it then writes the size with the largest least margin and prints each check and design margin that it misses, with the figure and the margin in percent. It also exits 1 when the sizes it chose differ from those of the parts, because the budget is then of another drawing; it names the sizes that moved, and ``make sizing`` is run again until they stay. It exits 2 on bad input: a target of zero or below, a missing table folder, a missing or garbled gm/Id table, or a missing or garbled capacitance table.
 
-For one tt_room total the sizes are set in this order. Rref sets the total, with the M5 to M8 ratio of 3 and an M7 ratio of 10 or 11. The pair (12 to 18 fingers, W/L 16 to 24) and the load mirror (16, 20 or 24 um at L = 4) are chosen together for the largest least margin of VSG3, VDS1 and VDS5. M6 is the widest of 6 to 10 fingers that keeps VSG6 at 5 UT and the gain at 61 dB or more at every locked corner, because a wider M6 raises p2 at the cold corners where p2/GB binds and lowers VSD4 at the hot fast ones. Cc is the largest 9-unit MiM that keeps the predicted unity-gain frequency at the design margin, and Rz is (1/gm6)(1 + CL/Cc) at tt_room, which puts the zero on the second pole.
+For one tt_room total and one second-stage ratio the sizes are set in this order. Rref sets the total, with the M5 to M8 ratio of 3 and the M7 ratio of 10, 11 or 12. The pair (12 to 18 fingers, W/L 16 to 24) and the load mirror (16, 20 or 24 um at L = 4) are chosen together for the largest least margin of VSG3, VDS1 and VDS5. M6 is the widest of 6 to 10 fingers that keeps VSG6 at 5 UT and the gain at 61 dB or more at every locked corner, because a wider M6 raises p2 at the cold corners where p2/GB binds and lowers VSD4 at the hot fast ones. Cc is the largest 9-unit MiM whose extracted capacitance keeps the predicted unity-gain frequency at the design margin, and Rz is (1/gm6)(1 + CL/Cc) at tt_room, which puts the zero on the second pole.
 
 .. list-table:: Refusal checks, at every locked corner
    :header-rows: 1
@@ -493,37 +497,149 @@ For one tt_room total the sizes are set in this order. Rref sets the total, with
    * - total supply current
      - 8 uA or less
 
-C1 is the gate of M6 with the drains of M2 and M4, and CL' is the load with the drains of M6 and M7 and the gate of M1. The grid points move each gate by its shift as the tid bench does, an nfet's inner gate dVn below its node and a pfet's dVp above it. While the total is scanned, VDS1 and VDS5 are taken at the grid's two extreme points (-100 mV with +100 mV, and +50 mV with no pfet shift), and the design point is checked on all 35.
+C1 is the gate of M6 with the drains of M2 and M4 and the budget on OUT1, but for its terms to OUT. CL' is the load with the drains of M6 and M7, the gate of M1 and the budget on OUT and INN. The Cc of p2 is the extracted Cc with the budget from OUT1 and from CZ to OUT. The grid points move each gate by its shift as the tid bench does, an nfet's inner gate dVn below its node and a pfet's dVp above it. While the total is scanned, VDS1 and VDS5 are taken at the grid's two extreme points (-100 mV with +100 mV, and +50 mV with no pfet shift), and the design point is checked on all 35.
 
-The design margins are a unity-gain frequency of 1.1 MHz, a phase margin of 60 deg and a DC gain of 61 dB at every locked corner. The gain margin is 1 dB over the row, which covers the 0.7 dB that the model reads below ngspice at fs_hot, where the gain is least. The rows at the crossings are 1 MHz and 55 deg.
+The design margins are a unity-gain frequency of 1.1 MHz, a phase margin of 60 deg and a DC gain of 61 dB at every locked corner, all on the loop model with the parasitic budget. The gain margin is 1 dB over the row, which covers the 0.14 dB that the model reads below ngspice at fs_hot, where the gain is least. The rows at the crossings are 1 MHz and 55 deg.
 
-Design point
+Device split
 ------------
 
-The loop model broke the loop by voltage injection alone until commit e07d438. On the double-injection loop gain the committed sizes of before (9 units of 9.6 x 9.6, 55.8 kohm) read 1.124 MHz and 65.8 deg at fs_hot instead of 1.106 MHz and 68.6 deg, so the largest Cc that holds 1.1 MHz grew to 9 units of 9.7 x 9.7 (1.746 pF) and Rz fell to 55.0 kohm. T_min, T_max, the design total and every other size stayed where they were.
+Magic extracts one instance a finger, at the finger's width, and the kit scales each corner's threshold shift by the instance's own w. The schematic therefore gives every transistor as one kit instance a finger at nf = 1, and the gm/Id tables are made of single fingers in the same way (the plan's Device split section, and finding 23 of the design review). Before, the schematic gave each device as one instance with its whole W and nf (M6 as W = 20, nf = 8) and the tables were made of two-finger devices.
 
-The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps, each total sized twice: once with Cc for the locked corners alone, and once with the smaller Cc that also holds 1 MHz at every crossing. The second-stage ratio, the pair and the load are chosen once at 7.0 uA for the scan (11 Iref, 14 fingers and 20 um), and the pair and load are chosen again at the design point.
+At the sizes of commit e07d438 the split moved the schematic as below, which ``signoff sim signoff/opamp_nmos.toml ac bias --schematic`` at commit 0b79118 reads against ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. The other thirteen corners moved less.
 
 .. list-table::
    :header-rows: 1
 
+   * - Corner
+     - Row
+     - Before the split
+     - One instance a finger
+   * - fs_hot
+     - dc_gain
+     - 61.7 dB
+     - 61.14 dB
+   * - fs_hot
+     - unity_gain_freq
+     - 1.079 MHz
+     - 1.067 MHz
+   * - fs_hot
+     - supply_current
+     - 7.061 uA
+     - 7.010 uA
+   * - fs_hot
+     - tail_current
+     - 1.360 uA
+     - 1.352 uA
+   * - sf_hot
+     - supply_current
+     - 7.471 uA
+     - 7.524 uA
+   * - sf_hot
+     - tail_current
+     - 1.451 uA
+     - 1.460 uA
+   * - sf_hot
+     - unity_gain_freq
+     - 1.245 MHz
+     - 1.255 MHz
+
+The largest move is at fs_hot, where M6, at 2.5 um a finger, takes about 7 mV more of the fs corner's threshold shift as eight instances than as one instance of 20 um (finding 23). With the tables of single fingers the sizing model now agrees with ngspice on the total within 0.04 percent at every corner, where it read up to 0.95 percent apart before. LVS merges the fingers on both sides.
+
+Parasitic budget
+----------------
+
+The sizing carries the layout's capacitance in its loop model before any wire of the op-amp is drawn (the plan's Parasitic budget section, findings 21 and 22 of the design review). Each net's budget has two parts: the primitives' own capacitance from ``make parts``, which the generators fix, and a routing allowance from the floorplan, which is the layout's to meet. The table is the one that ``python -m tiara.sizing opamp_nmos`` printed at commit 7cf0628, with the parts drawn at the committed sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Primitives (fF)
+     - Routing allowance (fF)
+     - Budget (fF)
+   * - OUT1
+     - 36.5
+     - 15
+     - 51.5
+   * - N1
+     - 41.2
+     - 15
+     - 56.2
+   * - INP
+     - 34.2
+     - 10
+     - 44.2
+   * - INN
+     - 36.0
+     - 10
+     - 46.0
+   * - CZ
+     - 85.8
+     - 10
+     - 95.8
+   * - TAIL
+     - 47.2
+     - 15
+     - 62.2
+   * - BIAS
+     - 83.3
+     - 20
+     - 103.3
+   * - OUT
+     - 134.2
+     - 50
+     - 184.2
+   * - CZ to OUT, beside the MiM array
+     - 0
+     - 5
+     - 5
+   * - OUT1 to OUT
+     - 1.4
+     - 5
+     - 6.4
+   * - CZ to OUT between the MiM plates
+     - 79.7
+     - 0
+     - 79.7
+
+A net's primitives figure is all the capacitance that the parts put on it, to ground and to other nets. CZ and OUT include the 79.7 fF between the MiM plates, which Magic extracts from the met4 of the top plates and their bridges over the met3 bottom plate. The budget holds the capacitance that Magic extracts as wiring. The drain and source junctions that an extracted netlist gives each finger through its ad, as, pd and ps are not in it: the schematic's instances and the gm/Id tables' devices carry the kit's defaults of zero junction area and perimeter. The comparison of the schematic with the extracted layout (release 0.3) will show what they add. In the loop model a term between two of the follower's nodes (N1, OUT1, TAIL, OUT, INN and CZ) is a capacitor between them, and a term to VDD, VSS, INP or BIAS, which hold an AC ground in the follower, is a capacitor to ground. The routing allowance of each net is a capacitor to ground.
+
+Cc is carried at its extracted value: the kit's MiM model and the plate term. The plate term of another unit size is the extracted one scaled by the met4 area of the generator's drawing at that size. That leaves out the fringe at the plates' edges, so 2 um away it reads 3.8 percent low (49.97 against 51.97 fF extracted at 7.3 um), and the sizing therefore draws the parts again at the size it chooses and sizes again until the sizes stay. The last move, from the 11 Iref design to the 12 Iref one, took two passes: Cc moved from 9.35 to 9 units of 9.3 x 9.3, 1.607 pF by the kit's model and 1.687 pF extracted, with the plate term taken from the extraction at 9.3 um.
+
+``tests/test_budget.py`` checks the budget against a second simulation (``make test`` at commit 700ad92). A plain ngspice deck of the schematic at fs_hot, with every term of the budget added as a capacitor between its nets, the routing allowances to VSS and the plate term between CZ and OUT, reads GB 1.1303 MHz without and 1.0619 MHz with the capacitors, a step of 0.9394. The loop model reads 1.1694 and 1.1021 MHz, a step of 0.9424. The two figures with the budget agree within 3.8 percent, under the 5 percent that the test allows, and the two steps within 0.01, so a term left out or counted twice would be caught. The phase margins are 62.49 deg on the model and 61.99 deg in ngspice. The tests also give the budget a table with a net missing, a garbled or negative value, a short row, an unknown net or part, a term listed twice, no plate term, and the plate term written in either order, and the extraction reader a garbled value, a short line, other ports and an inner net of a transistor part.
+
+Design point
+------------
+
+The total is scanned from 5 to 8 uA in 0.1 uA steps for a second stage of 10, 11 and 12 Iref, each total sized twice: once with Cc for the locked corners alone, and once with the smaller Cc that also holds 1 MHz at every crossing. The pair and the load are chosen at each total. The ratio that passes at the lowest total is taken, and its scan is refined in 0.02 uA steps below that total, which gives T_min; the pair and load are chosen again at the design point. When no ratio passes at any total, the command sizes at the ratio and total of largest least margin among those that hold the design margins and 8 uA at every locked corner, so that a refusal check is missed before a row, and exits 1.
+
+The plan budgets the second stage at 10 to 11 Iref (its Operating point and budgets section). With the parasitic budget on OUT1 the second pole falls by about 5 percent, and at 11 Iref no total passes: p2/GB at ff_cold reads 1.181 at 7.4 uA and 1.189 at 7.5 uA, and at 7.6 uA the total at sf_hot is 8.085 uA, over the 8 uA row. At 12 Iref the larger M7 current raises gm6 at the same total, and p2/GB at ff_cold passes 1.2 from 7.36 uA. The sizing therefore takes 12 Iref, about 5.6 uA in the second stage, which is outside the plan's budget line but inside every row.
+
+.. list-table:: Placement before and after the budget
+   :header-rows: 1
+
    * - Result
-     - Value
-     - What sets it
+     - Commit e07d438, no budget, two-finger tables, 11 Iref
+     - Commit 7cf0628, with the budget, 12 Iref
    * - T_min
-     - 7.060 uA
-     - p2/GB at ff_cold, which reads 1.173 at 7.04 uA. No total up to 8 uA meets the crossing rows, because the Cc that holds 1 MHz at the slow and hot crossings at 1.08 V takes p2/GB to 0.87 to 0.99, so T_min is taken on the locked corners alone.
+     - 7.060 uA, set by p2/GB at ff_cold
+     - 7.360 uA, set by p2/GB at ff_cold (1.196 at 7.34 uA), on the locked corners alone
    * - T_max
-     - 7.081 uA
-     - fs_hot at 1.32 V with the section's resistance, ratio 1.130. The 25 crossings whose ratio takes T_min over 8 uA are left out.
+     - 7.081 uA, set by fs_hot at 1.32 V with the section's resistance
+     - 7.512 uA, set by fs_cold at 1.32 V with the section's resistance; the other crossings at 1.32 V and ss at 27 C with low resistance take T_min over 8 uA and are left out
    * - design total
-     - 7.071 uA at tt_room
-     - the geometric mean of T_min and T_max
+     - 7.071 uA at tt_room, the geometric mean
+     - 7.436 uA at tt_room, the geometric mean
    * - least margins
      - p2/GB 1.203 at ff_cold (+0.2 %), DC gain 61.05 dB at fs_hot (+0.1 %), GB 1.105 MHz at fs_hot (+0.4 %), total 7.521 uA at sf_hot (+6.0 %)
-     - the design sits between the second pole at the cold corners and the current at 1.32 V
+     - GB 1.102 MHz at fs_hot (+0.2 %), total 7.912 uA at sf_hot (+1.1 %), p2/GB 1.216 at ff_cold (+1.3 %), DC gain 61.7 dB at fs_hot (+1.1 %)
 
-.. list-table:: Predicted figures at the locked corners (VDS1 and VDS5 at the worst grid point)
+T_min and T_max rose by 0.30 and 0.43 uA and the design point by 0.365 uA, 5.2 percent. Every refusal check and design margin holds at every locked corner on the loop model with the budget, and the command exits 0. On the simulated GB of ``make crossings`` fed back (``python -m tiara.sizing opamp_nmos --crossings``), which the model reads 2 to 6 percent high, it does not: p2/GB at ff_cold reads 1.187 at 7.6 uA, and at 7.7 uA the total at sf_hot is over 8 uA. That miss is listed under ``sizing:opamp_nmos`` in ``signoff/pending``.
+
+The crossings that miss at this design point are listed with their figures on the crossings page (Corner crossings of opamp_nmos): the slow and hot crossings at 1.08 V read GB of 0.790 to 0.929 MHz, and the crossings at 1.32 V and ss at 27 C with low resistance read totals over 8 uA.
+
+.. list-table:: Predicted figures at the locked corners with the parasitic budget (VDS1 and VDS5 at the worst grid point)
    :header-rows: 1
 
    * - Corner
@@ -537,161 +653,161 @@ The total is scanned from 5 to 8 uA in 0.1 uA steps and refined in 0.02 uA steps
      - VDS1 (mV)
      - VDS5 (mV)
    * - tt_cold
-     - 6.762
-     - 1.694
-     - 1.231
-     - 72.4
-     - 69.6
-     - 617
-     - 624
-     - 244
-     - 111
-   * - tt_room
-     - 7.070
-     - 1.457
-     - 1.284
-     - 69.7
-     - 70.4
-     - 497
-     - 504
-     - 316
-     - 159
-   * - tt_hot
-     - 7.266
-     - 1.216
-     - 1.364
-     - 67.8
+     - 7.113
+     - 1.677
+     - 1.241
+     - 68.1
      - 69.5
-     - 327
-     - 341
-     - 420
-     - 225
+     - 617
+     - 628
+     - 244
+     - 112
+   * - tt_room
+     - 7.436
+     - 1.440
+     - 1.293
+     - 65.6
+     - 70.3
+     - 496
+     - 510
+     - 317
+     - 160
+   * - tt_hot
+     - 7.640
+     - 1.208
+     - 1.369
+     - 64.1
+     - 69.5
+     - 326
+     - 347
+     - 421
+     - 226
    * - ss_cold
-     - 6.759
-     - 1.674
-     - 1.266
-     - 72.3
-     - 69.4
+     - 7.107
+     - 1.659
+     - 1.276
+     - 68.1
+     - 69.3
      - 698
-     - 711
+     - 717
      - 181
      - 94
    * - ss_room
-     - 7.086
-     - 1.473
-     - 1.292
-     - 69.5
-     - 70.4
+     - 7.449
+     - 1.460
+     - 1.299
+     - 65.4
+     - 70.3
      - 577
-     - 591
-     - 253
+     - 598
+     - 254
      - 142
    * - ss_hot
-     - 7.299
-     - 1.220
-     - 1.384
-     - 67.7
-     - 70.6
-     - 408
-     - 428
-     - 357
+     - 7.672
+     - 1.212
+     - 1.390
+     - 64.0
+     - 70.5
+     - 407
+     - 436
+     - 358
      - 208
    * - ff_cold
-     - 6.749
-     - 1.696
-     - 1.203
-     - 72.3
-     - 69.7
-     - 537
-     - 537
+     - 7.103
+     - 1.671
+     - 1.216
+     - 67.9
+     - 69.6
+     - 536
+     - 540
      - 307
      - 129
    * - ff_room
-     - 7.041
-     - 1.476
-     - 1.240
-     - 69.5
-     - 70.2
-     - 416
-     - 418
-     - 379
+     - 7.407
+     - 1.459
+     - 1.249
+     - 65.3
+     - 70.1
+     - 415
+     - 422
+     - 380
      - 177
    * - ff_hot
-     - 7.222
-     - 1.193
-     - 1.363
-     - 68.2
-     - 65.4
-     - 247
-     - 254
-     - 483
-     - 243
+     - 7.596
+     - 1.185
+     - 1.366
+     - 64.4
+     - 65.6
+     - 245
+     - 259
+     - 484
+     - 244
    * - sf_cold
-     - 7.046
-     - 1.827
-     - 1.218
-     - 74.7
-     - 68.8
-     - 754
-     - 768
+     - 7.416
+     - 1.810
+     - 1.230
+     - 70.2
+     - 68.7
+     - 753
+     - 776
      - 88
-     - 132
+     - 133
    * - sf_room
-     - 7.342
-     - 1.581
-     - 1.264
-     - 71.9
-     - 70.1
-     - 633
-     - 648
+     - 7.725
+     - 1.569
+     - 1.272
+     - 67.7
+     - 70.0
+     - 632
+     - 656
      - 160
-     - 180
+     - 181
    * - sf_hot
-     - 7.521
-     - 1.291
-     - 1.368
-     - 70.1
+     - 7.912
+     - 1.281
+     - 1.377
+     - 66.2
      - 70.6
      - 463
-     - 484
+     - 493
      - 263
-     - 246
+     - 247
    * - fs_cold
-     - 6.477
-     - 1.538
-     - 1.247
-     - 69.3
-     - 69.8
-     - 476
-     - 476
-     - 405
+     - 6.809
+     - 1.520
+     - 1.254
+     - 65.1
+     - 69.7
+     - 475
+     - 478
+     - 406
      - 91
    * - fs_room
-     - 6.800
-     - 1.369
-     - 1.262
-     - 66.5
-     - 69.8
-     - 356
-     - 357
-     - 478
+     - 7.147
+     - 1.353
+     - 1.267
+     - 62.5
+     - 69.7
+     - 354
+     - 360
+     - 479
      - 139
    * - fs_hot
-     - 7.013
-     - 1.105
-     - 1.397
-     - 66.2
-     - 61.0
-     - 188
-     - 194
-     - 581
+     - 7.370
+     - 1.102
+     - 1.392
+     - 62.5
+     - 61.7
+     - 186
+     - 197
+     - 583
      - 205
 
-VDS1 is least at -100 mV with +100 mV and VDS5 at +50 mV at every corner. ``tests/test_sizing_design.py`` runs the schematic with a gate-series source on every fet at the two headroom points of the plan. At fs_cold with +50 mV the predicted VDS5 is 91.9 mV and ngspice reads 91.9 mV. At sf_cold with -100 and +100 mV the predicted VDS1 is 88.1 mV and ngspice reads 88.5 mV.
+VDS1 is least at -100 mV with +100 mV and VDS5 at +50 mV with +100 mV at every corner. ``tests/test_sizing_design.py`` runs the schematic with a gate-series source on every fet at the two headroom points of the plan (``make test`` at commit 700ad92). At fs_cold with +50 mV the predicted VDS5 is 91.9 mV and ngspice reads 91.9 mV. At sf_cold with -100 and +100 mV the predicted VDS1 is 88.2 mV and ngspice reads 88.0 mV.
 
 Crossings and the doubled tail
 ------------------------------
 
-The sizing predicts the crossings of the plan at the design point, and ``make crossings`` runs them. The runs and what was done where a row missed are on their own page (Corner crossings of opamp_nmos). In short, ten of forty crossings hold every row. The slow and hot crossings at 1.08 V read GB of 0.752 to 0.873 MHz, and the crossings at 1.32 V and ss at 27 C with low resistance read totals over 8 uA. With the simulated GB fed back, the design point moves from 7.071 to 7.306 uA.
+The sizing predicts the crossings of the plan at the design point, and ``make crossings`` runs them. The runs and what was done where a row missed are on their own page (Corner crossings of opamp_nmos). In short, six of forty crossings hold every row at commit 1f3dae2. The slow and hot crossings at 1.08 V read GB of 0.790 to 0.929 MHz, and the crossings at 1.32 V and ss at 27 C with low resistance read totals over 8 uA. With the simulated GB fed back, no total passes.
 
-With the M5 to M8 ratio doubled the sizing predicts 7.643 uA at fs_cold, 7.979 to 7.991 uA at tt_cold, ss_cold and ff_cold, and 8.067 to 8.966 uA at the other eleven locked corners, highest at sf_hot. In signoff's run of the tail_double fault ss_cold reads 8.038 uA, so the supply_current row catches it at twelve corners (see Faults), and the tail_current row at all fifteen.
+With the M5 to M8 ratio doubled the sizing predicts 7.956 uA at fs_cold and 8.308 to 9.336 uA at the other fourteen locked corners, highest at sf_hot (commit 7cf0628). In signoff's run of the tail_double fault at commit 7cf0628 fs_cold reads 7.961 uA, so the supply_current row catches it at fourteen corners (see Faults), and the tail_current row at all fifteen.

@@ -278,3 +278,12 @@ def test_loop_with_budget_against_ngspice(sizing_tables, parts_folder, tmp_path)
     print(f"GB step: model {model_step:.4f}, ngspice {sim_step:.4f}")
     assert model_step == pytest.approx(sim_step, abs=0.01)
     assert sim_step < 0.97
+
+
+def test_extraction_that_cannot_run_fails(tmp_path):
+    with pytest.raises(parts.PartsError, match="signoff extract exited"):
+        parts.extract(tmp_path / "none.toml", tmp_path / "extracted")
+    config = tmp_path / "garbled.toml"
+    config.write_text('kind = "analog"\nkit = "nokit"\n')
+    with pytest.raises(parts.PartsError, match="signoff extract exited"):
+        parts.extract(config, tmp_path / "extracted")

@@ -15,7 +15,7 @@ Every layout is drawn by the project's own Python generators (gdstk) and netlist
 
 Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`, and that configuration ends `SIGNOFF PASS`. Its benches measure pair offset, mirror ratio, MiM capacitance and resistance, and the `vth_shift` command bench proves on fet_n and fet_p that a gate-series source is the same threshold shift as the kit's delvto. The netlist reader behind it (`tiara.netlist.reader`) puts a gate-series source on every fet of an extracted netlist, for the op-amps' threshold-shift grid, and finds the fingers of one device by the base names of their nets, as an rc extraction splits them.
 
-The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of the kit's lvt devices at every locked corner. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice` from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the tran testbench, which prints the distortion of a 0.4 V peak sine in the inverting unity-gain circuit (thd) and in the follower (thd_follower) and the slew rate and settling time of a 0.4 V step, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on 500 samples at every corner and writes the table in `doc/mc_opamp_nmos.rst`. `make crossings` runs the ac testbench at the forty corner crossings of supply, temperature and passives and the start-up from a zero-volt supply, and writes `doc/crossings_table.rst`. The rows on the layout stay open until the op-amp layout is drawn.
+The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of single fingers of the kit's lvt devices at every locked corner, and from a parasitic budget: the capacitance of each of the op-amp's primitives, drawn at its sizes and extracted with `signoff extract`, and a routing allowance for each net. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice`, one kit instance a finger as Magic extracts it, from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the tran testbench, which prints the distortion of a 0.4 V peak sine in the inverting unity-gain circuit (thd) and in the follower (thd_follower) and the slew rate and settling time of a 0.4 V step, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on 500 samples at every corner and writes the table in `doc/mc_opamp_nmos.rst`. `make crossings` runs the ac testbench at the forty corner crossings of supply, temperature and passives and the start-up from a zero-volt supply, and writes `doc/crossings_table.rst`. The rows on the layout stay open until the op-amp layout is drawn.
 
 The open items, with their reasons, are listed in `signoff/pending`.
 
@@ -28,7 +28,8 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make test` | installs the Python dependencies (gdstk, jinja2, numpy, scipy, klayout, pytest, matplotlib) and runs the tests |
 | `make` | builds every layout and netlist under `build/` from source and runs `signoff run` on each configuration in `signoff/` |
 | `make tables` | writes the gm/Id and passive tables of every corner to `build/gmid` (ngspice, one run a corner) |
-| `make sizing` | sizes the NMOS-input op-amp from those tables, prints its predicted figures at every corner and rewrites `cells/opamp_nmos.toml` |
+| `make parts` | draws the op-amp's primitives at the committed sizes, extracts them with `signoff extract` and writes their capacitance table to `build/parts/opamp_nmos` |
+| `make sizing` | runs `make tables` and `make parts`, sizes the NMOS-input op-amp on its parasitic budget, prints the budget and its predicted figures at every corner and rewrites `cells/opamp_nmos.toml`; run it again while it says that the parts were drawn at other sizes |
 | `make schematic` | rewrites `cells/opamp_nmos.spice` from `cells/opamp_nmos.toml` |
 | `make simulated` | runs the op-amp's ac and bias testbenches with `signoff sim` and prints the sizing's prediction against them at every corner (after `make tables`) |
 | `make offset` | runs the op-amp's offset testbench on 40 mismatch samples at tt_room and prints the offset spread that the sizing predicts from the kit's mismatch coefficients against it (after `make tables`) |
@@ -39,7 +40,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 
 Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff run signoff/opamp_nmos.toml` ends `SIGNOFF OPEN` until the op-amp layout is drawn, because every row on the layout is open. `signoff/pending` lists those rows and everything else not built yet.
 
-`make cells` copies the netlists of a fresh build into `cells/`, where they are committed. Sign-off compares the two copies. After `make sizing`, run `make cells` to write the op-amp's schematic from its new sizes.
+`make cells` copies the netlists of a fresh build into `cells/`, where they are committed. Sign-off compares the two copies. After `make sizing`, run `make schematic` to write the op-amp's schematic from its new sizes.
 
 ## Layout
 
@@ -50,7 +51,7 @@ Sign-off compares the locked specification in `signoff/` with the one in `../sha
 | `tiara/layout/` | one module for each generator |
 | `tiara/netlist/` | the subcircuit writer with its jinja2 template, and the netlist reader |
 | `tiara/build.py` | the list of cells and their parameters |
-| `tiara/sizing/` | gm/Id characterisation, the op-amp's operating point and loop model, the sizing command, its comparison with simulation and the schematic writer |
+| `tiara/sizing/` | gm/Id characterisation, the op-amp's primitive instances (`parts`) and their parasitic budget, the operating point and loop model, the sizing command, its comparison with simulation and the schematic writer |
 | `tiara/benches/` | the command benches (vth_shift, and the op-amp's bias and tid) and the tran testbench's post script (`waveform`) |
 | `tiara/views/` | the Bode plot of the op-amp's loop, the Monte Carlo offset table, the threshold-shift grid views and the crossing configuration and table |
 | `benches/` | ngspice testbenches (pair, mirror, passive, and the op-amp's ac, tran, start-up and offset), and the vth_shift, bias, tid and gm/Id deck templates |
