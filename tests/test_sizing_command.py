@@ -38,7 +38,7 @@ def test_command_chooses_the_committed_sizes(sizing_tables, parts_folder, tmp_pa
     print(result.stdout)
 
     # read the budget table
-    budget = result.stdout.split("Parasitic budget")[1].split("sizing at")[0]
+    budget = result.stdout.split("Parasitic budget")[1].split("scanning")[0]
     rows = re.findall(r"^\s+(.+?)\s+(\d+\.\d)\s+(\d+\.\d)\s+(\d+\.\d)$", budget, re.M)
     print(rows)
     assert [row[0] for row in rows] == ["OUT1", "N1", "INP", "INN", "CZ", "TAIL", "BIAS", "OUT", "CZ to OUT",

@@ -4,8 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-import gdstk
-
+from tiara.layout import files
 from tiara.layout.fet import fet
 from tiara.layout.mim import mim
 from tiara.layout.mirror import mirror
@@ -50,16 +49,7 @@ def write_schematic(name, out):
 
 
 def write_cell(name, out):
-    cell, subcircuit = CELLS[name]()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    gds = out / "gds" / f"{name}.gds"
-    spice = out / "cells" / f"{name}.spice"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    spice.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(gds)
-    spice.write_text(subcircuit.render())
-    return gds, spice
+    return files.write_cell(*CELLS[name](), out)
 
 
 def main(argv=None):

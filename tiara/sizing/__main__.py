@@ -134,8 +134,9 @@ def report(result, tables):
     if place is None:
         print("  no total from 5 to 8 uA passes every check and design margin")
         total = design.figures(reference.name).point.total
+        least = evaluate.least(design.checks + design.margins)
         print(f"  design total {total * 1e6:.3f} uA at {reference.name}, the scan's total of largest least margin; "
-              f"least margin: {design.least.describe()}")
+              f"least margin: {least.describe()}")
     else:
         basis = "with the crossing rows" if result.t_min_rows else (
             "on the locked corners alone, because no total meets the GB and phase margin rows at every crossing")
@@ -155,9 +156,8 @@ def report(result, tables):
 
 def print_budget(budget):
     """The budget of every net: the primitives' extracted capacitance and the routing allowance apart."""
-    print(f"\nParasitic budget (fF): the primitives as drawn at cc_size {budget.drawn.cc_size:g}, "
-          f"pair_fingers {budget.drawn.pair_fingers}, stage_fingers {budget.drawn.stage_fingers}, "
-          f"stage_units {budget.drawn.stage_units} and rref_length {budget.drawn.rref_length:g}, and the routing allowance")
+    drawn = ", ".join(f"{name} {value:g}" for name, value in asdict(budget.drawn).items())
+    print(f"\nParasitic budget (fF): the primitives as drawn at {drawn}, and the routing allowance")
     print_table(("net", "primitives", "routing", "budget"),
                 [(name, f"{primitives * 1e15:.1f}", f"{routing * 1e15:.1f}", f"{total * 1e15:.1f}")
                  for name, primitives, routing, total in budget.rows()])

@@ -8,8 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import gdstk
-
+from tiara.layout import files
 from tiara.layout.fet import fet
 from tiara.layout.mim import mim
 from tiara.layout.mirror import mirror
@@ -88,13 +87,8 @@ RESISTOR_PARTS = ("rz", "rref")
 def draw(parts_list, out):
     """Write each part's GDS, its subcircuit and a configuration that signoff extract reads."""
     out = Path(out).resolve()
-    (out / "gds").mkdir(parents=True, exist_ok=True)
-    (out / "cells").mkdir(parents=True, exist_ok=True)
     for part in parts_list:
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(part.cell)
-        library.write_gds(out / "gds" / f"{part.cell.name}.gds")
-        (out / "cells" / f"{part.cell.name}.spice").write_text(part.subcircuit.render())
+        files.write_cell(part.cell, part.subcircuit, out)
     cells = ", ".join(f'"{part.cell.name}"' for part in parts_list)
     config = out / "extract.toml"
     config.write_text(CONFIG.format(cells=cells, gds=out / "gds", cells_folder=out / "cells"))
@@ -114,15 +108,13 @@ parasitics = "rc"
 """
 
 
-def extract(config, out, root=ROOT, timeout=600):
+def extract(config, out, root=ROOT):
     """Run signoff extract on the parts' configuration, from the project's root."""
     try:
         result = subprocess.run(["signoff", "extract", str(config), "--to", str(out)], cwd=root, capture_output=True,
-                                text=True, timeout=timeout)
+                                text=True)
     except FileNotFoundError:
         raise PartsError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PartsError(f"signoff extract took more than {timeout} s") from None
     if result.returncode != 0:
         raise PartsError(f"signoff extract exited {result.returncode}: {(result.stdout + result.stderr).strip()[-2000:]}")
     return Path(out)
