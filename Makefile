@@ -3,13 +3,15 @@
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml
 
-.PHONY: all build cells schematic signoff tables parts sizing simulated offset mc bode tid crossings test install clean
+.PHONY: all build cells schematic signoff tables parts sizing budget floorplan simulated offset mc bode tid crossings test install clean
 
 all: signoff
 
-# write every layout and netlist under build/
+# write every layout and netlist under build/, and the op-amp's netlist with its supply meshes joined
 build:
 	$(PYTHON) -m tiara.build --out build
+	signoff extract signoff/extract/opamp_nmos.toml opamp_nmos --to build/magic
+	$(PYTHON) -m tiara.netlist.supplies build/magic/opamp_nmos.spice build/extracted/opamp_nmos.spice
 
 # characterise the lvt devices and the passives
 tables:
@@ -23,6 +25,17 @@ parts:
 # Run it again while it says that the parts were drawn at other sizes.
 sizing: tables parts
 	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --parts build/parts/opamp_nmos --write cells/opamp_nmos.toml
+
+# set the sizing's parasitic budget against the extracted op-amp
+budget: build parts
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	$(PYTHON) -m tiara.sizing.extracted opamp_nmos --write doc/opamp_nmos_budget.txt --commit $$commit
+
+# write the op-amp's instance table and its picture for the documents
+floorplan: build
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	$(PYTHON) -m tiara.views.floorplan doc/opamp_nmos_floorplan.rst --commit $$commit && \
+	$(PYTHON) -m tiara.views.layout_picture build/gds/opamp_nmos.gds doc/opamp_nmos_layout.png
 
 # refresh the committed netlists from a build
 cells: build

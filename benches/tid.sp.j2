@@ -24,7 +24,7 @@ op
 {% for source in sources %}
 let value = @{{ source.device() }}[dc]
 echo source_value {{ point.key }}:{{ source.device() }} $&value
-let value = v({{ source.shifted }}) - v({{ source.gate }})
+let value = v({{ source.shifted }}){{ " - v(%s)" % source.gate if source.gate != "0" else "" }}
 echo gate_shift {{ point.key }}:{{ source.device() }} $&value
 {% endfor %}
 

@@ -203,10 +203,57 @@ def test_matched_rows_are_counted(built_copy):
 
 def test_built_primitives_pass(built):
     files = [built / "gds" / f"{name}.gds" for name in TRANSISTOR_CELLS]
-    assert sorted((built / "gds").glob("*.gds")) == sorted(files + [built / "gds" / f"{name}.gds" for name in PASSIVE_CELLS])
+    blocks = [built / "gds" / f"{name}.gds" for name in build.LAYOUTS]
+    passive = [built / "gds" / f"{name}.gds" for name in PASSIVE_CELLS]
+    assert sorted((built / "gds").glob("*.gds")) == sorted(files + blocks + passive)
     result = check(*files)
     assert result.returncode == 0
     assert f"checked in {len(files)} files" in result.stdout
+
+
+# the op-amp, flattened from its parts
+
+OPAMP_PARTS = ("pair", "load", "stage", "sinks")
+
+
+def test_built_opamp_passes(built):
+    result = check(built / "gds" / "opamp_nmos.gds")
+    assert result.returncode == 0
+    assert "82 devices, 7 rings and 5 matched rows checked in 1 file" in result.stdout
+
+
+@pytest.mark.parametrize("part", OPAMP_PARTS)
+def test_opamp_with_a_ring_cut_fails(built, tmp_path, part):
+    path = tmp_path / "opamp_nmos.gds"
+    shutil.copy(built / "gds" / "opamp_nmos.gds", path)
+    assert fault("remove_guard.py", path, "--cell", f"opamp_nmos_{part}").returncode == 0
+    result = check(path)
+    assert result.returncode == 1
+    assert lines_with(result, "guard ring missing around")
+    assert not lines_with(result, "dummy missing")
+
+
+@pytest.mark.parametrize("part, end", [("pair", "left"), ("sinks", "right"), ("load", "left")])
+def test_opamp_with_a_dummy_dropped_fails(built, tmp_path, part, end):
+    path = tmp_path / "opamp_nmos.gds"
+    shutil.copy(built / "gds" / "opamp_nmos.gds", path)
+    assert fault("remove_dummy.py", path, "--cell", f"opamp_nmos_{part}", "--end", end).returncode == 0
+    result = check(path)
+    assert result.returncode == 1
+    missing = lines_with(result, "dummy missing")
+    assert len(missing) == 1
+    assert f"dummy missing at the {end} end of the row" in missing[0]
+
+
+@pytest.mark.parametrize("script", ["remove_guard.py", "remove_dummy.py"])
+def test_fault_script_on_unknown_cell_fails(built, tmp_path, script):
+    path = tmp_path / "opamp_nmos.gds"
+    shutil.copy(built / "gds" / "opamp_nmos.gds", path)
+    before = path.read_bytes()
+    result = fault(script, path, "--cell", "opamp_nmos_nothing")
+    assert result.returncode != 0
+    assert "no cell opamp_nmos_nothing in the file" in result.stderr
+    assert path.read_bytes() == before
 
 
 @pytest.mark.parametrize("name", PASSIVE_CELLS)

@@ -3,7 +3,7 @@
 import pytest
 
 from tiara import build, kit
-from tiara.layout.mirror import arrange, centroid_errors, check_ratio, mirror
+from tiara.layout.mirror import arrange, arrange_rows, centroid_errors, check_ratio, grid_errors, mirror
 from tiara.layout.pair import abba, pair, regions_of
 from layout_reader import area_um2, encloses, labels, load, region
 
@@ -108,6 +108,54 @@ def test_arrangement_in_both_orders(ratio):
     assert forward == pytest.approx(backward)
 
 
+@pytest.mark.parametrize("ratio", [(1, 3, 12), (1, 12, 3), (1, 3, 10), (1, 3, 11), (1, 1), (1, 3), (1, 4), (1, 5)])
+def test_two_rows(ratio):
+    rows = arrange_rows(ratio, rows=2)
+    errors = grid_errors(rows)
+    print(f"{':'.join(map(str, ratio))}: "
+          f"{' / '.join(''.join('ABC'[b] if b is not None else '-' for b in order) for order in rows)}, "
+          f"centroid errors {[(round(x, 3), round(y, 3)) for x, y in errors]} units")
+
+    # an odd total leaves one dummy unit to even the rows
+    assert len(rows[0]) == len(rows[1]) == -(-sum(ratio) // 2)
+    assert sum(order.count(None) for order in rows) == sum(ratio) % 2
+    assert [sum(order.count(branch) for order in rows) for branch in range(len(ratio))] == list(ratio)
+
+    # an even output count folds about the centre point, an odd one or a dummy unit costs a fraction of a unit
+    worst = max(abs(value) for pair in errors for value in pair)
+    if all(term % 2 == 0 for term in ratio[1:]) and sum(ratio) % 2 == 0:
+        assert worst == pytest.approx(0)
+    else:
+        assert worst <= 0.5 + 1e-9
+
+
+def test_odd_total_draws_a_dummy_unit():
+    cell, subcircuit = mirror("odd", "n", w=2, l=2, ratio=(1, 3, 11), rows=2)
+    assert [device.nf for device in subcircuit.devices] == [2, 6, 22]
+    poly = kit.layers()["poly"]
+    diff = kit.layers()["diff"]
+    rows = {round(polygon.bounding_box()[0][1], 3) for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == diff}
+    print(f"diffusion rows at {sorted(rows)} um")
+    assert len(rows) == 2
+
+
+def test_two_rows_in_both_orders():
+    forward = sorted(abs(value) for pair in grid_errors(arrange_rows((1, 3, 12), 2)) for value in pair)
+    backward = sorted(abs(value) for pair in grid_errors(arrange_rows((1, 12, 3), 2)) for value in pair)
+    assert forward == pytest.approx(backward)
+
+
+@pytest.mark.parametrize("ratio, rows, message", [
+    ((1, 3), 3, r"rows = 3 must be 1 or 2"),
+    ((1, 3), 0, r"rows = 0 must be 1 or 2"),
+    ((1, 3), True, r"rows = True must be 1 or 2"),
+])
+def test_rows_refused(ratio, rows, message):
+    with pytest.raises(ValueError, match=message):
+        mirror("bad", "n", w=2, l=2, ratio=ratio, rows=rows)
+
+
 @pytest.mark.parametrize("ratio, message", [
     ((1, 0), r"ratio term 0 of \(1, 0\) is not a positive whole number"),
     ((1, -2), r"ratio term -2 of \(1, -2\) is not a positive whole number"),
@@ -145,7 +193,9 @@ def test_mirror_layout(built, name):
     ratio = [int(term) for term in subcircuit.parameters["ratio"].split(":")]
     layout, top = load(built / "gds" / f"{name}.gds")
     gates = region(layout, top, "poly") & region(layout, top, "diff")
-    fingers = 2 * sum(ratio) + 2
+    rows = subcircuit.parameters.get("rows", 1)
+    units = sum(ratio) + (sum(ratio) % 2 if rows == 2 else 0)
+    fingers = 2 * units + 2 * rows
     print(f"{name}: ratio {subcircuit.parameters['ratio']}, {gates.count()} gates, {fingers} expected")
     assert gates.count() == fingers
     unit = subcircuit.parameters["w"] / 2 * subcircuit.parameters["l"]

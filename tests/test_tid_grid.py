@@ -357,6 +357,17 @@ def test_reversed_fingers_read_as_forward_ones(kit_files, corner, tmp_path):
             assert row[name] == pytest.approx(expected[name], rel=1e-3), name
 
 
+def test_dummies_on_the_ground_port_are_read_back(kit_files, corner, tmp_path):
+    # an extracted layout keeps its shorted dummies, whose gates sit on VSS, the bench's ground
+    text = SCHEMATIC.read_text().replace(".ends opamp_nmos", "XD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1\n"
+                                         "XD2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1\n.ends opamp_nmos")
+    netlist = tmp_path / "dummies.spice"
+    netlist.write_text(text)
+    result = run_bench(kit_files, corner, tmp_path, netlist)
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["grid_points"] == 35
+
+
 # deliberate bugs and missing inputs
 def limit(name):
     rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == name]

@@ -8,9 +8,11 @@ from tiara.layout import files
 from tiara.layout.fet import fet
 from tiara.layout.mim import mim
 from tiara.layout.mirror import mirror
+from tiara.layout import opamp
 from tiara.layout.pair import pair
 from tiara.layout.resistor import resistor
 from tiara.sizing import schematic, sizes
+from tiara.sizing.parts import parts
 
 CELLS = {
     "fet_n": lambda: fet("fet_n", "n", w=2.5, l=1, fingers=8),
@@ -26,6 +28,7 @@ CELLS = {
     "mirror_n_min": lambda: mirror("mirror_n_min", "n", w=0.84, l=0.35, ratio=(1, 1)),
     "mirror_p_min": lambda: mirror("mirror_p_min", "p", w=0.84, l=0.35, ratio=(1, 3)),
     "mirror3_n": lambda: mirror("mirror3_n", "n", w=2, l=2, ratio=(1, 3, 10)),
+    "mirror2_n": lambda: mirror("mirror2_n", "n", w=2, l=2, ratio=(1, 3, 12), rows=2),
     "mim_1p": lambda: mim("mim_1p", size=11, count=4),
     "res_200k": lambda: resistor("res_200k", length=19.135, count=10),
     "mim_min": lambda: mim("mim_min", size=2, count=1),
@@ -38,6 +41,12 @@ CELLS = {
 # schematics written from their committed sizes, before their layouts exist
 SCHEMATICS = {
     "opamp_nmos": lambda: schematic.opamp_nmos(sizes.read(schematic.SIZES)),
+}
+
+
+# layouts placed from the primitives at the same committed sizes
+LAYOUTS = {
+    "opamp_nmos": lambda out: opamp.write(parts(sizes.read(schematic.SIZES)), out)[0],
 }
 
 
@@ -64,6 +73,8 @@ def main(argv=None):
     for name in args.cells or known:
         if name in SCHEMATICS:
             print(f"built {name}: {write_schematic(name, Path(args.out))}")
+            if name in LAYOUTS:
+                print(f"built {name}: {LAYOUTS[name](Path(args.out))}")
             continue
         gds, spice = write_cell(name, Path(args.out))
         print(f"built {name}: {gds} {spice}")

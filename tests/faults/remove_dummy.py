@@ -3,7 +3,8 @@
 
 Apply it only to a built copy of a cell, never to the product. It deletes the
 poly shape of the leftmost gate (or the rightmost, with --end right) of the
-lowest row in the top cell and rewrites the GDS file in place.
+lowest row in the top cell, or in the cell named by --cell, and rewrites the
+GDS file in place.
 """
 
 import argparse
@@ -29,15 +30,19 @@ def end_gate(gates, end):
     return max(row, key=lambda polygon: polygon.bbox().right)
 
 
-def remove_dummy(path, end):
+def remove_dummy(path, end, name=None):
     """Delete the poly of the end gate; return the cell name and the gate's box in um."""
     layout, top = read_layout(path)
+    if name is not None:
+        top = layout.cell(name)
+        if top is None:
+            raise LayoutError(f"no cell {name} in the file")
     layers = kit.layers()
     poly = layout.layer(*layers["poly"])
     diff = layout.layer(*layers["diff"])
     gates = (db.Region(top.begin_shapes_rec(poly)) & db.Region(top.begin_shapes_rec(diff))).merged()
     if gates.is_empty():
-        raise LayoutError(f"top cell {top.name} holds no gate to delete")
+        raise LayoutError(f"cell {top.name} holds no gate to delete")
 
     # find the top cell's poly shapes over the end gate
     target = db.Region(end_gate(gates, end))
@@ -50,7 +55,7 @@ def remove_dummy(path, end):
             raise LayoutError(f"the poly shape of the {end} end gate also forms other gates, so it cannot be deleted alone")
         found.append(shape)
     if not found:
-        raise LayoutError(f"the poly of the {end} end gate is not drawn in top cell {top.name}")
+        raise LayoutError(f"the poly of the {end} end gate is not drawn in cell {top.name}")
 
     for shape in found:
         top.shapes(poly).erase(shape)
@@ -62,9 +67,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Delete the poly of an end gate of the lowest row, in place.")
     parser.add_argument("gds", help="built copy of a cell")
     parser.add_argument("--end", choices=("left", "right"), default="left", help="which end of the row (default: left)")
+    parser.add_argument("--cell", help="cell under the top whose row loses its dummy (default: the top cell)")
     args = parser.parse_args(argv)
     try:
-        cell, box = remove_dummy(args.gds, args.end)
+        cell, box = remove_dummy(args.gds, args.end, args.cell)
     except (LayoutError, kit.KitError) as error:
         print(f"remove_dummy: {args.gds}: {error}", file=sys.stderr)
         return 2

@@ -59,7 +59,8 @@ def parts(sizes, block="opamp_nmos"):
                       ["OUT", "OUT1", "VDD", "VDD"], {"M1": "M6"}))
 
     # bias diode and both sinks
-    found.append(part("sinks", mirror(f"{block}_sinks", "n", w=2 * SINK.w, l=SINK.l, ratio=sizes.ratio),
+    found.append(part("sinks", mirror(f"{block}_sinks", "n", w=2 * SINK.w, l=SINK.l, ratio=sizes.ratio,
+                                                rows=2),
                       ["BIAS", "TAIL", "OUT", "VSS"], {"M1": "M8", "M2": "M5", "M3": "M7"}))
 
     # compensation, then the bias reference
