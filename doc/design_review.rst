@@ -3,7 +3,7 @@ Design review
 
 Both Miller op-amps take their bias from one branch, Rref in series with the diode M8, and every other current in the block is a multiple of Iref. The findings below were raised against the plan for that design and for the primitives it is drawn from. Each row gives the failing case, its severity, the fix taken into the plan (or the reason there is none) and the test or run that covers it.
 
-At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac, bias, tran, tid and offset benches on the schematic, and the op-amp's corner crossings, which ``make crossings`` runs outside sign-off. The op-amp's layout and the PMOS-input dual come later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438 (the NMOS-input op-amp page), except in rows 21 to 23, which come from the runs after the layout-aware sizing moved the design to 7.436 uA at tt_room with 12 Iref in the second stage (commit 7cf0628). Figures of rows 1 to 20 and 24 are of the sizes before that move, and the runs named in each row made them.
+At present the repository holds the primitive generators (``fet``, ``guard``, ``pair``, ``mirror``, ``mim`` and ``resistor``), the primitives sign-off configuration ``signoff/primitives.toml`` with its cells, the pair, mirror and passive benches, the netlist reader with the vth_shift command bench, the sizing code with the schematic of the NMOS-input op-amp (``tiara/sizing``, ``cells/opamp_nmos.spice``), the op-amp's layout drawn from the primitives (``tiara/layout/opamp.py``), and the op-amp's sign-off configuration ``signoff/opamp_nmos.toml`` with the ac, bias, tran, tid and offset benches on the extracted layout and on the schematic, and the op-amp's corner crossings, which ``make crossings`` runs outside sign-off. The PMOS-input dual comes later. A test or run marked planned does not exist yet and names the release it belongs to. The sizing figures below come from ``python -m tiara.sizing opamp_nmos`` at commit e07d438 (the NMOS-input op-amp page), except in rows 21 to 23, which come from the runs after the layout-aware sizing moved the design to 7.436 uA at tt_room with 12 Iref in the second stage (commit 7cf0628). Figures of rows 1 to 20 and 24 are of the sizes before that move, and the runs named in each row made them.
 
 Findings of the first review
 ----------------------------
@@ -66,7 +66,7 @@ Findings of the first review
 Findings of the later reviews
 -----------------------------
 
-Findings 10 to 14 were raised against the supply and resistor window, findings 15 to 18 against the first-stage runs made after release 0.1, findings 19 and 20 against the benches of release 0.2 before the layout is given to signoff, and finding 24 against the circuit of the distortion row.
+Findings 10 to 14 were raised against the supply and resistor window, findings 15 to 18 against the first-stage runs made after release 0.1, findings 19 and 20 against the benches of release 0.2 before the layout is given to signoff, finding 24 against the circuit of the distortion row, and findings 25 to 28 against the op-amp layout of release 0.3.
 
 .. list-table::
    :header-rows: 1
@@ -131,17 +131,17 @@ Findings 10 to 14 were raised against the supply and resistor window, findings 1
      - The ac bench read the tail current as ``@m.xdut.xm5...[id]``. On an extracted netlist the devices are renumbered, ngspice stops with "no such device", and signoff voids the whole ac run, so every ac row would fail once the layout is given. A match by net names that keeps the listed order reads half the current on an rc extraction, where Magic lists drain and source either way, and then misses tail_double.
      - high
      - tail_current leaves the ac deck for the bias command bench, which finds the fingers of M5 by the base name of each net with drain and source as an unordered pair, senses each finger's current on its TAIL side, and fails unless the matched width is the schematic's.
-     - In ``make test`` at commit e07d438, ``tests/test_bias_bench.py`` gives the bench a netlist written as Magic writes an rc extraction (split nets, every second finger source first) and reads 1.34026 uA against 1.34023 uA from the schematic's M5 by name, and fails with one finger dropped. The tail_double fault is caught through the bias bench at 2.381 to 2.886 uA in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. Planned: the extracted layout (release 0.3).
+     - In ``make test`` at commit e07d438, ``tests/test_bias_bench.py`` gives the bench a netlist written as Magic writes an rc extraction (split nets, every second finger source first) and reads 1.34026 uA against 1.34023 uA from the schematic's M5 by name, and fails with one finger dropped. The tail_double fault is caught through the bias bench at 2.381 to 2.886 uA in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. On the extracted layout the bias bench reads 1.168 to 1.435 uA over the fifteen corners in ``signoff run signoff/opamp_nmos.toml`` at commit bb06639.
    * - 21
      - At fs_hot the schematic read 1.098 MHz, and the rc-extracted primitives joined without wiring read 1.028 MHz. The plan's budget to ground and 15 fF from OUT1 and CZ to OUT took it to 0.999 MHz, under the 1 MHz row. The largest step was the 84.4 fF that Magic extracts between the plates of the MiM array, 4.9 percent on Cc, for which the budget had no line.
      - high
      - The sizing carries Cc at its extracted value, the kit's MiM model and the plate term, and sizes the array so that this value holds the 1.1 MHz design margin. It adds 5 fF from OUT1 and from CZ to OUT. ``make sizing`` draws and extracts the parts again at the chosen size until the sizes stay.
-     - ``python -m tiara.sizing opamp_nmos`` at commit 7cf0628: 9 units of 9.3 x 9.3, 1.607 pF by the model and 1.687 pF extracted, 79.7 fF of plate term extracted at that size, and GB 1.102 MHz at fs_hot on the model with the budget. Every check and design margin holds at 7.436 uA with 12 Iref in the second stage, since at 11 Iref p2/GB at ff_cold stayed 1 percent short. In ``make test`` at commit 700ad92, ``tests/test_budget.py`` runs a plain ngspice deck of the schematic with the budget's capacitors at fs_hot: 1.0619 MHz against 1.1021 MHz on the model, and a GB step of 0.9394 against 0.9424 from adding the budget. With the simulated GB fed back no total passes, listed under ``sizing:opamp_nmos``. Planned: the unity_gain_freq row on the extracted layout (release 0.3).
+     - ``python -m tiara.sizing opamp_nmos`` at commit 7cf0628: 9 units of 9.3 x 9.3, 1.607 pF by the model and 1.687 pF extracted, 79.7 fF of plate term extracted at that size, and GB 1.102 MHz at fs_hot on the model with the budget. Every check and design margin holds at 7.436 uA with 12 Iref in the second stage, since at 11 Iref p2/GB at ff_cold stayed 1 percent short. In ``make test`` at commit 700ad92, ``tests/test_budget.py`` runs a plain ngspice deck of the schematic with the budget's capacitors at fs_hot: 1.0619 MHz against 1.1021 MHz on the model, and a GB step of 0.9394 against 0.9424 from adding the budget. With the simulated GB fed back no total passes, listed under ``sizing:opamp_nmos``. On the extracted layout unity_gain_freq reads 1.068 MHz at fs_hot in ``signoff run signoff/opamp_nmos.toml`` at commit bb06639.
    * - 22
      - Before any wire was drawn the primitives at the op-amp's sizes extracted more capacitance than the plan's budget gave most nets: 35.7 fF on OUT1 against 30, 41.2 on N1 against 30, 36.0 and 34.2 on INN and INP against 20, 89.8 on CZ against 20 and 67.9 on BIAS against 50. A generator's own capacitance cannot be met by routing again.
      - medium
      - Each net's budget is the primitives' extracted capacitance plus a routing allowance from the floorplan (OUT1 15 fF, N1 15, INP and INN 10 each, CZ 10, TAIL 15, BIAS 20, OUT 50). ``make parts`` extracts the primitives with ``signoff extract``, and the sizing prints the two parts apart.
-     - The budget table of ``python -m tiara.sizing opamp_nmos`` at commit 7cf0628: primitives 36.5 fF on OUT1, 41.2 on N1, 34.2 on INP, 36.0 on INN, 85.8 on CZ, 47.2 on TAIL, 83.3 on BIAS and 134.2 on OUT. ``tests/test_budget.py`` checks the table reader with a net missing, a garbled value and the plate term in either order, and the budget's node and branch capacitances by hand. Planned: the table against the extracted op-amp (release 0.3).
+     - The budget table of ``python -m tiara.sizing opamp_nmos`` at commit 7cf0628: primitives 36.5 fF on OUT1, 41.2 on N1, 34.2 on INP, 36.0 on INN, 85.8 on CZ, 47.2 on TAIL, 83.3 on BIAS and 134.2 on OUT. ``tests/test_budget.py`` checks the table reader with a net missing, a garbled value and the plate term in either order, and the budget's node and branch capacitances by hand. ``make budget`` at commit bb06639 sets the table, with the two-row bias mirror of finding 25, against the extracted op-amp, and every net is within its budget (the NMOS-input op-amp page, Layout).
    * - 23
      - The schematic gave each device as one instance of its whole W and nf, while Magic extracts one instance a finger, and the kit scales each corner's threshold shift by the instance's w. Split a finger an instance, the schematic lost 0.6 dB of gain and 1 percent of GB at fs_hot and rose from 7.471 to 7.524 uA at sf_hot, which a comparison of schematic and layout would have blamed on the wiring.
      - medium
@@ -152,6 +152,27 @@ Findings 10 to 14 were raised against the supply and resistor window, findings 1
      - low
      - thd is taken on the inverting circuit with R1 = R2 = 1 Mohm, and the follower's figure is kept as its own stretch row, thd_follower, under the same 1 percent limit. At 1 Mohm the feedback current is at most 0.4 uA, a small part of the second stage's current.
      - The tran testbench's inverting run in ``signoff run signoff/opamp_nmos.toml`` at commit 1766c78: thd 0.0102 to 0.0341 percent at the fifteen corners, and thd_follower as in finding 8. In ``make test`` at the same commit, ``tests/test_tran_bench.py`` reads the inverting circuit and the follower of a kit-free op-amp with a known cubic within 0.1 percent of their hand values, fails on two deliberate-bug copies that take thd from the follower, and reads thd at tt_room on the schematic equal to ngspice's own ``fourier`` to four digits.
+
+   * - 25
+     - The bias mirror holds 16 units (M8, 3 of M5 and 12 of M7). In one row of two-finger units it is 148 um long, longer than the rest of the block, which would break the aspect ratio of 2.
+     - medium
+     - ``mirror`` gains ``rows=2``: the one-row order dealt into two rows about a shared gate bar, which keeps every output's centroid at the array's centre, with end dummies on each row and a dummy unit where the count is odd. The two-row form is signed off as mirror2_n.
+     - ``signoff run signoff/primitives.toml`` at commit bb06639 passes drc, lvs and pex on mirror2_n (1:3:12, 362.1 um2). The op-amp's bias mirror is 81 um long, and the block is 82.23 by 97.47 um, aspect 1.19 (``make floorplan`` at commit bb06639). ``tests/test_matched.py`` checks the two-row arrangement of six ratios, an odd total, and refused row counts.
+   * - 26
+     - Magic's rc extraction of the op-amp puts about 16,700 resistors on VDD and VSS, from 0.13 ohm to 9e14 ohm, one node for every ring contact, source strap and rail via. An ac run of that netlist takes 79 s at tt_room against 1.5 s with the supplies joined, and the tran and tid testbenches would not finish inside the CI budget.
+     - high
+     - ``make build`` extracts the layout with ``signoff extract`` and rc parasitics and joins every piece of VDD and VSS at its port (``tiara.netlist.supplies``). The configuration names that netlist as ``extracted``, and signoff checks it against the schematic and Magic's capacitance in pex. Every signal-net resistor and all 433.6 fF of wiring stay.
+     - ``tests/test_opamp_layout.py`` runs the ac testbench at tt_room on both netlists through ``signoff sim`` (``make test`` at commit bb06639): unity-gain frequency 1.4164 against 1.4150 MHz, phase margin 65.08 against 65.02 deg, supply 7.4181 against 7.4177 uA. ``tests/test_supplies.py`` checks the joining on a written netlist, and fails on a garbled value, a continued line, an unknown element and a missing port.
+   * - 27
+     - Once the layout was given, the schematic faults (cc_third, tail_double, input_w_half) rebuilt only the schematic. Signoff then refused the stale extracted netlist as no extraction of the cell, and no row ran, so no fault was caught. input_w_half halved M2 in the schematic writer alone, which no layout can match.
+     - medium
+     - The faults build both views (``make schematic build``) and name the rows on the extracted netlist. input_w_half now patches the pair generator, which turns every second finger of M2 off by tying its gate to its source and lists those fingers as an extra device.
+     - The faults check of ``signoff run signoff/opamp_nmos.toml`` at commit bb06639 catches all six faults, among them out_short by lvs and guard_removed through the layout check.
+   * - 28
+     - The tid testbench read each gate shift back as v(shifted gate) minus v(gate). On the extracted netlist the shorted dummies keep their gates on VSS, which is node 0 at the top of the deck, and ngspice stops on v(0), so every tid row gave no value.
+     - medium
+     - The read-back leaves out the gate's voltage when the gate is node 0.
+     - ``tests/test_tid_grid.py`` adds shorted dummy fingers of both types to the schematic and runs the 35 points (``make test`` at commit bb06639). The tid rows pass on the extracted layout in ``signoff run signoff/opamp_nmos.toml`` at commit bb06639.
 
 Cases from the second review
 ----------------------------

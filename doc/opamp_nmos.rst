@@ -120,10 +120,10 @@ The predicted column is the sizing's operating point. Both columns are of the sc
 
 The sizing's model of the loop is a nodal analysis of the follower at each frequency, with every transistor's gm, gmb, gds and the nine charge derivatives of BSIM4 (so the drain and source take their shares of the gate charge), the diffusion junctions on each node, and Cc and Rz. The sizing adds the parasitic budget to it (see Parasitic budget). It breaks the loop at INN by the same double injection as the ac testbench. ``tests/test_sizing_design.py`` compares it without the budget with ngspice on the schematic at the fifteen locked corners (``make test`` at commit 700ad92). The total agrees within 0.04 percent, the unity-gain frequency reads 2.1 to 5.6 percent high (highest at the cold corners), the phase margin 0.5 to 1.0 deg high, and the DC gain within 0.2 dB except at ff_hot, where it reads 1.32 dB low. The predicted against simulated table below sets the prediction against signoff's own runs.
 
-Sign-off on the schematic
--------------------------
+Sign-off
+--------
 
-``signoff run signoff/opamp_nmos.toml`` signs off the schematic until the layout is drawn. The configuration lists the cell with no layout, so every row is judged on ``cells/opamp_nmos.spice`` as ROW/schematic, and each ROW itself stays open in ``signoff/pending`` until the layout exists. ``make`` and ``.ci/run`` run it after the primitives. It has five testbenches: ac, bias, tran (see Transient testbench below), tid (see Threshold-shift grid below) and offset (see Input offset below).
+``signoff run signoff/opamp_nmos.toml`` signs off the op-amp. It runs drc, lvs and pex on the layout (see Layout below), and judges every row twice: as ROW on the extracted layout and as ROW/schematic on ``cells/opamp_nmos.spice``. ``make`` and ``.ci/run`` run it after the primitives. It has five testbenches: ac, bias, tran (see Transient testbench below), tid (see Threshold-shift grid below) and offset (see Input offset below).
 
 The ac testbench (``benches/ac.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, and runs one ngspice process a corner. It breaks the loop at INN by Middlebrook's double injection. A zero-volt source in the feedback wire injects a voltage in one AC run, which gives Tv = -v(OUT)/v(INN). An AC current into INN in a second run splits into the current on into OUT and the current into the gate of M1, and their ratio is Ti. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). A voltage injection alone is not enough here, because the gate of the pair is a finite load against the output impedance of the second stage near the crossing. A copy of the testbench that prints Tv in place of T, run through ``signoff sim`` on the schematic of commit e07d438 (the sizes before the layout-aware sizing), reads 1.400 MHz and 72.1 deg at tt_room, where T gives 1.426 MHz and 68.7 deg. Over the fifteen locked corners it reads the phase margin 2.9 to 3.9 deg high and the unity-gain frequency 1.7 to 2.0 percent low, so the error is on the optimistic side of the phase margin row.
 
@@ -348,31 +348,39 @@ The tests also give the grid reader ends just off a whole number of steps (2 uV 
 Faults
 ~~~~~~
 
-Each fault is a patch in ``tests/faults``, applied by the faults check to a copy of the project, after which ``make schematic`` rewrites the schematic. cc_third and tail_double patch the sizes in ``cells/opamp_nmos.toml``. input_w_half patches the schematic writer (``tiara/sizing/schematic.py``) to drop the second half of the fingers of M2, because the sizes give both input devices one finger count. The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628. tail_double is caught through the bias testbench, which finds the doubled M5 at its doubled width, because the expected width follows the sizes.
+The configuration plants six faults, each in a copy of the project. Two are of the layout. out_short is a patch to ``tiara/layout/opamp.py`` that straps OUT to the gate of M6 on met1, and ``python3 -m tiara.build --out build opamp_nmos`` draws the copy's layout again. guard_removed deletes the tap of the ring of M6 from the built op-amp with ``tests/faults/remove_guard.py --cell opamp_nmos_stage`` and runs the layout check (see Layout check below). The other four patch the sizes in ``cells/opamp_nmos.toml`` or the pair generator, which both views read, so their build draws the schematic and the layout again (``make schematic build``) and they are judged on the extracted layout. input_w_half turns every second finger of M2 off by tying its gate to its source, and lists those fingers as a device of their own, so that LVS still matches. The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit bb06639. tail_double is caught through the bias testbench, which finds the doubled M5 at its doubled width, because the expected width follows the sizes.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
-     - Patch
+     - Deliberate bug
      - Caught by
      - Figure under the fault
+   * - out_short
+     - a met1 strap from the drain bar of M6 (OUT) to its gate pad (OUT1)
+     - lvs
+     - 9 nets in the layout against 10 in the schematic, OUT1 unmatched
+   * - guard_removed
+     - the ring of M6 deleted from the built layout
+     - the layout check
+     - "guard ring missing" around each of the 8 fingers of M6
    * - cc_third
      - Cc of 3 units instead of 9
-     - phase_margin/schematic
-     - 21.4 (fs_room) to 27.0 deg at every corner
+     - phase_margin
+     - 19.2 (fs_room) to 24.4 deg at every corner
    * - tail_double
      - M5 of 6 units instead of 3
-     - tail_current/schematic
-     - 2.320 to 2.864 uA at every corner
+     - tail_current
+     - 2.315 to 2.858 uA at every corner
    * - tail_double_supply
      - the same patch
-     - supply_current/schematic
-     - 8.313 (ss_cold) to 9.337 uA (sf_hot), over 8 uA at fourteen corners. fs_cold reads 7.961 uA, because the total is least there.
+     - supply_current
+     - 7.942 to 9.318 uA (sf_hot), over 8 uA at fourteen corners
    * - input_w_half
-     - M2, the device on INP, of 7 fingers instead of 14
-     - input_offset/schematic
-     - -30.921 to -23.358 mV (mean minus and plus three sigma of 40 samples at tt_room). For the same current the half-width device needs n UT ln 2 more gate voltage in weak inversion, about 25 mV with n = 1.4, so OUT settles that far below INP.
+     - M2, the device on INP, with 7 of its 14 fingers on
+     - input_offset
+     - -30.929 to -22.967 mV (mean minus and plus three sigma of 40 samples at tt_room). For the same current the half-width device needs n UT ln 2 more gate voltage in weak inversion, about 25 mV with n = 1.4, so OUT settles that far below INP.
 
 Predicted against simulated
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -549,7 +557,7 @@ The largest move is at fs_hot, where M6, at 2.5 um a finger, takes about 7 mV mo
 Parasitic budget
 ----------------
 
-The sizing carries the layout's capacitance in its loop model before any wire of the op-amp is drawn (the plan's Parasitic budget section, findings 21 and 22 of the design review). Each net's budget has two parts: the primitives' own capacitance from ``make parts``, which the generators fix, and a routing allowance from the floorplan, which is the layout's to meet. The table is the one that ``python -m tiara.sizing opamp_nmos`` printed at commit 7cf0628, with the parts drawn at the committed sizes.
+The sizing carries the layout's capacitance in its loop model before any wire of the op-amp is drawn (the plan's Parasitic budget section, findings 21 and 22 of the design review). Each net's budget has two parts: the primitives' own capacitance from ``make parts``, which the generators fix, and a routing allowance from the floorplan, which is the layout's to meet. The table is the one that ``make sizing`` printed at commit bb06639, with the parts drawn at the committed sizes and the bias mirror in two rows (see Layout). The two-row mirror moved TAIL from 47.2 to 48.7 fF, BIAS from 83.3 to 67.1 fF and OUT from 134.2 to 137.6 fF against the one-row mirror of commit 7cf0628. The sizing chose the same sizes again, and every check and design margin still holds.
 
 .. list-table::
    :header-rows: 1
@@ -579,17 +587,17 @@ The sizing carries the layout's capacitance in its loop model before any wire of
      - 10
      - 95.8
    * - TAIL
-     - 47.2
+     - 48.7
      - 15
-     - 62.2
+     - 63.7
    * - BIAS
-     - 83.3
+     - 67.1
      - 20
-     - 103.3
+     - 87.1
    * - OUT
-     - 134.2
+     - 137.6
      - 50
-     - 184.2
+     - 187.6
    * - CZ to OUT, beside the MiM array
      - 0
      - 5
@@ -811,3 +819,113 @@ Crossings and the doubled tail
 The sizing predicts the crossings of the plan at the design point, and ``make crossings`` runs them. The runs and what was done where a row missed are on their own page (Corner crossings of opamp_nmos). In short, six of forty crossings hold every row at commit 1f3dae2. The slow and hot crossings at 1.08 V read GB of 0.790 to 0.929 MHz, and the crossings at 1.32 V and ss at 27 C with low resistance read totals over 8 uA. With the simulated GB fed back, no total passes.
 
 With the M5 to M8 ratio doubled the sizing predicts 7.956 uA at fs_cold and 8.308 to 9.336 uA at the other fourteen locked corners, highest at sf_hot (commit 7cf0628). In signoff's run of the tail_double fault at commit 7cf0628 fs_cold reads 7.961 uA, so the supply_current row catches it at fourteen corners (see Faults), and the tail_current row at all fifteen.
+
+Layout
+------
+
+``tiara.layout.opamp`` draws the op-amp from the seven primitive instances that the schematic writer netlists (``tiara.sizing.parts``), at the committed sizes of ``cells/opamp_nmos.toml``. It places each returned cell as a reference in the top cell ``opamp_nmos`` and draws only wires, vias and labels between them. A change of size therefore moves the layout and the schematic together. ``make build`` writes ``build/gds/opamp_nmos.gds`` with every part cell under the top cell.
+
+.. image:: opamp_nmos_layout.png
+   :width: 60%
+
+Floorplan
+~~~~~~~~~
+
+The PMOS parts (the load mirror and M6) sit in the top row under the VDD rail, the input pair and the bias mirror in the middle, and the passives at the bottom over the VSS rail. The inputs leave on the left beside the pair. OUT runs down the right edge from M6 past the output sink to the bottom plate of Cc. The pair, the bias mirror and Rref share their left ring edge, so that one VSS trunk runs over all three rings. Rz is turned on its side above Cc, with its OUT1 end under the OUT1 trunk, and Cc keeps its MiM array clear of every device.
+
+The bias mirror holds 16 units (M8, three of M5 and twelve of M7). In one row it would be 148 um long, so it is drawn as the two-row mirror that ``mirror`` gives with ``rows=2`` (the primitives guide, mirror section), 81 um long and signed off as mirror2_n. An odd unit count, which a second stage of 11 Iref would give, fills the short row with a dummy unit.
+
+.. include:: opamp_nmos_floorplan.rst
+
+Wiring
+~~~~~~
+
+Met1 stays inside the parts, where the top cell's only met1 is the landing pads of vias on the parts' terminals. Between the parts met2 runs across and met3 up and down, and met4 carries only CZ from the end of Rz to the nearest top plate of Cc. The supply rails are 1.2 um of met2 along the top and bottom edges, over the ring sides of the top and bottom rows, with a via every 0.6 um. The middle rings reach VSS through a 0.6 um met3 trunk over their left ring edges, and the supply end of Rref reaches VDD through a second trunk at the left edge.
+
+No wire crosses the pair except its own nets. N1 rises on met3 from the pair's D1 bar straight to the load's gate bar. OUT1 leaves the pair's D2 bar to the right and runs down a met3 trunk from the load's output bar and the gate of M6 to Rz. TAIL runs beside it from the pair's source bar to the M5 bar of the bias mirror. OUT never runs beside OUT1 or an input. Outside M6 itself, OUT and OUT1 meet only where the OUT1 trunk crosses the bias mirror's output bars at right angles, and the extraction puts 2.4 fF between them, 1.0 fF more than the parts' own (see Parasitics against the budget).
+
+Every port is labelled on met2 in the top cell (VDD, VSS, INP, INN, OUT). N1, OUT1, TAIL and BIAS are labelled on their met3 wires and CZ on its met4 wire, so the extracted netlist keeps their names. ``tests/test_opamp_layout.py`` checks that the top cell draws nothing but wiring, that every label lies on its own metal, that met2 and met3 keep their directions, that met4 is one shape under CZ, and that the outline's aspect ratio is 2 or less. It also draws the op-amp at other sizes (10 fingers in the pair and in M6, 11 Iref in the second stage, 6 units of Rz and 8 of Cc) and runs drc and lvs on it against the schematic written from the same sizes.
+
+Extraction
+~~~~~~~~~~
+
+``signoff/opamp_nmos.toml`` gives the cell its layout with ``parasitics = "rc"``. Magic's rc extraction splits the supply nets at every contact of every ring, source strap and rail via. On the op-amp it puts about 16,700 resistors on VDD and VSS, from 0.13 ohm to 9e14 ohm, against 526 on the signal nets. In a timed ngspice run of the tt_room deck of the ac testbench, which signoff wrote for the same layout before commit bb06639, the whole netlist took 79 s and the one with the supplies joined 1.5 s. The tran testbench, which runs three transients, and the tid testbench, which runs 35 points a corner, would not finish within the CI budget on the whole netlist. The joined supplies move the figures by 0.1 percent at most at tt_room (table below). ``make build`` therefore runs ``signoff extract`` on ``signoff/extract/opamp_nmos.toml``, which is Magic's rc extraction of the same layout, and ``python -m tiara.netlist.supplies`` joins every piece of VDD and VSS at its port and drops the resistors inside them. The result is ``build/extracted/opamp_nmos.spice``, which the configuration names as ``extracted``. Signoff still checks it against the schematic and against Magic's own capacitance in pex. It keeps all the capacitance (433.6 fF of wiring) and every resistor of the signal nets.
+
+``tests/test_opamp_layout.py`` runs the ac testbench at tt_room on Magic's whole rc netlist and on the joined one through ``signoff sim``, and asks for the same unity-gain frequency and supply current within 0.5 percent, phase margin within 0.5 deg and DC gain within 0.1 dB. In ``make test`` at commit bb06639 it read:
+
+=====================  ==========  ======
+Figure                 Whole mesh  Joined
+=====================  ==========  ======
+supply_current (uA)    7.4177      7.4181
+dc_gain (dB)           70.299      70.299
+unity_gain_freq (MHz)  1.4150      1.4164
+phase_margin (deg)     65.017      65.082
+psrr (dB)              64.630      64.627
+input_noise (nV/rtHz)  56.760      56.759
+=====================  ==========  ======
+
+Parasitics against the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make budget`` sets the sizing's budget of each net against the capacitance of that net in the extracted op-amp (``python -m tiara.sizing.extracted``). A net's extracted figure is all the capacitance on it, to ground and to every other net, and the inner nets of Rz and Rref are shared equally between the ends of their string, as in the budget. The routing column is the extracted figure less the primitives' own, which is what the layout added. It stops with an error while a net is over its budget. A net over its budget would be routed again, or its allowance raised and the sizing run again. No net is over, so neither was needed.
+
+.. include:: opamp_nmos_budget.txt
+   :literal:
+
+OUT1 is the nearest to its budget, 12.5 of its 15 fF of routing, because its trunk runs from the top row to Rz. The CZ to OUT line holds the 79.7 fF between the MiM plates on both sides.
+
+Results on the extracted layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row passes on the extracted layout at the fifteen locked corners in ``signoff run signoff/opamp_nmos.toml`` at commit bb06639, which ends SIGNOFF PASS. The table gives the worst figure of each row beside the schematic's from ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628 (the offset from ``make offset`` at commit 5e5093d), when the schematic was signed off alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted layout
+     - Schematic
+   * - supply_current
+     - at most 8 uA
+     - 7.895 uA at sf_hot
+     - 7.911 uA at sf_hot
+   * - tail_current
+     - 0.99 to 1.66 uA
+     - 1.168 to 1.435 uA
+     - 1.171 to 1.438 uA
+   * - dc_gain
+     - at least 60 dB
+     - 61.85 dB at fs_hot
+     - 61.9 dB at fs_hot
+   * - unity_gain_freq
+     - at least 1 MHz
+     - 1.068 MHz at fs_hot
+     - 1.130 MHz at fs_hot
+   * - phase_margin
+     - at least 55 deg
+     - 62.08 deg at fs_hot
+     - 63.2 deg at fs_hot
+   * - input_offset
+     - within 8 mV (mean and 3 sigma of 40 samples)
+     - -3.561 to 3.126 mV at tt_room
+     - -3.609 to 3.129 mV at tt_room
+   * - tid_unity_gain_freq
+     - at least 0.5 MHz
+     - 0.987 MHz at fs_hot
+     - 1.045 MHz at fs_hot
+   * - tid_dc_gain
+     - at least 50 dB
+     - 54.71 dB at sf_cold
+     - 54.69 dB at sf_cold
+   * - tid_grid_points
+     - 35
+     - 35 at every corner
+     - 35 at every corner
+
+The layout costs 5.5 percent of GB at fs_hot, close to the 6.1 percent that the budget's capacitors cost the schematic in a plain ngspice deck (1.130 to 1.062 MHz, see Parasitic budget). The stretch rows read as on the schematic: psrr 62.2 dB at least, thd 0.037 percent at most, input_noise 74.8 nV/rtHz at most, and thd_follower misses 1 percent at 11 corners (10.50 percent at sf_cold). A page that sets every row at every corner of both netlists side by side is still to come.
+
+Layout check
+~~~~~~~~~~~~
+
+``python3 -m tiara.checks.layout build/gds/opamp_nmos.gds`` flattens the op-amp and checks it as it checks each primitive. Every one of its 82 transistors must lie inside a ring of its own kind (there are 7 rings), and each of the 5 matched rows (two of the pair, the load, two of the bias mirror) must end in shorted dummies. ``tests/test_layout_check.py`` runs it on the built op-amp, on copies with the ring of the pair, the load, M6 or the bias mirror removed, and on copies with an end dummy of the pair, the load or the bias mirror dropped. Each copy fails with its own message. The guard_removed fault (see Faults) runs it in sign-off.

@@ -178,9 +178,11 @@ An odd ``fingers`` is refused, because it would put more of one side in the top 
 mirror
 ------
 
-``mirror(name, kind, w, l, ratio)`` draws a current mirror of ``1:k`` or ``1:k:m`` units in one row. Each unit is two fingers of ``w / 2`` with their drain between them, so every unit starts and ends on a source and any order of units can share one diffusion. The diode unit is placed in the middle, and the output units are spread about it in mirrored pairs. Where an odd count cannot be mirrored, units are swapped until the worst centroid error of any output is as small as it can be (1:3:10 ends within 0.17 of a unit). A shorted dummy finger closes each end of the row.
+``mirror(name, kind, w, l, ratio, rows=1)`` draws a current mirror of ``1:k`` or ``1:k:m`` units in one row or two. Each unit is two fingers of ``w / 2`` with their drain between them, so every unit starts and ends on a source and any order of units can share one diffusion. The diode unit is placed in the middle, and the output units are spread about it in mirrored pairs. Where an odd count cannot be mirrored, units are swapped until the worst centroid error of any output is as small as it can be (1:3:10 ends within 0.17 of a unit). A shorted dummy finger closes each end of the row.
 
 The sources, the bulk and the ring are one net (S), which is VSS for an NMOS mirror and VDD for a PMOS one. Every gate is strapped on met1 to a met2 bar below the row, and the diode's two gate heads are tied on met1 to its drain, which makes that bar the IN port. Each output has its own met2 bar above the row.
+
+With ``rows=2`` a long mirror is folded into two rows that face each other across one shared gate bar, so that it is about half as long. The one-row order is dealt out with its even slots to the top row and its odd slots to the bottom row. Because that order is symmetric about its middle, the two rows come out symmetric about the centre point of the array, and each output keeps its centroid there in both x and y. Units are then swapped between any two slots while the worst centroid error in x or y falls (1:3:12 ends within 0.17 of a unit). Each row ends in a shorted dummy finger, and an odd unit count leaves one shorted dummy unit at the end of the bottom row, so the rows stay equal. Each output has a met2 bar outward of each row, and a met1 riser beside the rows joins the two, the first output on the left and the second on the right. The op-amp's bias mirror of 1:3:12 units is drawn this way, 81 um long where one row would be 148 um.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -197,6 +199,9 @@ The sources, the bulk and the ring are one net (S), which is VSS for an NMOS mir
    * - ``ratio``
      - ``(1, k)`` or ``(1, k, m)``
      - whole numbers of 1 or more, starting with 1
+   * - ``rows``
+     - rows of units, facing each other across the gate bar
+     - 1 or 2
 
 A ratio that is not a sequence of two or three positive whole numbers starting with 1 raises ``ValueError``, as does a float such as ``4.0``.
 
@@ -267,8 +272,13 @@ Matched cells in the library
      - 1:3:10, unit 2 / 2
      - 366.9
      - 41.0
+   * - mirror2_n
+     - ``mirror``, n, two rows
+     - 1:3:12, unit 2 / 2
+     - 362.1
+     - 41.3
 
-The figures are those of ``signoff run signoff/primitives.toml --only drc,lvs,pex`` at commit c8046de, which passed drc, lvs and pex for every cell. The extracted pair_n puts 6.8 fF on D1 and 7.3 fF on D2, because the D2 bars are longer. The difference does not change the DC offset, but it is a small AC asymmetry to count where the pair drives a high impedance.
+The figures are those of ``signoff run signoff/primitives.toml --only drc,lvs,pex`` at commit c8046de, which passed drc, lvs and pex for every cell. The mirror2_n row is from ``signoff run signoff/primitives.toml`` at commit bb06639, where it passed drc, lvs and pex too. The extracted pair_n puts 6.8 fF on D1 and 7.3 fF on D2, because the D2 bars are longer. The difference does not change the DC offset, but it is a small AC asymmetry to count where the pair drives a high impedance.
 
 mim
 ---

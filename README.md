@@ -9,13 +9,15 @@ Every layout is drawn by the project's own Python generators (gdstk) and netlist
 | `fet` | one nfet_01v8_lvt or pfet_01v8_lvt, multi-finger, with its own ring | fet_n, fet_p, fet_n_min, fet_p_min |
 | `guard` | p-tap ring, or n-well with n-tap ring | every cell |
 | `pair` | common-centroid ABBA pair with end dummies | pair_n, pair_p, pair_n_min, pair_p_min |
-| `mirror` | interdigitated 1:k or 1:k:m mirror with end dummies | mirror_n, mirror_p, mirror_n_min, mirror_p_min, mirror3_n |
+| `mirror` | interdigitated 1:k or 1:k:m mirror with end dummies, in one row or two about a common centroid | mirror_n, mirror_p, mirror_n_min, mirror_p_min, mirror3_n, mirror2_n |
 | `mim` | square array of cap_mim_m3_1 units, tops on met4 and bottoms on met3 | mim_1p, mim_min, mim3 |
 | `resistor` | res_high_po_0p35 units in series on li, with end dummies | res_200k, res_min, res3_bare |
 
 Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`, and that configuration ends `SIGNOFF PASS`. Its benches measure pair offset, mirror ratio, MiM capacitance and resistance, and the `vth_shift` command bench proves on fet_n and fet_p that a gate-series source is the same threshold shift as the kit's delvto. The netlist reader behind it (`tiara.netlist.reader`) puts a gate-series source on every fet of an extracted netlist, for the op-amps' threshold-shift grid, and finds the fingers of one device by the base names of their nets, as an rc extraction splits them.
 
-The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of single fingers of the kit's lvt devices at every locked corner, and from a parasitic budget: the capacitance of each of the op-amp's primitives, drawn at its sizes and extracted with `signoff extract`, and a routing allowance for each net. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice`, one kit instance a finger as Magic extracts it, from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the tran testbench, which prints the distortion of a 0.4 V peak sine in the inverting unity-gain circuit (thd) and in the follower (thd_follower) and the slew rate and settling time of a 0.4 V step, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on 500 samples at every corner and writes the table in `doc/mc_opamp_nmos.rst`. `make crossings` runs the ac testbench at the forty corner crossings of supply, temperature and passives and the start-up from a zero-volt supply, and writes `doc/crossings_table.rst`. The rows on the layout stay open until the op-amp layout is drawn.
+The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of single fingers of the kit's lvt devices at every locked corner, and from a parasitic budget: the capacitance of each of the op-amp's primitives, drawn at its sizes and extracted with `signoff extract`, and a routing allowance for each net. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice`, one kit instance a finger as Magic extracts it, from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the tran testbench, which prints the distortion of a 0.4 V peak sine in the inverting unity-gain circuit (thd) and in the follower (thd_follower) and the slew rate and settling time of a 0.4 V step, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on 500 samples at every corner and writes the table in `doc/mc_opamp_nmos.rst`. `make crossings` runs the ac testbench at the forty corner crossings of supply, temperature and passives and the start-up from a zero-volt supply, and writes `doc/crossings_table.rst`.
+
+The op-amp's layout (`tiara.layout.opamp`) places the same seven primitive instances as references in one top cell and draws only the wiring between them, so a change of size moves the layout and the schematic together. It is 82 um by 97 um. `signoff run signoff/opamp_nmos.toml` runs drc, lvs and pex on it and judges every row on the extracted netlist as well as on the schematic, with the out_short and guard_removed faults of the layout. `make build` extracts the layout with `signoff extract` and parasitics rc, and joins the pieces of VDD and VSS at their ports (`tiara.netlist.supplies`), because Magic's mesh of the supply rings makes every simulation about fifty times slower and changes no figure. The layout check (`python3 -m tiara.checks.layout`) runs on the flattened op-amp as on each primitive.
 
 The open items, with their reasons, are listed in `signoff/pending`.
 
@@ -37,8 +39,10 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make bode` | runs the ac testbench at tt_room and fs_hot and redraws `doc/opamp_nmos_bode.png` |
 | `make tid` | runs the tid testbench at every corner and rewrites the grid table, heat map and point table in `doc/` |
 | `make crossings` | runs the ac testbench at every corner crossing and the start-up testbench, rewrites `doc/crossings_table.rst` and `doc/crossings_placement.txt`, and stops with an error while a crossing misses a row; it runs `make tables` first |
+| `make budget` | prints the sizing's parasitic budget of each op-amp net against the capacitance extracted from the whole op-amp layout, and stops with an error while a net is over its budget |
+| `make floorplan` | rewrites the op-amp's instance table `doc/opamp_nmos_floorplan.rst` and its picture `doc/opamp_nmos_layout.png` (KLayout with the kit's layer colours) |
 
-Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff run signoff/opamp_nmos.toml` ends `SIGNOFF OPEN` until the op-amp layout is drawn, because every row on the layout is open. `signoff/pending` lists those rows and everything else not built yet.
+Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff run signoff/opamp_nmos.toml` ends `SIGNOFF OPEN` while a row that it judges is still listed in `signoff/pending`, which lists those rows and everything else not built yet.
 
 `make cells` copies the netlists of a fresh build into `cells/`, where they are committed. Sign-off compares the two copies. After `make sizing`, run `make schematic` to write the op-amp's schematic from its new sizes.
 
@@ -48,15 +52,15 @@ Sign-off compares the locked specification in `signoff/` with the one in `../sha
 |---|---|
 | `tiara/kit.py` | layers, rules and size floors, read from the kit's own files |
 | `tiara/ngspice.py` | ngspice runs, deck templates and the log checks |
-| `tiara/layout/` | one module for each generator |
-| `tiara/netlist/` | the subcircuit writer with its jinja2 template, and the netlist reader |
+| `tiara/layout/` | one module for each generator, and the op-amp's floorplan and wiring (`opamp`) |
+| `tiara/netlist/` | the subcircuit writer with its jinja2 template, the netlist reader, and the joining of supply meshes in an extracted netlist |
 | `tiara/build.py` | the list of cells and their parameters |
-| `tiara/sizing/` | gm/Id characterisation, the op-amp's primitive instances (`parts`) and their parasitic budget, the operating point and loop model, the sizing command, its comparison with simulation and the schematic writer |
+| `tiara/sizing/` | gm/Id characterisation, the op-amp's primitive instances (`parts`) and their parasitic budget, the budget against the extracted layout (`extracted`), the operating point and loop model, the sizing command, its comparison with simulation and the schematic writer |
 | `tiara/benches/` | the command benches (vth_shift, and the op-amp's bias and tid) and the tran testbench's post script (`waveform`) |
-| `tiara/views/` | the Bode plot of the op-amp's loop, the Monte Carlo offset table, the threshold-shift grid views and the crossing configuration and table |
+| `tiara/views/` | the Bode plot of the op-amp's loop, the Monte Carlo offset table, the threshold-shift grid views, the crossing configuration and table, and the layout's instance table and picture |
 | `benches/` | ngspice testbenches (pair, mirror, passive, and the op-amp's ac, tran, start-up and offset), and the vth_shift, bias, tid and gm/Id deck templates |
 | `cells/` | generated netlists and the op-amp's sizes, committed |
-| `signoff/` | sign-off configurations, the locked specification and `pending`; `signoff/crossings/` holds the generated crossing configuration |
+| `signoff/` | sign-off configurations, the locked specification and `pending`; `signoff/crossings/` holds the generated crossing configuration and `signoff/extract/` the configuration of the op-amp's rc extraction |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 
