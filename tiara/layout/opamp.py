@@ -79,8 +79,10 @@ class Placed:
         for item in self.cell.labels:
             if item.text != text:
                 continue
-            layer = next(name for name, value in kit.layers().items()
-                         if value == (item.layer, item.texttype) and name in DRAWING)
+            layer = next((name for name, value in kit.layers().items()
+                          if value == (item.layer, item.texttype) and name in DRAWING), None)
+            if layer is None:
+                continue
             x, y = round(item.origin[0] * NM), round(item.origin[1] * NM)
             under = [box for box in boxes_of(self.cell, DRAWING[layer])
                      if box.x0 <= x <= box.x1 and box.y0 <= y <= box.y1]
@@ -167,14 +169,14 @@ def extend(cell, bar, x):
     return add(cell, "met2", Box(min(bar.x0, x - reach), bar.y0, max(bar.x1, x + reach), bar.y1))
 
 
-def via_row(cell, side, layer="via"):
+def via_row(cell, side):
     """Cuts along the middle of a horizontal met1 strip, for a rail or tab above it."""
     size = rule("via")
     y = side.center[1]
     margin = max(rule("met1_via_end"), rule("met2_via_end"))
     x = side.x0 + margin + size // 2
     while x + size // 2 + margin <= side.x1:
-        add(cell, layer, square(x, y, size))
+        add(cell, "via", square(x, y, size))
         x += VIA_PITCH
 
 

@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from tiara import kit
+from tiara.netlist.extracted import base_net
 
 PREFIX = "tid_"
 SENSOR = "sense_"
@@ -347,7 +348,7 @@ def base_name(net):
     """The net an extracted piece belongs to: the part before __, lower case; None stays None."""
     if net is None:
         return None
-    return net.split("__", 1)[0].lower()
+    return base_net(net).lower()
 
 
 def _cell_net(node, ports, path):

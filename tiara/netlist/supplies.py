@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tiara.netlist.extracted import base_net
+
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -20,11 +22,6 @@ class Joined:
     resistors: int
     capacitors: int
     pieces: int
-
-
-def base_net(name):
-    """The net of an rc-extracted piece: the part of its name before '__'."""
-    return name.split("__")[0]
 
 
 def value_of(word, where):

@@ -1,23 +1,13 @@
 """Parasitic budget against the extracted op-amp."""
 
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tiara.netlist.extracted import ExtractedError, ends_of, fold, read
 from tiara.sizing import budget as budget_module
 from tiara.sizing.budget import COUPLING, NETS, PLATES, ROUTING, BudgetError
-
-RESISTOR = "res_high_po"
-
-
-class ExtractedError(ValueError):
-    """An extracted netlist that cannot be read or folded onto the op-amp's nets."""
-
-
-def base_net(name):
-    return name.split("__")[0]
 
 
 def named(net):
@@ -31,73 +21,17 @@ def read_netlist(path):
 
     A resistor string's inner nets are shared equally between the named nets at its ends.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractedError(f"extracted netlist missing: {path}")
-    pieces, links, header = {}, {}, None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        first = words[0].lower()
-        if first == ".subckt":
-            header = words[2:]
-            continue
-        if first.startswith("x") and any(RESISTOR in word for word in words):
-            a, b = base_net(words[1]), base_net(words[2])
-            links.setdefault(a, set()).add(b)
-            links.setdefault(b, set()).add(a)
-            continue
-        if not first.startswith("c"):
-            continue
-        if len(words) != 4:
-            raise ExtractedError(f"{path}:{number}: cannot read capacitor line {line.strip()!r}")
-        try:
-            value = float(words[3])
-        except ValueError:
-            raise ExtractedError(f"{path}:{number}: garbled capacitance {words[3]!r}") from None
-        if not math.isfinite(value) or value < 0:
-            raise ExtractedError(f"{path}:{number}: capacitance {words[3]} is not a value of zero or more")
-        key = (base_net(words[1]), base_net(words[2]))
-        pieces[key] = pieces.get(key, 0.0) + value
-    if header is None:
-        raise ExtractedError(f"{path}: no .subckt line")
-    if not pieces:
-        raise ExtractedError(f"{path}: no capacitance extracted")
-    return fold(pieces, links, path)
+    extracted = read(path)
 
+    def resolve(net):
+        if named(net):
+            return [named(net)]
+        ends = ends_of(net, extracted.links, named)
+        if not ends:
+            raise ExtractedError(f"{path}: net {net} is neither the op-amp's nor inside a resistor string")
+        return ends
 
-def ends_of(net, links):
-    """The named nets that a chain of resistors joins an inner net to."""
-    seen, stack, ends = {net}, [net], set()
-    while stack:
-        for other in links.get(stack.pop(), ()):
-            if named(other):
-                ends.add(named(other))
-            elif other not in seen:
-                seen.add(other)
-                stack.append(other)
-    return sorted(ends)
-
-
-def fold(pieces, links, where):
-    found = {}
-    for (a, b), value in pieces.items():
-        sides = []
-        for net in (a, b):
-            if named(net):
-                sides.append([named(net)])
-                continue
-            ends = ends_of(net, links)
-            if not ends:
-                raise ExtractedError(f"{where}: net {net} is neither the op-amp's nor inside a resistor string")
-            sides.append(ends)
-        for first in sides[0]:
-            for second in sides[1]:
-                if first != second:
-                    key = tuple(sorted((first, second)))
-                    found[key] = found.get(key, 0.0) + value / (len(sides[0]) * len(sides[1]))
-    return found
+    return fold(extracted.pieces, resolve)
 
 
 @dataclass

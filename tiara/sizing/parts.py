@@ -2,13 +2,13 @@
 
 import argparse
 import csv
-import math
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from tiara.layout import files
+from tiara.netlist import extracted as extracted_netlist
 from tiara.layout.fet import fet
 from tiara.layout.mim import mim
 from tiara.layout.mirror import mirror
@@ -121,70 +121,29 @@ def extract(config, out, root=ROOT):
     return Path(out)
 
 
-def base_net(name):
-    """The net of an rc-extracted piece: the part of its name before '__'."""
-    return name.split("__")[0]
-
-
 def read_extracted(path, part):
-    """Capacitance between the op-amp's nets from one part's extracted netlist, in F, keyed by sorted net pair."""
-    path = Path(path)
-    if not path.is_file():
-        raise PartsError(f"extracted netlist missing: {path}")
-    header = None
-    pieces = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            header = words[2:]
-            continue
-        if words[0][0].lower() != "c":
-            continue
-        if len(words) != 4:
-            raise PartsError(f"{path}:{number}: cannot read capacitor line {line.strip()!r}")
-        try:
-            value = float(words[3])
-        except ValueError:
-            raise PartsError(f"{path}:{number}: garbled capacitance {words[3]!r}") from None
-        if not math.isfinite(value) or value < 0:
-            raise PartsError(f"{path}:{number}: capacitance {words[3]} is not a value of zero or more")
-        pair_key = (base_net(words[1]), base_net(words[2]))
-        pieces[pair_key] = pieces.get(pair_key, 0.0) + value
-    if header != list(part.subcircuit.ports):
-        raise PartsError(f"{path}: ports {header} are not the part's {list(part.subcircuit.ports)}")
-    if not pieces:
-        raise PartsError(f"{path}: no capacitance extracted")
-    return fold(pieces, part, path)
+    """Capacitance between the op-amp's nets from one part's extracted netlist, in F, keyed by sorted net pair.
 
-
-def fold(pieces, part, where):
-    """Map each piece's nets onto the op-amp's nets; a resistor string's inner nets split half to each end."""
+    A resistor string's inner nets are shared equally between the op-amp's nets at its two ends.
+    """
+    try:
+        extracted = extracted_netlist.read(path)
+    except extracted_netlist.ExtractedError as error:
+        raise PartsError(str(error)) from None
+    if extracted.ports != list(part.subcircuit.ports):
+        raise PartsError(f"{path}: ports {extracted.ports} are not the part's {list(part.subcircuit.ports)}")
     mapping = dict(part.mapping)
     mapping.setdefault(SUBSTRATE, "VSS")
     ends = [mapping["P"], mapping["M"]] if part.name in RESISTOR_PARTS else []
-    found = {}
 
-    def add(a, b, value):
-        if a == b:
-            return
-        key = tuple(sorted((a, b)))
-        found[key] = found.get(key, 0.0) + value
+    def resolve(net):
+        if net in mapping:
+            return [mapping[net]]
+        if ends:
+            return ends
+        raise PartsError(f"{path}: net {net} is neither a port of {part.cell.name} nor a resistor's inner net")
 
-    for (a, b), value in pieces.items():
-        nets = []
-        for net in (a, b):
-            if net in mapping:
-                nets.append([mapping[net]])
-            elif ends:
-                nets.append(ends)
-            else:
-                raise PartsError(f"{where}: net {net} is neither a port of {part.cell.name} nor a resistor's inner net")
-        for first in nets[0]:
-            for second in nets[1]:
-                add(first, second, value / (len(nets[0]) * len(nets[1])))
-    return found
+    return extracted_netlist.fold(extracted.pieces, resolve)
 
 
 def write_table(path, terms):
