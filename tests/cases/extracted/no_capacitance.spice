@@ -1,4 +1,4 @@
-* Extracted nets of an op-amp for the budget comparison, written by hand in the form of signoff extract
+* small.spice without its capacitors
 .subckt opamp_nmos VDD VSS INP INN OUT
 X0 out1__label6xt1 net_a VSS sky130_fd_pr__res_high_po_0p35 l=12.46
 X1 net_a__a_10_20t0 net_b VSS sky130_fd_pr__res_high_po_0p35 l=12.46

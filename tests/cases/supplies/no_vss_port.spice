@@ -1,4 +1,4 @@
-* Two supply meshes and one signal net, in the form that signoff extract writes with rc parasitics
+* meshed.spice without a VSS port
 .subckt amp VDD IN OUT VSS_A
 X0 OUT__label1xt2 IN VSS__label0xt7 VSS__label0xn3 sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 X1 OUT__label1xt3 IN VDD__label4xn1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1
