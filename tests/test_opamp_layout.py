@@ -159,8 +159,10 @@ def test_joined_supplies_simulate_as_the_full_mesh(extracted, built, tmp_path):
     figures = {}
     for name, netlist in zip(("full", "joined"), extracted):
         text = (ROOT / "signoff" / "opamp_nmos.toml").read_text()
-        text = text.replace('layout = "build/gds/{cell}.gds"', f'layout = "{built}/gds/{{cell}}.gds"')
-        text = text.replace('extracted = "build/extracted/{cell}.spice"', f'extracted = "{netlist}"')
+        for line, replacement in (('layout = "build/gds/{cell}.gds"', f'layout = "{built}/gds/{{cell}}.gds"'),
+                                  ('extracted = "build/extracted/{cell}.spice"', f'extracted = "{netlist}"')):
+            assert text.count(line) == 1, f"the configuration has no line {line}"
+            text = text.replace(line, replacement)
         config = tmp_path / f"{name}.toml"
         config.write_text(text)
         result = signoff("sim", config, "ac", "--corner", "tt_room", "-j", "1", "--out", tmp_path / name)
