@@ -825,8 +825,11 @@ Layout
 
 ``tiara.layout.opamp`` draws the op-amp from the seven primitive instances that the schematic writer netlists (``tiara.sizing.parts``), at the committed sizes of ``cells/opamp_nmos.toml``. It places each returned cell as a reference in the top cell ``opamp_nmos`` and draws only wires, vias and labels between them. A change of size therefore moves the layout and the schematic together. ``make build`` writes ``build/gds/opamp_nmos.gds`` with every part cell under the top cell.
 
-.. image:: opamp_nmos_layout.png
+.. figure:: opamp_nmos_layout.png
+   :alt: Layout of opamp_nmos with the kit's layer colours
    :width: 60%
+
+   The op-amp as drawn, with the implant, threshold and well layers hidden (``make floorplan`` at commit bb06639).
 
 Floorplan
 ~~~~~~~~~

@@ -93,8 +93,9 @@ def test_wiring_directions(built_opamp):
     # met4 carries CZ alone
     index = layout.find_layer(*kit.layers()["met4"])
     met4 = db.Region(top.shapes(index)).merged()
+    point = top_labels(layout, top)["CZ"][1]
     assert met4.count() == 1
-    assert met4.interacting(db.Region(db.Box(top_labels(layout, top)["CZ"][1], top_labels(layout, top)["CZ"][1]).enlarged(1))).count() == 1
+    assert met4.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
 
 
 def test_met1_stays_inside_the_parts(built_opamp):
