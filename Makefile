@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml
 
-.PHONY: all build cells schematic signoff tables parts sizing budget floorplan simulated offset mc bode tid crossings test install clean
+.PHONY: all build cells schematic signoff tables parts sizing budget floorplan simulated offset mc compare bode tid crossings test install clean
 
 all: signoff
 
@@ -63,19 +63,33 @@ offset:
 	signoff sim signoff/opamp_nmos.toml offset --schematic
 	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --offset
 
-# 500 mismatch samples at every locked corner, outside CI
+# 500 mismatch samples at every locked corner on the extracted layout, outside CI
 MC_SAMPLES := 500
 MC_OUT := build/mc/opamp_nmos
 JOBS ?= $(shell nproc)
-mc:
+mc: build
 	corners=$$($(PYTHON) -m tiara.views.mc corners opamp_nmos) && \
-	run="signoff sim signoff/opamp_nmos.toml offset --schematic --samples $(MC_SAMPLES) --corner $$corners -j $(JOBS)" && \
+	run="signoff sim signoff/opamp_nmos.toml offset --samples $(MC_SAMPLES) --corner $$corners -j $(JOBS)" && \
 	commit=$$(git describe --always --dirty --abbrev=7) && \
 	rm -rf $(MC_OUT) && \
 	{ $$run --out $(MC_OUT); status=$$?; } && \
 	$(PYTHON) -m tiara.views.mc table opamp_nmos $(MC_OUT)/spec/values.csv doc/mc_opamp_nmos.rst \
 		--samples $(MC_SAMPLES) --commit $$commit --run "$$run" && \
 	exit $$status
+
+# every row at every corner on the schematic against the extracted layout, outside CI
+COMPARE_BENCHES := ac bias offset tid tran
+COMPARE_OUT := build/compare/opamp_nmos
+compare: build
+	schematic_run="signoff sim signoff/opamp_nmos.toml $(COMPARE_BENCHES) --schematic -j $(JOBS)" && \
+	extracted_run="signoff sim signoff/opamp_nmos.toml $(COMPARE_BENCHES) -j $(JOBS)" && \
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	rm -rf $(COMPARE_OUT) && \
+	{ $$schematic_run --out $(COMPARE_OUT)/schematic; [ $$? -le 1 ]; } && \
+	{ $$extracted_run --out $(COMPARE_OUT)/extracted; [ $$? -le 1 ]; } && \
+	$(PYTHON) -m tiara.views.compare opamp_nmos $(COMPARE_OUT)/schematic/spec/values.csv \
+		$(COMPARE_OUT)/extracted/spec/values.csv doc/opamp_nmos_compare.rst --commit $$commit \
+		--schematic-run "$$schematic_run" --run "$$extracted_run"
 
 # plot the loop at tt_room and fs_hot
 bode:

@@ -9,16 +9,16 @@ from tiara.views import mc
 HEADER = "row,where,value,unit,netlist\n"
 SAMPLES = 500
 COMMIT = "abcdef1"
-RUN = "signoff sim signoff/opamp_nmos.toml offset --schematic --samples 500"
+RUN = "signoff sim signoff/opamp_nmos.toml offset --samples 500"
 NAMES = [corner.name for corner in corners.locked()]
 
 
-def values_text(spreads, samples=SAMPLES):
+def values_text(spreads, samples=SAMPLES, netlist="layout"):
     """values.csv text with a (low, high) pair at each corner."""
     lines = [HEADER.rstrip()]
     for name, (low, high) in spreads.items():
         where = f"{name}, 3sigma of {samples} samples"
-        lines += [f'input_offset,"{where}",{low},mV,schematic', f'input_offset,"{where}",{high},mV,schematic']
+        lines += [f'input_offset,"{where}",{low},mV,{netlist}', f'input_offset,"{where}",{high},mV,{netlist}']
     return "\n".join(lines) + "\n"
 
 
@@ -53,6 +53,7 @@ def test_every_corner_holds(tmp_path):
     assert code == 0
     assert "Every corner holds -8 to 8 mV." in text
     assert f"commit {COMMIT}" in text and RUN in text
+    assert "on the extracted layout." in text
     assert "Sign-off itself runs 40 samples at tt_room." in text
     for name in NAMES:
         assert f"\n{name} " in text
@@ -135,6 +136,28 @@ def test_garbled_values_fail(tmp_path, capsys, edit, message):
     error = capsys.readouterr().err
     print(error)
     assert code == 2 and message in error and not out.exists()
+
+
+def test_schematic_run_says_so(tmp_path):
+    code, out = write_table(tmp_path, None, text=values_text(plain_spreads(), netlist="schematic"))
+    assert code == 0
+    assert "on the schematic." in out.read_text()
+
+
+@pytest.mark.parametrize("netlist, message", [("nokit", "unknown netlist 'nokit'"), ("", "not on one named netlist")])
+def test_unknown_netlist_fails(tmp_path, capsys, netlist, message):
+    code, out = write_table(tmp_path, None, text=values_text(plain_spreads(), netlist=netlist))
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 2 and message in error and not out.exists()
+
+
+def test_mixed_netlists_fail(tmp_path, capsys):
+    text = values_text(plain_spreads()).replace("mV,layout", "mV,schematic", 1)
+    code, out = write_table(tmp_path, None, text=text)
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 2 and "['layout', 'schematic']" in error and not out.exists()
 
 
 def test_missing_values_file_fails(tmp_path, capsys):

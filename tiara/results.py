@@ -57,6 +57,30 @@ def read_values(path, row):
     return values
 
 
+def read_row_values(path, row, netlist):
+    """A row's values at each place of a spec/values.csv, as {where: [values]}; all must be of one netlist."""
+    found = {}
+    for number, fields in _rows(path):
+        if fields[0] != row:
+            continue
+        if fields[4] != netlist:
+            raise ResultError(f"{path}:{number}: row {row} is of the {fields[4] or 'unnamed'} netlist, not the {netlist}")
+        found.setdefault(fields[1], []).append(_number(fields[2], f"{path}:{number}"))
+    if not found:
+        raise ResultError(f"{path}: no values of row {row}")
+    return found
+
+
+def read_netlist(path, row):
+    """The one netlist that every value of a row was taken on."""
+    kinds = {fields[4] for _, fields in _rows(path) if fields[0] == row}
+    if not kinds:
+        raise ResultError(f"{path}: no values of row {row}")
+    if len(kinds) != 1 or "" in kinds:
+        raise ResultError(f"{path}: row {row} was taken on {sorted(kinds)}, not on one named netlist")
+    return kinds.pop()
+
+
 def read_printed(path, names):
     """Figures that a deck printed as "name = number" in its run.log."""
     found = {}

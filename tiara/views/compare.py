@@ -1,0 +1,288 @@
+"""Schematic against extracted layout, every row at every corner."""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from tiara.results import ResultError, SPREAD_WHERE, read_row_values
+from tiara.sizing import corners as corner_list
+from tiara.sizing.corners import CornerError
+from tiara.views.mc import add_run_options, check_run, rst_table, write_page
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# a row moved when its extracted figure differs from the schematic's by more than this
+MOVED_PERCENT = 2.0
+SPREAD_ENDS = ("mean - 3 sigma", "mean + 3 sigma")
+SUMMARY_HEADER = ("Row", "Limit", "Schematic", "Extracted layout", "Largest change", "At")
+DETAIL_HEADER = ("Corner", "Schematic", "Extracted", "Difference", "Change (%)", "Moved")
+
+
+class CompareError(ValueError):
+    """Runs or a configuration that the comparison cannot be made from."""
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    unit: str
+    low: float | None
+    high: float | None
+    stretch: bool
+    corners: tuple
+    spread: bool
+    layout_only: bool
+
+    @property
+    def limit(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g}{unit}"
+        if self.low is not None:
+            return f"at least {self.low:g}{unit}"
+        if self.high is not None:
+            return f"at most {self.high:g}{unit}"
+        return "none"
+
+
+@dataclass(frozen=True)
+class Pair:
+    where: str
+    schematic: float
+    extracted: float
+
+    @property
+    def difference(self):
+        return self.extracted - self.schematic
+
+    @property
+    def percent(self):
+        """The change against the schematic's figure, in percent; infinite from a zero figure."""
+        if self.schematic == 0:
+            return 0.0 if self.extracted == 0 else math.inf
+        return 100 * self.difference / abs(self.schematic)
+
+    @property
+    def moved(self):
+        return abs(self.percent) > MOVED_PERCENT
+
+
+def read_config(path):
+    """The spec rows of a configuration and the locked file it includes, in that file's order first."""
+    path = Path(path)
+    entries = []
+    seen = set()
+
+    def load(file):
+        if file in seen:
+            raise CompareError(f"{file} is included twice")
+        seen.add(file)
+        if not file.is_file():
+            raise CompareError(f"configuration missing: {file}")
+        try:
+            data = tomllib.loads(file.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise CompareError(f"{file}: {error}") from None
+        include = data.get("include")
+        for name in [include] if isinstance(include, str) else include or []:
+            load(ROOT / name if not Path(name).is_absolute() else Path(name))
+        entries.extend(data.get("spec", []))
+
+    load(path)
+    if not entries:
+        raise CompareError(f"{path}: no [[spec]] row")
+    return entries
+
+
+def spec_rows(config, block, root=ROOT):
+    """Every spec row of a block's configuration, with its corners."""
+    try:
+        names = tuple(corner.name for corner in corner_list.locked(block, root))
+    except CornerError as error:
+        raise CompareError(str(error)) from None
+    rows = []
+    for entry in read_config(config):
+        name = entry.get("name")
+        figure = entry.get("figure", "")
+        if not name or not figure:
+            raise CompareError(f"{config}: a [[spec]] row lacks its name or figure")
+        bounds = []
+        for key in ("min", "max"):
+            value = entry.get(key)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
+                raise CompareError(f"{config}: row {name} has {key} = {value!r}")
+            bounds.append(value)
+        unknown = sorted(set(entry.get("corners", ())) - set(names))
+        if unknown:
+            raise CompareError(f"{config}: row {name} names corners that are not locked: {unknown}")
+        rows.append(Row(name, entry.get("unit", ""), bounds[0], bounds[1], bool(entry.get("stretch")),
+                        tuple(entry.get("corners", names)), "samples" in entry, figure.endswith(".area_um2")))
+    return rows
+
+
+def spread_key(where):
+    """The corner of a mismatch row's 'CORNER, 3sigma of N samples' entry."""
+    match = SPREAD_WHERE.match(where)
+    if not match:
+        raise CompareError(f"{where!r} is not 'CORNER, 3sigma of N samples'")
+    return match.group(1)
+
+
+def figures(values, row, path):
+    """A row's figures at each corner, or at each end of the spread for a mismatch row."""
+    if row.layout_only:
+        if len(values) != 1 or len(next(iter(values.values()))) != 1:
+            raise CompareError(f"{path}: row {row.name} holds {sum(map(len, values.values()))} figures, not 1")
+        return {where: items[0] for where, items in values.items()}
+    if not row.spread:
+        missing = [name for name in row.corners if name not in values]
+        unknown = sorted(set(values) - set(row.corners))
+        if missing or unknown:
+            raise CompareError(f"{path}: row {row.name} has no figure at {missing}, and one at corners "
+                               f"it does not hold {unknown}")
+        doubled = [name for name in row.corners if len(values[name]) != 1]
+        if doubled:
+            raise CompareError(f"{path}: row {row.name} has more than one figure at {doubled}")
+        return {name: values[name][0] for name in row.corners}
+    found = {}
+    for where, items in values.items():
+        corner = spread_key(where)
+        if corner not in row.corners:
+            raise CompareError(f"{path}: row {row.name} has a spread at {corner}, which it does not hold")
+        if len(items) != 2:
+            raise CompareError(f"{path}: row {row.name} holds {len(items)} values at {corner}, not 2")
+        low, high = sorted(items)
+        found[f"{corner}, {SPREAD_ENDS[0]}"] = low
+        found[f"{corner}, {SPREAD_ENDS[1]}"] = high
+    missing = [name for name in row.corners if f"{name}, {SPREAD_ENDS[0]}" not in found]
+    if missing:
+        raise CompareError(f"{path}: row {row.name} has no spread at {missing}")
+    return found
+
+
+def read_run(path, netlist, rows):
+    """Each row's figures in one run's spec/values.csv, all of them from the named netlist."""
+    found = {}
+    for row in rows:
+        if row.layout_only and netlist == "schematic":
+            continue
+        try:
+            values = read_row_values(path, row.name, netlist)
+        except ResultError as error:
+            raise CompareError(str(error)) from None
+        found[row.name] = figures(values, row, path)
+    return found
+
+
+def pairs_of(row, schematic, extracted):
+    """Schematic and extracted figure of a row at each place, in the schematic's order."""
+    if set(schematic) != set(extracted):
+        raise CompareError(f"row {row.name}: the runs hold it at different places")
+    return [Pair(where, schematic[where], extracted[where]) for where in schematic]
+
+
+def largest_change(pairs):
+    """The pair with the largest change in percent either way; the first of equal ones."""
+    if not pairs:
+        raise CompareError("no figure to compare")
+    return max(pairs, key=lambda pair: abs(pair.percent))
+
+
+def number(value):
+    return f"{value:.5g}"
+
+
+def span(values):
+    low, high = min(values), max(values)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def signed_percent(value):
+    return "inf" if math.isinf(value) else f"{value:+.2f}"
+
+
+def compare(rows, schematic, extracted):
+    """The pairs of every row that both runs hold, and the rows the extracted run holds alone."""
+    compared, alone = [], []
+    for row in rows:
+        if row.layout_only:
+            alone.append((row, extracted[row.name]))
+            continue
+        compared.append((row, pairs_of(row, schematic[row.name], extracted[row.name])))
+    return compared, alone
+
+
+def document(block, compared, alone, schematic_run, extracted_run, commit):
+    """The page: the runs, one summary line a row, then every corner of each row."""
+    title = f"Schematic against extracted layout of {block}"
+    lines = [title, "=" * len(title), "",
+             ".. Generated by python -m tiara.views.compare from two spec/values.csv files; rebuild with make compare.",
+             "",
+             f"Made by ``make compare`` at commit {commit}. The schematic's figures are from ``{schematic_run}``, "
+             f"and the extracted layout's from ``{extracted_run}``. The change is the extracted figure less the "
+             f"schematic's, in percent of the schematic's, and a row moved where it changed by more than "
+             f"{MOVED_PERCENT:g} percent at any corner.", ""]
+    summary = []
+    for row, pairs in compared:
+        worst = largest_change(pairs)
+        summary.append((row.name + (" (stretch)" if row.stretch else ""), row.limit,
+                        span([pair.schematic for pair in pairs]), span([pair.extracted for pair in pairs]),
+                        f"{signed_percent(worst.percent)} %", worst.where))
+    for row, values in alone:
+        summary.append((row.name + (" (stretch)" if row.stretch else ""), row.limit, "none",
+                        span(list(values.values())), "none", "layout only"))
+    lines += rst_table(SUMMARY_HEADER, summary)
+    moved = [row.name for row, pairs in compared if any(pair.moved for pair in pairs)]
+    lines.append("")
+    if moved:
+        lines.append(f"Rows that moved by more than {MOVED_PERCENT:g} percent: {', '.join(moved)}.")
+    else:
+        lines.append(f"No row moved by more than {MOVED_PERCENT:g} percent.")
+    for row, pairs in compared:
+        heading = f"{row.name} ({row.unit})" if row.unit else row.name
+        lines += ["", heading, "-" * len(heading), ""]
+        lines += rst_table(DETAIL_HEADER, [(pair.where, number(pair.schematic), number(pair.extracted),
+                                            f"{pair.difference:+.4g}", signed_percent(pair.percent),
+                                            "yes" if pair.moved else "") for pair in pairs])
+    return "\n".join(lines) + "\n", moved
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tiara.views.compare", description=__doc__)
+    parser.add_argument("block")
+    parser.add_argument("schematic", help="spec/values.csv of signoff sim --schematic")
+    parser.add_argument("extracted", help="spec/values.csv of signoff sim on the extracted layout")
+    parser.add_argument("out", help="reStructuredText page to write")
+    parser.add_argument("--config", help="configuration whose rows are compared (signoff/BLOCK.toml)")
+    parser.add_argument("--schematic-run", required=True, help="the signoff sim command that made the schematic's")
+    add_run_options(parser, "the signoff sim command that made the extracted layout's")
+    args = parser.parse_args(argv)
+    check_run(parser, args)
+    if not args.schematic_run.strip():
+        parser.error("--schematic-run is empty")
+
+    # read both runs
+    config = Path(args.config) if args.config else ROOT / "signoff" / f"{args.block}.toml"
+    try:
+        rows = spec_rows(config, args.block)
+        schematic = read_run(args.schematic, "schematic", rows)
+        extracted = read_run(args.extracted, "layout", rows)
+        compared, alone = compare(rows, schematic, extracted)
+    except CompareError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    # write the page
+    text, moved = document(args.block, compared, alone, args.schematic_run.strip(), args.run.strip(), args.commit)
+    if not write_page(args.out, text):
+        return 2
+    for name in moved:
+        print(f"moved: {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
