@@ -1,11 +1,13 @@
 """Shared fixtures: one build of every cell and one set of sizing tables for the whole session."""
 
 import os
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from tiara import build
+from tiara.netlist import supplies
 from tiara.sizing import gmid
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,3 +36,31 @@ def parts_folder(tmp_path_factory):
     out = tmp_path_factory.mktemp("parts")
     parts.characterise(sizes.read(ROOT / "cells" / "opamp_nmos.toml"), out)
     return out
+
+
+def signoff_config(folder, gds, schematic_path, extracted=None):
+    text = (f'kind = "analog"\nkit = "sky130"\nname = "test_{folder.name}"\n\n[library]\ncells = ["opamp_nmos"]\n'
+            f'layout = "{gds}"\nschematic = "{schematic_path}"\nparasitics = "rc"\n')
+    if extracted:
+        text += f'extracted = "{extracted}"\n'
+    config = folder / "config.toml"
+    config.write_text(text)
+    return config
+
+
+def signoff(*arguments):
+    result = subprocess.run(["signoff", *map(str, arguments)], cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+@pytest.fixture(scope="session")
+def extracted(built, tmp_path_factory):
+    """Magic's rc netlist of the built op-amp, and the same with its supply meshes joined."""
+    folder = tmp_path_factory.mktemp("opamp_extracted")
+    config = signoff_config(folder, built / "gds" / "opamp_nmos.gds", ROOT / "cells" / "opamp_nmos.spice")
+    assert signoff("extract", config, "opamp_nmos", "--to", folder / "magic").returncode == 0
+    full = folder / "magic" / "opamp_nmos.spice"
+    joined = folder / "joined" / "opamp_nmos.spice"
+    assert supplies.main([str(full), str(joined)]) == 0
+    return full, joined

@@ -8,10 +8,9 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, signoff, signoff_config
 from tiara import kit
 from tiara.layout import opamp
-from tiara.netlist import supplies
 from tiara.views import layout_picture
 from tiara.sizing import schematic, sizes
 from tiara.sizing.parts import parts
@@ -106,22 +105,6 @@ def test_met1_stays_inside_the_parts(built_opamp):
             f"met1 at {box} lies outside every part"
 
 
-def signoff_config(folder, gds, schematic_path, extracted=None):
-    text = (f'kind = "analog"\nkit = "sky130"\nname = "test_{folder.name}"\n\n[library]\ncells = ["opamp_nmos"]\n'
-            f'layout = "{gds}"\nschematic = "{schematic_path}"\nparasitics = "rc"\n')
-    if extracted:
-        text += f'extracted = "{extracted}"\n'
-    config = folder / "config.toml"
-    config.write_text(text)
-    return config
-
-
-def signoff(*arguments):
-    result = subprocess.run(["signoff", *map(str, arguments)], cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout + result.stderr)
-    return result
-
-
 def test_other_sizes_move_both_views(tmp_path):
     chosen = dataclasses.replace(sizes.read(schematic.SIZES), pair_fingers=10, stage_fingers=10, stage_units=11,
                                  rz_count=6, cc_count=8)
@@ -132,18 +115,6 @@ def test_other_sizes_move_both_views(tmp_path):
     result = signoff("run", config, "--only", "drc,lvs", "--out", tmp_path / "signoff")
     assert result.returncode == 0
     assert "PASS  lvs" in result.stdout and "PASS  drc" in result.stdout
-
-
-@pytest.fixture(scope="module")
-def extracted(built, tmp_path_factory):
-    """Magic's rc netlist of the built op-amp, and the same with its supply meshes joined."""
-    folder = tmp_path_factory.mktemp("opamp_extracted")
-    config = signoff_config(folder, built / "gds" / "opamp_nmos.gds", ROOT / "cells" / "opamp_nmos.spice")
-    assert signoff("extract", config, "opamp_nmos", "--to", folder / "magic").returncode == 0
-    full = folder / "magic" / "opamp_nmos.spice"
-    joined = folder / "joined" / "opamp_nmos.spice"
-    assert supplies.main([str(full), str(joined)]) == 0
-    return full, joined
 
 
 def test_extraction_within_the_budget(extracted, parts_folder):

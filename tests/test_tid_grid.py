@@ -357,6 +357,60 @@ def test_reversed_fingers_read_as_forward_ones(kit_files, corner, tmp_path):
             assert row[name] == pytest.approx(expected[name], rel=1e-3), name
 
 
+# read devices of the extracted layout: gate, and drain and source as a pair, by base name
+READ_DEVICES = {"M1": ("INN", {"N1", "TAIL"}), "M5": ("BIAS", {"TAIL", "VSS"}), "M6": ("OUT1", {"OUT", "VDD"})}
+SMALL_GRID = {"SIGNOFF_TID_N_LOW": -0.025, "SIGNOFF_TID_N_HIGH": 0, "SIGNOFF_TID_P_HIGH": 0.025}
+
+
+def swap_read_fingers(text):
+    """The extracted netlist with drain and source of every finger of M1, M5 and M6 listed the other way."""
+    lines, swapped = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] in (NFET, PFET):
+            base = [word.split("__")[0].upper() for word in words[1:4]]
+            if any(base[1] == gate and {base[0], base[2]} == pair for gate, pair in READ_DEVICES.values()):
+                words[1], words[3] = words[3], words[1]
+                line = " ".join(words)
+                swapped += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", swapped
+
+
+def source_first(stdout):
+    return {name: int(count) for name, count in re.findall(r"^(M\d): \d+ fingers, (\d+) listed source first$", stdout, re.M)}
+
+
+def test_extracted_layout_with_swapped_fingers(extracted, kit_files, corner, tmp_path):
+    # Magic lists some fingers source first; the same netlist with every read finger turned reads the same.
+    _, joined = extracted
+    text, swapped = swap_read_fingers(joined.read_text())
+    assert swapped == 14 + 6 + 8
+    turned = tmp_path / "turned.spice"
+    turned.write_text(text)
+    runs = {}
+    for name, netlist in (("magic", joined), ("turned", turned)):
+        folder = tmp_path / name
+        folder.mkdir()
+        result = run_bench(kit_files, corner, folder, netlist, **SMALL_GRID)
+        assert figures(result)["grid_points"] == 4
+        runs[name] = (source_first(result.stdout), {(row["dvn_mv"], row["dvp_mv"]): row for row in table(folder)})
+    (magic, magic_rows), (turned_counts, turned_rows) = runs["magic"], runs["turned"]
+    print(f"listed source first: Magic {magic}, turned {turned_counts}")
+    assert 0 < magic["M5"] < 6
+    assert {name: count + turned_counts[name] for name, count in magic.items()} == {"M1": 14, "M5": 6, "M6": 8}
+    assert sorted(magic_rows) == sorted(turned_rows) == [(-25, 0), (-25, 25), (0, 0), (0, 25)]
+    for key, expected in magic_rows.items():
+        row = turned_rows[key]
+        print(f"  {key}: vds1 {row['vds1']:.2f} and {expected['vds1']:.2f} mV, vds5 {row['vds5']:.2f} and "
+              f"{expected['vds5']:.2f} mV, GB {row['unity_gain_freq']:.5g} and {expected['unity_gain_freq']:.5g} MHz")
+        for name in ("vds1", "vds5"):
+            assert row[name] == pytest.approx(expected[name], abs=0.1), name
+            assert row[name] > 50, name
+        for name in ("tail_current", "gm1", "gm6", "unity_gain_freq", "dc_gain"):
+            assert row[name] == pytest.approx(expected[name], rel=1e-3), name
+
+
 def test_dummies_on_the_ground_port_are_read_back(kit_files, corner, tmp_path):
     # an extracted layout keeps its shorted dummies, whose gates sit on VSS, the bench's ground
     text = SCHEMATIC.read_text().replace(".ends opamp_nmos", "XD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1\n"
