@@ -23,13 +23,11 @@ def values_text(netlist, changes=None, drop=(), extra=()):
     """A spec/values.csv holding every row of the configuration at 10.0, with changes by (row, where)."""
     lines = [HEADER]
     for row in rows():
-        if row.layout_only and netlist == "schematic":
+        if row.layout_only:
             continue
         places = list(row.corners)
         if row.spread:
             places = [f'"{name}, 3sigma of 40 samples"' for name in row.corners for _ in (0, 1)]
-        if row.layout_only:
-            places = ["the bounding box of opamp_nmos"]
         for index, where in enumerate(places):
             if (row.name, where) in drop:
                 continue
@@ -57,11 +55,20 @@ def test_every_row_of_the_configuration_is_compared(tmp_path):
     print(text)
     assert code == 0
     for row in rows():
-        assert f"\n{row.name} " in text
+        if not row.layout_only:
+            assert f"\n{row.name} " in text
     assert "tail_current" in [row.name for row in rows()]
     assert "No row moved by more than 2 percent." in text
-    assert "layout only" in text.split("\narea ")[1].splitlines()[0]
+    assert "\narea " not in text and "Not compared: area, a figure of the drawn layout" in text
     assert f"commit {COMMIT}" in text and "``sim schematic``" in text and "``sim extracted``" in text
+
+
+def test_drawn_row_of_a_whole_run_is_left_out(tmp_path):
+    # a whole signoff run also holds the bounding box; signoff sim does not
+    extracted = values_text("layout", extra=["area,the bounding box of opamp_nmos,9000,um2,layout"])
+    code, out = write_page(tmp_path, values_text("schematic"), extracted)
+    assert code == 0
+    assert "9000" not in out.read_text() and "Not compared: area" in out.read_text()
 
 
 def test_change_by_hand(tmp_path):
@@ -120,10 +127,6 @@ def test_spread_ends_are_compared_apart(tmp_path):
     (values_text("schematic"), values_text("layout", {("phase_margin", "tt_room"): "nan"}), "not a finite number"),
     (values_text("layout"), values_text("layout"), "is of the layout netlist, not the schematic"),
     (values_text("schematic"), values_text("schematic"), "row supply_current is of the schematic netlist, not the layout"),
-    (values_text("schematic"), values_text("layout", drop={("area", "the bounding box of opamp_nmos")}),
-     "no values of row area"),
-    (values_text("schematic"), values_text("layout", extra=["area,the bounding box of opamp_nmos,9000,um2,layout"]),
-     "row area holds 2 figures, not 1"),
     (values_text("schematic", drop={("tail_current", name) for name in NAMES}), values_text("layout"),
      "no values of row tail_current"),
     (values_text("schematic"), values_text("layout", extra=["dc_gain,tt_room,10.0,dB,layout"]),
