@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml
 
-.PHONY: all build cells schematic signoff tables parts sizing budget floorplan simulated offset mc compare bode tid crossings test install clean
+.PHONY: all build cells schematic signoff tables parts sizing budget floorplan simulated offset mc compare parasitics bode tid crossings test install clean
 
 all: signoff
 
@@ -90,6 +90,26 @@ compare: build
 	$(PYTHON) -m tiara.views.compare opamp_nmos $(COMPARE_OUT)/schematic/spec/values.csv \
 		$(COMPARE_OUT)/extracted/spec/values.csv doc/opamp_nmos_compare.rst --commit $$commit \
 		--schematic-run "$$schematic_run" --run "$$extracted_run"
+
+# split the extracted layout's change by kind of parasitic, outside CI
+PARASITICS_BENCHES := ac tran
+PARASITICS_OUT := build/parasitics/opamp_nmos
+parasitics: build
+	run="signoff sim CONFIG $(PARASITICS_BENCHES) [--schematic] -j $(JOBS)" && \
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	rm -rf $(PARASITICS_OUT) && \
+	$(PYTHON) -m tiara.views.parasitics netlists opamp_nmos build/extracted/opamp_nmos.spice $(PARASITICS_OUT)/netlists && \
+	for entry in signoff/opamp_nmos.toml:schematic:--schematic \
+			$(PARASITICS_OUT)/netlists/couplings.toml:couplings:--schematic \
+			$(PARASITICS_OUT)/netlists/no_capacitors.toml:no_capacitors:--schematic \
+			$(PARASITICS_OUT)/netlists/no_junctions.toml:no_junctions: \
+			signoff/opamp_nmos.toml:extracted: ; do \
+		set -- $$(echo "$$entry" | tr : ' '); \
+		signoff sim $$1 $(PARASITICS_BENCHES) $${3:-} -j $(JOBS) --out $(PARASITICS_OUT)/$$2; \
+		[ $$? -le 1 ] || exit 2; \
+	done && \
+	$(PYTHON) -m tiara.views.parasitics table opamp_nmos $(PARASITICS_OUT) doc/opamp_nmos_parasitics.rst \
+		--commit $$commit --run "$$run"
 
 # plot the loop at tt_room and fs_hot
 bode:

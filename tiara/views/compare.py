@@ -35,6 +35,7 @@ class Row:
     corners: tuple
     spread: bool
     layout_only: bool
+    bench: str = ""
 
     @property
     def limit(self):
@@ -119,7 +120,8 @@ def spec_rows(config, block, root=ROOT):
         if unknown:
             raise CompareError(f"{config}: row {name} names corners that are not locked: {unknown}")
         rows.append(Row(name, entry.get("unit", ""), bounds[0], bounds[1], bool(entry.get("stretch")),
-                        tuple(entry.get("corners", names)), "samples" in entry, figure.endswith(".area_um2")))
+                        tuple(entry.get("corners", names)), "samples" in entry, figure.endswith(".area_um2"),
+                        figure.split(".")[0]))
     return rows
 
 
