@@ -15,7 +15,7 @@ Every layout is drawn by the project's own Python generators (gdstk) and netlist
 
 Every listed cell passes drc, lvs and pex in `signoff run signoff/primitives.toml`, and that configuration ends `SIGNOFF PASS`. Its benches measure pair offset, mirror ratio, MiM capacitance and resistance, and the `vth_shift` command bench proves on fet_n and fet_p that a gate-series source is the same threshold shift as the kit's delvto. The netlist reader behind it (`tiara.netlist.reader`) puts a gate-series source on every fet of an extracted netlist, for the op-amps' threshold-shift grid, and finds the fingers of one device by the base names of their nets, as an rc extraction splits them.
 
-The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of single fingers of the kit's lvt devices at every locked corner, and from a parasitic budget: the capacitance of each of the op-amp's primitives, drawn at its sizes and extracted with `signoff extract`, and a routing allowance for each net. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice`, one kit instance a finger as Magic extracts it, from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the tran testbench, which prints the distortion of a 0.4 V peak sine in the inverting unity-gain circuit (thd) and in the follower (thd_follower) and the slew rate and settling time of a 0.4 V step, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on 500 samples at every corner and writes the table in `doc/mc_opamp_nmos.rst`. `make crossings` runs the ac testbench at the forty corner crossings of supply, temperature and passives and the start-up from a zero-volt supply, and writes `doc/crossings_table.rst`.
+The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that ngspice makes of single fingers of the kit's lvt devices at every locked corner, and from a parasitic budget: the capacitance of each of the op-amp's primitives, drawn at its sizes and extracted with `signoff extract`, and a routing allowance for each net. The code places the design in the supply and resistor window, refuses a size that fails its headroom, second-pole or current checks, and writes the schematic `cells/opamp_nmos.spice`, one kit instance a finger as Magic extracts it, from the chosen sizes in `cells/opamp_nmos.toml`. `signoff run signoff/opamp_nmos.toml` signs off that schematic with the ac testbench at the fifteen locked corners (supply current, and DC gain, unity-gain frequency and phase margin of the loop gain measured by double injection at INN, supply rejection and noise), with the bias testbench, which finds the fingers of the tail device by their nets and prints the tail current, with the tid testbench, which moves every threshold over the 35-point grid of the specification through gate-series sources and prints the least unity-gain frequency and DC gain over the grid, with the tran testbench, which prints the distortion of a 0.4 V peak sine in the inverting unity-gain circuit (thd) and in the follower (thd_follower) and the slew rate and settling time of a 0.4 V step, with the offset testbench on 40 fixed-seed mismatch samples at tt_room, and with the cc_third, tail_double and input_w_half faults. `make mc` runs the offset testbench on the extracted layout, 500 samples at every corner, and writes the table in `doc/mc_opamp_nmos.rst`. `make crossings` runs the ac testbench at the forty corner crossings of supply, temperature and passives and the start-up from a zero-volt supply, and writes `doc/crossings_table.rst`.
 
 The op-amp's layout (`tiara.layout.opamp`) places the same seven primitive instances as references in one top cell and draws only the wiring between them, so a change of size moves the layout and the schematic together. It is 82 um by 97 um. `signoff run signoff/opamp_nmos.toml` runs drc, lvs and pex on it and judges every row on the extracted netlist as well as on the schematic, with the out_short and guard_removed faults of the layout. `make build` extracts the layout with `signoff extract` and parasitics rc, and joins the pieces of VDD and VSS at their ports (`tiara.netlist.supplies`), because Magic's mesh of the supply rings makes every simulation about fifty times slower and changes no figure. The layout check (`python3 -m tiara.checks.layout`) runs on the flattened op-amp as on each primitive.
 
@@ -35,7 +35,9 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make schematic` | rewrites `cells/opamp_nmos.spice` from `cells/opamp_nmos.toml` |
 | `make simulated` | runs the op-amp's ac and bias testbenches with `signoff sim` and prints the sizing's prediction against them at every corner (after `make tables`) |
 | `make offset` | runs the op-amp's offset testbench on 40 mismatch samples at tt_room and prints the offset spread that the sizing predicts from the kit's mismatch coefficients against it (after `make tables`) |
-| `make mc` | runs the offset testbench on 500 mismatch samples at each of the fifteen corners, on every core (`make mc JOBS=N` for fewer), and rewrites `doc/mc_opamp_nmos.rst` |
+| `make mc` | runs the offset testbench on the extracted layout, 500 mismatch samples at each of the fifteen corners, on every core (`make mc JOBS=N` for fewer), and rewrites `doc/mc_opamp_nmos.rst` |
+| `make compare` | runs the op-amp's ac, bias, offset, tid and tran testbenches on the schematic and on the extracted layout at every corner and rewrites `doc/opamp_nmos_compare.rst`, every row side by side with its change |
+| `make parasitics` | runs the ac and tran testbenches on the schematic, on the extracted layout and on three netlists between them (the schematic with the plate couplings, the layout without capacitors, the layout without junctions) and rewrites `doc/opamp_nmos_parasitics.rst` |
 | `make bode` | runs the ac testbench at tt_room and fs_hot and redraws `doc/opamp_nmos_bode.png` |
 | `make tid` | runs the tid testbench at every corner and rewrites the grid table, heat map and point table in `doc/` |
 | `make crossings` | runs the ac testbench at every corner crossing and the start-up testbench, rewrites `doc/crossings_table.rst` and `doc/crossings_placement.txt`, and stops with an error while a crossing misses a row; it runs `make tables` first |
@@ -57,7 +59,7 @@ Sign-off compares the locked specification in `signoff/` with the one in `../sha
 | `tiara/build.py` | the list of cells and their parameters |
 | `tiara/sizing/` | gm/Id characterisation, the op-amp's primitive instances (`parts`) and their parasitic budget, the budget against the extracted layout (`extracted`), the operating point and loop model, the sizing command, its comparison with simulation and the schematic writer |
 | `tiara/benches/` | the command benches (vth_shift, and the op-amp's bias and tid) and the tran testbench's post script (`waveform`) |
-| `tiara/views/` | the Bode plot of the op-amp's loop, the Monte Carlo offset table, the threshold-shift grid views, the crossing configuration and table, and the layout's instance table and picture |
+| `tiara/views/` | the Bode plot of the op-amp's loop, the Monte Carlo offset table, the threshold-shift grid views, the crossing configuration and table, the layout's instance table and picture, the schematic against the extracted layout (`compare`) and its change split by kind of parasitic (`parasitics`) |
 | `benches/` | ngspice testbenches (pair, mirror, passive, and the op-amp's ac, tran, start-up and offset), and the vth_shift, bias, tid and gm/Id deck templates |
 | `cells/` | generated netlists and the op-amp's sizes, committed |
 | `signoff/` | sign-off configurations, the locked specification and `pending`; `signoff/crossings/` holds the generated crossing configuration and `signoff/extract/` the configuration of the op-amp's rc extraction |
