@@ -21,12 +21,12 @@ Findings of the first review
      - A load mirror held at gm3/gm1 = 0.35 for offset caps gm6 near 2.3 gm1 through the systematic-offset rule. The second pole then falls to about 0.56 GB and the phase margin reads 41 to 52 deg at tt_room, under the 55 deg row.
      - high
      - gm6 is sized first, for p2 of at least 1.2 GB (gm6 of 5 gm1 or more). The load mirror runs near weak inversion (gm3/gm1 about 0.6) and gets its matching from 80 to 100 um2 of gate per side. The phase budget counts the mirror doublet and the spread of Rz against 1/gm6.
-     - The p2/GB column of ``python -m tiara.sizing opamp_nmos`` and its refusal check of 1.2 at every locked corner: 1.203 (ff_cold) to 1.397 (fs_hot), with a predicted phase margin of 66.2 to 74.7 deg on the double-injection loop gain. ``tests/test_sizing_design.py`` compares the predicted phase margin with ngspice at the fifteen corners (0.3 to 1.1 deg high). The phase_margin/schematic row reads 65.5 (fs_hot) to 73.8 deg (sf_cold) in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. The mirror's matching: gm3/gm1 is 0.536 to 0.619, and input_offset/schematic reads -3.074 to +2.369 mV (mean minus and plus three sigma of 40 samples at tt_room) in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438, and -3.808 to +3.343 mV over 500 samples at every corner in ``make mc`` at the same commit, against 8 mV. Planned: the extracted rows (release 0.3).
+     - The p2/GB column of ``python -m tiara.sizing opamp_nmos`` and its refusal check of 1.2 at every locked corner: 1.203 (ff_cold) to 1.397 (fs_hot), with a predicted phase margin of 66.2 to 74.7 deg on the double-injection loop gain. ``tests/test_sizing_design.py`` compares the predicted phase margin with ngspice at the fifteen corners (0.3 to 1.1 deg high). The phase_margin/schematic row reads 65.5 (fs_hot) to 73.8 deg (sf_cold) in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. The mirror's matching: gm3/gm1 is 0.536 to 0.619, and input_offset/schematic reads -3.074 to +2.369 mV (mean minus and plus three sigma of 40 samples at tt_room) in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438, and -3.808 to +3.343 mV over 500 samples at every corner in ``make mc`` at the same commit, against 8 mV. On the extracted layout phase_margin reads 62.08 (fs_hot) to 70.13 deg (sf_cold) and input_offset -3.561 to +3.126 mV over the 40 samples at tt_room (``make compare`` at commit ba187d7), and -3.770 to +3.074 mV over 500 samples at every corner (``make mc`` at commit ba187d7).
    * - 2
      - At sf_cold, an nfet shift of -100 mV together with a pfet shift of +100 mV raises the tail node and lowers the first-stage output by 100 mV each. With VSG3 near 0.9 V, VDS1 is left at 7 to 46 mV and the gain drops to 26 dB, against the 50 dB grid row.
      - high
      - The weak-inversion mirror of row 1 brings VSG3 down to about 0.77 V at sf_cold. The headroom table holds the combined point at sf_cold, ss_cold and sf_room, and the sizing code rejects a design whose VDS1 is under 80 mV at the worst grid point of any corner.
-     - The VDS1 check of the sizing code at the worst of the 35 grid points of every locked corner: 88 mV at sf_cold with -100 and +100 mV, where ``tests/test_sizing_design.py`` reads 88.5 mV from ngspice with a gate-series source on every fet. The tid_dc_gain/schematic row reads 57.9 dB at that point of sf_cold, against 50 dB, and the tid bench reads VDS1 of 88 mV there (``signoff run signoff/opamp_nmos.toml`` and ``make tid`` at commit d1aab9b). Planned: the row on the extracted layout (release 0.3).
+     - The VDS1 check of the sizing code at the worst of the 35 grid points of every locked corner: 88 mV at sf_cold with -100 and +100 mV, where ``tests/test_sizing_design.py`` reads 88.5 mV from ngspice with a gate-series source on every fet. The tid_dc_gain/schematic row reads 57.9 dB at that point of sf_cold, against 50 dB, and the tid bench reads VDS1 of 88 mV there (``signoff run signoff/opamp_nmos.toml`` and ``make tid`` at commit d1aab9b). On the extracted layout tid_dc_gain reads 54.71 dB at least, at sf_cold (``make compare`` at commit ba187d7), against 54.69 dB on the schematic in the same run.
    * - 3
      - On a pfet_01v8_lvt 2/2 at tt_room and VDS = 0.6 V, a delvto of -100 mV and a gate-series source of +100 mV differ by 7.7 mV at 10 nA, 16.5 mV at 1 uA and about 30 mV at 10 uA. The kit's BSIM4 models use mobMod = 0, so a delvto change also moves the pfet mobility, and the grid would have applied only 70 to 92 percent of each pfet shift.
      - high
@@ -146,7 +146,7 @@ Findings 10 to 14 were raised against the supply and resistor window, findings 1
      - The schematic gave each device as one instance of its whole W and nf, while Magic extracts one instance a finger, and the kit scales each corner's threshold shift by the instance's w. Split a finger an instance, the schematic lost 0.6 dB of gain and 1 percent of GB at fs_hot and rose from 7.471 to 7.524 uA at sf_hot, which a comparison of schematic and layout would have blamed on the wiring.
      - medium
      - The schematic writer emits one kit instance a finger at the finger's W with nf = 1, and the gm/Id tables are made of single fingers. The tail_current window and every ROW/schematic figure come from that form.
-     - ``signoff sim signoff/opamp_nmos.toml ac bias --schematic`` at commit 0b79118, at the earlier sizes: dc_gain 61.14 dB and unity_gain_freq 1.067 MHz at fs_hot, supply_current 7.524 uA at sf_hot (the NMOS-input op-amp page, Device split). ``tests/test_sizing_command.py`` checks that every transistor of the schematic is its generator's fingers at nf = 1, and ``tests/test_sizing_tables.py`` checks the tables against one finger in ngspice. The model's total now agrees with ngspice within 0.04 percent at the fifteen corners (``make test`` at commit 700ad92). Every ROW/schematic item passes at the fifteen corners in ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628. Planned: the schematic-against-layout comparison page (release 0.3).
+     - ``signoff sim signoff/opamp_nmos.toml ac bias --schematic`` at commit 0b79118, at the earlier sizes: dc_gain 61.14 dB and unity_gain_freq 1.067 MHz at fs_hot, supply_current 7.524 uA at sf_hot (the NMOS-input op-amp page, Device split). ``tests/test_sizing_command.py`` checks that every transistor of the schematic is its generator's fingers at nf = 1, and ``tests/test_sizing_tables.py`` checks the tables against one finger in ngspice. The model's total now agrees with ngspice within 0.04 percent at the fifteen corners (``make test`` at commit 700ad92). Every ROW/schematic item passes at the fifteen corners in ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628. The NMOS-input op-amp page, Schematic against extracted layout, sets every row at every corner of the two netlists side by side (``make compare`` at commit ba187d7): supply_current and tail_current read 0.20 to 0.25 percent lower on the layout and dc_gain 0.04 percent at most, so the split schematic leaves no device-form change for the comparison to blame on the wiring.
    * - 24
      - The distortion row was taken on the unity-gain follower, whose input swings from 0.2 to 1.0 V, outside the range of the NMOS input pair, so it missed 1 percent at 11 of 15 corners. The thesis studied (Total ionizing dose effects on operational amplifiers and their basic building blocks, sections 5.2 and 5.5) measures distortion in the inverting circuit at unity gain, where both inputs stay at the common mode.
      - low

@@ -390,7 +390,7 @@ Predicted against simulated
 Input offset
 ~~~~~~~~~~~~
 
-The offset testbench (``benches/offset.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, runs an operating point, and prints input_offset = vout - vin in mV. Each run is one mismatch sample. signoff runs it on 40 fixed-seed samples at tt_room, as the locked row states, and judges the mean minus and plus three sigma against -8 to 8 mV. ``make mc`` runs 500 samples at each of the fifteen locked corners and writes the table of the page Input offset of opamp_nmos over 500 mismatch samples.
+The offset testbench (``benches/offset.sp``) holds the op-amp as a unity-gain follower at vcm with CL = cload, runs an operating point, and prints input_offset = vout - vin in mV. Each run is one mismatch sample. signoff runs it on 40 fixed-seed samples at tt_room, as the locked row states, and judges the mean minus and plus three sigma against -8 to 8 mV. ``make mc`` runs 500 samples at each of the fifteen locked corners on the extracted layout and writes the table of the page Input offset of opamp_nmos over 500 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -400,21 +400,26 @@ The offset testbench (``benches/offset.sp``) holds the op-amp as a unity-gain fo
      - Mean - 3 sigma (mV)
      - Mean + 3 sigma (mV)
      - Sigma (mV)
-   * - ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628, tt_room
+   * - ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628, schematic, tt_room
      - 40
      - -3.610
      - +3.131
      - 1.124
-   * - ``make mc`` at commit 700ad92, tt_room
+   * - ``make compare`` at commit ba187d7, extracted layout, tt_room
+     - 40
+     - -3.561
+     - +3.126
+     - 1.114
+   * - ``make mc`` at commit ba187d7, extracted layout, tt_room
      - 500
-     - -3.318
-     - +2.898
-     - 1.036
-   * - ``make mc`` at commit 700ad92, every corner
+     - -3.335
+     - +2.961
+     - 1.049
+   * - ``make mc`` at commit ba187d7, extracted layout, every corner
      - 500 each
-     - -3.749 (sf_hot) or above
-     - +3.010 (ff_cold) or below
-     - 1.007 to 1.114
+     - -3.770 (sf_hot) or above
+     - +3.074 (ff_cold) or below
+     - 1.019 to 1.131
 
 The sizing predicts the spread from the kit's threshold mismatch coefficients, 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt (the plan's section Offset budget). A pair of W L per side has sigma(dVth) = sqrt(2) A / sqrt(W L): 0.595 mV for the 56/3 input pair and 1.722 mV for the 20/4 load mirror, whose part is referred to the input by gm3/gm1. The offset of the second stage is divided by the first stage's gain and left out. ``python -m tiara.sizing opamp_nmos --offset [VALUES]`` prints the two parts, their root sum of squares and the predicted systematic offset against the mean and sigma of an offset run, and exits 1 if a predicted sigma is more than a factor of 1.4 from the simulated one. Forty samples put the sample sigma within that factor of the true one in 995 draws of 1000, and a prediction off by a factor of 2 falls outside it. ``make offset`` runs it on the 40 samples of ``signoff sim``.
 
@@ -433,14 +438,14 @@ The sizing predicts the spread from the kit's threshold mismatch coefficients, 5
      - 1.123
      - 1.024
      - -0.162 against -0.240
-   * - ``python -m tiara.sizing opamp_nmos --offset build/mc/opamp_nmos/spec/values.csv`` after ``make mc``, at commit 700ad92, 500 samples at every corner
+   * - ``python -m tiara.sizing opamp_nmos --offset build/mc/opamp_nmos/spec/values.csv`` after ``make tables`` and ``make mc``, at commit ba187d7, 500 samples at every corner on the extracted layout
      - 0.537 (fs_room) to 0.621 (sf_hot)
      - 1.100 to 1.224
-     - 1.007 to 1.114
-     - 1.079 to 1.111
-     - within 0.072 mV at every corner
+     - 1.019 to 1.131
+     - 1.064 to 1.096
+     - within 0.094 mV at every corner (0.094 mV at fs_hot, 0.032 mV or less elsewhere)
 
-The load mirror gives about three quarters of the variance. With one kit instance a finger the 500-sample sigma is 6 to 7 percent under that of the schematic of whole devices (1.108 against 1.036 mV at tt_room, ``make mc`` at commits e07d438 and 700ad92), so the prediction, which counts each device's whole area, now reads 8 to 11 percent high. The 40 samples at tt_room read a sigma 8 percent over the 500-sample one, which is within the spread of 40 samples.
+The load mirror gives about three quarters of the variance. With one kit instance a finger the 500-sample sigma is 6 to 7 percent under that of the schematic of whole devices (1.108 against 1.036 mV at tt_room, ``make mc`` on the schematic at commits e07d438 and 700ad92), so the prediction, which counts each device's whole area, reads 6 to 10 percent high. The extracted layout reads 1.049 mV at tt_room, 1.3 percent over the schematic's 1.036 mV, which is within the spread of 500 samples (about 3 percent). The 40 samples of sign-off at tt_room read a sigma of 1.114 mV on the extracted layout (``make compare`` at commit ba187d7), 6 percent over the 500-sample one, which is within the spread of 40 samples.
 
 ``tests/test_offset_bench.py`` checks the bench and the prediction:
 
@@ -611,7 +616,7 @@ The sizing carries the layout's capacitance in its loop model before any wire of
      - 0
      - 79.7
 
-A net's primitives figure is all the capacitance that the parts put on it, to ground and to other nets. CZ and OUT include the 79.7 fF between the MiM plates, which Magic extracts from the met4 of the top plates and their bridges over the met3 bottom plate. The budget holds the capacitance that Magic extracts as wiring. The drain and source junctions that an extracted netlist gives each finger through its ad, as, pd and ps are not in it: the schematic's instances and the gm/Id tables' devices carry the kit's defaults of zero junction area and perimeter. The comparison of the schematic with the extracted layout (release 0.3) will show what they add. In the loop model a term between two of the follower's nodes (N1, OUT1, TAIL, OUT, INN and CZ) is a capacitor between them, and a term to VDD, VSS, INP or BIAS, which hold an AC ground in the follower, is a capacitor to ground. The routing allowance of each net is a capacitor to ground.
+A net's primitives figure is all the capacitance that the parts put on it, to ground and to other nets. CZ and OUT include the 79.7 fF between the MiM plates, which Magic extracts from the met4 of the top plates and their bridges over the met3 bottom plate. The budget holds the capacitance that Magic extracts as wiring. The drain and source junctions that an extracted netlist gives each finger through its ad, as, pd and ps are not in it: the schematic's instances and the gm/Id tables' devices carry the kit's defaults of zero junction area and perimeter. The extracted layout without its capacitors, which keeps the junctions, moves GB by 0.27 percent at most (see Schematic against extracted layout). In the loop model a term between two of the follower's nodes (N1, OUT1, TAIL, OUT, INN and CZ) is a capacitor between them, and a term to VDD, VSS, INP or BIAS, which hold an AC ground in the follower, is a capacitor to ground. The routing allowance of each net is a capacitor to ground.
 
 Cc is carried at its extracted value: the kit's MiM model and the plate term. The plate term of another unit size is the extracted one scaled by the met4 area of the generator's drawing at that size. That leaves out the fringe at the plates' edges, so 2 um away it reads 3.8 percent low (49.97 against 51.97 fF extracted at 7.3 um), and the sizing therefore draws the parts again at the size it chooses and sizes again until the sizes stay. The last move, from the 11 Iref design to the 12 Iref one, took two passes: Cc moved from 9.35 to 9 units of 9.3 x 9.3, 1.607 pF by the kit's model and 1.687 pF extracted, with the plate term taken from the extraction at 9.3 um.
 
@@ -926,9 +931,41 @@ Every row passes on the extracted layout at the fifteen locked corners in ``sign
      - 35 at every corner
      - 35 at every corner
 
-The layout costs 5.5 percent of GB at fs_hot, close to the 6.1 percent that the budget's capacitors cost the schematic in a plain ngspice deck (1.130 to 1.062 MHz, see Parasitic budget). The stretch rows read as on the schematic: psrr 62.2 dB at least, thd 0.037 percent at most, input_noise 74.8 nV/rtHz at most, and thd_follower misses 1 percent at 11 corners (10.50 percent at sf_cold). A page that sets every row at every corner of both netlists side by side is still to come.
+The layout costs 5.5 percent of GB at fs_hot, close to the 6.1 percent that the budget's capacitors cost the schematic in a plain ngspice deck (1.130 to 1.062 MHz, see Parasitic budget). The stretch rows read as on the schematic: psrr 62.2 dB at least, thd 0.037 percent at most, input_noise 74.8 nV/rtHz at most, and thd_follower misses 1 percent at 11 corners (10.50 percent at sf_cold). Every row at every corner of both netlists stands side by side in Schematic against extracted layout below.
 
 Layout check
 ~~~~~~~~~~~~
 
 ``python3 -m tiara.checks.layout build/gds/opamp_nmos.gds`` flattens the op-amp and checks it as it checks each primitive. Every one of its 82 transistors must lie inside a ring of its own kind (there are 7 rings), and each of the 5 matched rows (two of the pair, the load, two of the bias mirror) must end in shorted dummies. ``tests/test_layout_check.py`` runs it on the built op-amp, on copies with the ring of the pair, the load, M6 or the bias mirror removed, and on copies with an end dummy of the pair, the load or the bias mirror dropped. Each copy fails with its own message. The guard_removed fault (see Faults) runs it in sign-off.
+
+Schematic against extracted layout
+----------------------------------
+
+``make compare`` runs every bench that ``signoff run`` runs (ac, bias, offset, tid and tran) through ``signoff sim`` on the schematic and on the extracted layout, and ``python -m tiara.views.compare`` writes the tables below from the two ``spec/values.csv`` files. The change of a figure is the extracted one less the schematic's, in percent of the schematic's, and a row moved where it changed by more than 2 percent at any corner. The command prints ``moved: ROW`` for each such row. It exits 2 when a run is missing, lacks a row or a corner that the configuration holds, holds a figure twice or of the wrong netlist, or has a garbled or non-finite value, and when the configuration is garbled. ``tests/test_compare_view.py`` works one change out by hand (GB at fs_hot from 1.130 to 1.068 MHz is -5.487 percent), sets a change just under and just over 2 percent on both sides, gives the larger change in either order, and gives the command each of those faults.
+
+Every binding row passes on the extracted layout at every locked corner in the runs of the page. The offset row is judged on 40 samples at tt_room, as sign-off judges it, and the 500-sample run on the extracted layout is in Input offset above.
+
+Parasitics by kind
+~~~~~~~~~~~~~~~~~~
+
+``make parasitics`` splits the change into the kinds of parasitic that the extraction adds. ``python -m tiara.views.parasitics netlists`` writes three netlists beside the two of the configuration: the schematic with the two couplings that the parasitic budget names (CZ to OUT and OUT1 to OUT) as capacitors of their extracted value, the extracted layout with every capacitor card dropped (its resistors and the fets' drain and source junctions stay), and the extracted layout with the ad, as, pd and ps of every fet set to zero (its wiring capacitance and resistors stay). The ac and tran benches run on each through ``signoff sim``. ``tests/test_parasitics_view.py`` sums the capacitor cards between CZ and OUT by hand (79.83 fF, against 79.84 fF read by the command) and runs the ac bench at tt_room on every netlist, where GB reads 1.49739 MHz on the schematic, 1.45137 MHz with the couplings, 1.49506 MHz without capacitors and 1.42046 MHz without junctions (``make test`` at commit ba187d7). It also gives the rewrites a fet without one of its junction values, a netlist without capacitors or fets, a coupling on a net the schematic lacks or of zero, and the table a garbled, a missing and a wrong-netlist run, each of which must fail.
+
+.. include:: opamp_nmos_parasitics.rst
+
+What moved
+~~~~~~~~~~
+
+Seven rows moved by more than 2 percent, and each sentence names the columns of the table above that explain it.
+
+- unity_gain_freq falls 5.10 (sf_cold) to 5.56 percent (fs_room). The 79.84 fF between the MiM plates adds 5.0 percent to the 1.607 pF of Cc, and the two couplings alone take 2.96 to 3.31 percent off the schematic. Without its junctions the extracted layout still loses 4.88 to 5.27 percent, and without its capacitors 0.27 percent at most, so the wiring capacitance, the plates included, makes the change and the junctions and resistors add little.
+- phase_margin falls 1.70 to 2.21 percent, 1.10 to 1.54 deg. The couplings alone raise it by 2.58 to 2.84 percent, since GB falls and the second pole does not. The wiring capacitance on OUT1 and OUT lowers the second pole (0.88 to 1.45 percent without the junctions), and the junctions take 0.37 to 0.64 percent more.
+- tid_unity_gain_freq falls 5.25 to 5.64 percent. It is the unity-gain frequency at the worst grid point, and it follows unity_gain_freq, which falls 5.10 to 5.56 percent at the unshifted point. The tid bench is not in the split.
+- thd rises 5.04 to 7.12 percent. The inverting circuit's distortion is the open-loop distortion divided by the loop gain at 10 kHz, which falls with GB, so the columns follow those of unity_gain_freq: 2.37 to 3.44 percent with the couplings, 4.66 to 6.60 percent without the junctions, 0.72 percent at most without the capacitors. The row stays under 0.038 percent against its 1 percent.
+- thd_follower moves by more than 2 percent only at the four room corners tt_room, ss_room, ff_room and fs_room (2.26 to 2.54 percent), where it reads 1.5 to 4.2 percent. There the input pair leaves its range as the input swings to 0.2 V (finding 8 of the design review), and the figure does not follow GB: the couplings alone move it by up to 6.21 percent (ss_hot) and the full layout by 2.54 percent at most, so the kinds do not add. The row misses 1 percent at the same 11 corners on both netlists.
+- slew_rate falls 5.12 to 8.50 percent. The tail current charges Cc and what lies across it, and the tail current moves by 0.25 percent at most. The couplings alone take 2.83 to 4.19 percent off it, the layout without junctions 4.51 to 7.47 percent, and the layout without capacitors 1.10 percent at most.
+- settling_time rises 4.43 to 7.29 percent, after the slower edge and the lower GB. The couplings alone shorten it at 12 corners (by up to 14.16 percent at tt_hot), where the added phase margin damps the ringing, and lengthen it by up to 7.47 percent at sf_cold, sf_room and fs_room. The layout without junctions lengthens it by 3.25 to 6.38 percent.
+
+Every row at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: opamp_nmos_compare.rst
