@@ -81,7 +81,7 @@ Findings 10 to 14 were raised against the supply and resistor window, findings 1
      - At a tt_room total of 5.8 uA a doubled tail reads at most 7.45 uA at sf_hot, under the 8 uA row, and a trial with Rz on p2 kept 55.9 deg of phase margin with the tail doubled, so the fault escaped every named row.
      - high
      - The bias bench prints tail_current, the drain current of M5, and a row of the project's own holds it within a window from the sizing code. supply_current is a second entry only where the doubled total passes 8 uA at a locked corner.
-     - The doubled-tail table of the sizing command (over 8 uA at eleven of fifteen corners at the design point, 8.966 uA at sf_hot). The tail_double fault against tail_current/schematic reads 2.381 to 2.886 uA at every corner, and its second entry against supply_current/schematic reads over 8 uA at twelve, in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. Planned: the extracted rows (release 0.3).
+     - The doubled-tail table of the sizing command (over 8 uA at eleven of fifteen corners at the design point, 8.966 uA at sf_hot). The tail_double fault against tail_current/schematic reads 2.381 to 2.886 uA at every corner, and its second entry against supply_current/schematic reads over 8 uA at twelve, in ``signoff run signoff/opamp_nmos.toml`` at commit e07d438. On the extracted layout the same fault reads 2.315 to 2.858 uA against tail_current at every corner, and 7.942 to 9.318 uA (sf_hot) against supply_current, over 8 uA at fourteen corners, in ``signoff run signoff/opamp_nmos.toml`` at commit ca1ddfe.
    * - 11
      - GB falls by 22 to 24 percent from -40 to 125 C in weak inversion, and a trial met 1 MHz at every slow and cold crossing but read 0.87 to 0.93 MHz at 125 C with 1.08 V and high passives, a crossing that was not on the list.
      - high

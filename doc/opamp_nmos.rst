@@ -348,7 +348,7 @@ The tests also give the grid reader ends just off a whole number of steps (2 uV 
 Faults
 ~~~~~~
 
-The configuration plants six faults, each in a copy of the project. Two are of the layout. out_short is a patch to ``tiara/layout/opamp.py`` that straps OUT to the gate of M6 on met1, and ``python3 -m tiara.build --out build opamp_nmos`` draws the copy's layout again. guard_removed deletes the tap of the ring of M6 from the built op-amp with ``tests/faults/remove_guard.py --cell opamp_nmos_stage`` and runs the layout check (see Layout check below). The other four patch the sizes in ``cells/opamp_nmos.toml`` or the pair generator, which both views read, so their build draws the schematic and the layout again (``make schematic build``) and they are judged on the extracted layout. input_w_half turns every second finger of M2 off by tying its gate to its source, and lists those fingers as a device of their own, so that LVS still matches. The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit bb06639. tail_double is caught through the bias testbench, which finds the doubled M5 at its doubled width, because the expected width follows the sizes.
+The configuration plants six faults, each in a copy of the project. Two are of the layout. out_short is a patch to ``tiara/layout/opamp.py`` that straps OUT to the gate of M6 on met1, and ``python3 -m tiara.build --out build opamp_nmos`` draws the copy's layout again. guard_removed deletes the tap of the ring of M6 from the built op-amp with ``tests/faults/remove_guard.py --cell opamp_nmos_stage`` and runs the layout check (see Layout check below). The other four patch the sizes in ``cells/opamp_nmos.toml`` or the pair generator, which both views read, so their build draws the schematic and the layout again (``make schematic build``) and they are judged on the extracted layout. input_w_half turns every second finger of M2 off by tying its gate to its source, and lists those fingers as a device of their own, so that LVS still matches. The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit ca1ddfe, where the faults check took 26 s. tail_double is caught through the bias testbench, which finds the doubled M5 at its doubled width, because the expected width follows the sizes.
 
 .. list-table::
    :header-rows: 1
@@ -885,7 +885,7 @@ OUT1 is the nearest to its budget, 12.5 of its 15 fF of routing, because its tru
 Results on the extracted layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every row passes on the extracted layout at the fifteen locked corners in ``signoff run signoff/opamp_nmos.toml`` at commit bb06639, which ends SIGNOFF PASS. The table gives the worst figure of each row beside the schematic's from ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628 (the offset from ``make offset`` at commit 5e5093d), when the schematic was signed off alone.
+Every row passes on the extracted layout at the fifteen locked corners in ``signoff run signoff/opamp_nmos.toml`` at commit ca1ddfe, which ends SIGNOFF PASS and reads the same worst figures as the run at commit bb06639. The table gives the worst figure of each row beside the schematic's from ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628 (the offset from ``make offset`` at commit 5e5093d), when the schematic was signed off alone.
 
 .. list-table::
    :header-rows: 1
