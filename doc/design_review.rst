@@ -61,7 +61,7 @@ Findings of the first review
      - About 85 bench runs and 70 fault runs for each op-amp at about 6 s each, plus DRC, LVS and extraction, add up to about 45 minutes on 2 cores against the 60 minute limit.
      - low
      - ``.ci/run`` prints the minutes taken by each stage, and the benches are merged further once the total passes 45 minutes on 2 cores.
-     - ``.ci/run`` prints the minutes of each stage and the total on every run. The benches it will time are not written yet.
+     - ``.ci/run`` prints the minutes of each stage and the total on every run. In ``.ci/run`` on a clean clone at commit c666c4e, limited to 2 cores, every bench of the op-amp runs on the extracted layout and the whole run took 17.5 minutes: 8.1 for ``make test``, 0.1 for ``make build``, 8.6 for ``signoff run signoff/opamp_nmos.toml`` (spec 442 s, faults 73 s) and 0.7 for ``signoff run signoff/primitives.toml``, under the 45-minute budget, so no bench has been merged.
 
 Findings of the later reviews
 -----------------------------
