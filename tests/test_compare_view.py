@@ -166,3 +166,19 @@ def test_garbled_configuration_fails(tmp_path, capsys):
                          "--schematic-run", "sim", "--run", "sim"])
     assert code == 2
     assert str(config) in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("include, message", [('include = "signoff/nokit.limits.toml"', "not signoff/opamp_nmos.limits.toml"),
+                                              ("", "includes None")])
+def test_configuration_without_the_locked_file_fails(tmp_path, include, message):
+    config = tmp_path / "opamp_nmos.toml"
+    config.write_text(CONFIG.read_text().replace('include = "signoff/opamp_nmos.limits.toml"', include))
+    with pytest.raises(CompareError, match=message):
+        compare.spec_rows(config, "opamp_nmos")
+
+
+def test_bound_that_is_not_a_number_fails(tmp_path):
+    config = tmp_path / "opamp_nmos.toml"
+    config.write_text(CONFIG.read_text().replace("min = 0.99", 'min = "0.99"'))
+    with pytest.raises(CompareError, match="row tail_current has min = '0.99'"):
+        compare.spec_rows(config, "opamp_nmos")

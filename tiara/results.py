@@ -71,7 +71,7 @@ def read_row_values(path, row, netlist):
     return found
 
 
-def read_netlist(path, row):
+def row_netlist(path, row):
     """The one netlist that every value of a row was taken on."""
     kinds = {fields[4] for _, fields in _rows(path) if fields[0] == row}
     if not kinds:

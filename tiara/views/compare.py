@@ -10,7 +10,7 @@ from pathlib import Path
 from tiara.results import ResultError, SPREAD_WHERE, read_row_values
 from tiara.sizing import corners as corner_list
 from tiara.sizing.corners import CornerError
-from tiara.views.mc import add_run_options, check_run, rst_table, write_page
+from tiara.views.mc import TableError, add_run_options, check_run, entry_bounds, rst_table, write_page
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -71,28 +71,22 @@ class Pair:
         return abs(self.percent) > MOVED_PERCENT
 
 
-def read_config(path):
-    """The spec rows of a configuration and the locked file it includes, in that file's order first."""
+def read_config(path, block, root=ROOT):
+    """The spec rows of the block's locked limits file, which the configuration must include, then its own."""
     path = Path(path)
-    entries = []
-    seen = set()
-
-    def load(file):
-        if file in seen:
-            raise CompareError(f"{file} is included twice")
-        seen.add(file)
-        if not file.is_file():
-            raise CompareError(f"configuration missing: {file}")
-        try:
-            data = tomllib.loads(file.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise CompareError(f"{file}: {error}") from None
-        include = data.get("include")
-        for name in [include] if isinstance(include, str) else include or []:
-            load(ROOT / name if not Path(name).is_absolute() else Path(name))
-        entries.extend(data.get("spec", []))
-
-    load(path)
+    if not path.is_file():
+        raise CompareError(f"configuration missing: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+        limits, locked = corner_list.limits_file(block, root)
+    except tomllib.TOMLDecodeError as error:
+        raise CompareError(f"{path}: {error}") from None
+    except CornerError as error:
+        raise CompareError(str(error)) from None
+    include = data.get("include")
+    if not isinstance(include, str) or Path(root) / include != limits:
+        raise CompareError(f"{path} includes {include!r}, not {limits.relative_to(root)}")
+    entries = locked.get("spec", []) + data.get("spec", [])
     if not entries:
         raise CompareError(f"{path}: no [[spec]] row")
     return entries
@@ -105,17 +99,15 @@ def spec_rows(config, block, root=ROOT):
     except CornerError as error:
         raise CompareError(str(error)) from None
     rows = []
-    for entry in read_config(config):
+    for entry in read_config(config, block, root):
         name = entry.get("name")
         figure = entry.get("figure", "")
         if not name or not figure:
             raise CompareError(f"{config}: a [[spec]] row lacks its name or figure")
-        bounds = []
-        for key in ("min", "max"):
-            value = entry.get(key)
-            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
-                raise CompareError(f"{config}: row {name} has {key} = {value!r}")
-            bounds.append(value)
+        try:
+            bounds = entry_bounds(config, entry)
+        except TableError as error:
+            raise CompareError(str(error)) from None
         unknown = sorted(set(entry.get("corners", ())) - set(names))
         if unknown:
             raise CompareError(f"{config}: row {name} names corners that are not locked: {unknown}")

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tiara.results import ResultError, read_netlist, read_spreads
+from tiara.results import ResultError, read_spreads, row_netlist
 from tiara.sizing import corners as corner_list
 from tiara.sizing.corners import CornerError
 
@@ -46,15 +46,21 @@ def row_entry(block, row, keys, root=ROOT):
     return path, entry
 
 
-def row_bounds(block, row, root=ROOT):
-    """The min and max of a locked spec row, None where the row has none."""
-    path, entry = row_entry(block, row, (), root)
+def entry_bounds(path, entry):
+    """The min and max of a spec entry, None where it has none; a value that is not a number fails."""
     bounds = []
     for key in ("min", "max"):
         value = entry.get(key)
         if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
-            raise TableError(f"{path}: row {row} has {key} = {value!r}")
+            raise TableError(f"{path}: row {entry.get('name')} has {key} = {value!r}")
         bounds.append(value)
+    return bounds
+
+
+def row_bounds(block, row, root=ROOT):
+    """The min and max of a locked spec row, None where the row has none."""
+    path, entry = row_entry(block, row, (), root)
+    bounds = entry_bounds(path, entry)
     if bounds == [None, None]:
         raise TableError(f"{path}: row {row} has no min or max")
     return tuple(bounds), entry.get("unit", "")
@@ -152,7 +158,7 @@ NETLISTS = {"layout": "the extracted layout", "schematic": "the schematic"}
 def netlist_of(path):
     """What the offset row was taken on, in words."""
     try:
-        kind = read_netlist(path, ROW)
+        kind = row_netlist(path, ROW)
     except ResultError as error:
         raise TableError(str(error)) from None
     if kind not in NETLISTS:
