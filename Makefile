@@ -1,9 +1,9 @@
 # tiara-pairs build and sign-off
 
 PYTHON ?= python3
-CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml
+CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml signoff/opamp_pmos.toml
 
-.PHONY: all build cells schematic signoff tables parts sizing budget floorplan simulated offset mc compare parasitics bode tid crossings test install clean
+.PHONY: all build cells schematic signoff tables parts sizing budget floorplan simulated decks offset mc compare parasitics bode tid crossings test install clean
 
 all: signoff
 
@@ -17,14 +17,16 @@ build:
 tables:
 	$(PYTHON) -m tiara.sizing.gmid --out build/gmid
 
-# draw and extract the op-amp's primitives at the committed sizes
+# draw and extract an op-amp's primitives at its committed sizes
+BLOCK ?= opamp_nmos
 parts:
-	$(PYTHON) -m tiara.sizing.parts opamp_nmos --out build/parts/opamp_nmos
+	$(PYTHON) -m tiara.sizing.parts $(BLOCK) --out build/parts/$(BLOCK)
 
-# size the NMOS-input op-amp on its parasitic budget and rewrite its committed sizes
-# Run it again while it says that the parts were drawn at other sizes.
+# size an op-amp (BLOCK=opamp_nmos or opamp_pmos) on its parasitic budget and rewrite its committed sizes
+# Run it again while it says that the parts were drawn at other sizes. The dual exits 1, because no
+# size keeps its tail floor on the threshold-shift grid, and still writes the size it keeps.
 sizing: tables parts
-	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --parts build/parts/opamp_nmos --write cells/opamp_nmos.toml
+	$(PYTHON) -m tiara.sizing $(BLOCK) --tables build/gmid --parts build/parts/$(BLOCK) --write cells/$(BLOCK).toml
 
 # set the sizing's parasitic budget against the extracted op-amp
 budget: build parts
@@ -41,15 +43,23 @@ floorplan: build
 cells: build
 	cp build/cells/*.spice cells/
 
-# rewrite the op-amp schematic from its sizes
+# rewrite both op-amp schematics from their sizes
 schematic:
-	$(PYTHON) -m tiara.build --out build opamp_nmos
-	cp build/cells/opamp_nmos.spice cells/
+	$(PYTHON) -m tiara.build --out build opamp_nmos opamp_pmos
+	cp build/cells/opamp_nmos.spice build/cells/opamp_pmos.spice cells/
 
-# compare predicted and simulated figures
+# compare predicted and simulated figures of both op-amps
+# signoff sim exits 1 on a missed row, stretch rows included, so only a worse exit stops the comparison.
 simulated:
-	signoff sim signoff/opamp_nmos.toml ac bias --schematic
-	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --simulated
+	for block in opamp_nmos opamp_pmos; do \
+		signoff sim signoff/$$block.toml ac bias --schematic; \
+		[ $$? -le 1 ] || exit 2; \
+		$(PYTHON) -m tiara.sizing $$block --tables build/gmid --simulated || exit 1; \
+	done
+
+# write the dual's decks from the NMOS op-amp's
+decks:
+	$(PYTHON) benches/opamp_pmos/decks.py
 
 # run the whole sign-off on each configuration
 signoff: build

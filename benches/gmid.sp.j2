@@ -61,7 +61,7 @@ save all{% for fet in fets %}{% for name in quantities %} @m.x{{ fet.label|lower
 * sweep nfets, bulk below source
 {% for vds in vds_values %}
 alter vdn dc={{ vds }}
-dc vgn 0 {{ vgs_stop }} {{ vgs_step }} vbn 0 {{ -vsb_stop }} {{ -vsb_step }}
+dc vgn {{ vgs_start }} {{ vgs_stop }} {{ vgs_step }} vbn 0 {{ -vsb_stop }} {{ -vsb_step }}
 wrdata n_{{ loop.index }}.txt v(ngate) v(nbulk){% for fet in fets if fet.kind == "n" %}{% for name in quantities %} @m.x{{ fet.label|lower }}.{{ fet.inner }}[{{ name }}]{% endfor %}{% endfor %}
 
 echo "sweep n {{ loop.index }} {{ vds }}"
@@ -70,7 +70,7 @@ echo "sweep n {{ loop.index }} {{ vds }}"
 * sweep pfets, bulk above source
 {% for vds in vds_values %}
 alter vdp dc={{ -vds }}
-dc vgp 0 {{ -vgs_stop }} {{ -vgs_step }} vbp 0 {{ vsb_stop }} {{ vsb_step }}
+dc vgp {{ -vgs_start }} {{ -vgs_stop }} {{ -vgs_step }} vbp 0 {{ vsb_stop }} {{ vsb_step }}
 wrdata p_{{ loop.index }}.txt v(pgate) v(pbulk){% for fet in fets if fet.kind == "p" %}{% for name in quantities %} @m.x{{ fet.label|lower }}.{{ fet.inner }}[{{ name }}]{% endfor %}{% endfor %}
 
 echo "sweep p {{ loop.index }} {{ vds }}"

@@ -38,6 +38,15 @@ def parts_folder(tmp_path_factory):
     return out
 
 
+@pytest.fixture(scope="session")
+def dual_parts_folder(tmp_path_factory):
+    """The dual's primitives drawn at its committed sizes and extracted by signoff extract."""
+    from tiara.sizing import parts, sizes
+    out = tmp_path_factory.mktemp("dual_parts")
+    parts.characterise(sizes.read(ROOT / "cells" / "opamp_pmos.toml"), out, "opamp_pmos")
+    return out
+
+
 def signoff_config(folder, gds, schematic_path, extracted=None):
     text = (f'kind = "analog"\nkit = "sky130"\nname = "test_{folder.name}"\n\n[library]\ncells = ["opamp_nmos"]\n'
             f'layout = "{gds}"\nschematic = "{schematic_path}"\nparasitics = "rc"\n')

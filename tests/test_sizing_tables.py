@@ -16,7 +16,7 @@ from conftest import ROOT
 from tiara import kit
 from tiara.sizing import corners, gmid, spice
 from tiara.sizing.corners import CornerError
-from tiara.sizing.gmid import VDS_VALUES, Run
+from tiara.sizing.gmid import VDS_VALUES, VGS_START, VSB_STOP, Run
 from tiara.sizing.table_format import Geometry, TableError
 from tiara.sizing.tables import (INVERSION_LEVELS, OutsideTable, Tables, inversion_level, slope_factor,
                                  summary_rows)
@@ -155,9 +155,9 @@ def test_solve_inverts_current(table, geometry):
 
 @pytest.mark.parametrize("vgs, vds, vsb", [
     (0.45, 1.201, 0.0),
-    (0.45, 0.024, 0.0),
-    (0.45, 0.6, 0.501),
-    (-0.001, 0.6, 0.0),
+    (0.45, VDS_VALUES[0] - 0.001, 0.0),
+    (0.45, 0.6, VSB_STOP + 0.001),
+    (VGS_START - 0.001, 0.6, 0.0),
     (1.201, 0.6, 0.0),
 ])
 def test_lookup_past_an_edge_fails(table, vgs, vds, vsb):
@@ -168,7 +168,7 @@ def test_lookup_past_an_edge_fails(table, vgs, vds, vsb):
         table.current(PAIR, vgs, vds, vsb)
 
 
-@pytest.mark.parametrize("vds, vsb", [(1.201, 0.0), (0.024, 0.0), (0.6, 0.501)])
+@pytest.mark.parametrize("vds, vsb", [(1.201, 0.0), (VDS_VALUES[0] - 0.001, 0.0), (0.6, VSB_STOP + 0.001)])
 def test_solve_past_an_edge_fails(table, vds, vsb):
     print(f"solve at vds {vds}, vsb {vsb} V refused")
     with pytest.raises(OutsideTable):
@@ -177,7 +177,7 @@ def test_solve_past_an_edge_fails(table, vds, vsb):
 
 def test_current_past_the_table_fails(table):
     largest = table.current(PAIR, 1.2, 0.6, 0.1)
-    smallest = table.current(PAIR, 0.0, 0.6, 0.1)
+    smallest = table.current(PAIR, table.vgs[0], 0.6, 0.1)
     print(f"currents just past {smallest:.3g} to {largest:.3g} A refused")
     with pytest.raises(OutsideTable, match="outside the table"):
         table.solve(PAIR, largest * 1.001, 0.6, 0.1)

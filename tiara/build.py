@@ -41,6 +41,7 @@ CELLS = {
 # schematics written from their committed sizes, before their layouts exist
 SCHEMATICS = {
     "opamp_nmos": lambda: schematic.opamp_nmos(sizes.read(schematic.SIZES)),
+    "opamp_pmos": lambda: schematic.opamp(sizes.read(schematic.sizes_path("opamp_pmos"))),
 }
 
 

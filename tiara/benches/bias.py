@@ -1,5 +1,6 @@
-"""Tail current bench of opamp_nmos."""
+"""Tail current bench of the op-amps."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -17,18 +18,26 @@ INSTANCE = "xdut"
 DEVICE = "M5"
 KIND, GATE, DRAIN, SOURCE = "n", "BIAS", "TAIL", "VSS"
 
+# M5 of each polarity: type, gate, drain and source nets; the dual's pfet tail hangs from VDD on the gate line of M10
+TAILS = {"n": (KIND, GATE, DRAIN, SOURCE), "p": ("p", "PBIAS", "TAIL", "VDD")}
+
 # Every finger is drawn on the 5 nm grid at exactly W / nf, so an extraction gives the
 # schematic's width. Half a grid step absorbs the printed decimals and no more.
 WIDTH_TOLERANCE = 0.0025
 
 
-def schematic_width(name=DEVICE):
+def schematic_width(name=DEVICE, cell=CELL):
     """Total width of one device in um, summed over the fingers that the schematic writer draws from the sizes file."""
-    cell = schematic.opamp_nmos(sizes.read(schematic.SIZES))
-    found = schematic.fingers_of(cell, name)
+    written = schematic.opamp(sizes.read(schematic.sizes_path(cell)), cell)
+    found = schematic.fingers_of(written, name)
     if not found:
-        raise BenchError(f"the schematic of {CELL} holds no finger of {name}")
+        raise BenchError(f"the schematic of {cell} holds no finger of {name}")
     return float(sum(device.w for device in found))
+
+
+def tail_nets(cell):
+    """Type, gate, drain and source of M5, from the polarity of the cell's sizes."""
+    return TAILS[sizes.read(schematic.sizes_path(cell)).polarity]
 
 
 def finger_width(finger):
@@ -39,11 +48,12 @@ def finger_width(finger):
     return width
 
 
-def find_tail(netlist):
-    fingers = reader.find_fingers(netlist, CELL, KIND, GATE, DRAIN, SOURCE)
+def find_tail(netlist, cell=CELL, nets=TAILS["n"]):
+    kind, gate, drain, source = nets
+    fingers = reader.find_fingers(netlist, cell, kind, gate, drain, source)
     if not fingers:
-        raise BenchError(f"{netlist.source}: no {KIND}fet of {CELL} has its gate on {GATE} and its channel "
-                         f"between {DRAIN} and {SOURCE}")
+        raise BenchError(f"{netlist.source}: no {kind}fet of {cell} has its gate on {gate} and its channel "
+                         f"between {drain} and {source}")
     return fingers
 
 
@@ -63,25 +73,36 @@ def sense(netlist, fingers, folder):
     return sensed_path
 
 
-def read_currents(log, sensors):
-    """Current of every sensor in A, each read back exactly once."""
-    currents = ngspice.echoed(log, "sensor_current")
-    if sorted(currents) != sorted(sensors):
-        raise BenchError(f"{len(currents)} sensor currents read back for {len(sensors)} fingers")
+def read_currents(log, sensors, kind=KIND):
+    """Drain current of every sensor in A, each read back exactly once.
+
+    A sensor reads the current from TAIL into the finger's drain: an nfet tail takes current from TAIL, and a pfet
+    tail gives it, so the pfet's current is the sensor's with its sign turned.
+    """
+    found = ngspice.echoed(log, "sensor_current")
+    if sorted(found) != sorted(sensors):
+        raise BenchError(f"{len(found)} sensor currents read back for {len(sensors)} fingers")
+    sign = 1 if kind == "n" else -1
+    currents = {name: sign * value for name, value in found.items()}
     wrong = [name for name in sensors if not currents[name] > 0]
     if wrong:
-        raise BenchError(f"no current flows from {DRAIN} into {', '.join(wrong)}")
+        sense = f"from {DRAIN} into" if kind == "n" else f"into {DRAIN} from"
+        raise BenchError(f"no current flows {sense} {', '.join(wrong)}")
     return currents
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tiara.benches.bias", description=__doc__)
+    parser.add_argument("cell", nargs="?", default=CELL, choices=tuple(sizes.BLOCKS), help="op-amp in the netlist")
+    cell = parser.parse_args(argv).cell
     folder, header, netlist_path = ngspice.command_files()
     folder, header = folder.resolve(), header.resolve()
-    expected = schematic_width()
+    expected = schematic_width(cell=cell)
+    nets = tail_nets(cell)
 
     # find and sense the fingers
     netlist = reader.Netlist(netlist_path.read_text(), netlist_path.name)
-    fingers = find_tail(netlist)
+    fingers = find_tail(netlist, cell, nets)
     width = check_width(fingers, expected)
     flipped = sum(finger.flipped for finger in fingers)
     print(f"{DEVICE} fingers: {len(fingers)}, listed source first: {flipped}, width {width:g} um "
@@ -90,11 +111,11 @@ def main():
 
     # run the operating point
     sensors = [finger.sensor(INSTANCE) for finger in fingers]
-    deck = ngspice.render(TEMPLATE, folder / "bias.sp", header=header, netlist=sensed_path.resolve(), cell=CELL,
+    deck = ngspice.render(TEMPLATE, folder / "bias.sp", header=header, netlist=sensed_path.resolve(), cell=cell,
                           sensors=sensors)
     log = ngspice.run(deck, folder / "bias.log")
     ngspice.check_kit_mode(log, deck.name)
-    currents = read_currents(log, sensors)
+    currents = read_currents(log, sensors, nets[0])
     for finger, sensor in zip(fingers, sensors):
         print(f"{'.'.join(finger.path)}: {currents[sensor] * 1e6:.6g} uA", flush=True)
 

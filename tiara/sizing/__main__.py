@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import sys
-from dataclasses import asdict
 
 from tiara.sizing import budget as budget_file
 from tiara.sizing import compare
@@ -15,9 +14,9 @@ from tiara.sizing.corners import CornerError
 from tiara.sizing.opamp import DesignError
 from tiara.sizing.placement import PlacementError
 from tiara.sizing.tables import TableError, Tables
-from tiara.sizing.sizes import PAIR, SINK, STAGE
+from tiara.sizing.sizes import BLOCKS as POLARITY_OF
 
-BLOCKS = ("opamp_nmos",)
+BLOCKS = tuple(POLARITY_OF)
 SIM_VALUES = "build/signoff/{block}.sim.ac+bias/spec/values.csv"
 SIM_OFFSET = "build/signoff/{block}.sim.offset/spec/values.csv"
 SIM_CROSSINGS = "build/crossings/{block}/ac/spec/values.csv"
@@ -36,14 +35,21 @@ def positive(text):
 
 def device_rows(sizes, passives, budget=None):
     units = sizes.ratio
-    sink_w = 2 * SINK.w
+    pair, stage, sink, reference = sizes.pair, sizes.stage, sizes.sink, sizes.reference
+    sink_w, reference_w = 2 * sink.w, 2 * reference.w
+    sources = "sink" if sizes.polarity == "n" else "source"
     rows = [
-        ("M1, M2", "input pair", f"{PAIR.w * sizes.pair_fingers:g}/{PAIR.l:g}", f"{sizes.pair_fingers} fingers of {PAIR.w:g}/{PAIR.l:g}"),
+        ("M1, M2", "input pair", f"{pair.w * sizes.pair_fingers:g}/{pair.l:g}", f"{sizes.pair_fingers} fingers of {pair.w:g}/{pair.l:g}"),
         ("M3, M4", "load mirror", f"{sizes.load_w:g}/{sizes.load.l:g}", f"one unit of 2 fingers of {sizes.load.w:g}/{sizes.load.l:g}"),
-        ("M6", "second stage", f"{STAGE.w * sizes.stage_fingers:g}/{STAGE.l:g}", f"{sizes.stage_fingers} fingers of {STAGE.w:g}/{STAGE.l:g}"),
-        ("M8", "bias diode", f"{sink_w:g}/{SINK.l:g}", "one unit of 2 fingers"),
-        ("M5", "tail", f"{sink_w * units[1]:g}/{SINK.l:g}", f"{units[1]} units"),
-        ("M7", "second-stage sink", f"{sink_w * units[2]:g}/{SINK.l:g}", f"{units[2]} units"),
+        ("M6", "second stage", f"{stage.w * sizes.stage_fingers:g}/{stage.l:g}", f"{sizes.stage_fingers} fingers of {stage.w:g}/{stage.l:g}"),
+        ("M8", "bias diode", f"{reference_w:g}/{reference.l:g}", "one unit of 2 fingers"),
+    ]
+    if sizes.roles.reference is not None:
+        rows += [("M9", "copy of Iref", f"{reference_w:g}/{reference.l:g}", "one unit of 2 fingers"),
+                 ("M10", "source diode", f"{sink_w:g}/{sink.l:g}", "one unit of 2 fingers")]
+    rows += [
+        ("M5", "tail", f"{sink_w * units[1]:g}/{sink.l:g}", f"{units[1]} units"),
+        ("M7", f"second-stage {sources}", f"{sink_w * units[2]:g}/{sink.l:g}", f"{units[2]} units"),
         ("Cc", "Miller capacitor", cc_text(sizes, passives, budget),
          f"{sizes.cc_count} units of {sizes.cc_size:g} x {sizes.cc_size:g}"),
         ("Rz", "nulling resistor", f"{passives.resistance(sizes.rz_length, sizes.rz_count) / 1e3:.1f} kohm",
@@ -68,36 +74,54 @@ def print_table(header, rows):
         print("  " + "  ".join(str(value).rjust(width) for value, width in zip(row, widths)))
 
 
+def worst_text(point, value):
+    """A grid point's voltage in mV with its shifts, or the reason it has none."""
+    if point is None:
+        return "no point"
+    return f"{value * 1e3:.0f} ({point.dvn * 1e3:+.0f}, {point.dvp * 1e3:+.0f})"
+
+
 def corner_rows(design):
     rows = []
+    roles = design.sizes.roles
     for item in design.locked:
         point, devices = item.point, item.point.devices
         worst1, worst5 = item.worst_vds1, item.worst_vds5
         rows.append((item.corner.name, f"{point.total * 1e6:.3f}", f"{devices['M1'].gm * 1e6:.2f}",
                      f"{devices['M6'].gm * 1e6:.2f}", f"{item.gb / 1e6:.3f}", f"{item.ratio:.3f}", f"{item.pm:.1f}",
                      f"{item.gain:.1f}", f"{point.vsg3 * 1e3:.0f}", f"{point.vsg6 * 1e3:.0f}",
-                     f"{worst1.vds1 * 1e3:.0f} ({worst1.dvn * 1e3:+.0f}, {worst1.dvp * 1e3:+.0f})",
-                     f"{worst5.vds5 * 1e3:.0f} ({worst5.dvn * 1e3:+.0f}, {worst5.dvp * 1e3:+.0f})",
+                     worst_text(worst1, worst1 and worst1.vds1), worst_text(worst5, worst5 and worst5.vds5),
+                     f"{roles.vds_floor(item.corner) * 1e3:.0f}",
                      f"{point.offset * 1e3:+.2f}", f"{mismatch.offset_spread(point, design.sizes).sigma * 1e3:.3f}"))
     return rows
 
 
 CORNER_HEADER = ("corner", "total uA", "gm1 uS", "gm6 uS", "GB MHz", "p2/GB", "PM deg", "gain dB", "VSG3 mV", "VSG6 mV",
-                 "VDS1 mV (dVn, dVp)", "VDS5 mV (dVn, dVp)", "offset mV", "sigma mV")
+                 "VDS1 mV (dVn, dVp)", "VDS5 mV (dVn, dVp)", "floor mV", "offset mV", "sigma mV")
 
 
-def crossing_rows(corners, figures, base, listed=()):
+def corner_header(roles):
+    """The corner table's header, with the node voltages named in the sense of the polarity."""
+    return tuple(" ".join(roles.label(word) for word in name.split(" ")) for name in CORNER_HEADER)
+
+
+def crossing_rows(corners, figures, base, listed=(), left_out=()):
     """Each crossing's ratio to the reference total, GB, phase margin and gain, with the rows it misses."""
     at_point = {item.corner.name: item for item in figures}
     rows = []
     for corner in corners:
         item = at_point.get(corner.name)
         if item is None:
-            rows.append((corner.name, "", "", "", "", "", "no operating point"))
+            state = "no operating point"
+            if corner.name in left_out:
+                state = "left out of T_min: GB does not follow the total; " + state
+            rows.append((corner.name, "", "", "", "", "", state))
             continue
 
         # name every row that the crossing misses
         states = []
+        if corner.name in left_out:
+            states.append("left out of T_min: GB does not follow the total")
         if corner.name in listed:
             states.append("listed: r T_min over 8 uA")
         if item.point.total > evaluate.TOTAL_LIMIT:
@@ -126,10 +150,14 @@ def report(result, tables):
     print("\nSizes")
     print_table(("device", "role", "size (um)", "drawn as"), device_rows(design.sizes, passives, tables.budget))
 
-    print("\nPredicted figures at the locked corners (VDS1 and VDS5 at the worst grid point)")
-    print_table(CORNER_HEADER, corner_rows(design))
+    roles = design.sizes.roles
+    print(f"\nPredicted figures at the locked corners ({roles.label('VDS1')} and {roles.label('VDS5')} at the worst "
+          f"grid point, each floor {'80 mV' if roles.floor_ut is None else f'{roles.floor_ut:g} UT'})")
+    print_table(corner_header(roles), corner_rows(design))
 
     print("\nPlacement in the supply and resistor window")
+    for item in result.left_out:
+        print(f"  left out of T_min, because its GB does not follow the total: {item.describe()}")
     place = result.placement
     if place is None:
         print("  no total from 5 to 8 uA passes every check and design margin")
@@ -137,6 +165,10 @@ def report(result, tables):
         least = evaluate.least(design.checks + design.margins)
         print(f"  design total {total * 1e6:.3f} uA at {reference.name}, the scan's total of largest least margin; "
               f"least margin: {least.describe()}")
+
+        print("\n  Crossings at the design point")
+        print_table(CROSSING_HEADER, crossing_rows(result.crossings, design.crossings, total, (),
+                                                   [item.name for item in result.left_out]))
     else:
         basis = "with the crossing rows" if result.t_min_rows else (
             "on the locked corners alone, because no total meets the GB and phase margin rows at every crossing")
@@ -147,7 +179,8 @@ def report(result, tables):
 
         print("\n  Crossings at the design point")
         base = design.figures(reference.name).point.total
-        print_table(CROSSING_HEADER, crossing_rows(result.crossings, design.crossings, base, place.listed))
+        print_table(CROSSING_HEADER, crossing_rows(result.crossings, design.crossings, base, place.listed,
+                                                   [item.name for item in result.left_out]))
 
     print("\nTotal with the tail ratio doubled")
     print_table(("corner", "total uA"), [(name, f"{value * 1e6:.3f}") for name, value in result.doubled.items()])
@@ -156,7 +189,8 @@ def report(result, tables):
 
 def print_budget(budget):
     """The budget of every net: the primitives' extracted capacitance and the routing allowance apart."""
-    drawn = ", ".join(f"{name} {value:g}" for name, value in asdict(budget.drawn).items())
+    drawn = ", ".join(f"{name} {value:g}" if not isinstance(value, str) else f"{name} {value}"
+                      for name, value in budget.drawn.written().items())
     print(f"\nParasitic budget (fF): the primitives as drawn at {drawn}, and the routing allowance")
     print_table(("net", "primitives", "routing", "budget"),
                 [(name, f"{primitives * 1e15:.1f}", f"{routing * 1e15:.1f}", f"{total * 1e15:.1f}")
@@ -166,8 +200,8 @@ def print_budget(budget):
 
 def drawn_elsewhere(budget, chosen):
     """The sizes on which the chosen design differs from the drawing that the budget was extracted from."""
-    drawn = asdict(budget.drawn)
-    return [f"{name} {value!r} against {drawn[name]!r}" for name, value in asdict(chosen).items() if drawn[name] != value]
+    drawn = budget.drawn.__dict__
+    return [f"{name} {value!r} against {drawn[name]!r}" for name, value in chosen.__dict__.items() if drawn[name] != value]
 
 
 def print_tail_window(tails):
@@ -258,10 +292,13 @@ def fed_crossings(args):
     progress = lambda text: print(text, flush=True)
     targets = sizing.Targets(gb=args.gb * 1e6, pm=args.pm)
     print("\nSizing on the model")
-    model = sizing.search(tables, locked, crossing_list, grid, progress=progress, jobs=args.jobs, targets=targets)
+    polarity = POLARITY_OF[args.block]
+    model = sizing.search(tables, locked, crossing_list, grid, progress=progress, jobs=args.jobs, targets=targets,
+                          polarity=polarity)
     fed_targets = sizing.Targets(gb=args.gb * 1e6, pm=args.pm, gb_scale=feedback.gb_scales(runs))
     print("\nSizing with the simulated GB")
-    fed = sizing.search(tables, locked, crossing_list, grid, progress=progress, jobs=args.jobs, targets=fed_targets)
+    fed = sizing.search(tables, locked, crossing_list, grid, progress=progress, jobs=args.jobs, targets=fed_targets,
+                        polarity=polarity)
     fed_place = None if fed.t_min is None else feedback.simulated_placement(fed.t_min, runs, reference.name)
 
     print("\nPlacement (uA at tt_room)")
@@ -339,7 +376,7 @@ def main(argv=None):
               f"corners, {len(crossings)} crossings, {len(grid)} grid points")
         print_budget(budget)
         result = sizing.search(tables, locked, crossings, grid, progress=lambda text: print(text, flush=True),
-                               jobs=args.jobs, targets=targets)
+                               jobs=args.jobs, targets=targets, polarity=POLARITY_OF[args.block])
         design = report(result, tables)
         windowed = print_tail_window({item.corner.name: item.point.tail for item in design.locked})
     except (TableError, CornerError, DesignError, PlacementError, sizing.SizingError, sizes_file.SizesError,

@@ -1,4 +1,4 @@
-"""Parasitic budget of the NMOS-input op-amp."""
+"""Parasitic budget of the op-amps."""
 
 import csv
 import functools
@@ -17,12 +17,16 @@ from tiara.sizing import sizes as sizes_file
 ROUTING = {"OUT1": 15e-15, "N1": 15e-15, "INP": 10e-15, "INN": 10e-15, "CZ": 10e-15, "TAIL": 15e-15, "BIAS": 20e-15,
            "OUT": 50e-15}
 
+# the dual's gate line of its pfet sources, from M10 to M5 and M7, like BIAS
+DUAL_ROUTING = {**ROUTING, "PBIAS": 20e-15}
+ROUTINGS = {"n": ROUTING, "p": DUAL_ROUTING}
+
 # routing allowance in parallel with Cc, in F
 COUPLING = {("CZ", "OUT"): 5e-15, ("OUT", "OUT1"): 5e-15}
 
 # the MiM array's plates: top (met4) on CZ, bottom (met3) on OUT
 PLATES = ("CZ", "OUT")
-NETS = ("VDD", "VSS", "INP", "INN", "OUT", "N1", "OUT1", "TAIL", "BIAS", "CZ")
+NETS = ("VDD", "VSS", "INP", "INN", "OUT", "N1", "OUT1", "TAIL", "BIAS", "PBIAS", "CZ")
 
 # the follower's nodes in the loop model; the other nets hold an AC ground
 LOOP_NODES = {"N1": "n1", "OUT1": "out1", "TAIL": "tail", "OUT": "out", "INN": "inn", "CZ": "cz"}
@@ -85,7 +89,7 @@ class Budget:
 
     def rows(self):
         """(net, primitives, routing, total) of every budgeted net and coupling, in F."""
-        found = [(net, self.primitives(net), self.routing[net]) for net in ROUTING]
+        found = [(net, self.primitives(net), self.routing[net]) for net in self.routing]
         for pair, allowance in self.coupling.items():
             found.append((" to ".join(pair), self.terms.get(tuple(sorted(pair)), 0.0), allowance))
         found.append((f"{PLATES[0]} to {PLATES[1]} in the MiM array", self.plate, 0.0))
@@ -96,7 +100,7 @@ def read_table(path):
     """Capacitance of each part between the op-amp's nets, in F, from the table of python -m tiara.sizing.parts."""
     path = Path(path)
     if not path.is_file():
-        raise BudgetError(f"capacitance table missing: {path}; run python -m tiara.sizing.parts opamp_nmos")
+        raise BudgetError(f"capacitance table missing: {path}; run python -m tiara.sizing.parts BLOCK")
     try:
         rows = list(csv.reader(path.read_text().splitlines(), strict=True))
     except csv.Error as error:
@@ -136,8 +140,9 @@ def load(folder):
         raise BudgetError(str(error)) from None
 
     # every budgeted net and the plate term must be there
+    routing = ROUTINGS[drawn.polarity]
     nets = {net for _, pair in terms for net in pair}
-    missing = [net for net in ROUTING if net not in nets]
+    missing = [net for net in routing if net not in nets]
     if missing:
         raise BudgetError(f"{folder / 'capacitance.csv'}: no capacitance on {', '.join(missing)}")
     plate_key = ("cc", tuple(sorted(PLATES)))
@@ -149,4 +154,4 @@ def load(folder):
     summed = {}
     for (_, pair), value in terms.items():
         summed[pair] = summed.get(pair, 0.0) + value
-    return Budget(summed, plate, top_area(drawn.cc_size, drawn.cc_count), drawn)
+    return Budget(summed, plate, top_area(drawn.cc_size, drawn.cc_count), drawn, dict(routing))

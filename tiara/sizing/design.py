@@ -1,4 +1,4 @@
-"""Miller sizing of the NMOS-input op-amp."""
+"""Miller sizing of the op-amps."""
 
 import math
 from concurrent.futures import ProcessPoolExecutor
@@ -10,8 +10,9 @@ from tiara.layout.resistor import length_floor as resistor_floor
 from tiara.sizing import evaluate, loop, placement
 from tiara.sizing.evaluate import MARGIN_GAIN, MARGIN_GB, MARGIN_PM, ROW_GB, ROW_PM
 from tiara.sizing.opamp import DesignError, bias_point, operating_point
-from tiara.sizing.sizes import LOAD_WIDTHS, Sizes
+from tiara.sizing.sizes import POLARITIES, Sizes
 
+# the NMOS-input op-amp's search
 PAIR_FINGERS = (12, 14, 16, 18)
 STAGE_FINGERS = (6, 7, 8, 9, 10)
 STAGE_UNITS = (10, 11, 12)
@@ -26,6 +27,28 @@ SCAN_STEP, FINE_STEP = 0.1e-6, 0.02e-6
 
 START = Sizes(pair_fingers=12, load_w=20, stage_fingers=8, tail_units=TAIL_UNITS, stage_units=11, cc_size=10.0,
               cc_count=CC_COUNT, rz_length=16.0, rz_count=RZ_COUNT, rref_length=45.0, rref_count=RREF_COUNT)
+
+
+@dataclass(frozen=True)
+class Space:
+    """The sizes that the search may choose for one polarity, and where it starts."""
+
+    pair_fingers: tuple
+    stage_fingers: tuple
+    stage_units: tuple
+    start: Sizes
+
+    @property
+    def roles(self):
+        return self.start.roles
+
+
+SPACES = {
+    "n": Space(PAIR_FINGERS, STAGE_FINGERS, STAGE_UNITS, START),
+    "p": Space((24, 32, 40, 48), (8, 10, 12, 14, 16), (10, 11, 12, 13),
+               START.with_changes(polarity="p", pair_fingers=32, load_w=40, stage_fingers=12, stage_units=12,
+                                  pair_l=1, load_l=1)),
+}
 
 
 class SizingError(ValueError):
@@ -152,44 +175,79 @@ def stage_holds(tables, sizes, locked, targets=DEFAULT_TARGETS):
 
 def widest_stage(tables, sizes, locked, targets=DEFAULT_TARGETS):
     """The widest M6 that holds VSG6 and the gain at every locked corner, or the narrowest."""
-    for fingers in sorted(STAGE_FINGERS, reverse=True):
+    choices = SPACES[sizes.polarity].stage_fingers
+    for fingers in sorted(choices, reverse=True):
         trial = sizes.with_changes(stage_fingers=fingers)
         if stage_holds(tables, trial, locked, targets):
             return trial
-    return sizes.with_changes(stage_fingers=min(STAGE_FINGERS))
+    return sizes.with_changes(stage_fingers=min(choices))
 
 
-def screening_grid(grid):
-    """The grid points where VDS1 and VDS5 are least, by the sign of each shift's effect."""
-    lowest_n, highest_n = min(dvn for dvn, _ in grid), max(dvn for dvn, _ in grid)
-    highest_p = max(dvp for _, dvp in grid)
-    return [(lowest_n, highest_p), (highest_n, 0.0)]
+def screening_grid(grid, roles=POLARITIES["n"]):
+    """The grid points where VDS1 and VDS5 are least, by the sign of each shift's effect.
+
+    VDS1 is least with the pair's threshold lowest and the load's highest, and VDS5 with the pair's highest and
+    the load's lowest, each shift taken for the type of that role.
+    """
+    pair_shifts = [roles.shifts(dvn, dvp)[0] for dvn, dvp in grid]
+    load_shifts = [roles.shifts(dvn, dvp)[1] for dvn, dvp in grid]
+    return [roles.grid_shift(min(pair_shifts), max(load_shifts)),
+            roles.grid_shift(max(pair_shifts), min(load_shifts))]
 
 
 def input_margin(tables, sizes, locked, grid):
     """Least margin of VSG3, VDS1 and VDS5 over the locked corners, on the screening points."""
     margins = []
     for corner in locked:
+        floor = sizes.roles.vds_floor(corner)
         try:
             point = operating_point(tables, sizes, corner)
             margins.append(point.vsg3 / (evaluate.VSG_THERMAL * corner.thermal_voltage) - 1)
-            for dvn, dvp in screening_grid(grid):
+            for dvn, dvp in screening_grid(grid, sizes.roles):
                 shifted = operating_point(tables, sizes, corner, dvn, dvp)
-                margins.append(min(shifted.vds1, shifted.vds5) / evaluate.VDS_FLOOR - 1)
+                margins.append(min(shifted.vds1, shifted.vds5) / floor - 1)
         except DesignError:
             margins.append(-1.0)
     return min(margins)
 
 
-def input_window(tables, sizes, locked, grid):
-    """The input pair and load mirror with the largest least headroom margin."""
+def window_choices(sizes):
+    """Every input pair and load mirror that the polarity's search holds, in a fixed order."""
+    roles, space = sizes.roles, SPACES[sizes.polarity]
+    lengths = [None] if len(roles.pair_lengths) == 1 else list(roles.pair_lengths)
+    load_lengths = [None] if len(roles.load_lengths) == 1 else list(roles.load_lengths)
+    return [dict(pair_fingers=fingers, load_w=width, pair_l=length, load_l=load_length)
+            for length in lengths for fingers in space.pair_fingers
+            for width in roles.load_widths for load_length in load_lengths]
+
+
+def window_margin(tables, sizes, locked, grid, targets=DEFAULT_TARGETS):
+    """The window's rank: the gain margin's shortfall where the pair's length is searched, then the headroom margin.
+
+    A shorter pair frees the tail but loses intrinsic gain, so where the length is searched a window that holds the
+    gain margin at every locked corner comes before any that frees more headroom. Where the length is fixed the
+    window does not trade gain, and only the headroom ranks it.
+    """
+    headroom = input_margin(tables, sizes, locked, grid)
+    if len(sizes.roles.pair_lengths) == 1:
+        return (0.0, headroom)
+    gains = []
+    for corner in locked:
+        try:
+            gains.append(evaluate.dc_gain(tables, sizes, corner) / targets.gain - 1)
+        except DesignError:
+            gains.append(-1.0)
+    return (min(0.0, min(gains)), headroom)
+
+
+def input_window(tables, sizes, locked, grid, targets=DEFAULT_TARGETS):
+    """The input pair and load mirror of the best window rank; the first of equal ones."""
     best, best_margin = None, None
-    for fingers in PAIR_FINGERS:
-        for width in LOAD_WIDTHS:
-            trial = sizes.with_changes(pair_fingers=fingers, load_w=width)
-            margin = input_margin(tables, trial, locked, grid)
-            if best_margin is None or margin > best_margin:
-                best, best_margin = trial, margin
+    for changes in window_choices(sizes):
+        trial = sizes.with_changes(**changes)
+        margin = window_margin(tables, trial, locked, grid, targets)
+        if best_margin is None or margin > best_margin:
+            best, best_margin = trial, margin
     return best
 
 
@@ -244,26 +302,28 @@ def assess(tables, sizes, locked, crossings, grid, targets=DEFAULT_TARGETS):
     rows = evaluate.goals(crossing_figures, targets.row_gb, targets.row_pm, scale=targets.scale)
     for note in notes:
         rows.append(evaluate.Check("operating point", note.split(":")[0], 0.0, 1.0, "", -1.0, note))
-    return Design(sizes, locked_figures, crossing_figures, evaluate.checks(locked_figures),
+    return Design(sizes, locked_figures, crossing_figures, evaluate.checks(locked_figures, sizes.roles),
                   evaluate.goals(locked_figures, targets.gb, targets.pm, targets.gain, scale=targets.scale), rows, notes)
 
 
 def size_at(tables, total, locked, crossings, grid, stage_units, window=None, full_grid=False, with_crossings=True,
-            targets=DEFAULT_TARGETS):
-    """Every size for one tt_room total, and its assessment."""
-    sizes = uncompensated(tables, total, locked, grid, stage_units, window, targets)
+            targets=DEFAULT_TARGETS, polarity="n", compensated_for=None):
+    """Every size for one tt_room total, and its assessment; Cc is set for compensated_for, all crossings if None."""
+    sizes = uncompensated(tables, total, locked, grid, stage_units, window, targets, polarity)
     reference = reference_corner(locked)
-    sizes = compensation(tables, sizes, locked, crossings if with_crossings else [], reference, targets)
-    return assess(tables, sizes, locked, crossings, grid if full_grid else screening_grid(grid), targets)
+    rows = crossings if compensated_for is None else compensated_for
+    sizes = compensation(tables, sizes, locked, rows if with_crossings else [], reference, targets)
+    return assess(tables, sizes, locked, crossings, grid if full_grid else screening_grid(grid, sizes.roles), targets)
 
 
-def uncompensated(tables, total, locked, grid, stage_units, window=None, targets=DEFAULT_TARGETS):
+def uncompensated(tables, total, locked, grid, stage_units, window=None, targets=DEFAULT_TARGETS, polarity="n"):
     """The bias, input window and second stage for one tt_room total, before Cc and Rz."""
     reference = reference_corner(locked)
-    sizes = with_total(tables, START.with_changes(stage_units=stage_units), reference, total)
+    sizes = with_total(tables, SPACES[polarity].start.with_changes(stage_units=stage_units), reference, total)
     if window is None:
-        window = input_window(tables, sizes, locked, grid)
-    sizes = sizes.with_changes(pair_fingers=window.pair_fingers, load_w=window.load_w)
+        window = input_window(tables, sizes, locked, grid, targets)
+    sizes = sizes.with_changes(pair_fingers=window.pair_fingers, load_w=window.load_w, pair_l=window.pair_l,
+                               load_l=window.load_l)
     sizes = widest_stage(tables, with_total(tables, sizes, reference, total), locked, targets)
     return with_total(tables, sizes, reference, total)
 
@@ -302,6 +362,7 @@ class Search:
     doubled: dict
     reference: object
     crossings: list
+    left_out: list = field(default_factory=list)   # Follow records of the crossings left out of T_min
 
 
 def describe_miss(design, with_crossings):
@@ -310,15 +371,16 @@ def describe_miss(design, with_crossings):
     return "" if worst.passed else worst.describe()
 
 
-def scan_point(tables, total, locked, crossings, grid, units, window=None, targets=DEFAULT_TARGETS):
+def scan_point(tables, total, locked, crossings, grid, units, window=None, targets=DEFAULT_TARGETS, polarity="n"):
     """Both compensations at one total, on the screening grid; with no window the pair and load are chosen there."""
     reference = reference_corner(locked)
     try:
-        sizes = uncompensated(tables, total, locked, grid, units, window, targets)
+        sizes = uncompensated(tables, total, locked, grid, units, window, targets, polarity)
         designs = {}
         for with_rows in (True, False):
             compensated = compensation(tables, sizes, locked, crossings if with_rows else [], reference, targets)
-            designs[with_rows] = assess(tables, compensated, locked, crossings, screening_grid(grid), targets)
+            designs[with_rows] = assess(tables, compensated, locked, crossings, screening_grid(grid, sizes.roles),
+                                        targets)
     except (SizingError, DesignError) as error:
         return ScanPoint(total, False, False, str(error), str(error), -1.0, {})
     locked_design = designs[False]
@@ -339,6 +401,68 @@ def start_worker(folder, budget=None):
 
 def run_scan_point(arguments):
     return scan_point(WORKER["tables"], *arguments)
+
+
+# Crossings whose GB does not follow the total
+# In weak inversion GB follows the tail current, so a crossing whose GB rises by less than half the
+# relative rise of its own total, with every size but Rref held, has lost its tail and is left out
+# of T_min (design review finding 26).
+FOLLOW = 0.5
+FOLLOW_TOTALS = (6.0e-6, 7.5e-6)
+
+
+@dataclass(frozen=True)
+class Follow:
+    """A crossing's total and GB at two tt_room totals of the same sizes; None where it has no operating point."""
+
+    name: str
+    totals: tuple
+    gbs: tuple
+
+    @property
+    def slope(self):
+        """The relative change of GB over the relative change of the crossing's total; None where either has no
+        operating point, a GB is not above zero or the total did not move."""
+        if None in self.totals or None in self.gbs or min(self.gbs) <= 0 or min(self.totals) <= 0:
+            return None
+        if self.totals[0] == self.totals[1]:
+            return None
+        return math.log(self.gbs[1] / self.gbs[0]) / math.log(self.totals[1] / self.totals[0])
+
+    @property
+    def follows(self):
+        slope = self.slope
+        return slope is not None and slope >= FOLLOW
+
+    def describe(self):
+        missing = [target for target, total in zip(FOLLOW_TOTALS, self.totals) if total is None]
+        if missing:
+            return (f"{self.name}: no operating point at "
+                    f"{' and '.join(f'{target * 1e6:.1f} uA' for target in missing)} at tt_room")
+        if self.slope is None:
+            return f"{self.name}: the total did not move, or a GB is not above zero"
+        return (f"{self.name}: GB {self.gbs[0] / 1e6:.3f} to {self.gbs[1] / 1e6:.3f} MHz while its total goes "
+                f"{self.totals[0] * 1e6:.3f} to {self.totals[1] * 1e6:.3f} uA (slope {self.slope:.2f}, "
+                f"{FOLLOW:g} needed)")
+
+
+def follow(tables, sizes, reference, corner, targets=FOLLOW_TOTALS):
+    """A crossing's total and GB with the sizes set, by Rref alone, to each tt_room total."""
+    totals, gbs = [], []
+    for target in targets:
+        try:
+            figures = evaluate.corner_figures(tables, with_total(tables, sizes, reference, target), corner)
+            totals.append(figures.point.total)
+            gbs.append(figures.gb)
+        except (DesignError, SizingError):
+            totals.append(None)
+            gbs.append(None)
+    return Follow(corner.name, tuple(totals), tuple(gbs))
+
+
+def left_out(follows):
+    """The crossings whose GB does not follow the total, in their order."""
+    return [item for item in follows if not item.follows]
 
 
 def scan_totals(low=TOTAL_LOW, high=TOTAL_HIGH, step=SCAN_STEP):
@@ -377,9 +501,29 @@ def doubled_tail(tables, sizes, locked):
     return {corner.name: operating_point(tables, doubled, corner).total for corner in locked}
 
 
-def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFAULT_TARGETS):
+def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFAULT_TARGETS, polarity="n"):
     """T_min, T_max and the design at their geometric mean, by the plan's rule."""
     reference = reference_corner(locked)
+    space = SPACES[polarity]
+    stage_units = space.stage_units
+
+    # leave out of T_min the crossings whose GB does not follow the total
+    probe = uncompensated(tables, FOLLOW_TOTALS[0], locked, grid, stage_units[len(stage_units) // 2], None, targets,
+                          polarity)
+
+    # Where the pair's length is searched the window holds hundreds of choices, so it is chosen once, at the probe.
+    window = None
+    if len(space.roles.pair_lengths) > 1:
+        window = probe
+        progress(f"input window chosen at {FOLLOW_TOTALS[0] * 1e6:.1f} uA and held for every total: pair of "
+                 f"{probe.pair_fingers} fingers of {probe.pair.w:g}/{probe.pair.l:g}, load {probe.load_w:g}/"
+                 f"{probe.load.l:g}")
+    follows = [follow(tables, probe, reference, corner) for corner in crossings]
+    dropped = left_out(follows)
+    kept = [corner for corner in crossings if corner.name not in {item.name for item in dropped}]
+    for item in dropped:
+        progress(f"left out of T_min, GB does not follow the total: {item.describe()}")
+
     with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker,
                              initargs=(str(tables.folder), tables.budget)) as pool:
 
@@ -387,7 +531,8 @@ def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFA
         # that meets
         def run(totals, ratios):
             scans = {units: {} for units in ratios}
-            arguments = [(total, locked, crossings, grid, units, None, targets) for units in ratios for total in totals]
+            arguments = [(total, locked, kept, grid, units, window, targets, polarity) for units in ratios
+                         for total in totals]
             for number, point in enumerate(pool.map(run_scan_point, arguments), start=1):
                 units = arguments[number - 1][4]
                 scans[units][point.total] = point
@@ -402,8 +547,8 @@ def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFA
 
         totals = scan_totals()
         progress(f"scanning {len(totals)} totals from {totals[0] * 1e6:.1f} to {totals[-1] * 1e6:.1f} uA "
-                 f"for a second stage of {', '.join(map(str, STAGE_UNITS))} Iref")
-        scans = run(totals, STAGE_UNITS)
+                 f"for a second stage of {', '.join(map(str, stage_units))} Iref")
+        scans = run(totals, stage_units)
         with_rows = any(lowest(points, True) is not None for points in scans.values())
         units, t_min = lowest_ratio(scans, with_rows)
         if t_min is None:
@@ -421,10 +566,10 @@ def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFA
         basis = "that holds the design margins and 8 uA" if points[best].holds_rows else "of all"
         progress(f"no total meets; sizing at {best * 1e6:.2f} uA with a second stage of {units} Iref, the largest "
                  f"least margin {basis}")
-        design = size_at(tables, best, locked, crossings, grid, units, full_grid=True, with_crossings=False,
-                         targets=targets)
+        design = size_at(tables, best, locked, crossings, grid, units, window, full_grid=True, with_crossings=False,
+                         targets=targets, polarity=polarity)
         return Search(units, points, None, False, None, design, doubled_tail(tables, design.sizes, locked),
-                      reference, list(crossings))
+                      reference, list(crossings), dropped)
 
     # place by the ratios of the T_min design
     found_ratios = placement.ratios(points[t_min].totals, reference.name)
@@ -434,7 +579,7 @@ def search(tables, locked, crossings, grid, progress=print, jobs=1, targets=DEFA
 
     # size at the design point on the whole grid
     progress(f"sizing at the design point, {place.total * 1e6:.3f} uA, on all {len(grid)} grid points")
-    design = size_at(tables, place.total, locked, crossings, grid, units, full_grid=True, with_crossings=with_rows,
-                     targets=targets)
+    design = size_at(tables, place.total, locked, crossings, grid, units, window, full_grid=True,
+                     with_crossings=with_rows, targets=targets, polarity=polarity, compensated_for=kept)
     return Search(units, points, t_min, with_rows, place, design, doubled_tail(tables, design.sizes, locked),
-                  reference, list(crossings))
+                  reference, list(crossings), dropped)

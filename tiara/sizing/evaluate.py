@@ -1,14 +1,14 @@
-"""Predicted figures and refusal checks of the NMOS-input op-amp."""
+"""Predicted figures and refusal checks of the op-amps."""
 
 import math
 from dataclasses import dataclass
 
 from tiara.sizing import loop
 from tiara.sizing.opamp import DesignError, operating_point
+from tiara.sizing.sizes import POLARITIES, VDS_FLOOR
 
 # refusal checks
 P2_RATIO = 1.2
-VDS_FLOOR = 0.080
 VSG_THERMAL = 5
 TOTAL_LIMIT = 8e-6
 
@@ -201,22 +201,24 @@ def shift_label(point):
     return f"dVn {point.dvn * 1e3:+.0f} mV, dVp {point.dvp * 1e3:+.0f} mV"
 
 
-def checks(figures):
-    """The refusal checks at the locked corners, one item a check and corner."""
+def checks(figures, roles=POLARITIES["n"]):
+    """The refusal checks at the locked corners, one item a check and corner, with the floors of the roles."""
     found = []
     for item in figures:
         name, ut = item.corner.name, item.corner.thermal_voltage
         found.append(Check("p2/GB", name, item.ratio, P2_RATIO, "", item.ratio / P2_RATIO - 1))
         for label, value in (("VSG3", item.point.vsg3), ("VSG6", item.point.vsg6)):
-            found.append(Check(label, name, value, VSG_THERMAL * ut, "mV", value / (VSG_THERMAL * ut) - 1))
+            found.append(Check(roles.label(label), name, value, VSG_THERMAL * ut, "mV",
+                               value / (VSG_THERMAL * ut) - 1))
         total = item.point.total
         found.append(Check("total", name, total, TOTAL_LIMIT, "uA", 1 - total / TOTAL_LIMIT))
         if item.grid_error:
             found.append(Check("grid", name, 0.0, 1.0, "", -1.0, item.grid_error))
             continue
+        floor = roles.vds_floor(item.corner)
         for label, point, value in (("VDS1", item.worst_vds1, item.worst_vds1.vds1),
                                     ("VDS5", item.worst_vds5, item.worst_vds5.vds5)):
-            found.append(Check(label, name, value, VDS_FLOOR, "mV", value / VDS_FLOOR - 1, shift_label(point)))
+            found.append(Check(roles.label(label), name, value, floor, "mV", value / floor - 1, shift_label(point)))
     return found
 
 

@@ -22,9 +22,11 @@ ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "gmid.sp.j2"
 
 CHARGES = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
-VGS_STOP, VGS_STEP = 1.2, 0.01
-VSB_STOP, VSB_STEP = 0.5, 0.1
-VDS_VALUES = (0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2)
+# The gate sweep starts below zero, because a wide pfet pair at the hot fast corners carries its share with
+# its gate above its source.
+VGS_START, VGS_STOP, VGS_STEP = -0.3, 1.2, 0.01
+VSB_STOP, VSB_STEP = 0.8, 0.1
+VDS_VALUES = (0.005, 0.01, 0.015, 0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2)
 TEMPS = (-40, 27, 125)
 
 
@@ -53,7 +55,7 @@ def render(run, folder, geometries):
     return ngspice.render(
         TEMPLATE, folder / "gmid.sp", corner=run.name, models=spice.model_lines(run.process, run.passives),
         temp=run.temp, fets=list(geometries) if run.fets else [], quantities=QUANTITIES, vds_values=VDS_VALUES,
-        vgs_stop=VGS_STOP, vgs_step=VGS_STEP, vsb_stop=VSB_STOP, vsb_step=VSB_STEP,
+        vgs_start=VGS_START, vgs_stop=VGS_STOP, vgs_step=VGS_STEP, vsb_stop=VSB_STOP, vsb_step=VSB_STEP,
         res_lengths=RES_LENGTHS, res_model=kit.PASSIVES["res"], mim_sizes=MIM_SIZES, mim_model=kit.PASSIVES["mim"])
 
 
@@ -67,7 +69,7 @@ def characterise_run(run, out, geometries=GEOMETRIES):
     passives = read_passives(log, folder / "gmid.log")
     write_passives(folder / "passives.csv", passives)
     if run.fets:
-        arrays = {"vgs": grid_values(VGS_STOP, VGS_STEP), "vsb": grid_values(VSB_STOP, VSB_STEP),
+        arrays = {"vgs": grid_values(VGS_STOP, VGS_STEP, VGS_START), "vsb": grid_values(VSB_STOP, VSB_STEP),
                   "vds": np.array(VDS_VALUES)}
         for kind in ("n", "p"):
             chosen = [geometry for geometry in geometries if geometry.kind == kind]
@@ -115,7 +117,7 @@ def read_sweeps(folder, kind, geometries, log):
     for index in range(1, len(VDS_VALUES) + 1):
         if f"sweep {kind} {index} " not in log:
             raise TableError(f"{folder}: sweep {kind} {index} did not finish")
-    gates, bulks = grid_values(VGS_STOP, VGS_STEP), grid_values(VSB_STOP, VSB_STEP)
+    gates, bulks = grid_values(VGS_STOP, VGS_STEP, VGS_START), grid_values(VSB_STOP, VSB_STEP)
     sign = 1 if kind == "n" else -1
     arrays = {f"{geometry.label}/{name}": np.zeros((len(bulks), len(VDS_VALUES), len(gates)))
               for geometry in geometries for name in QUANTITIES}
@@ -144,8 +146,8 @@ def to_magnitude(name, values):
     return np.abs(values)
 
 
-def grid_values(stop, step):
-    return np.round(np.arange(0, round(stop / step) + 1) * step, 9)
+def grid_values(stop, step, start=0.0):
+    return np.round(start + np.arange(0, round((stop - start) / step) + 1) * step, 9)
 
 
 def read_wrdata(path, columns):
@@ -157,13 +159,20 @@ def read_wrdata(path, columns):
     header = lines[0].split()
     if len(header) != columns:
         raise TableError(f"{path}: {len(header)} columns, expected {columns}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    # read every number at once, then name the first line that cannot be read
+    body = lines[1:]
+    counts = [len(line.split()) for line in body]
+    try:
+        values = np.array(" ".join(body).split(), dtype=float) if all(count == columns for count in counts) else None
+    except ValueError:
+        values = None
+    if values is not None and np.all(np.isfinite(values)):
+        return values.reshape(len(body), columns)
+    for number, line in enumerate(body, start=2):
         words = line.split()
         if len(words) != columns or not all(is_number(word) for word in words):
             raise TableError(f"{path}:{number}: cannot read line {line.strip()[:80]!r}")
-        rows.append([float(word) for word in words])
-    return np.array(rows)
+    raise AssertionError(f"{path}: no line refused, yet the numbers could not be read")
 
 
 def characterise(out, runs=None, jobs=None, geometries=GEOMETRIES):

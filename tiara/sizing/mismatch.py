@@ -1,11 +1,10 @@
-"""Input offset spread of the NMOS-input op-amp."""
+"""Input offset spread of the op-amps."""
 
 import math
 from dataclasses import dataclass
 
 from tiara.results import ResultError, read_spreads
 from tiara.sizing.opamp import operating_point
-from tiara.sizing.sizes import LOAD_L, PAIR
 
 # Threshold mismatch coefficient of one device, mV um, from the plan's section Offset budget.
 PELGROM_MV_UM = {"n": 5.456, "p": 10.89}
@@ -53,8 +52,9 @@ def offset_spread(point, sizes):
     if not gm1 > 0 or not gm3 > 0:
         raise MismatchError(f"{point.corner.name}: gm1 = {gm1} S and gm3 = {gm3} S must be above zero")
     ratio = gm3 / gm1
-    pair = pair_sigma("n", PAIR.w * sizes.pair_fingers, PAIR.l)
-    load = pair_sigma("p", sizes.load_w, LOAD_L) * ratio
+    geometry = sizes.pair
+    pair = pair_sigma(geometry.kind, geometry.w * sizes.pair_fingers, geometry.l)
+    load = pair_sigma(sizes.load.kind, sizes.load_w, sizes.load.l) * ratio
     return OffsetSpread(point.corner.name, point.offset, pair, load, ratio)
 
 

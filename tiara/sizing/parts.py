@@ -1,4 +1,4 @@
-"""Primitive instances of the NMOS-input op-amp."""
+"""Primitive instances of the op-amps."""
 
 import argparse
 import csv
@@ -15,10 +15,10 @@ from tiara.layout.mirror import mirror
 from tiara.layout.pair import pair
 from tiara.layout.resistor import resistor
 from tiara.sizing import sizes as sizes_file
-from tiara.sizing.sizes import PAIR, SINK, STAGE
+from tiara.sizing.sizes import BLOCKS
 
 ROOT = Path(__file__).resolve().parents[2]
-PART_NAMES = ("pair", "load", "stage", "sinks", "rz", "cc", "rref")
+PART_NAMES = ("pair", "load", "stage", "sinks", "reference", "rz", "cc", "rref")
 
 
 @dataclass(frozen=True)
@@ -41,6 +41,11 @@ def string_names(count, prefix):
     return {f"R{index}": f"{prefix}{index}" for index in range(1, count + 1)}
 
 
+def rails(sizes):
+    """The pair's rail, where its bulk, tail and sources sit, and the other rail, where the load and M6 sit."""
+    return ("VSS", "VDD") if sizes.polarity == "n" else ("VDD", "VSS")
+
+
 def parts(sizes, block="opamp_nmos"):
     """Every primitive instance of the op-amp at its sizes, named block_part."""
 
@@ -49,19 +54,32 @@ def parts(sizes, block="opamp_nmos"):
         return Part(name, cell, subcircuit, tuple(nets), names, prefix)
 
     found = []
+    own, far = rails(sizes)
+    same, other = sizes.roles.name, sizes.roles.other
+    pair_geometry, stage, sink = sizes.pair, sizes.stage, sizes.sink
 
     # input pair, load mirror and second stage
-    found.append(part("pair", pair(f"{block}_pair", "n", w=PAIR.w, l=PAIR.l, fingers=sizes.pair_fingers),
-                      ["N1", "INN", "OUT1", "INP", "TAIL", "VSS"], {"M1": "M1", "M2": "M2"}))
-    found.append(part("load", mirror(f"{block}_load", "p", w=sizes.load_w, l=sizes.load.l, ratio=(1, 1)),
-                      ["N1", "OUT1", "VDD"], {"M1": "M3", "M2": "M4"}))
-    found.append(part("stage", fet(f"{block}_stage", "p", w=STAGE.w, l=STAGE.l, fingers=sizes.stage_fingers),
-                      ["OUT", "OUT1", "VDD", "VDD"], {"M1": "M6"}))
+    found.append(part("pair", pair(f"{block}_pair", same, w=pair_geometry.w, l=pair_geometry.l,
+                                   fingers=sizes.pair_fingers),
+                      ["N1", "INN", "OUT1", "INP", "TAIL", own], {"M1": "M1", "M2": "M2"}))
+    found.append(part("load", mirror(f"{block}_load", other, w=sizes.load_w, l=sizes.load.l, ratio=(1, 1)),
+                      ["N1", "OUT1", far], {"M1": "M3", "M2": "M4"}))
+    found.append(part("stage", fet(f"{block}_stage", other, w=stage.w, l=stage.l, fingers=sizes.stage_fingers),
+                      ["OUT", "OUT1", far, far], {"M1": "M6"}))
 
-    # bias diode and both sinks
-    found.append(part("sinks", mirror(f"{block}_sinks", "n", w=2 * SINK.w, l=SINK.l, ratio=sizes.ratio,
-                                                rows=2),
-                      ["BIAS", "TAIL", "OUT", "VSS"], {"M1": "M8", "M2": "M5", "M3": "M7"}))
+    # the diode on Rref and both sources; in the dual M9 copies Iref into the pfet diode M10
+    if sizes.roles.reference is None:
+        found.append(part("sinks", mirror(f"{block}_sinks", same, w=2 * sink.w, l=sink.l, ratio=sizes.ratio,
+                                          rows=2),
+                          ["BIAS", "TAIL", "OUT", own], {"M1": "M8", "M2": "M5", "M3": "M7"}))
+    else:
+        reference = sizes.reference
+        found.append(part("sinks", mirror(f"{block}_sinks", same, w=2 * sink.w, l=sink.l, ratio=sizes.ratio,
+                                          rows=2),
+                          ["PBIAS", "TAIL", "OUT", own], {"M1": "M10", "M2": "M5", "M3": "M7"}))
+        found.append(part("reference", mirror(f"{block}_reference", reference.kind, w=2 * reference.w,
+                                              l=reference.l, ratio=(1, 1)),
+                          ["BIAS", "PBIAS", "VSS"], {"M1": "M8", "M2": "M9"}))
 
     # compensation, then the bias reference
     found.append(part("rz", resistor(f"{block}_rz", length=sizes.rz_length, count=sizes.rz_count),
@@ -170,7 +188,7 @@ def characterise(sizes, out, block="opamp_nmos", root=ROOT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tiara.sizing.parts", description=__doc__)
-    parser.add_argument("block", choices=("opamp_nmos",))
+    parser.add_argument("block", choices=tuple(BLOCKS))
     parser.add_argument("--sizes", default="cells/{block}.toml", help="sizes to draw the parts at")
     parser.add_argument("--out", default="build/parts/{block}", help="folder of the drawings and the table")
     args = parser.parse_args(argv)

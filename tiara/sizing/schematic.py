@@ -1,6 +1,5 @@
-"""Schematic writer of the NMOS-input op-amp."""
+"""Schematic writer of the op-amps."""
 
-from dataclasses import asdict
 from pathlib import Path
 
 from tiara.netlist import Device, Subcircuit
@@ -8,6 +7,11 @@ from tiara.sizing.parts import parts
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZES = ROOT / "cells" / "opamp_nmos.toml"
+
+
+def sizes_path(block):
+    """The committed sizes file of an op-amp."""
+    return ROOT / "cells" / f"{block}.toml"
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT"]
 
 
@@ -42,9 +46,15 @@ def fingers_of(subcircuit, name):
             if device.name.startswith(prefix) and device.name[len(prefix):].isdigit()]
 
 
-def opamp_nmos(sizes, name="opamp_nmos"):
-    """The op-amp's subcircuit, each device split into the fingers its generator draws."""
+def opamp(sizes, name=None):
+    """The op-amp's subcircuit, each device split into the fingers its generator draws; named by its polarity."""
+    name = name or sizes.roles.block
     devices = []
     for part in parts(sizes, name):
         devices += place(part)
-    return Subcircuit(name, PORTS, devices, generator="tiara.sizing.schematic", parameters=asdict(sizes))
+    return Subcircuit(name, PORTS, devices, generator="tiara.sizing.schematic", parameters=sizes.written())
+
+
+def opamp_nmos(sizes, name="opamp_nmos"):
+    """The NMOS-input op-amp's subcircuit."""
+    return opamp(sizes, name)

@@ -213,7 +213,7 @@ def inversion_level(gm_over_id, slope, thermal_voltage):
 
 def summary_rows(table, geometry, thermal_voltage, vds=SUMMARY_VDS):
     """VGS, current density, gm/Id, gds/Id and gate capacitance per area at each listed inversion level."""
-    points = [table.at(geometry, vgs, vds) for vgs in table.vgs_axis[1:]]
+    points = [table.at(geometry, vgs, vds) for vgs in table.vgs_axis if vgs > 0]
     ratios = [point["gm"] / point["id"] for point in points]
     slope = slope_factor(ratios, thermal_voltage)
     levels = [inversion_level(ratio, slope, thermal_voltage) for ratio in ratios]
