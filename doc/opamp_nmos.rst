@@ -470,7 +470,7 @@ The load mirror gives about three quarters of the variance. With one kit instanc
 Sizing
 ------
 
-``make tables`` runs ngspice once a corner on one thread each (``python -m tiara.sizing.gmid``) and writes ``build/gmid``. For each of the fifteen locked process and temperature corners it sweeps one single-finger device (nf = 1) of each drawn finger size (the pair's 4/3, the sinks' 4/4, the load's 8/4, 10/4 and 12/4, and M6's 2.5/1) over the gate, drain and bulk voltages, and keeps the current, gm, gds, gmb, the charge derivatives, the junction capacitances and the threshold of that finger. The resistor and MiM units are measured at every corner with typical, low and high passives. ``build/gmid/summary.csv`` lists VGS, current density, gm/Id, gds/Id and gate capacitance against the inversion level. A run that fails, a missing file or a garbled table stops the sizing with the file's name.
+``make tables`` runs ngspice once a corner on one thread each (``python -m tiara.sizing.gmid``) and writes ``build/gmid``. For each of the fifteen locked process and temperature corners it sweeps one single-finger device (nf = 1) of each drawn finger size (the pair's 4/3, the sinks' 4/4, the load's 8/4, 10/4 and 12/4, and M6's 2.5/1, beside the PMOS-input dual's own fingers) over the gate, drain and bulk voltages, and keeps the current, gm, gds, gmb, the charge derivatives, the junction capacitances and the threshold of that finger. The resistor and MiM units are measured at every corner with typical, low and high passives. ``build/gmid/summary.csv`` lists VGS, current density, gm/Id, gds/Id and gate capacitance against the inversion level. A run that fails, a missing file or a garbled table stops the sizing with the file's name.
 
 ``make parts`` runs ``python -m tiara.sizing.parts opamp_nmos``. It draws each primitive instance of the op-amp (pair, load, stage, sinks, rz, cc and rref) at the committed sizes with the project's generators, writes its GDS and subcircuit under ``build/parts/opamp_nmos``, extracts it with ``signoff extract`` (Magic, ``parasitics = "rc"``) and writes ``capacitance.csv``: the capacitance of each part between each pair of the op-amp's nets, in fF, and ``sizes.toml``, the sizes that were drawn. Each piece of an rc-extracted net is taken by its base name. The inner nets of a resistor string are split half to each end of the string, and the p substrate that Magic leaves untied under an n-well part is VSS. It exits 1 on a missing or garbled extraction, on ports that are not the part's, and on an inner net of any other part.
 

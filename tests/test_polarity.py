@@ -218,3 +218,34 @@ def test_partial_operating_point_named():
     print(item.describe())
     assert design.left_out([item]) == [item]
     assert "no operating point at 7.5 uA" in item.describe() and "6.0 uA" not in item.describe()
+
+
+# window ranking
+
+@pytest.mark.parametrize("order", [(24, 32), (32, 24)], ids=["narrow-first", "wide-first"])
+def test_window_holding_the_gain_comes_first(monkeypatch, order):
+    ranks = {24: (0.0, -0.9), 32: (-0.001, -0.2)}
+    monkeypatch.setattr(design, "window_choices", lambda sizes: [dict(pair_fingers=fingers) for fingers in order])
+    monkeypatch.setattr(design, "window_margin", lambda tables, trial, *args: ranks[trial.pair_fingers])
+    chosen = design.input_window(None, design.SPACES["p"].start, [], [])
+    print(f"order {order}: {chosen.pair_fingers} fingers chosen, ranks {ranks}")
+    assert chosen.pair_fingers == 24
+
+
+@pytest.mark.parametrize("order", [(24, 32), (32, 24)], ids=["narrow-first", "wide-first"])
+def test_equal_windows_keep_the_first(monkeypatch, order):
+    monkeypatch.setattr(design, "window_choices", lambda sizes: [dict(pair_fingers=fingers) for fingers in order])
+    monkeypatch.setattr(design, "window_margin", lambda *args: (0.0, -0.5))
+    chosen = design.input_window(None, design.SPACES["p"].start, [], [])
+    print(f"order {order}: {chosen.pair_fingers} fingers chosen")
+    assert chosen.pair_fingers == order[0]
+
+
+def test_window_choices_cover_the_lengths():
+    choices = design.window_choices(design.SPACES["p"].start)
+    lengths = sorted({choice["pair_l"] for choice in choices})
+    loads = sorted({(choice["load_w"], choice["load_l"]) for choice in choices})
+    print(f"{len(choices)} windows: pair lengths {lengths}, loads {loads}")
+    assert lengths[0] == 0.35 and lengths[-1] == 3 and len(lengths) == len(DUAL.pair_lengths)
+    assert len(loads) == len(DUAL.load_widths) * len(DUAL.load_lengths)
+    assert all(choice["pair_l"] is None for choice in design.window_choices(design.START))

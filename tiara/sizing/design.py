@@ -405,8 +405,8 @@ def run_scan_point(arguments):
 
 # Crossings whose GB does not follow the total
 # In weak inversion GB follows the tail current, so a crossing whose GB rises by less than half the
-# relative rise of its own total, with every size but Rref held, has lost its tail and is left out
-# of T_min (design review finding 26).
+# relative rise of its own total, with every size but Rref held, has lost its tail. More current
+# cannot bring it to the row, so it is left out of T_min and named.
 FOLLOW = 0.5
 FOLLOW_TOTALS = (6.0e-6, 7.5e-6)
 

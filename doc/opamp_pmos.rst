@@ -1,0 +1,396 @@
+PMOS-input dual
+===============
+
+opamp_pmos is the PMOS-input dual of the NMOS-input op-amp, with the same ports, load and rows. A pfet_01v8_lvt pair (M1, M2) with its n-well on VDD drives an nfet_01v8_lvt mirror (M3, M4), an nfet common-source stage (M6) drives the output, and Cc in series with Rz closes the Miller loop between the first-stage output OUT1 and OUT. The tail M5 and the output source M7 are pfets that hang from VDD. The block biases itself and has no bias pin and no power-down.
+
+Only the schematic exists so far. It is ``cells/opamp_pmos.spice``, written by ``tiara.sizing.schematic`` from the sizes in ``cells/opamp_pmos.toml``, one kit instance a finger as the generators will draw them. You instantiate it as any subcircuit::
+
+    .include cells/opamp_pmos.spice
+    xamp vdd 0 inp inn out opamp_pmos
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.2 V, and the well of the input pair
+   * - VSS
+     - supply
+     - 0 V, the only net that taps the substrate
+   * - INP
+     - input
+     - non-inverting input, the gate of M2
+   * - INN
+     - input
+     - inverting input, the gate of M1
+   * - OUT
+     - output
+     - drives 5 pF to ground
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Model
+     - Size (um)
+     - Drawn as
+   * - M1, M2
+     - input pair, well on VDD
+     - pfet_01v8_lvt
+     - 384/0.7 each
+     - ``pair`` p, 48 fingers of 8/0.7 per side
+   * - M3, M4
+     - load mirror
+     - nfet_01v8_lvt
+     - 20/4 each
+     - ``mirror`` n 1:1, a unit of two 10/4 fingers
+   * - M6
+     - second stage
+     - nfet_01v8_lvt
+     - 128/1
+     - ``fet`` n, 16 fingers of 8/1
+   * - M8, M9
+     - diode on Rref, copy of Iref
+     - nfet_01v8_lvt
+     - 8/4 each
+     - ``mirror`` n 1:1, units of two 4/4 fingers
+   * - M10, M5, M7
+     - source diode, tail, second-stage source
+     - pfet_01v8_lvt
+     - 8/4, 24/4, 104/4
+     - ``mirror`` p 1:3:13 in two rows, units of two 4/4 fingers
+   * - Cc
+     - Miller capacitor
+     - cap_mim_m3_1
+     - 1.474 pF by the kit's model, 1.548 pF with the plate term
+     - ``mim``, 9 units of 8.9 x 8.9
+   * - Rz
+     - nulling resistor
+     - res_high_po_0p35
+     - 31.0 kohm
+     - ``resistor``, 4 units of 6.825
+   * - Rref
+     - bias reference
+     - res_high_po_0p35
+     - 1.958 Mohm
+     - ``resistor``, 40 units of 48.24
+
+Values of Cc, Rz and Rref are at tt and 27 C. The sizes come from ``python -m tiara.sizing opamp_pmos`` at commit 95310d3, on the tables of ``make tables`` and the parts of ``make parts BLOCK=opamp_pmos`` at that commit.
+
+Bias reference
+--------------
+
+Rref feeds the nfet diode M8 from VDD, as in the NMOS-input op-amp, and M9 copies that current into the pfet diode M10. The tail M5 (3 units) and the output source M7 (13 units) mirror M10. The exact complement, a pfet diode fed through Rref to VSS, would put the kit's much wider spread of the pfet_01v8_lvt threshold into Iref, so the 8 uA row at the hot corners and the 1 MHz row at the cold ones could not both hold. The extra branch costs one Iref. In the signoff run at commit 95310d3 the tail current reads 0.942 uA (sf_cold) to 1.324 uA (fs_hot).
+
+Input window
+------------
+
+The pair's source sits at vcm plus VSG1, so the tail has VDD - vcm - VSG1 across it, and the pair's drains sit one VGS3 above VSS. Two floors bound VSG1 from both sides, each 4 UT (80 mV at -40 C, 137 mV at 125 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Floor
+     - Expression
+     - Least where
+   * - VSD5, across the tail
+     - VDD - vcm - VSG1
+     - the pfet slowest (sf_cold, ss_cold) with the grid's pfet shift of +100 mV
+   * - VSD1, across the pair
+     - vcm + VSG1 - VGS3
+     - the pfet fastest and the nfet slowest (fs_hot) with the grid's nfet shift of +50 mV
+
+The sizing measures every node voltage from the pair's rail, so VSD5, VSD1, VGS3 and VGS6 of the dual take the places of VDS5, VDS1, VSG3 and VSG6 of the NMOS-input op-amp. The input common-mode range follows VDD, so at 1.08 V the tail has about 120 mV less than at 1.2 V, and the dual stops at the slow cold crossings below.
+
+At the design point the window holds at every locked corner without a shift (VSD5 is least at sf_cold, 77 mV), but not on the threshold-shift grid. With the pfet shifted by +100 mV and the nfet by -100 mV, VSD5 falls to 21 mV at sf_cold and 49 mV at ss_cold, under the 80 mV floor, and the tail source leaves saturation. ngspice reads 20.8 mV at that point of sf_cold against the sizing's 21.2 mV (``tests/test_dual_sizing.py``). No pair in the search holds the gain margin and that floor, so the sizing exits 1 and the miss is listed under ``sizing:opamp_pmos`` in ``signoff/pending``. Whether the grid rows hold at those points is for the tid testbench on the dual, which is not run yet.
+
+Sizing
+------
+
+The dual is sized by the NMOS-input op-amp's code with the polarity as a parameter (``Polarity`` in ``tiara.sizing.sizes``). Each role reads the gm/Id tables of its own device type. The tables hold single fingers of every role of both op-amps, with the gate swept from -0.3 to 1.2 V, the drain from 5 mV to 1.2 V and the bulk from 0 to 0.8 V, because the dual's wide pair carries its current at fs_hot with its gate nearly at its source (VSG2 of 3.5 mV at the design point, and less on the grid and at the crossings) and its bulk 0.6 V above its source, and because the tail has only tens of millivolts at sf_cold on the grid. You run it with::
+
+    make sizing BLOCK=opamp_pmos
+
+The search covers the pair's length (0.35, 0.5, 0.7, 1, 1.5, 2 and 3 um), 24 to 48 fingers of 8 um a side, the load's width (20 and 40 um) and length (1, 2 and 4 um), 8 to 16 fingers of M6 and 10 to 13 Iref in the second stage. Because a shorter pair frees the tail but loses intrinsic gain, a window that holds the 61 dB gain margin at every locked corner is ranked before any window with more headroom. The window's 168 choices are ranked once, at 6.0 uA, and held for every total of the scan. The chosen pair, 48 fingers of 8/0.7 a side, is at the wide end of the search, which is bounded there by the instances that every grid point of the layout will simulate (Design review, finding 32).
+
+The T_min search leaves out a crossing whose GB does not follow the total: with every size held but Rref, it sets the tt_room total to 6.0 and 7.5 uA, and a crossing whose GB rises by less than half the relative rise of its own total, or that has no operating point, does not bound T_min. At commit 95310d3 it leaves out sf_cold_1v08_high, where GB goes from 0.264 to 0.288 MHz while the crossing's total goes from 3.653 to 4.543 uA (slope 0.40). No total meets every check, so the design is the scan's total of largest least margin among those that hold the design margins and 8 uA, 7.400 uA at tt_room with 13 Iref in the second stage.
+
+.. list-table:: Predicted figures at the locked corners (``python -m tiara.sizing opamp_pmos`` at commit 95310d3; VSD1 and VSD5 at their worst grid point)
+   :header-rows: 1
+
+   * - Corner
+     - Total (uA)
+     - GB (MHz)
+     - PM (deg)
+     - Gain (dB)
+     - VSD1 (mV)
+     - VSD5 (mV)
+     - Floor (mV)
+   * - tt_cold
+     - 6.908
+     - 1.383
+     - 65.0
+     - 64.9
+     - 515
+     - 112
+     - 80
+   * - tt_room
+     - 7.400
+     - 1.325
+     - 63.6
+     - 64.9
+     - 446
+     - 228
+     - 103
+   * - tt_hot
+     - 7.799
+     - 1.139
+     - 61.2
+     - 63.7
+     - 345
+     - 396
+     - 137
+   * - ss_cold
+     - 6.708
+     - 1.293
+     - 63.8
+     - 65.5
+     - 569
+     - 49
+     - 80
+   * - ss_room
+     - 7.284
+     - 1.311
+     - 62.2
+     - 65.4
+     - 500
+     - 157
+     - 103
+   * - ss_hot
+     - 7.710
+     - 1.104
+     - 60.6
+     - 64.3
+     - 399
+     - 323
+     - 137
+   * - ff_cold
+     - 7.048
+     - 1.439
+     - 66.0
+     - 64.3
+     - 462
+     - 181
+     - 80
+   * - ff_room
+     - 7.497
+     - 1.361
+     - 64.5
+     - 64.4
+     - 392
+     - 300
+     - 103
+   * - ff_hot
+     - 7.929
+     - 1.169
+     - 62.2
+     - 63.0
+     - 291
+     - 469
+     - 137
+   * - sf_cold
+     - 6.783
+     - 1.250
+     - 63.9
+     - 66.0
+     - 660
+     - 21
+     - 80
+   * - sf_room
+     - 7.443
+     - 1.320
+     - 63.3
+     - 65.8
+     - 590
+     - 115
+     - 103
+   * - sf_hot
+     - 7.861
+     - 1.145
+     - 61.0
+     - 64.5
+     - 489
+     - 280
+     - 137
+   * - fs_cold
+     - 6.884
+     - 1.347
+     - 66.1
+     - 63.5
+     - 368
+     - 229
+     - 80
+   * - fs_room
+     - 7.344
+     - 1.315
+     - 64.0
+     - 63.6
+     - 298
+     - 349
+     - 103
+   * - fs_hot
+     - 7.900
+     - 1.138
+     - 62.3
+     - 61.5
+     - 197
+     - 517
+     - 137
+
+The worst VSD1 is at the nfet shift of +50 mV with no pfet shift at every corner, and the worst VSD5 at -100 and +100 mV. GB, phase margin and gain in this table carry the parasitic budget of the dual's primitives, drawn at these sizes and extracted with ``signoff extract``, with the same routing allowances as the NMOS-input op-amp and 20 fF on PBIAS. With the tail ratio doubled the total reads 7.520 (sf_cold) to 9.254 uA (ff_hot), over 8 uA at twelve corners.
+
+At the crossings the model gives GB of 0.332 (sf_cold) to 0.900 MHz (fs_cold) at every 1.08 V crossing with high passives, under the 1 MHz row, and totals over 8 uA at every crossing at 1.32 V (8.078 to 9.102 uA, and 9.369 to 10.503 uA with low resistance) and at ss_room_low (8.433 uA). Iref follows the supply, so the 1.32 V crossings wait for a reference without the supply term, as for the NMOS-input op-amp. ``make crossings`` has not been run on the dual.
+
+Figures on the schematic
+------------------------
+
+``signoff run signoff/opamp_pmos.toml`` runs the ac, bias and offset testbenches on the schematic at the fifteen locked corners (the offset on 40 fixed-seed mismatch samples at tt_room). The decks are the NMOS-input op-amp's with the cell renamed, written by ``make decks`` into ``benches/opamp_pmos/``, and the bias testbench finds the pfet fingers of M5 by their nets (gate on PBIAS, channel between TAIL and VDD). The run ends ``SIGNOFF OPEN`` at commit 95310d3, because every row stands under its pending row until the layout exists.
+
+.. list-table:: Rows on the schematic (``signoff run signoff/opamp_pmos.toml`` at commit 95310d3)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+     - Worst at
+     - State
+   * - supply_current (uA)
+     - at most 8
+     - 6.719
+     - 7.903
+     - ff_hot
+     - met
+   * - dc_gain (dB)
+     - at least 60
+     - 61.80
+     - 66.01
+     - fs_hot
+     - met
+   * - unity_gain_freq (MHz)
+     - at least 1
+     - 1.150
+     - 1.460
+     - ss_hot
+     - met
+   * - phase_margin (deg)
+     - at least 55
+     - 61.76
+     - 67.39
+     - ss_hot
+     - met
+   * - input_offset (mV)
+     - -8 to 8
+     - -4.006
+     - 4.224
+     - tt_room, mean and three sigma
+     - met
+   * - tail_current (uA)
+     - 0.79 to 1.53
+     - 0.942
+     - 1.324
+     - sf_cold
+     - met
+   * - psrr (dB, stretch)
+     - at least 50
+     - 48.73
+     - 83.08
+     - sf_cold
+     - missed
+   * - input_noise (nV/rtHz, stretch)
+     - at most 100
+     - 53.85
+     - 84.43
+     - ss_hot
+     - met
+
+The tail_current window is the tail current that the sizing predicts at the locked corners (0.939 to 1.329 uA), widened by 15 percent, so a doubled tail ratio leaves it at every corner. The tid and tran testbenches are not run on the dual yet, so its grid, distortion and step rows stay under their pending rows.
+
+``make simulated`` prints the sizing's prediction (on the schematic, without the budget) against the ac and bias testbenches. At commit 95310d3 the total agrees within 0.33 percent and the tail current within 1.1 percent at every corner, the gain within 0.3 dB, and the phase margin reads 0.5 to 1.3 deg high. GB reads 3.2 to 6.9 percent high, inside the factor of 1.10 that the comparison allows. ``tests/test_dual_sizing.py`` checks the prediction at tt_room against ngspice, device by device, and GB against gm1 / (2 pi Cc) by hand, which the model's GB must lie within 0.80 to 1.05 times of (1.630 MHz by hand, 1.4244 MHz by the model and 1.3695 MHz in ngspice at tt_room). It also types out the second pole from the device capacitances and the two floors of the input window from VSG2 and VGS3.
+
+Faults
+------
+
+The faults patch the sizes or the generators that the schematic and the future layout both read, and each must fail its row on the schematic. All four are caught in ``signoff run signoff/opamp_pmos.toml`` at commit 95310d3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Row it fails
+     - Reading
+   * - cc_third
+     - Cc cut from 9 units to 3 (``tests/faults/opamp_pmos/cc_third.patch``)
+     - phase_margin/schematic
+     - 20.8 to 24.3 deg at every corner
+   * - tail_double
+     - M5 given 6 units against the one of M10 (``tests/faults/opamp_pmos/tail_double.patch``)
+     - tail_current/schematic
+     - 1.704 to 2.645 uA at every corner
+   * - tail_double_supply
+     - the same patch
+     - supply_current/schematic
+     - 7.548 to 9.224 uA, over 8 uA at twelve corners
+   * - input_w_half
+     - every second finger of M2 turned off in the pair generator (``tests/faults/input_w_half.patch``, shared with the NMOS-input op-amp)
+     - input_offset/schematic
+     - 24.66 to 33.78 mV (mean and three sigma)
+
+The out_short and guard_removed faults need the layout and stay under their pending rows.
+
+CI time
+-------
+
+The plan gives the dual three times the NMOS-input op-amp's simulation share, because a point of the plan's review deck of the dual took 3.1 times as long (Design review, finding 32). The whole ``signoff run signoff/opamp_pmos.toml`` on the schematic took 55.8 s pinned to 2 cores at commit 95310d3 (ac, bias and offset at every corner and the four faults). The stage times of ``.ci/run`` on a clean clone are below.
+
+.. list-table:: Stage times of ``.ci/run`` on a clean clone at commit 014c3b4, 2 cores, and the projection for release 0.4 (minutes)
+   :header-rows: 1
+
+   * - Stage
+     - Measured
+     - Projected for release 0.4
+     - Basis of the projection
+   * - installs, pytest, build
+     - 13.1
+     - 13.1
+     - as measured; the tests hold one gm/Id characterisation for the session
+   * - primitives
+     - 0.5
+     - 0.6
+     - the two-row p mirror cell added
+   * - opamp_nmos, extracted layout, six faults
+     - 8.4
+     - 8.4
+     - as measured
+   * - opamp_pmos
+     - 0.8 (schematic, ac, bias, offset, four faults)
+     - 13.9
+     - the NMOS-input op-amp's stage scaled by the instance count, 207 against 125 kit devices
+   * - views
+     - none yet
+     - 2
+     - the plan's line
+   * - total
+     - 22.9
+     - 38.0
+     - under the 45 minutes of the budget, so no bench is merged or shortened yet
+
+The tests took 13.0 minutes, against 8.1 minutes at commit c666c4e before the dual, because the gm/Id tables now hold the dual's fingers over wider voltage ranges and the dual's sizing command and its ngspice comparisons run in the tests.

@@ -19,6 +19,8 @@ The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that n
 
 The op-amp's layout (`tiara.layout.opamp`) places the same seven primitive instances as references in one top cell and draws only the wiring between them, so a change of size moves the layout and the schematic together. It is 82 um by 97 um. `signoff run signoff/opamp_nmos.toml` runs drc, lvs and pex on it and judges every row on the extracted netlist as well as on the schematic, with the out_short and guard_removed faults of the layout. `make build` extracts the layout with `signoff extract` and parasitics rc, and joins the pieces of VDD and VSS at their ports (`tiara.netlist.supplies`), because Magic's mesh of the supply rings makes every simulation about fifty times slower and changes no figure. The layout check (`python3 -m tiara.checks.layout`) runs on the flattened op-amp as on each primitive.
 
+The PMOS-input dual (`opamp_pmos`) is sized by the same code with the polarity as a parameter: a pfet_01v8_lvt pair in 8 um fingers with its n-well on VDD, an nfet load mirror and second stage, and pfet current sources on a pfet diode that an nfet copy of Iref feeds. The search also covers the pair's length and the load's length, and prints both floors of the input window (VSD5 and VSD1) at the worst grid point of every corner. `python -m tiara.sizing opamp_pmos` exits 1 while no size keeps the tail's floor on the threshold-shift grid at the slow cold corners, and prints the size that it keeps. `signoff run signoff/opamp_pmos.toml` signs off the dual's schematic `cells/opamp_pmos.spice` with the ac, bias and offset testbenches at the fifteen locked corners and the cc_third, tail_double and input_w_half faults. The dual has no layout yet, so that run ends `SIGNOFF OPEN`.
+
 The open items, with their reasons, are listed in `signoff/pending`.
 
 ## Set-up and use
@@ -30,10 +32,11 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make test` | installs the Python dependencies (gdstk, jinja2, numpy, scipy, klayout, pytest, matplotlib) and runs the tests |
 | `make` | builds every layout and netlist under `build/` from source and runs `signoff run` on each configuration in `signoff/` |
 | `make tables` | writes the gm/Id and passive tables of every corner to `build/gmid` (ngspice, one run a corner) |
-| `make parts` | draws the op-amp's primitives at the committed sizes, extracts them with `signoff extract` and writes their capacitance table to `build/parts/opamp_nmos` |
-| `make sizing` | runs `make tables` and `make parts`, sizes the NMOS-input op-amp on its parasitic budget, prints the budget and its predicted figures at every corner and rewrites `cells/opamp_nmos.toml`; run it again while it says that the parts were drawn at other sizes |
-| `make schematic` | rewrites `cells/opamp_nmos.spice` from `cells/opamp_nmos.toml` |
-| `make simulated` | runs the op-amp's ac and bias testbenches with `signoff sim` and prints the sizing's prediction against them at every corner (after `make tables`) |
+| `make parts` | draws an op-amp's primitives at its committed sizes, extracts them with `signoff extract` and writes their capacitance table to `build/parts/BLOCK` (`BLOCK=opamp_nmos` by default, or `BLOCK=opamp_pmos`) |
+| `make sizing` | runs `make tables` and `make parts`, sizes the op-amp named by `BLOCK` on its parasitic budget, prints the budget and its predicted figures at every corner and rewrites `cells/BLOCK.toml`; run it again while it says that the parts were drawn at other sizes |
+| `make schematic` | rewrites `cells/opamp_nmos.spice` and `cells/opamp_pmos.spice` from their sizes |
+| `make simulated` | runs each op-amp's ac and bias testbenches with `signoff sim` and prints the sizing's prediction against them at every corner (after `make tables`) |
+| `make decks` | writes the dual's testbenches in `benches/opamp_pmos/` from the NMOS-input op-amp's |
 | `make offset` | runs the op-amp's offset testbench on 40 mismatch samples at tt_room and prints the offset spread that the sizing predicts from the kit's mismatch coefficients against it (after `make tables`) |
 | `make mc` | runs the offset testbench on the extracted layout, 500 mismatch samples at each of the fifteen corners, on every core (`make mc JOBS=N` for fewer), and rewrites `doc/mc_opamp_nmos.rst` |
 | `make compare` | runs the op-amp's ac, bias, offset, tid and tran testbenches on the schematic and on the extracted layout at every corner and rewrites `doc/opamp_nmos_compare.rst`, every row side by side with its change |
@@ -60,12 +63,12 @@ Sign-off compares the locked specification in `signoff/` with the one in `../sha
 | `tiara/sizing/` | gm/Id characterisation, the op-amp's primitive instances (`parts`) and their parasitic budget, the budget against the extracted layout (`extracted`), the operating point and loop model, the sizing command, its comparison with simulation and the schematic writer |
 | `tiara/benches/` | the command benches (vth_shift, and the op-amp's bias and tid) and the tran testbench's post script (`waveform`) |
 | `tiara/views/` | the Bode plot of the op-amp's loop, the Monte Carlo offset table, the threshold-shift grid views, the crossing configuration and table, the layout's instance table and picture, the schematic against the extracted layout (`compare`) and its change split by kind of parasitic (`parasitics`) |
-| `benches/` | ngspice testbenches (pair, mirror, passive, and the op-amp's ac, tran, start-up and offset), and the vth_shift, bias, tid and gm/Id deck templates |
-| `cells/` | generated netlists and the op-amp's sizes, committed |
+| `benches/` | ngspice testbenches (pair, mirror, passive, and the op-amp's ac, tran, start-up and offset), the dual's decks and their writer in `benches/opamp_pmos/`, and the vth_shift, bias, tid and gm/Id deck templates |
+| `cells/` | generated netlists and both op-amps' sizes, committed |
 | `signoff/` | sign-off configurations, the locked specification and `pending`; `signoff/crossings/` holds the generated crossing configuration and `signoff/extract/` the configuration of the op-amp's rc extraction |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 
 The packages import one way, from `kit`, `ngspice` and `results` at the bottom through `netlist`, `layout` and `sizing` to `benches` and `views`. `tests/test_imports.py` fails on an import that runs back.
 
-The guides in `doc/` give the generators' parameters and ports (Primitives), the threshold-shift method (Threshold-shift method) and the NMOS-input op-amp with its sizing (NMOS-input op-amp), the Monte Carlo offset table of that op-amp (Input offset of opamp_nmos over 500 mismatch samples), and its runs at the corner crossings (Corner crossings of opamp_nmos).
+The guides in `doc/` give the generators' parameters and ports (Primitives), the threshold-shift method (Threshold-shift method) the NMOS-input op-amp with its sizing (NMOS-input op-amp), its PMOS-input dual (PMOS-input dual), the Monte Carlo offset table of that op-amp (Input offset of opamp_nmos over 500 mismatch samples), and its runs at the corner crossings (Corner crossings of opamp_nmos).
