@@ -22,6 +22,8 @@ cload_inv out_inv 0 {cload}
 * sets the step source to zero and puts 0.4 V peak on vsine. The inverting run
 * moves that sine to vdrive. Each run writes its waveform for the post script,
 * which prints thd (inverting), thd_follower, slew_rate and settling_time.
+* A sine run ends two periods after one period of settling, because the post
+* script reads the last two periods and longer runs read the same figures.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -33,13 +35,13 @@ wrdata tran_step.txt v(inp) v(out)
 * sine on the follower
 alter @vstep[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vsine[sin] = [ 0 0.4 10k ]
-tran 20n 500u 0 50n
+tran 20n 300u 0 50n
 wrdata tran_sine.txt v(inp) v(out)
 
 * sine on the inverting circuit
 alter @vsine[sin] = [ 0 0 10k ]
 alter @vdrive[sin] = [ 0 0.4 10k ]
-tran 20n 500u 0 50n
+tran 20n 300u 0 50n
 wrdata tran_inverting.txt v(drive) v(out_inv)
 .endc
 

@@ -227,7 +227,7 @@ The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL 
      - Taken as
      - Unit
    * - thd
-     - inverting, 0.4 V peak sine at 10 kHz around vcm, five periods from the operating point
+     - inverting, 0.4 V peak sine at 10 kHz around vcm, three periods from the operating point
      - harmonics 2 to 6 against the fundamental, over the last two periods
      - %
    * - thd_follower
@@ -242,6 +242,8 @@ The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL 
      - follower, the same steps
      - from the input step until the output stays within 0.1 percent of its swing around its final level, slower edge
      - us
+
+Each sine run lasts three periods, one to settle and the two that the script reads, to save CI time. With five periods (commit e2ab890) and with three, ``signoff sim signoff/opamp_nmos.toml tran --corner tt_room,fs_cold,sf_cold --schematic -j 1`` printed every figure the same to its five printed digits, in 64 s and 46 s on one core.
 
 The script also prints each edge's figures (slew_rise, slew_fall, settling_rise, settling_fall). It exits non-zero, which voids the run, when a waveform file is missing or garbled or its columns are not the circuit's, when an input is not the deck's sine or step within 1 percent, when the follower's output moves by less than half the input, when an edge settles in the last fifth of its 100 us window, where settling is not decided, and when the inverting circuit's output fundamental is not the inverted input within 1 percent in size and 10 deg in phase. The script prints what this check saw as inverting_gain and inverting_lag, the degrees by which the output lags the inverted input. On the schematic they read 0.9971 to 0.9991 and 0.62 to 0.91 deg over the fifteen corners (``signoff run`` at commit 7cf0628).
 

@@ -359,38 +359,40 @@ The out_short and guard_removed faults need the layout and stay under their pend
 CI time
 -------
 
-The plan gives the dual three times the NMOS-input op-amp's simulation share, because a point of the plan's review deck of the dual took 3.1 times as long (Design review, finding 32). The whole ``signoff run signoff/opamp_pmos.toml`` on the schematic took 55.8 s pinned to 2 cores at commit 95310d3 (ac, bias and offset at every corner and the four faults). The stage times of ``.ci/run`` on a clean clone are below.
+The plan gives the dual three times the NMOS-input op-amp's simulation share, because a point of the plan's review deck of the dual took 3.1 times as long (Design review, finding 32). The whole ``signoff run signoff/opamp_pmos.toml`` on the schematic took 55.8 s pinned to 2 cores at commit 95310d3 (ac, bias and offset at every corner and the four faults).
 
-.. list-table:: Stage times of ``.ci/run`` on a clean clone at commit 014c3b4, 2 cores, and the projection for release 0.4 (minutes)
+The machine's speed varies. Two runs of ``.ci/run`` on clean clones, 2 cores each, gave the stage times below, and the same NMOS op-amp stage took 8.4 minutes in one and 15.6 in the other. One ngspice follower run (op and two loop AC sweeps, ``tests/follower.py``) on the schematic at tt_room took 0.16 to 0.20 s for opamp_nmos and 0.22 to 0.24 s for the dual in the first hour of the work, and 0.25 to 0.31 s and 0.45 to 0.47 s just after the second CI run.
+
+.. list-table:: Stage times of ``.ci/run`` on clean clones with 2 cores, and the projection for release 0.4 (minutes)
    :header-rows: 1
 
    * - Stage
-     - Measured
-     - Projected for release 0.4
-     - Basis of the projection
+     - At commit 014c3b4
+     - At commit e2ab890
+     - Projected, at e2ab890's speed
    * - installs, pytest, build
      - 13.1
-     - 13.1
-     - as measured; the tests hold one gm/Id characterisation for the session
+     - 16.2
+     - 16.2
    * - primitives
      - 0.5
      - 0.6
-     - the two-row p mirror cell added
+     - 0.7, with the two-row p mirror cell
    * - opamp_nmos, extracted layout, six faults
      - 8.4
-     - 8.4
-     - as measured
+     - 15.6
+     - 12.5, with the shorter sine runs below
    * - opamp_pmos
      - 0.8 (schematic, ac, bias, offset, four faults)
-     - 13.9
-     - the NMOS-input op-amp's stage scaled by the instance count, 207 against 125 kit devices
+     - 1.3
+     - 20.8, the NMOS op-amp's stage scaled by the instance count (207 against 125 kit devices)
    * - views
      - none yet
-     - 2
-     - the plan's line
+     - none yet
+     - 2, the plan's line
    * - total
      - 22.9
-     - 38.0
-     - under the 45 minutes of the budget, so no bench is merged or shortened yet
+     - 33.7
+     - 52.2
 
-The tests took 13.0 minutes, against 8.1 minutes at commit c666c4e before the dual, because the gm/Id tables now hold the dual's fingers over wider voltage ranges and the dual's sizing command and its ngspice comparisons run in the tests.
+At the speed of the first run the same projection gives 34 minutes, and at the speed of the second it passes the 45 minutes of the budget. The tran testbench was the largest share of the NMOS op-amp's stage. In a ``signoff run signoff/opamp_nmos.toml`` pinned to 2 cores at commit e2ab890, which took 14.5 minutes, its fifteen runs took 1141 s together and 622 s from the first to the last, against 313 s and 167 s for the tid testbench. As the plan orders, its sine runs were shortened first. Each now ends two periods after one period of settling, which read the same figures in 28 percent less time (NMOS-input op-amp page, Transient testbench), and the dual's tran deck will be written from that deck. The next share is in the tests, whose three whole runs of the sizing command (the NMOS op-amp's twice, the dual's once) took 248 s together in a ``python -m pytest --durations=45`` run on 6 cores with the shortened sine runs, more than any other tests. The tests took 13.0 and 16.1 minutes in the two runs, against 8.1 minutes at commit c666c4e before the dual, because the gm/Id tables now hold the dual's fingers over wider voltage ranges and the dual's sizing command and its ngspice comparisons run in the tests.
