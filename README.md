@@ -47,7 +47,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make budget` | prints the sizing's parasitic budget of each op-amp net against the capacitance extracted from the whole op-amp layout, and stops with an error while a net is over its budget |
 | `make floorplan` | rewrites the op-amp's instance table `doc/opamp_nmos_floorplan.rst` and its picture `doc/opamp_nmos_layout.png` (KLayout with the kit's layer colours) |
 
-Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff run signoff/opamp_nmos.toml` ends `SIGNOFF OPEN` while a row that it judges is still listed in `signoff/pending`, which lists those rows and everything else not built yet.
+Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. A run such as `signoff run signoff/opamp_pmos.toml` ends `SIGNOFF OPEN` while a row that it judges is still listed in `signoff/pending`, which lists those rows and everything else not built yet.
 
 `make cells` copies the netlists of a fresh build into `cells/`, where they are committed. Sign-off compares the two copies. After `make sizing`, run `make schematic` to write the op-amp's schematic from its new sizes.
 
