@@ -15,7 +15,8 @@ from tiara import kit, ngspice
 from tiara.ngspice import BenchError
 from tiara.sizing import spice
 from tiara.sizing.corners import format_temp, thermal_voltage
-from tiara.sizing.table_format import GEOMETRIES, MIM_SIZES, QUANTITIES, RES_LENGTHS, TableError
+from tiara.sizing.sizes import GEOMETRIES
+from tiara.sizing.table_format import MIM_SIZES, QUANTITIES, RES_LENGTHS, TableError
 from tiara.sizing.tables import Tables, summary_rows
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -67,16 +67,15 @@ def parts(sizes, block="opamp_nmos"):
     found.append(part("stage", fet(f"{block}_stage", other, w=stage.w, l=stage.l, fingers=sizes.stage_fingers),
                       ["OUT", "OUT1", far, far], {"M1": "M6"}))
 
-    # the diode on Rref and both sources; in the dual M9 copies Iref into the pfet diode M10
-    if sizes.roles.reference is None:
-        found.append(part("sinks", mirror(f"{block}_sinks", same, w=2 * sink.w, l=sink.l, ratio=sizes.ratio,
-                                          rows=2),
-                          ["BIAS", "TAIL", "OUT", own], {"M1": "M8", "M2": "M5", "M3": "M7"}))
-    else:
+    # the sources on their diode: M8 on Rref, or in the dual the pfet diode M10 that M9 feeds
+    copied = sizes.roles.reference is not None
+    diode_net, diode = ("PBIAS", "M10") if copied else ("BIAS", "M8")
+    found.append(part("sinks", mirror(f"{block}_sinks", same, w=2 * sink.w, l=sink.l, ratio=sizes.ratio, rows=2),
+                      [diode_net, "TAIL", "OUT", own], {"M1": diode, "M2": "M5", "M3": "M7"}))
+
+    # the dual's nfet diode M8 on Rref and its copy M9
+    if copied:
         reference = sizes.reference
-        found.append(part("sinks", mirror(f"{block}_sinks", same, w=2 * sink.w, l=sink.l, ratio=sizes.ratio,
-                                          rows=2),
-                          ["PBIAS", "TAIL", "OUT", own], {"M1": "M10", "M2": "M5", "M3": "M7"}))
         found.append(part("reference", mirror(f"{block}_reference", reference.kind, w=2 * reference.w,
                                               l=reference.l, ratio=(1, 1)),
                           ["BIAS", "PBIAS", "VSS"], {"M1": "M8", "M2": "M9"}))

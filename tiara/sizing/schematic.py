@@ -6,13 +6,15 @@ from tiara.netlist import Device, Subcircuit
 from tiara.sizing.parts import parts
 
 ROOT = Path(__file__).resolve().parents[2]
-SIZES = ROOT / "cells" / "opamp_nmos.toml"
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT"]
 
 
 def sizes_path(block):
     """The committed sizes file of an op-amp."""
     return ROOT / "cells" / f"{block}.toml"
-PORTS = ["VDD", "VSS", "INP", "INN", "OUT"]
+
+
+SIZES = sizes_path("opamp_nmos")
 
 
 def finger_name(name, index):

@@ -92,6 +92,21 @@ POLARITIES = {
 }
 BLOCKS = {polarity.block: name for name, polarity in POLARITIES.items()}
 
+
+def role_geometries(roles):
+    """Every finger that one polarity's roles read from the tables: pair, sources, load halves, M6, reference."""
+    found = [Geometry(roles.name, roles.pair_w, length) for length in roles.pair_lengths]
+    found.append(roles.sink)
+    found += [Geometry(roles.other, width / 2, length) for width in roles.load_widths for length in roles.load_lengths]
+    found.append(roles.stage)
+    if roles.reference is not None:
+        found.append(roles.reference)
+    return found
+
+
+# the finger sizes that the tables hold, each once
+GEOMETRIES = tuple(dict.fromkeys(geometry for roles in POLARITIES.values() for geometry in role_geometries(roles)))
+
 # keys that a sizes file may leave out, with the value that stands for them
 OPTIONAL = ("polarity", "pair_l", "load_l")
 

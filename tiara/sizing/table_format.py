@@ -37,19 +37,3 @@ class Geometry:
 
 def format_size(value):
     return f"{value:g}".replace(".", "p")
-
-
-# the finger sizes that the op-amps are drawn from
-GEOMETRIES = (
-    Geometry("n", 4, 3),    # input pair
-    Geometry("n", 4, 4),    # current sources, a half unit; the dual's nfet reference
-    Geometry("p", 8, 4),    # load mirror, half units of 16, 20 and 24 um
-    Geometry("p", 10, 4),
-    Geometry("p", 12, 4),
-    Geometry("p", 2.5, 1),  # second stage
-) + (
-    # the PMOS-input dual: input pair, nfet load half units, second stage and pfet sources
-    tuple(Geometry("p", 8, length) for length in (0.35, 0.5, 0.7, 1, 1.5, 2, 3))
-    + tuple(Geometry("n", half, length) for half in (10, 20) for length in (1, 2, 4))
-    + (Geometry("n", 8, 1), Geometry("p", 4, 4))
-)

@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from tiara.sizing.corners import format_temp
-from tiara.sizing.table_format import GEOMETRIES, MIM_SIZES, QUANTITIES, RES_LENGTHS, TableError
+from tiara.sizing.sizes import GEOMETRIES
+from tiara.sizing.table_format import MIM_SIZES, QUANTITIES, RES_LENGTHS, TableError
 
 
 # log of the current first, so that it interpolates as an exponential
