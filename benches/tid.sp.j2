@@ -35,11 +35,9 @@ echo point_value {{ point.key }}:supply_current $&value
 let value = i({{ sensor }})
 echo sensor_current {{ point.key }}:{{ sensor }} $&value
 {% endfor %}
-{% for finger in fingers %}
-let value = @{{ finger.device(instance) }}[gm]
-echo finger_gm {{ point.key }}:{{ finger.device(instance) }} $&value
-let value = @{{ finger.device(instance) }}[vds]
-echo finger_vds {{ point.key }}:{{ finger.device(instance) }} $&value
+{% for device, quantity in probes %}
+let value = @{{ device }}[{{ quantity }}]
+echo finger_{{ quantity }} {{ point.key }}:{{ device }} $&value
 {% endfor %}
 
 * voltage injection

@@ -284,7 +284,7 @@ Threshold-shift grid
 
 Total ionizing dose moves the thresholds, so the op-amp must keep a unity-gain frequency of 0.5 MHz and a DC gain of 50 dB at every point of a grid of shifts at every corner. The grid moves every nfet threshold by tid_n_low to tid_n_high (-100 to +50 mV) and every pfet threshold magnitude by 0 to tid_p_high (+100 mV), tid_step (25 mV) apart, which gives 35 points. The tid testbench takes these four values from the corner's parameters.
 
-The testbench is a command (``python3 -m tiara.benches.tid``, with the deck template ``benches/tid.sp.j2``). It reads the netlist that signoff gives it through the project's netlist reader and puts a voltage source in series with the gate of every fet, so that an nfet's gate sees Vg - dVn and a pfet's gate sees Vg + dVp (the method of the Threshold-shift method page). It then writes one ngspice deck for the corner that steps through the 35 points with ``alter`` on those sources. At each point it runs the operating point of the same follower as the ac testbench and the same two AC runs of double injection at INN, and it reads the operating data below from M1, M5 and M6, found by their nets as the bias testbench finds M5. It prints the least unity-gain frequency and the least DC gain over the grid, and grid_points, the count of points that were fully measured.
+The testbench is a command (``python3 -m tiara.benches.tid``, with the deck template ``benches/tid.sp.j2``). It reads the netlist that signoff gives it through the project's netlist reader and puts a voltage source in series with the gate of every fet, so that an nfet's gate sees Vg - dVn and a pfet's gate sees Vg + dVp (the method of the Threshold-shift method page). It then writes one ngspice deck for the corner that steps through the 35 points with ``alter`` on those sources. At each point it runs the operating point of the same follower as the ac testbench and the same two AC runs of double injection at INN, and it reads the operating data below from M1, M2, M4, M5, M6 and M7, found by their nets as the bias testbench finds M5. It prints the least unity-gain frequency and the least DC gain over the grid, and grid_points, the count of points that were fully measured.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +307,9 @@ The testbench is a command (``python3 -m tiara.benches.tid``, with the deck temp
    * - vds1, vds5
      - least VDS over the fingers of M1 and of M5, each finger's VDS signed by the order in which its card lists drain and source
      - mV
+   * - gds2, gds4, gds6, gds7
+     - sum of the output conductance over the fingers of M2, M4, M6 and M7
+     - nS
 
 ngspice exits 0 when an ``alter`` names no device, when a measure fails and when an operating point is lost, so the testbench checks its own run. It exits non-zero when it inserted no source, or a different number of sources of either fet type than there are fets of that type, when the value of a source read back at a point is more than 1 mV from the grid's value, or the voltage across it is not that value in the sense above, when the log holds an ngspice error, a failed measure or a failed operating point, and when a point was measured in part. It also exits non-zero when a device's fingers do not add up to the width that the schematic writer draws from the sizes. A point the deck never reached is left out of grid_points, so that the tid_grid_points row fails. Each run writes ``tid_points.csv`` and ``tid.json`` (the run's seconds) in its run folder, and ``.ci/run`` prints the minutes of the fifteen runs, summed, among its stage times.
 

@@ -26,7 +26,7 @@ def dual_netlist():
 
 # check the generated decks
 
-@pytest.mark.parametrize("name", ["ac.sp", "offset.sp"])
+@pytest.mark.parametrize("name", DECKS["SOURCES"])
 def test_committed_deck_is_generated(name):
     written = DECKS["deck"](BENCHES / name)
     committed = (BENCHES / "opamp_pmos" / name).read_text()
@@ -39,10 +39,10 @@ def test_committed_deck_is_generated(name):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("Follower of opamp_nmos: offset\nxdut vdd 0 inp out out opamp_nmos\nxtwo vdd 0 inp a a opamp_nmos\n.end\n",
-     "2 lines instantiate opamp_nmos"),
+    ("Follower of opamp_nmos: offset\n* xdut vdd 0 inp out out opamp_nmos\n.end\n",
+     "no line instantiates opamp_nmos"),
     ("Follower of the op-amp\nxdut vdd 0 inp out out opamp_nmos\n.end\n", "title line does not name"),
-], ids=["two instances", "title without cell"])
+], ids=["instance commented out", "title without cell"])
 def test_deck_refuses_unclear_source(tmp_path, text, message):
     source = tmp_path / "source.sp"
     source.write_text(text)

@@ -1,6 +1,7 @@
 """Threshold-shift grid bench: the grid, its checks, deliberate bugs and a second simulation."""
 
 import csv
+import math
 import re
 import tomllib
 
@@ -167,6 +168,9 @@ def point_readings(point, fingers, drop=None):
         for finger in fingers[name]:
             readings["finger_gm"][f"{point.key}:{finger.device('xdut')}"] = 10e-6
             readings["finger_vds"][f"{point.key}:{finger.device('xdut')}"] = -0.2 if finger.flipped else 0.2
+    for name, value in (("M2", 3e-9), ("M4", 5e-9), ("M6", 20e-9), ("M7", 30e-9)):
+        for finger in fingers[name]:
+            readings["finger_gds"][f"{point.key}:{finger.device('xdut')}"] = value
     if drop:
         tag, key = drop
         del readings[tag][f"{point.key}:{key}"]
@@ -178,9 +182,15 @@ def finger(name, kind, flipped):
                          "d", "s", ("w=4",), "m" + (NFET if kind == "n" else PFET))
 
 
+def read_fingers(tail="n"):
+    other = "p" if tail == "n" else "n"
+    return {"M1": [finger("X1", tail, False), finger("X2", tail, True)], "M2": [finger("X6", tail, False), finger("X7", tail, True)],
+            "M4": [finger("X8", other, True)], "M5": [finger("X3", tail, True), finger("X4", tail, False)],
+            "M6": [finger("X5", other, False)], "M7": [finger("X9", tail, False), finger("X10", tail, False), finger("X11", tail, True)]}
+
+
 def test_point_row_adds_fingers_and_signs_vds():
-    fingers = {"M1": [finger("X1", "n", False), finger("X2", "n", True)],
-               "M5": [finger("X3", "n", True), finger("X4", "n", False)], "M6": [finger("X5", "p", False)]}
+    fingers = read_fingers()
     point = tid.Point(0, 0.0, 0.0)
     row = tid.point_row(point, point_readings(point, fingers), fingers)
     print(row)
@@ -190,14 +200,35 @@ def test_point_row_adds_fingers_and_signs_vds():
     assert row["vds1"] == pytest.approx(200)
     assert row["vds5"] == pytest.approx(200)
     assert row["supply_current"] == pytest.approx(7)
+    assert [row[name] for name in ("gds2", "gds4", "gds6", "gds7")] == pytest.approx([6, 5, 20, 90])
 
     # untouched, part-measured and reversed points
     assert tid.point_row(tid.Point(1, 0.0, 0.025), point_readings(point, fingers), fingers) is None
     with pytest.raises(BenchError, match="measured in part"):
         tid.point_row(point, point_readings(point, fingers, ("finger_gm", fingers["M6"][0].device("xdut"))), fingers)
+    with pytest.raises(BenchError, match="measured in part"):
+        tid.point_row(point, point_readings(point, fingers, ("finger_gds", fingers["M7"][2].device("xdut"))), fingers)
     readings = point_readings(point, fingers)
     readings["sensor_current"][f"p0:{fingers['M5'][1].sensor('xdut')}"] = -0.7e-6
-    with pytest.raises(BenchError, match="no current flows"):
+    with pytest.raises(BenchError, match="no current flows from TAIL into"):
+        tid.point_row(point, readings, fingers)
+    readings = point_readings(point, fingers)
+    readings["finger_gds"][f"p0:{fingers['M4'][0].device('xdut')}"] = -1e-12
+    with pytest.raises(BenchError, match="a finger of M4 reads a negative gds"):
+        tid.point_row(point, readings, fingers)
+
+
+def test_pfet_tail_current_turns_sign():
+    fingers = read_fingers("p")
+    point = tid.Point(0, 0.0, 0.0)
+    readings = point_readings(point, fingers)
+    for item in fingers["M5"]:
+        readings["sensor_current"][f"p0:{item.sensor('xdut')}"] = -0.7e-6
+    row = tid.point_row(point, readings, fingers)
+    print(f"pfet tail: {row['tail_current']:g} uA")
+    assert row["tail_current"] == pytest.approx(1.4)
+    readings["sensor_current"][f"p0:{fingers['M5'][0].sensor('xdut')}"] = 0.7e-6
+    with pytest.raises(BenchError, match="no current flows into TAIL from"):
         tid.point_row(point, readings, fingers)
 
 
@@ -281,11 +312,14 @@ def second_simulation(corner, folder, dvn_mv, dvp_mv):
     text = hand_shifted(SCHEMATIC.read_text(), dvn_mv / 1000, dvp_mv / 1000)
     # one source a finger: 14 + 14 of the pair, 2 + 2 of the load, 8 of M6, and 2 + 6 + 24 of the sinks
     assert text.count("Vhand_") == 72
-    values = run_follower(folder, corner, text, devices=[("xm1", NFET, "gm"), ("xm6", PFET, "gm"), ("xm5", NFET, "id")])
+    values = run_follower(folder, corner, text, devices=[("xm1", NFET, "gm"), ("xm6", PFET, "gm"), ("xm5", NFET, "id"),
+                                                         ("xm2", NFET, "gds"), ("xm4", PFET, "gds"), ("xm6", PFET, "gds"),
+                                                         ("xm7", NFET, "gds")])
     return {"dc_gain": values["gain"], "unity_gain_freq": values["unity"] / 1e6, "phase_margin": values["phase_margin"],
             "supply_current": values["total"] * 1e6, "tail_current": values["xm5_id"] * 1e6,
             "gm1": values["xm1_gm"] * 1e6, "gm6": values["xm6_gm"] * 1e6,
-            "vds1": (values["v_n1"] - values["v_tail"]) * 1000, "vds5": values["v_tail"] * 1000}
+            "vds1": (values["v_n1"] - values["v_tail"]) * 1000, "vds5": values["v_tail"] * 1000,
+            **{f"gds{index}": values[f"xm{index}_gds"] * 1e9 for index in (2, 4, 6, 7)}}
 
 
 @pytest.mark.parametrize("which", ["worst", "zero"])
@@ -298,12 +332,33 @@ def test_point_matches_a_hand_shifted_deck(schematic_run, corner, tmp_path, whic
     for name, value in hand.items():
         print(f"  {name}: bench {row[name]:.6g}, hand-shifted deck {value:.6g}")
     assert row["unity_gain_freq"] == pytest.approx(hand["unity_gain_freq"], rel=0.02)
-    for name in ("unity_gain_freq", "supply_current", "tail_current", "gm1", "gm6"):
+    for name in ("unity_gain_freq", "supply_current", "tail_current", "gm1", "gm6", "gds2", "gds4", "gds6", "gds7"):
         assert row[name] == pytest.approx(hand[name], rel=1e-3), name
     for name in ("dc_gain", "phase_margin"):
         assert row[name] == pytest.approx(hand[name], abs=0.01), name
     for name in ("vds1", "vds5"):
         assert row[name] == pytest.approx(hand[name], abs=0.1), name
+
+
+def test_gain_matches_the_printed_conductances(schematic_run):
+    # A0 = gm1 / (gds2 + gds4) * gm6 / (gds6 + gds7), closed form from the printed operating data
+    row = next(row for row in schematic_run["rows"] if row["dvn_mv"] == 0 and row["dvp_mv"] == 0)
+    first = row["gm1"] * 1e3 / (row["gds2"] + row["gds4"])
+    second = row["gm6"] * 1e3 / (row["gds6"] + row["gds7"])
+    hand = 20 * math.log10(first * second)
+    print(f"unshifted point at {CORNER}: first stage {first:.1f}, second stage {second:.1f}, {hand:.2f} dB "
+          f"by hand against {row['dc_gain']:.2f} dB simulated")
+    assert row["dc_gain"] == pytest.approx(hand, abs=1.0)
+
+
+def test_device_that_cannot_be_found_fails():
+    text, count = re.subn(r"^(XM7_\d+ OUT) BIAS ", r"\1 BIAS_CUT ", SCHEMATIC.read_text(), flags=re.M)
+    assert count == 24
+    netlist = reader.Netlist(text, "cut.spice")
+    with pytest.raises(BenchError, match="no nfet of opamp_nmos has its gate on BIAS and its channel between OUT and VSS, "
+                                         "so M7 is not found") as error:
+        tid.find_devices(netlist, "opamp_nmos")
+    print(f"refused: {error.value}")
 
 
 def split_fingers(text, name, reverse):
@@ -329,7 +384,7 @@ def split_fingers(text, name, reverse):
 
 def split_run(kit_files, corner, folder, reverse):
     text = SCHEMATIC.read_text()
-    for name in ("XM1", "XM5", "XM6"):
+    for name in ("XM1", "XM2", "XM4", "XM5", "XM6", "XM7"):
         text = split_fingers(text, name, reverse)
     folder.mkdir()
     netlist = folder / "split.spice"
@@ -344,8 +399,9 @@ def test_reversed_fingers_read_as_forward_ones(kit_files, corner, tmp_path):
     forward, forward_rows = split_run(kit_files, corner, tmp_path / "forward", reverse=False)
     reversed_, reversed_rows = split_run(kit_files, corner, tmp_path / "reversed", reverse=True)
     assert "M1: 14 fingers, 0 listed source first" in forward.stdout
-    for line in ("M1: 14 fingers, 7 listed source first", "M5: 6 fingers, 3 listed source first",
-                 "M6: 8 fingers, 4 listed source first"):
+    for line in ("M1: 14 fingers, 7 listed source first", "M2: 14 fingers, 7 listed source first",
+                 "M4: 2 fingers, 1 listed source first", "M5: 6 fingers, 3 listed source first",
+                 "M6: 8 fingers, 4 listed source first", "M7: 24 fingers, 12 listed source first"):
         assert line in reversed_.stdout
     assert sorted(forward_rows) == sorted(reversed_rows)
     for key, expected in forward_rows.items():
@@ -353,17 +409,19 @@ def test_reversed_fingers_read_as_forward_ones(kit_files, corner, tmp_path):
         for name in ("vds1", "vds5"):
             assert row[name] == pytest.approx(expected[name], abs=0.1), name
             assert row[name] > 50, name
-        for name in ("tail_current", "gm1", "gm6", "unity_gain_freq", "dc_gain"):
+        for name in ("tail_current", "gm1", "gm6", "gds2", "gds4", "gds6", "gds7", "unity_gain_freq", "dc_gain"):
             assert row[name] == pytest.approx(expected[name], rel=1e-3), name
 
 
 # read devices of the extracted layout: gate, and drain and source as a pair, by base name
-READ_DEVICES = {"M1": ("INN", {"N1", "TAIL"}), "M5": ("BIAS", {"TAIL", "VSS"}), "M6": ("OUT1", {"OUT", "VDD"})}
+READ_DEVICES = {"M1": ("INN", {"N1", "TAIL"}), "M2": ("INP", {"OUT1", "TAIL"}), "M4": ("N1", {"OUT1", "VDD"}),
+                "M5": ("BIAS", {"TAIL", "VSS"}), "M6": ("OUT1", {"OUT", "VDD"}), "M7": ("BIAS", {"OUT", "VSS"})}
+READ_COUNTS = {"M1": 14, "M2": 14, "M4": 2, "M5": 6, "M6": 8, "M7": 24}
 SMALL_GRID = {"SIGNOFF_TID_N_LOW": -0.025, "SIGNOFF_TID_N_HIGH": 0, "SIGNOFF_TID_P_HIGH": 0.025}
 
 
 def swap_read_fingers(text):
-    """The extracted netlist with drain and source of every finger of M1, M5 and M6 listed the other way."""
+    """The extracted netlist with drain and source of every finger of the read devices listed the other way."""
     lines, swapped = [], 0
     for line in text.splitlines():
         words = line.split()
@@ -385,7 +443,7 @@ def test_extracted_layout_with_swapped_fingers(extracted, kit_files, corner, tmp
     # Magic lists some fingers source first; the same netlist with every read finger turned reads the same.
     _, joined = extracted
     text, swapped = swap_read_fingers(joined.read_text())
-    assert swapped == 14 + 6 + 8
+    assert swapped == sum(READ_COUNTS.values())
     turned = tmp_path / "turned.spice"
     turned.write_text(text)
     runs = {}
@@ -398,7 +456,7 @@ def test_extracted_layout_with_swapped_fingers(extracted, kit_files, corner, tmp
     (magic, magic_rows), (turned_counts, turned_rows) = runs["magic"], runs["turned"]
     print(f"listed source first: Magic {magic}, turned {turned_counts}")
     assert 0 < magic["M5"] < 6
-    assert {name: count + turned_counts[name] for name, count in magic.items()} == {"M1": 14, "M5": 6, "M6": 8}
+    assert {name: count + turned_counts[name] for name, count in magic.items()} == READ_COUNTS
     assert sorted(magic_rows) == sorted(turned_rows) == [(-25, 0), (-25, 25), (0, 0), (0, 25)]
     for key, expected in magic_rows.items():
         row = turned_rows[key]
@@ -407,7 +465,7 @@ def test_extracted_layout_with_swapped_fingers(extracted, kit_files, corner, tmp
         for name in ("vds1", "vds5"):
             assert row[name] == pytest.approx(expected[name], abs=0.1), name
             assert row[name] > 50, name
-        for name in ("tail_current", "gm1", "gm6", "unity_gain_freq", "dc_gain"):
+        for name in ("tail_current", "gm1", "gm6", "gds2", "gds4", "gds6", "gds7", "unity_gain_freq", "dc_gain"):
             assert row[name] == pytest.approx(expected[name], rel=1e-3), name
 
 
@@ -486,3 +544,103 @@ def test_timing_sums_the_corners(tmp_path):
         tid.timing(tmp_path)
     with pytest.raises(BenchError, match="no tid run recorded its time"):
         tid.timing(tmp_path / "absent")
+
+
+# the PMOS-input dual
+DUAL = ROOT / "cells" / "opamp_pmos.spice"
+DUAL_COMMAND = "python3 -m tiara.benches.tid opamp_pmos"
+DUAL_CORNER = "sf_cold"
+DUAL_COUNTS = {"M1": 48, "M2": 48, "M4": 2, "M5": 6, "M6": 16, "M7": 26}
+
+# nfet 0 and +50 mV by pfet 0, +50 and +100 mV, which holds the dual's least GB point at sf_cold
+DUAL_GRID = {"SIGNOFF_TID_N_LOW": "0", "SIGNOFF_TID_N_HIGH": "0.05", "SIGNOFF_TID_P_HIGH": "0.1", "SIGNOFF_TID_STEP": "0.05"}
+
+
+def test_dual_devices_are_found_by_their_nets():
+    devices = tid.find_devices(reader.Netlist(DUAL.read_text(), DUAL.name), "opamp_pmos", "opamp_pmos", "p")
+    counts = {name: len(fingers) for name, fingers in devices.items()}
+    kinds = {name: fingers[0].kind for name, fingers in devices.items()}
+    print(f"dual: {counts}, {kinds}")
+    assert counts == DUAL_COUNTS
+    assert kinds == {"M1": "p", "M2": "p", "M4": "n", "M5": "p", "M6": "n", "M7": "p"}
+
+
+def test_dual_device_that_cannot_be_found_fails():
+    text, count = re.subn(r"^(XM4_\d+ OUT1 N1) VSS ", r"\1 VSS_CUT ", DUAL.read_text(), flags=re.M)
+    assert count == 2
+    with pytest.raises(BenchError, match="no nfet of opamp_pmos has its gate on N1 and its channel between OUT1 and VSS, "
+                                         "so M4 is not found") as error:
+        tid.find_devices(reader.Netlist(text, "cut.spice"), "opamp_pmos", "opamp_pmos", "p")
+    print(f"refused: {error.value}")
+
+
+@pytest.fixture(scope="module")
+def dual_corner():
+    return locked_corner(DUAL_CORNER)
+
+
+@pytest.fixture(scope="module")
+def dual_kit_files(dual_corner, tmp_path_factory):
+    return write_kit_files(dual_corner, tmp_path_factory.mktemp("tid_dual_kit"))
+
+
+def dual_run(kit_files, corner, folder, netlist=DUAL):
+    folder.mkdir(parents=True, exist_ok=True)
+    variables = {"SIGNOFF_CORNER": corner.name, **environ({key: corner.params[key] for key in LOCKED}), **DUAL_GRID}
+    result = run_command(DUAL_COMMAND, kit_files, folder, netlist, ROOT, variables)
+    assert figures(result)["grid_points"] == 6
+    return result, {(row["dvn_mv"], row["dvp_mv"]): row for row in table(folder)}
+
+
+def dual_second_simulation(corner, folder, dvn_mv, dvp_mv):
+    text = hand_shifted(DUAL.read_text(), dvn_mv / 1000, dvp_mv / 1000)
+    assert text.count("Vhand_") == 154
+    values = run_follower(folder, corner, text, cell="opamp_pmos",
+                          devices=[("xm1", PFET, "gm"), ("xm6", NFET, "gm"), ("xm5", PFET, "id"), ("xm2", PFET, "gds"),
+                                   ("xm4", NFET, "gds"), ("xm6", NFET, "gds"), ("xm7", PFET, "gds")])
+    return {"dc_gain": values["gain"], "unity_gain_freq": values["unity"] / 1e6, "phase_margin": values["phase_margin"],
+            "supply_current": values["total"] * 1e6, "tail_current": values["xm5_id"] * 1e6,
+            "gm1": values["xm1_gm"] * 1e6, "gm6": values["xm6_gm"] * 1e6,
+            "vds1": (values["v_tail"] - values["v_n1"]) * 1000, "vds5": (corner.vdd - values["v_tail"]) * 1000,
+            **{f"gds{index}": values[f"xm{index}_gds"] * 1e9 for index in (2, 4, 6, 7)}}
+
+
+@pytest.mark.parametrize("point", [(0, 0), (50, 100)], ids=["unshifted", "least GB"])
+def test_dual_point_matches_a_hand_shifted_deck(dual_kit_files, dual_corner, tmp_path, point):
+    # VSD1 and VSD5 of the pfet pair and tail are read from the pair's rail, as the sizing reads them
+    _, rows = dual_run(dual_kit_files, dual_corner, tmp_path / "bench")
+    row = rows[point]
+    hand = dual_second_simulation(dual_corner, tmp_path / "hand", *point)
+    print(f"dual at {DUAL_CORNER}, nfet {point[0]:+d} mV, pfet {point[1]:+d} mV")
+    for name, value in hand.items():
+        print(f"  {name}: bench {row[name]:.6g}, hand-shifted deck {value:.6g}")
+    for name in ("unity_gain_freq", "supply_current", "tail_current", "gm1", "gm6", "gds2", "gds4", "gds6", "gds7"):
+        assert row[name] == pytest.approx(hand[name], rel=1e-3), name
+    for name in ("dc_gain", "phase_margin"):
+        assert row[name] == pytest.approx(hand[name], abs=0.01), name
+    for name in ("vds1", "vds5"):
+        assert row[name] == pytest.approx(hand[name], abs=0.1), name
+        assert row[name] > 0, name
+
+
+def test_dual_reversed_fingers_read_as_forward_ones(dual_kit_files, dual_corner, tmp_path):
+    runs = {}
+    for reverse in (False, True):
+        text = DUAL.read_text()
+        for name in ("XM1", "XM2", "XM4", "XM5", "XM6", "XM7"):
+            text = split_fingers(text, name, reverse)
+        folder = tmp_path / ("reversed" if reverse else "forward")
+        folder.mkdir()
+        netlist = folder / "split.spice"
+        netlist.write_text(text)
+        runs[reverse] = dual_run(dual_kit_files, dual_corner, folder, netlist)
+    (forward, forward_rows), (turned, turned_rows) = runs[False], runs[True]
+    assert source_first(forward.stdout) == dict.fromkeys(DUAL_COUNTS, 0)
+    assert source_first(turned.stdout) == {name: count // 2 for name, count in DUAL_COUNTS.items()}
+    assert sorted(forward_rows) == sorted(turned_rows)
+    for key, expected in forward_rows.items():
+        row = turned_rows[key]
+        for name in ("vds1", "vds5"):
+            assert row[name] == pytest.approx(expected[name], abs=0.1), name
+        for name in ("tail_current", "gm1", "gm6", "gds2", "gds4", "gds6", "gds7", "unity_gain_freq", "dc_gain"):
+            assert row[name] == pytest.approx(expected[name], rel=1e-3), name

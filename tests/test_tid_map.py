@@ -18,7 +18,8 @@ def point_rows(corner, frequency=1.2, gain=65.0, low=None):
     for point in POINTS:
         row = {"corner": corner, "dvn_mv": round(point.dvn * 1000), "dvp_mv": round(point.dvp * 1000), "dc_gain": gain,
                "unity_gain_freq": frequency, "phase_margin": 66.0, "supply_current": 7.0, "tail_current": 1.3,
-               "gm1": 15.0, "gm6": 60.0, "vds1": 400.0, "vds5": 200.0}
+               "gm1": 15.0, "gm6": 60.0, "vds1": 400.0, "vds5": 200.0, "gds2": 20.0, "gds4": 15.0, "gds6": 900.0,
+               "gds7": 600.0}
         for column, value in (low or {}).get((row["dvn_mv"], row["dvp_mv"]), ()):
             row[column] = value
         rows.append(row)
@@ -96,6 +97,9 @@ def test_garbled_tables_fail(tmp_path):
     with pytest.raises(TableError, match="not finite"):
         tid_map.read_points(tmp_path / "tt_room" / tid_map.POINTS_FILE, "tt_room", 35)
     write_corner(tmp_path, "tt_room", rows, columns=tid_map.COLUMNS[:-1])
+    with pytest.raises(TableError, match="columns"):
+        tid_map.read_points(tmp_path / "tt_room" / tid_map.POINTS_FILE, "tt_room", 35)
+    write_corner(tmp_path, "tt_room", rows, columns=tid_map.COLUMNS[:-4])
     with pytest.raises(TableError, match="columns"):
         tid_map.read_points(tmp_path / "tt_room" / tid_map.POINTS_FILE, "tt_room", 35)
     write_corner(tmp_path, "tt_room", point_rows("tt_hot"))

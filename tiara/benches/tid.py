@@ -1,5 +1,6 @@
-"""Threshold-shift grid bench of opamp_nmos."""
+"""Threshold-shift grid bench of the op-amps."""
 
+import argparse
 import csv
 import json
 import math
@@ -15,7 +16,7 @@ from tiara.benches import bias
 from tiara.benches.vth_shift import PLAN_GATE, check_counts
 from tiara.netlist import reader
 from tiara.ngspice import BenchError
-from tiara.sizing import sizes
+from tiara.sizing import schematic, sizes
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "tid.sp.j2"
@@ -30,16 +31,21 @@ PARAMETERS = ("tid_n_low", "tid_n_high", "tid_p_high", "tid_step")
 GRID_TOLERANCE = 1e-6
 READ_BACK_TOLERANCE = 1e-3
 
-# devices read at each point: type, gate, drain and source nets
+# devices read at each point of either polarity: type, gate, drain and source nets
 DEVICES = {
-    "M1": ("n", "INN", "N1", "TAIL"),
-    "M5": ("n", "BIAS", "TAIL", "VSS"),
-    "M6": ("p", "OUT1", "OUT", "VDD"),
+    "n": {"M1": ("n", "INN", "N1", "TAIL"), "M2": ("n", "INP", "OUT1", "TAIL"), "M4": ("p", "N1", "OUT1", "VDD"),
+          "M5": bias.TAILS["n"], "M6": ("p", "OUT1", "OUT", "VDD"), "M7": ("n", "BIAS", "OUT", "VSS")},
+    "p": {"M1": ("p", "INN", "N1", "TAIL"), "M2": ("p", "INP", "OUT1", "TAIL"), "M4": ("n", "N1", "OUT1", "VSS"),
+          "M5": bias.TAILS["p"], "M6": ("n", "OUT1", "OUT", "VSS"), "M7": ("p", "PBIAS", "OUT", "VDD")},
 }
 
-# per-point columns, in the units of the table
+# operating values read on every finger of each device; BSIM4 gives vds of a pfet from its source, as VSD
+READS = {"M1": ("gm", "vds"), "M2": ("gds",), "M4": ("gds",), "M5": ("vds",), "M6": ("gm", "gds"), "M7": ("gds",)}
+OUTPUT_DEVICES = ("M2", "M4", "M6", "M7")
+
+# per-point columns, in the units of the table: uA, uS for gm, mV and nS for gds
 COLUMNS = ("dvn_mv", "dvp_mv", "dc_gain", "unity_gain_freq", "phase_margin", "supply_current", "tail_current",
-           "gm1", "gm6", "vds1", "vds5")
+           "gm1", "gm6", "vds1", "vds5", "gds2", "gds4", "gds6", "gds7")
 LOOP_VALUES = ("dc_gain", "unity_gain_freq", "phase_margin")
 POINTS_FILE = "tid_points.csv"
 FIELDS = ("corner",) + COLUMNS
@@ -97,17 +103,23 @@ def grid(parameters):
     return [Point(index, dvn, dvp) for index, (dvn, dvp) in enumerate((n, p) for n in nfet for p in pfet)]
 
 
-def find_devices(netlist, cell):
-    """The fingers of every read device, each matched to its schematic width."""
+def find_devices(netlist, cell, block=CELL, polarity="n"):
+    """The fingers of every read device of cell, each matched to its width in the schematic of block."""
     found = {}
-    for name, (kind, gate, drain, source) in DEVICES.items():
+    for name, (kind, gate, drain, source) in DEVICES[polarity].items():
         fingers = reader.find_fingers(netlist, cell, kind, gate, drain, source)
         if not fingers:
             raise BenchError(f"{netlist.source}: no {kind}fet of {cell} has its gate on {gate} and its channel "
-                             f"between {drain} and {source}")
-        bias.check_width(fingers, bias.schematic_width(name), name)
+                             f"between {drain} and {source}, so {name} is not found")
+        bias.check_width(fingers, bias.schematic_width(name, block), name)
         found[name] = fingers
     return found
+
+
+def finger_probes(devices):
+    """Every finger's operating value that the deck reads, as its device name and the quantity."""
+    return [(finger.device(INSTANCE), quantity) for name, quantities in READS.items()
+            for finger in devices[name] for quantity in quantities]
 
 
 def check_read_back(point, sources, values, shifts):
@@ -136,24 +148,36 @@ def finger_reads(table, point, fingers, signed=False):
 
 
 def point_row(point, readings, devices):
-    """The table row of one point, or None when it was not measured; a part-measured point fails."""
+    """The table row of one point, or None when it was not measured; a part-measured point fails.
+
+    A sensor reads the current from TAIL into the finger, which a pfet tail gives rather than takes, so its sign is
+    turned for a pfet.
+    """
     values = {name: readings["point_value"].get(f"{point.key}:{name}") for name in ("supply_current",) + LOOP_VALUES}
+    sign = 1 if devices["M5"][0].kind == "n" else -1
     currents = [readings["sensor_current"].get(f"{point.key}:{finger.sensor(INSTANCE)}") for finger in devices["M5"]]
     gm1 = finger_reads(readings["finger_gm"], point, devices["M1"])
     gm6 = finger_reads(readings["finger_gm"], point, devices["M6"])
     vds1 = finger_reads(readings["finger_vds"], point, devices["M1"], signed=True)
     vds5 = finger_reads(readings["finger_vds"], point, devices["M5"], signed=True)
-    parts = list(values.values()) + [None if None in currents else currents, gm1, gm6, vds1, vds5]
+    gds = {name: finger_reads(readings["finger_gds"], point, devices[name]) for name in OUTPUT_DEVICES}
+    parts = list(values.values()) + [None if None in currents else currents, gm1, gm6, vds1, vds5, *gds.values()]
     if all(part is None for part in parts):
         return None
     if any(part is None for part in parts):
         raise BenchError(f"point {point.key} (nfet {point.dvn * 1000:g} mV, pfet {point.dvp * 1000:g} mV) "
                          "was measured in part")
+    currents = [sign * current for current in currents]
     if min(currents) <= 0:
-        raise BenchError(f"point {point.key}: no current flows from TAIL into a finger of M5")
+        sense = "from TAIL into" if sign > 0 else "into TAIL from"
+        raise BenchError(f"point {point.key}: no current flows {sense} a finger of M5")
+    negative = [name for name, reads in gds.items() if min(reads) < 0]
+    if negative:
+        raise BenchError(f"point {point.key}: a finger of {', '.join(negative)} reads a negative gds")
     return {"dvn_mv": point.dvn * 1000, "dvp_mv": point.dvp * 1000, **values,
             "supply_current": values["supply_current"] * 1e6, "tail_current": sum(currents) * 1e6,
-            "gm1": sum(gm1) * 1e6, "gm6": sum(gm6) * 1e6, "vds1": min(vds1) * 1000, "vds5": min(vds5) * 1000}
+            "gm1": sum(gm1) * 1e6, "gm6": sum(gm6) * 1e6, "vds1": min(vds1) * 1000, "vds5": min(vds5) * 1000,
+            **{f"gds{name[1:]}": sum(reads) * 1e9 for name, reads in gds.items()}}
 
 
 def worst(rows, column):
@@ -172,25 +196,29 @@ def write_table(path, rows):
             writer.writerow({"corner": row["corner"], **{name: f"{row[name]:.6g}" for name in COLUMNS}})
 
 
-READINGS = ("source_value", "gate_shift", "point_value", "sensor_current", "finger_gm", "finger_vds")
+READINGS = ("source_value", "gate_shift", "point_value", "sensor_current", "finger_gm", "finger_vds", "finger_gds")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tiara.benches.tid", description=__doc__)
+    parser.add_argument("cell", nargs="?", default=CELL, choices=tuple(sizes.BLOCKS), help="op-amp in the netlist")
+    cell = parser.parse_args(argv).cell
     started = time.monotonic()
     folder, header, netlist_path = ngspice.command_files()
     folder, header = folder.resolve(), header.resolve()
     points = grid(read_parameters(os.environ))
+    polarity = sizes.read(schematic.sizes_path(cell)).polarity
 
     # shift every gate
     netlist = reader.Netlist(netlist_path.read_text(), netlist_path.name)
-    fets = reader.list_fets(netlist, CELL, INSTANCE, CONNECTIONS)
+    fets = reader.list_fets(netlist, cell, INSTANCE, CONNECTIONS)
     shifted = reader.Netlist(reader.shift_gates(netlist, SUFFIX), "shifted netlist")
-    sources = reader.list_sources(shifted, CELL + SUFFIX, INSTANCE, CONNECTIONS)
-    check_counts(CELL, fets, sources)
+    sources = reader.list_sources(shifted, cell + SUFFIX, INSTANCE, CONNECTIONS)
+    check_counts(cell, fets, sources)
     print(f"gate-series sources: {len(sources)} on {len(fets)} fets, {len(points)} grid points", flush=True)
 
     # find the read devices and sense the tail
-    devices = find_devices(shifted, CELL + SUFFIX)
+    devices = find_devices(shifted, cell + SUFFIX, cell, polarity)
     shifted_path = folder / "shifted.spice"
     shifted_path.write_text(reader.insert_sensors(shifted, devices["M5"], side="drain"))
     reader.Netlist(shifted_path.read_text(), shifted_path.name)
@@ -200,8 +228,7 @@ def main():
 
     # run the grid
     deck = ngspice.render(TEMPLATE, folder / "tid.sp", header=header, netlist=shifted_path.resolve(),
-                          cell=CELL + SUFFIX, points=points, sources=sources, instance=INSTANCE,
-                          fingers=[finger for name in ("M1", "M5", "M6") for finger in devices[name]],
+                          cell=cell + SUFFIX, points=points, sources=sources, probes=finger_probes(devices),
                           sensors=[finger.sensor(INSTANCE) for finger in devices["M5"]])
     log = ngspice.run(deck, folder / "tid.log")
     ngspice.check_kit_mode(log, deck.name)
