@@ -47,6 +47,8 @@ Running the crossings
 3. writes ``doc/crossings_table.rst`` with ``python -m tiara.views.crossings table``, which judges each crossing against the locked rows of supply current, DC gain, unity-gain frequency and phase margin;
 4. places the design again with the simulated GB and totals fed back (``python -m tiara.sizing opamp_nmos --crossings``) and writes ``doc/crossings_placement.txt``, also when no total gives a design point.
 
+``make crossings BLOCK=opamp_pmos`` does the same for the PMOS-input dual. It writes ``signoff/crossings/opamp_pmos.toml``, whose ac and start-up testbenches are the dual's copies in ``benches/opamp_pmos/``, and it writes ``doc/opamp_pmos_crossings_table.rst`` and ``doc/opamp_pmos_crossings_placement.txt``.
+
 While any crossing or start-up run misses, make stops with an error after both files are written. A missing or unreadable value at any crossing stops it before the placement. On 2 cores the whole target, ``make tables`` included, took 1 min 40 s on a clean clone at commit e6764a4, and wrote both files with the same figures as the run below.
 
 Results

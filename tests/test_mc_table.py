@@ -1,10 +1,13 @@
 """Monte Carlo offset table against hand values and bad inputs."""
 
+import subprocess
+
 import pytest
 
 from tiara.results import Spread, read_spreads
 from tiara.sizing import corners
 from tiara.views import mc
+from conftest import ROOT
 
 HEADER = "row,where,value,unit,netlist\n"
 SAMPLES = 500
@@ -26,11 +29,11 @@ def plain_spreads():
     return {name: (-3.0 - 0.1 * index, 3.0 + 0.1 * index) for index, name in enumerate(NAMES)}
 
 
-def write_table(tmp_path, spreads, samples=SAMPLES, commit=COMMIT, text=None):
+def write_table(tmp_path, spreads, samples=SAMPLES, commit=COMMIT, text=None, block="opamp_nmos"):
     values = tmp_path / "values.csv"
     values.write_text(text if text is not None else values_text(spreads, samples))
     out = tmp_path / "mc.rst"
-    code = mc.main(["table", "opamp_nmos", str(values), str(out), "--samples", str(SAMPLES), "--commit", commit,
+    code = mc.main(["table", block, str(values), str(out), "--samples", str(SAMPLES), "--commit", commit,
                     "--run", RUN])
     return code, out
 
@@ -144,6 +147,28 @@ def test_schematic_run_says_so(tmp_path):
     assert "on the schematic." in out.read_text()
 
 
+def test_dual_page_names_its_make_command(tmp_path):
+    code, out = write_table(tmp_path, None, text=values_text(plain_spreads(), netlist="schematic"), block="opamp_pmos")
+    text = out.read_text()
+    print(text[:700])
+    assert code == 0
+    assert text.startswith("Input offset of opamp_pmos over 500 mismatch samples\n")
+    assert "rebuild with make mc BLOCK=opamp_pmos." in text
+    assert f"Made by ``make mc BLOCK=opamp_pmos`` at commit {COMMIT}" in text and "on the schematic." in text
+
+
+def test_nmos_page_names_plain_make_mc(tmp_path):
+    _, out = write_table(tmp_path, plain_spreads())
+    text = out.read_text()
+    assert "rebuild with make mc.\n" in text and f"Made by ``make mc`` at commit {COMMIT}" in text
+
+
+@pytest.mark.parametrize("block, command", [("opamp_nmos", "make mc"), ("opamp_pmos", "make mc BLOCK=opamp_pmos"),
+                                            ("nokit", "make mc BLOCK=nokit")])
+def test_make_command_adds_block_only_off_the_default(block, command):
+    assert mc.make_command("mc", block) == command
+
+
 @pytest.mark.parametrize("netlist, message", [("nokit", "unknown netlist 'nokit'"), ("", "not on one named netlist")])
 def test_unknown_netlist_fails(tmp_path, capsys, netlist, message):
     code, out = write_table(tmp_path, None, text=values_text(plain_spreads(), netlist=netlist))
@@ -193,3 +218,49 @@ def test_corners_listed_in_order(capsys):
     printed = capsys.readouterr().out.strip()
     print(printed)
     assert printed.split(",") == NAMES and len(NAMES) == 15
+
+
+def test_unknown_block_has_no_corners(capsys):
+    assert mc.main(["corners", "nokit"]) == 2
+    assert "nokit" in capsys.readouterr().err
+
+
+# make targets by block
+def dry_run(target, *arguments):
+    """The commands that make would run, none of them run."""
+    done = subprocess.run(["make", "-n", target, "JOBS=3", *arguments], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_make_mc_keeps_the_nmos_run_on_the_layout():
+    commands = dry_run("mc")
+    print(commands)
+    assert commands.startswith("python3 -m tiara.build --out build\n")
+    assert 'run="signoff sim signoff/opamp_nmos.toml offset --samples 500 --corner $corners -j 3" &&' in commands
+    assert "build/mc/opamp_nmos/spec/values.csv doc/mc_opamp_nmos.rst" in commands
+    assert "--schematic" not in commands and "opamp_pmos" not in commands
+
+
+def test_make_mc_runs_the_dual_on_its_schematic_without_a_build():
+    commands = dry_run("mc", "BLOCK=opamp_pmos")
+    print(commands)
+    assert "tiara.build" not in commands and "signoff extract" not in commands
+    assert ('run="signoff sim signoff/opamp_pmos.toml offset --samples 500 --corner $corners -j 3 --schematic" &&'
+            in commands)
+    assert "corners=$(python3 -m tiara.views.mc corners opamp_pmos)" in commands
+    assert "build/mc/opamp_pmos/spec/values.csv doc/mc_opamp_pmos.rst" in commands
+    assert "opamp_nmos" not in commands
+
+
+@pytest.mark.parametrize("block", ["opamp_nmos", "opamp_pmos"])
+def test_make_tid_writes_each_blocks_views(block):
+    commands = dry_run("tid", f"BLOCK={block}")
+    print(commands)
+    assert f'run="signoff sim signoff/{block}.toml tid --schematic -j 3"' in commands
+    assert f"rm -rf build/signoff/{block}.sim.tid" in commands
+    assert (f"tiara.views.tid_map {block} build/signoff/{block}.sim.tid/spec/tid doc/{block}_tid_table.rst"
+            in commands)
+    assert f"doc/{block}_tid.png doc/{block}_tid_points.csv --commit" in commands
+    other = {"opamp_nmos": "opamp_pmos", "opamp_pmos": "opamp_nmos"}[block]
+    assert other not in commands

@@ -119,6 +119,13 @@ def test_command_writes_its_files(run, tmp_path):
     assert "Made by ``make tid`` at commit abc1234" in files[0].read_text()
 
 
+def test_dual_page_names_its_make_command(run):
+    text = tid_map.document("opamp_pmos", tid_map.read_run(run, corners.locked("opamp_pmos"), 35), "signoff sim x", "abc1234")
+    print(text.splitlines()[2])
+    assert "rebuild with make tid BLOCK=opamp_pmos." in text
+    assert "Made by ``make tid BLOCK=opamp_pmos`` at commit abc1234" in text
+
+
 def test_command_refuses_a_bad_commit_or_run(run, tmp_path):
     files = [str(tmp_path / name) for name in ("table.rst", "map.png", "points.csv")]
     with pytest.raises(SystemExit):
