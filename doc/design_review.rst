@@ -66,7 +66,7 @@ Findings of the first review
 Findings of the later reviews
 -----------------------------
 
-Findings 10 to 14 were raised against the supply and resistor window, findings 15 to 18 against the first-stage runs made after release 0.1, findings 19 and 20 against the benches of release 0.2 before the layout is given to signoff, finding 24 against the circuit of the distortion row, findings 25 to 28 against the op-amp layout of release 0.3, and findings 29 to 33 against the plan for the PMOS-input dual, the study and the CI budget, before release 0.4 (the plan's review numbers them 25 to 29). The dual's figures in rows 29 to 33 come from ``python -m tiara.sizing opamp_pmos`` and ``signoff run signoff/opamp_pmos.toml`` at commit 95310d3.
+Findings 10 to 14 were raised against the supply and resistor window, findings 15 to 18 against the first-stage runs made after release 0.1, findings 19 and 20 against the benches of release 0.2 before the layout is given to signoff, finding 24 against the circuit of the distortion row, findings 25 to 28 against the op-amp layout of release 0.3, and findings 29 to 33 against the plan for the PMOS-input dual, the study and the CI budget, before release 0.4 (the plan's review numbers them 25 to 29). The dual's figures in rows 29 to 33 come from ``python -m tiara.sizing opamp_pmos`` and ``signoff run signoff/opamp_pmos.toml`` at commit 95310d3, except where a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -177,27 +177,27 @@ Findings 10 to 14 were raised against the supply and resistor window, findings 1
      - At the plan's sizes the dual's total follows the supply, as the NMOS op-amp's does, because Iref is (VDD - VGS8) / Rref. A review deck with 1790 um of Rref read 8.01 to 8.11 uA at the 125 C corners at 1.2 V and over 8 uA at all fifteen corners at 1.32 V, and the plan gave 7.88 uA at most without naming its Rref.
      - medium
      - The sizing code sets and prints Rref (1.958 Mohm, 40 units of 48.24 um of res_high_po_0p35) and the total at every corner and crossing. The 1.32 V crossings of both op-amps stay listed with their figures until a reference without the supply term is added.
-     - The supply_current/schematic row reads 6.719 to 7.903 uA (ff_hot) against 8 uA. The sizing's crossing table reads 8.078 to 9.102 uA at the fifteen 1.32 V crossings and 9.369 to 10.503 uA with low resistance, listed under ``sizing:opamp_pmos``. ``make crossings`` for the dual is planned for release 0.4.
+     - The supply_current/schematic row reads 6.719 to 7.903 uA (ff_hot) against 8 uA. The sizing's crossing table reads 8.078 to 9.102 uA at the fifteen 1.32 V crossings and 9.369 to 10.503 uA with low resistance, listed under ``sizing:opamp_pmos``. ``make crossings BLOCK=opamp_pmos`` at commit 012638b reads 8.080 to 9.057 uA at the 1.32 V crossings and 9.370 to 10.453 uA with low resistance, listed under ``crossings:opamp_pmos`` (PMOS-input dual page, Corner crossings).
    * - 30
      - The dual's tail has VDD - vcm - VSG1 across it. At 1.08 V, -40 C and high resistance the review deck read 10 mV there at sf and GB of 0.248 MHz, and moving Rref from 1300 to 2400 um left GB between 0.240 and 0.268 MHz, so a T_min search on that crossing has no answer.
      - high
      - The sizing measures every voltage from the pair's rail, with vcm taken from VDD for the dual, and the T_min search leaves out a crossing whose GB rises by less than half the relative rise of its own total (or that has no operating point) when only Rref moves the tt_room total from 6.0 to 7.5 uA, and names it.
-     - The sizing run leaves out sf_cold_1v08_high, whose GB goes from 0.264 to 0.288 MHz while its total goes from 3.653 to 4.543 uA (slope 0.40), and names it in its crossing table. ``tests/test_polarity.py`` gives the rule a flat crossing, a falling one, none, one with no operating point, slopes of 0.499 and 0.501, a total that does not move and a GB of zero. The input common-mode range against VDD in the dual's datasheet is planned for release 0.4.
+     - The sizing run leaves out sf_cold_1v08_high, whose GB goes from 0.264 to 0.288 MHz while its total goes from 3.653 to 4.543 uA (slope 0.40), and names it in its crossing table. ``tests/test_polarity.py`` gives the rule a flat crossing, a falling one, none, one with no operating point, slopes of 0.499 and 0.501, a total that does not move and a GB of zero. ``make crossings BLOCK=opamp_pmos`` at commit 012638b reads 0.335 MHz there on the schematic and leaves the crossing out of T_min the same way. The input common-mode range against VDD in the dual's datasheet is planned for release 0.4.
    * - 31
      - At the NMOS op-amp's least gain point (sf_cold, nfet -100 mV, pfet +100 mV) the tail current rises 17 percent while the gain falls from 68.8 to 54.7 dB, so a study that splits only the change of gm1 names a tail-current change, where the cause is the loss of VDS1.
      - medium
      - The tid testbench is to print the gds of M2, M4, M6 and M7, found by their nets, and the study to split the change into transconductance and output-conductance parts, with headroom as a third answer.
-     - Planned for release 0.4: the tid testbench's output conductances and the study's test on that point.
+     - The tid testbench prints gds2, gds4, gds6 and gds7 at every point of both op-amps (commit 209011a). ``tests/test_tid_grid.py`` compares them with a second deck within 0.1 percent on each op-amp, and the gain typed out from them at fs_hot, gm1 / (gds2 + gds4) times gm6 / (gds6 + gds7), is 62.00 dB against 61.87 dB from the loop. The study's test on that point is planned for release 0.4.
    * - 32
      - One operating point and two loop AC runs took 0.254 s on the plan's review deck of the dual (240 fets with their gate sources) against 0.081 s on the NMOS schematic, 3.1 times as long, so the dual's grid on its extracted layout would take about 16 minutes on 2 cores, more than the plan gave the dual's whole stage.
      - medium
      - The dual's pair is drawn in 8 um fingers, which halves its instances: 48 fingers of 8/0.7 a side, 96 pair instances against the 192 of 4 um fingers. The budget gives the dual three times the NMOS op-amp's simulation share, and one whole signoff run of the dual's schematic is timed before its layout is drawn.
-     - ``signoff run signoff/opamp_pmos.toml`` took 55.8 s pinned to 2 cores at commit 95310d3, and ``.ci/run`` prints the minutes of each stage (PMOS-input dual page, CI time).
+     - ``signoff run signoff/opamp_pmos.toml`` took 55.8 s pinned to 2 cores at commit 95310d3, and 7.6 minutes at commit 209011a with the tid and tran testbenches on the schematic (16 to 23 s a corner for the grid), and ``.ci/run`` prints the minutes of each stage (PMOS-input dual page, CI time).
    * - 33
      - The plan expected tid_grid_points of the dual to stay unmet with tid_unity_gain_freq, but in the review deck every grid point converged at sf_cold with the pfet +100 mV, so grid_points is 35 and a pending row with nothing failing under it would be refused.
      - low
      - Only tid_unity_gain_freq of the dual is expected out of reach. tid_grid_points keeps its locked pending row only while the dual has no tid testbench.
-     - Planned for release 0.4: the dual's tid rows in ``signoff run signoff/opamp_pmos.toml``.
+     - tid_grid_points/schematic reads 35 at every corner in ``signoff run signoff/opamp_pmos.toml`` at commit 209011a. tid_unity_gain_freq/schematic passes too, unlike the plan's review deck: 0.561 MHz least, at sf_cold with nfet +50 mV and pfet +100 mV, where 22 mV across M5 leaves 0.39 uA of the tail's 0.94 uA (PMOS-input dual page, Threshold-shift grid). Both rows stay under their pending rows until the layout exists.
 
 Cases from the second review
 ----------------------------

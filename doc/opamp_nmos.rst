@@ -313,14 +313,14 @@ The testbench is a command (``python3 -m tiara.benches.tid``, with the deck temp
 
 ngspice exits 0 when an ``alter`` names no device, when a measure fails and when an operating point is lost, so the testbench checks its own run. It exits non-zero when it inserted no source, or a different number of sources of either fet type than there are fets of that type, when the value of a source read back at a point is more than 1 mV from the grid's value, or the voltage across it is not that value in the sense above, when the log holds an ngspice error, a failed measure or a failed operating point, and when a point was measured in part. It also exits non-zero when a device's fingers do not add up to the width that the schematic writer draws from the sizes. A point the deck never reached is left out of grid_points, so that the tid_grid_points row fails. Each run writes ``tid_points.csv`` and ``tid.json`` (the run's seconds) in its run folder, and ``.ci/run`` prints the minutes of the fifteen runs, summed, among its stage times.
 
-``make tid`` runs the testbench at every corner through ``signoff sim`` and rewrites ``doc/opamp_nmos_tid_table.rst``, ``doc/opamp_nmos_tid.png`` and ``doc/opamp_nmos_tid_points.csv`` (every point of the two worst corners) with ``python -m tiara.views.tid_map``. The table below is that file. ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628 gives the same least figures: tid_unity_gain_freq/schematic 1.04462 MHz at fs_hot, tid_dc_gain/schematic 54.685 dB at sf_cold, and tid_grid_points/schematic 35 at every corner, so the three rows pass on the schematic at all fifteen corners.
+``make tid`` runs the testbench at every corner through ``signoff sim`` and rewrites ``doc/opamp_nmos_tid_table.rst``, ``doc/opamp_nmos_tid.png`` and ``doc/opamp_nmos_tid_points.csv`` (every point of the two worst corners, with the output conductances) with ``python -m tiara.views.tid_map``. The table below is that file, from the run at commit 012638b, whose figures equal those of the run at commit 7cf0628 to the printed digits. ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628 gives the same least figures: tid_unity_gain_freq/schematic 1.04462 MHz at fs_hot, tid_dc_gain/schematic 54.685 dB at sf_cold, and tid_grid_points/schematic 35 at every corner, so the three rows pass on the schematic at all fifteen corners.
 
 .. include:: opamp_nmos_tid_table.rst
 
 .. figure:: opamp_nmos_tid.png
    :alt: Unity-gain frequency over the grid at fs_hot and DC gain over the grid at sf_cold
 
-   Unity-gain frequency over the grid at fs_hot and DC gain over the grid at sf_cold, the worst point of each outlined (``make tid`` at commit 7cf0628).
+   Unity-gain frequency over the grid at fs_hot and DC gain over the grid at sf_cold, the worst point of each outlined (``make tid`` at commit 012638b).
 
 The unity-gain frequency is least at nfet +50 mV at every corner. That shift lowers VGS8 and with it Iref, which every current of the block mirrors, so gm1 falls with it (14.13 to 13.15 uS at fs_hot). At a fixed nfet shift the pfet shift moves it by under 3 percent, except at sf_cold (11 percent). The DC gain is least at nfet -100 mV at the five cold corners, at tt_room, ss_room, ff_room, sf_room and fs_room, and at ss_hot and sf_hot, with pfet +100 mV at all of them but ff_room, fs_room and ss_hot. That is the combined case of the plan's headroom table: the tail node rises and the first-stage output falls, and VDS1 comes down to 88 mV at sf_cold, as the sizing's VDS1 check predicts for that point. At tt_hot, ff_hot and fs_hot the gain is least at nfet +50 mV with no pfet shift instead, the point of least current and lowest pfet threshold. The least VDS5 is 91 mV, at fs_cold. These figures are from the run of ``make tid`` at commit 7cf0628.
 

@@ -109,7 +109,7 @@ The pair's source sits at vcm plus VSG1, so the tail has VDD - vcm - VSG1 across
 
 The sizing measures every node voltage from the pair's rail, so VSD5, VSD1, VGS3 and VGS6 of the dual take the places of VDS5, VDS1, VSG3 and VSG6 of the NMOS-input op-amp. The input common-mode range follows VDD, so at 1.08 V the tail has about 120 mV less than at 1.2 V, and the dual stops at the slow cold crossings below.
 
-At the design point the window holds at every locked corner without a shift (VSD5 is least at sf_cold, 77 mV), but not on the threshold-shift grid. With the pfet shifted by +100 mV and the nfet by -100 mV, VSD5 falls to 21 mV at sf_cold and 49 mV at ss_cold, under the 80 mV floor, and the tail source leaves saturation. ngspice reads 20.8 mV at that point of sf_cold against the sizing's 21.2 mV (``tests/test_dual_sizing.py``). No pair in the search holds the gain margin and that floor, so the sizing exits 1 and the miss is listed under ``sizing:opamp_pmos`` in ``signoff/pending``. Whether the grid rows hold at those points is for the tid testbench on the dual, which is not run yet.
+At the design point the window holds at every locked corner without a shift (VSD5 is least at sf_cold, 77 mV), but not on the threshold-shift grid. With the pfet shifted by +100 mV and the nfet by -100 mV, VSD5 falls to 21 mV at sf_cold and 49 mV at ss_cold, under the 80 mV floor, and the tail source leaves saturation. ngspice reads 20.8 mV at that point of sf_cold against the sizing's 21.2 mV (``tests/test_dual_sizing.py``). No pair in the search holds the gain margin and that floor, so the sizing exits 1 and the miss is listed under ``sizing:opamp_pmos`` in ``signoff/pending``. The grid rows still hold there, because the tail keeps 42 percent of its current (Threshold-shift grid below).
 
 Sizing
 ------
@@ -256,14 +256,14 @@ The T_min search leaves out a crossing whose GB does not follow the total: with 
 
 The worst VSD1 is at the nfet shift of +50 mV with no pfet shift at every corner, and the worst VSD5 at -100 and +100 mV. GB, phase margin and gain in this table carry the parasitic budget of the dual's primitives, drawn at these sizes and extracted with ``signoff extract``, with the same routing allowances as the NMOS-input op-amp and 20 fF on PBIAS. With the tail ratio doubled the total reads 7.520 (sf_cold) to 9.254 uA (ff_hot), over 8 uA at twelve corners.
 
-At the crossings the model gives GB of 0.332 (sf_cold) to 0.900 MHz (fs_cold) at every 1.08 V crossing with high passives, under the 1 MHz row, and totals over 8 uA at every crossing at 1.32 V (8.078 to 9.102 uA, and 9.369 to 10.503 uA with low resistance) and at ss_room_low (8.433 uA). Iref follows the supply, so the 1.32 V crossings wait for a reference without the supply term, as for the NMOS-input op-amp. ``make crossings`` has not been run on the dual.
+At the crossings the model gives GB of 0.332 (sf_cold) to 0.900 MHz (fs_cold) at every 1.08 V crossing with high passives, under the 1 MHz row, and totals over 8 uA at every crossing at 1.32 V (8.078 to 9.102 uA, and 9.369 to 10.503 uA with low resistance) and at ss_room_low (8.433 uA). Iref follows the supply, so the 1.32 V crossings wait for a reference without the supply term, as for the NMOS-input op-amp. The simulated crossings are under Corner crossings below.
 
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/opamp_pmos.toml`` runs the ac, bias and offset testbenches on the schematic at the fifteen locked corners (the offset on 40 fixed-seed mismatch samples at tt_room). The decks are the NMOS-input op-amp's with the cell renamed, written by ``make decks`` into ``benches/opamp_pmos/``, and the bias testbench finds the pfet fingers of M5 by their nets (gate on PBIAS, channel between TAIL and VDD). The run ends ``SIGNOFF OPEN`` at commit 95310d3, because every row stands under its pending row until the layout exists.
+``signoff run signoff/opamp_pmos.toml`` runs the ac, bias, offset, tid and tran testbenches on the schematic at the fifteen locked corners (the offset on 40 fixed-seed mismatch samples at tt_room). The decks are the NMOS-input op-amp's with the cell renamed, written by ``make decks`` into ``benches/opamp_pmos/``. The bias and tid testbenches are the NMOS-input op-amp's commands with the cell's name as their argument, and they find the dual's devices by their nets (M5 with its gate on PBIAS and its channel between TAIL and VDD, for example). The run ends ``SIGNOFF OPEN`` at commit 209011a, because every row stands under its pending row until the layout exists. The rows it shares with the run at commit 95310d3 read the same to the printed digits.
 
-.. list-table:: Rows on the schematic (``signoff run signoff/opamp_pmos.toml`` at commit 95310d3)
+.. list-table:: Rows on the schematic (``signoff run signoff/opamp_pmos.toml`` at commit 209011a)
    :header-rows: 1
 
    * - Row
@@ -308,6 +308,24 @@ Figures on the schematic
      - 1.324
      - sf_cold
      - met
+   * - tid_unity_gain_freq (MHz)
+     - at least 0.5
+     - 0.561
+     - 1.295
+     - sf_cold, nfet +50 mV, pfet +100 mV
+     - met
+   * - tid_dc_gain (dB)
+     - at least 50
+     - 60.39
+     - 65.75
+     - fs_hot, nfet +50 mV, no pfet shift
+     - met
+   * - tid_grid_points
+     - 35
+     - 35
+     - 35
+     - every corner
+     - met
    * - psrr (dB, stretch)
      - at least 50
      - 48.73
@@ -320,10 +338,142 @@ Figures on the schematic
      - 84.43
      - ss_hot
      - met
+   * - thd (%, stretch)
+     - at most 1
+     - 0.0033
+     - 0.0146
+     - fs_hot
+     - met
+   * - thd_follower (%, stretch)
+     - at most 1
+     - 0.031
+     - 14.20
+     - sf_cold
+     - missed at 5 corners
+   * - slew_rate (V/us, stretch)
+     - none
+     - 0.432
+     - 0.657
+     - sf_cold
+     - measured
+   * - settling_time (us, stretch)
+     - none
+     - 1.22
+     - 7.93
+     - sf_cold
+     - measured
 
-The tail_current window is the tail current that the sizing predicts at the locked corners (0.939 to 1.329 uA), widened by 15 percent, so a doubled tail ratio leaves it at every corner. The tid and tran testbenches are not run on the dual yet, so its grid, distortion and step rows stay under their pending rows.
+The tail_current window is the tail current that the sizing predicts at the locked corners (0.939 to 1.329 uA), widened by 15 percent, so a doubled tail ratio leaves it at every corner. For the tid rows the least value over the grid at each corner is judged, and the table gives the least of those. For slew_rate and settling_time the least slew rate and the longest settling time are given.
 
 ``make simulated`` prints the sizing's prediction (on the schematic, without the budget) against the ac and bias testbenches. At commit 95310d3 the total agrees within 0.33 percent and the tail current within 1.1 percent at every corner, the gain within 0.3 dB, and the phase margin reads 0.5 to 1.3 deg high. GB reads 3.2 to 6.9 percent high, inside the factor of 1.10 that the comparison allows. ``tests/test_dual_sizing.py`` checks the prediction at tt_room against ngspice, device by device, and GB against gm1 / (2 pi Cc) by hand, which the model's GB must lie within 0.80 to 1.05 times of (1.630 MHz by hand, 1.4244 MHz by the model and 1.3695 MHz in ngspice at tt_room). It also types out the second pole from the device capacitances and the two floors of the input window from VSG2 and VGS3.
+
+Threshold-shift grid
+--------------------
+
+The tid testbench runs the NMOS-input op-amp's grid on the dual (``python3 -m tiara.benches.tid opamp_pmos``): every nfet threshold moved by -100 to +50 mV and every pfet threshold magnitude by 0 to +100 mV, 25 mV apart, with the loop by double injection at each of the 35 points. It reads gm, VDS and gds on M1, M2, M4, M5, M6 and M7, found by the dual's nets. BSIM4 gives a pfet's VDS from its source, so the vds1 and vds5 columns of the dual are VSD1 and VSD5, read from the pair's rail as the sizing reads them. The pfet tail gives current to TAIL, so its sensors are read with their sign turned. ``make tid BLOCK=opamp_pmos`` runs the grid at every corner and rewrites ``doc/opamp_pmos_tid_table.rst`` (included below), ``doc/opamp_pmos_tid.png`` and ``doc/opamp_pmos_tid_points.csv``, which holds every point of the two worst corners with the columns of the NMOS-input op-amp's page.
+
+.. include:: opamp_pmos_tid_table.rst
+
+.. figure:: opamp_pmos_tid.png
+   :width: 100%
+
+   Unity-gain frequency over the grid at sf_cold and DC gain over the grid at fs_hot, the worst point of each outlined (``make tid BLOCK=opamp_pmos``, commit in the table above).
+
+The unity-gain frequency is least at nfet +50 mV with pfet +100 mV at every corner, and least of all at sf_cold, where pfet_01v8_lvt is slowest. A larger pfet threshold raises VSG1, and the pair's source climbs toward VDD, so the tail loses its voltage. The operating data at sf_cold show that GB follows gm1, and gm1 follows the tail current.
+
+.. list-table:: Operating data at sf_cold (``signoff run signoff/opamp_pmos.toml`` at commit 209011a)
+   :header-rows: 1
+
+   * - nfet, pfet shift (mV)
+     - VSD5 (mV)
+     - Tail (uA)
+     - gm1 (uS)
+     - GB (MHz)
+     - gm1 / (2 pi GB) (pF)
+     - Gain (dB)
+   * - 0, 0
+     - 77.3
+     - 0.942
+     - 13.55
+     - 1.259
+     - 1.713
+     - 66.01
+   * - 0, +50
+     - 45.6
+     - 0.720
+     - 10.59
+     - 0.985
+     - 1.711
+     - 66.28
+   * - 0, +100
+     - 21.4
+     - 0.411
+     - 6.29
+     - 0.589
+     - 1.700
+     - 66.59
+   * - +50, +100
+     - 21.7
+     - 0.392
+     - 6.00
+     - 0.561
+     - 1.703
+     - 66.36
+
+With about one thermal voltage across it (20.1 mV at -40 C), M5 leaves saturation and the tail keeps 42 percent of its current. gm1 / (2 pi GB) stays within 0.7 percent, so the loss of GB is the loss of tail current and not a change of the loop's capacitance. The gain does not fall, because the pair works in weak inversion, where gm1 and the pair's output conductance both scale with its current (gds2 from 365 to 151 nS). The nfet shift of +50 mV lowers Iref, and with it the tail current a further 5 percent. GB keeps 12 percent above the 0.5 MHz row there. At ss_cold the same point reads 0.916 MHz with 51 mV across M5, and every other corner keeps 1.04 MHz or more.
+
+The DC gain is least at nfet +50 mV with no pfet shift at every corner, and least of all at fs_hot (60.39 dB), where the pfet is fastest and the nfet slowest. There VSD1 falls from 244 to 197 mV against the unshifted point, and gds2 rises from 638 to 719 nS while gm1 falls with Iref, so the first stage loses 1.4 dB. That point is the VSD1 side of the input window, which the sizing keeps above its 137 mV floor.
+
+``tests/test_tid_grid.py`` runs six points of the grid on the dual at sf_cold and compares the unshifted point and the point of least GB with a second deck, in which a test function types a source in series with every gate of the schematic (154 sources, one a finger). Every column agrees within 0.1 percent, 0.01 dB, 0.01 deg and 0.1 mV (``make test`` at commit 209011a). A copy of the schematic with every second finger of the six read devices listed source first reads the same as the copy listed drain first, and a schematic in which the sources of M4 are moved off VSS fails, because the testbench cannot find M4.
+
+Transient testbench
+-------------------
+
+The tran testbench (``benches/opamp_pmos/tran.sp``) is the NMOS-input op-amp's, with the follower and the inverting amplifier of unity gain (R1 = R2 = 1 Mohm) at CL = cload. Its four figures are stretch rows.
+
+.. list-table:: Transient figures on the schematic (``signoff run signoff/opamp_pmos.toml`` at commit 209011a)
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Row
+   * - thd, inverting (%)
+     - 0.0033 (ss_cold)
+     - 0.0146 (fs_hot)
+     - at most 1, met
+   * - thd_follower (%)
+     - 0.031 (ss_hot)
+     - 14.20 (sf_cold)
+     - at most 1, missed at sf_cold, ss_cold (9.17), tt_cold (2.66), sf_room (1.77) and fs_hot (1.63)
+   * - slew_rate, slower edge (V/us)
+     - 0.432 (sf_cold)
+     - 0.657 (fs_hot)
+     - no limit
+   * - settling_time to 0.1 percent, slower edge (us)
+     - 1.22 (ff_cold)
+     - 7.93 (sf_cold)
+     - no limit
+
+The inverting circuit holds both inputs at vcm, and it meets the distortion row at every corner with 0.0146 percent or less. The follower's input swings from 0.2 to 1.0 V, which the dual's input range does not cover. Its waveforms in the same run show where the output leaves the input. At the cold corners it clips at the top, 129 mV below the input near 1.0 V at sf_cold and 80 mV at ss_cold, because VDD - vin - VSG1 leaves the tail no voltage there. At fs_hot it clips at the bottom, 25 mV near 0.22 V, where the pair runs out of VSD1. The dual has no rail-to-rail input, so thd_follower stays listed with its figures, as it does for the NMOS-input op-amp. The rising step at sf_cold ends at 0.8 V, where the tail has little voltage left. It slews at 0.432 V/us, overshoots by 4 mV and creeps back to the follower's offset at that input (2.8 mV), so it settles to 0.1 percent in 7.93 us, against 1.03 us for the falling step.
+
+Input offset over 500 samples
+-----------------------------
+
+``make mc BLOCK=opamp_pmos`` runs the offset testbench on 500 mismatch samples at each of the fifteen locked corners and writes the page Input offset of opamp_pmos over 500 mismatch samples (``doc/mc_opamp_pmos.rst``). The dual has no layout yet, so the run is on the schematic, and the command line on that page says so. Every corner holds -8 to 8 mV at commit 012638b. Sigma is 1.225 to 1.254 mV, and the mean runs from -0.742 mV (ff_hot) to +0.187 mV (ss_cold), lower at the hot corners, so the least margin is 3.574 mV, at ff_hot (-4.426 to +2.941 mV). At tt_room the 500 samples give -3.815 to +3.534 mV, against -4.006 to +4.224 mV from signoff's 40.
+
+Corner crossings
+----------------
+
+``make crossings BLOCK=opamp_pmos`` runs the dual's ac testbench at the forty crossings of the Corner crossings of opamp_nmos page and its start-up testbench at the slow and cold ones, then places the design again with the simulated GB and totals fed back. It writes ``doc/opamp_pmos_crossings_table.rst`` (below) and ``doc/opamp_pmos_crossings_placement.txt``.
+
+.. include:: opamp_pmos_crossings_table.rst
+
+In the run at commit 012638b two of the forty crossings hold every row, ff_hot_1v08_low and ff_room_high. The unity-gain frequency is under 1 MHz at all seven crossings at 1.08 V with high passives, from 0.335 MHz at sf_cold_1v08_high to 0.918 MHz at fs_cold_1v08_high, and the total is over 8 uA at ss_room_low (8.437 uA) and at all thirty crossings at 1.32 V (8.080 to 9.057 uA with nominal passives, 9.370 to 10.453 uA with low). DC gain (60.94 dB least, at fs_hot_1v08_high) and phase margin (56.1 deg least, at ff_hot_1v08_low) hold at every crossing. Each miss is listed with its figures under ``crossings:opamp_pmos`` in ``signoff/pending``.
+
+The placement's T_min search leaves out sf_cold_1v08_high, whose GB goes from 0.264 to 0.288 MHz while its total goes from 3.653 to 4.543 uA (slope 0.40, where 0.5 is needed), and names it. The placement then finds no total from 5 to 8 uA on the model or with the simulated GB fed back, because every total leaves VSD5 at sf_cold between 19 and 25 mV at nfet -100 mV and pfet +100 mV, against the 80.4 mV floor (``build/crossings/opamp_pmos/placement.txt``). Over the locked corners and the crossings the simulated GB reads 0.929 to 0.969 times the model's.
+
+The start-up testbench holds 0.1 percent of vcm at fs_cold_1v08_high and ss_cold, and misses at ss_cold_1v08_high (+0.120 percent) and sf_cold_1v08_high (+0.205 percent). At both the output at 200 us equals the operating point within 0.0003 percent of vcm, so the follower has started. The miss is its offset at those crossings, 0.72 and 1.23 mV, where the tail has least voltage. Its cause has not been analysed yet.
 
 Faults
 ------
@@ -359,7 +509,7 @@ The out_short and guard_removed faults need the layout and stay under their pend
 CI time
 -------
 
-The plan gives the dual three times the NMOS-input op-amp's simulation share, because a point of the plan's review deck of the dual took 3.1 times as long (Design review, finding 32). The whole ``signoff run signoff/opamp_pmos.toml`` on the schematic took 55.8 s pinned to 2 cores at commit 95310d3 (ac, bias and offset at every corner and the four faults).
+The plan gives the dual three times the NMOS-input op-amp's simulation share, because a point of the plan's review deck of the dual took 3.1 times as long (Design review, finding 32). The whole ``signoff run signoff/opamp_pmos.toml`` on the schematic took 55.8 s pinned to 2 cores at commit 95310d3 (ac, bias and offset at every corner and the four faults). With the tid and tran testbenches it took 7.6 minutes at commit 209011a, of which the spec check took 409 s and the faults 49 s. The tid testbench took 16 to 23 s a corner in that run, and the tran testbench about 30 s a corner in a run of its own (``signoff sim signoff/opamp_pmos.toml tran --schematic -j 4``, 126 s for the fifteen corners).
 
 The machine's speed varies. Two runs of ``.ci/run`` on clean clones, 2 cores each, gave the stage times below, and the same NMOS op-amp stage took 8.4 minutes in one and 15.6 in the other. One ngspice follower run (op and two loop AC sweeps, ``tests/follower.py``) on the schematic at tt_room took 0.16 to 0.20 s for opamp_nmos and 0.22 to 0.24 s for the dual in the first hour of the work, and 0.25 to 0.31 s and 0.45 to 0.47 s just after the second CI run.
 
