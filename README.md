@@ -19,7 +19,7 @@ The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that n
 
 The op-amp's layout (`tiara.layout.opamp`) places the same seven primitive instances as references in one top cell and draws only the wiring between them, so a change of size moves the layout and the schematic together. It is 82 um by 97 um. `signoff run signoff/opamp_nmos.toml` runs drc, lvs and pex on it and judges every row on the extracted netlist as well as on the schematic, with the out_short and guard_removed faults of the layout. `make build` extracts the layout with `signoff extract` and parasitics rc, and joins the pieces of VDD and VSS at their ports (`tiara.netlist.supplies`), because Magic's mesh of the supply rings makes every simulation about fifty times slower and changes no figure. The layout check (`python3 -m tiara.checks.layout`) runs on the flattened op-amp as on each primitive.
 
-The PMOS-input dual (`opamp_pmos`) is sized by the same code with the polarity as a parameter: a pfet_01v8_lvt pair in 8 um fingers with its n-well on VDD, an nfet load mirror and second stage, and pfet current sources on a pfet diode that an nfet copy of Iref feeds. The search also covers the pair's length and the load's length, and prints both floors of the input window (VSD5 and VSD1) at the worst grid point of every corner. `python -m tiara.sizing opamp_pmos` exits 1 while no size keeps the tail's floor on the threshold-shift grid at the slow cold corners, and prints the size that it keeps. `signoff run signoff/opamp_pmos.toml` signs off the dual's schematic `cells/opamp_pmos.spice` with the ac, bias and offset testbenches at the fifteen locked corners and the cc_third, tail_double and input_w_half faults. The dual has no layout yet, so that run ends `SIGNOFF OPEN`.
+The PMOS-input dual (`opamp_pmos`) is sized by the same code with the polarity as a parameter: a pfet_01v8_lvt pair in 8 um fingers with its n-well on VDD, an nfet load mirror and second stage, and pfet current sources on a pfet diode that an nfet copy of Iref feeds. The search also covers the pair's length and the load's length, and prints both floors of the input window (VSD5 and VSD1) at the worst grid point of every corner. `python -m tiara.sizing opamp_pmos` exits 1 while no size keeps the tail's floor on the threshold-shift grid at the slow cold corners, and prints the size that it keeps. `signoff run signoff/opamp_pmos.toml` signs off the dual's schematic `cells/opamp_pmos.spice` with the ac, bias, offset, tid and tran testbenches at the fifteen locked corners and the cc_third, tail_double and input_w_half faults. The dual has no layout yet, so that run ends `SIGNOFF OPEN`.
 
 The open items, with their reasons, are listed in `signoff/pending`.
 
@@ -71,4 +71,4 @@ Sign-off compares the locked specification in `signoff/` with the one in `../sha
 
 The packages import one way, from `kit`, `ngspice` and `results` at the bottom through `netlist`, `layout` and `sizing` to `benches` and `views`. `tests/test_imports.py` fails on an import that runs back.
 
-The guides in `doc/` give the generators' parameters and ports (Primitives), the threshold-shift method (Threshold-shift method) the NMOS-input op-amp with its sizing (NMOS-input op-amp), its PMOS-input dual (PMOS-input dual), the Monte Carlo offset table of that op-amp (Input offset of opamp_nmos over 500 mismatch samples), and its runs at the corner crossings (Corner crossings of opamp_nmos).
+The guides in `doc/` give the generators' parameters and ports (Primitives), the threshold-shift method (Threshold-shift method) the NMOS-input op-amp with its sizing (NMOS-input op-amp), its PMOS-input dual (PMOS-input dual), the Monte Carlo offset table of each op-amp (Input offset of opamp_nmos over 500 mismatch samples, and of opamp_pmos), and the NMOS-input op-amp's runs at the corner crossings (Corner crossings of opamp_nmos). The dual's crossings are on its own page.
