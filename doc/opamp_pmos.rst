@@ -365,6 +365,30 @@ Figures on the schematic
 
 The tail_current window is the tail current that the sizing predicts at the locked corners (0.939 to 1.329 uA), widened by 15 percent, so a doubled tail ratio leaves it at every corner. For the tid rows the least value over the grid at each corner is judged, and the table gives the least of those. For slew_rate and settling_time the least slew rate and the longest settling time are given.
 
+The supply rejection misses its stretch row at sf_cold only, where M5 has 77 mV across it at the design point. M5 hangs from VDD, and near the edge of saturation its current follows the supply. The same corner run at lower common mode, which leaves M5 more voltage, shows it (``signoff sim signoff/opamp_pmos.toml ac --schematic --corner sf_cold,ss_cold,tt_room --at vcm=0.4,0.5,0.6`` at commit bf54ab1).
+
+.. list-table:: psrr_1k (dB) against the common mode
+   :header-rows: 1
+
+   * - Corner
+     - vcm = 0.4 V
+     - vcm = 0.5 V
+     - vcm = 0.6 V
+   * - sf_cold
+     - 69.75
+     - 62.50
+     - 48.73
+   * - ss_cold
+     - 70.36
+     - 66.55
+     - 56.59
+   * - tt_room
+     - 78.08
+     - 78.29
+     - 76.39
+
+More voltage across M5 at vcm = 0.6 V is the tail floor that the sizing already misses on the grid, so the row stays listed with its figure.
+
 ``make simulated`` prints the sizing's prediction (on the schematic, without the budget) against the ac and bias testbenches. At commit 95310d3 the total agrees within 0.33 percent and the tail current within 1.1 percent at every corner, the gain within 0.3 dB, and the phase margin reads 0.5 to 1.3 deg high. GB reads 3.2 to 6.9 percent high, inside the factor of 1.10 that the comparison allows. ``tests/test_dual_sizing.py`` checks the prediction at tt_room against ngspice, device by device, and GB against gm1 / (2 pi Cc) by hand, which the model's GB must lie within 0.80 to 1.05 times of (1.630 MHz by hand, 1.4244 MHz by the model and 1.3695 MHz in ngspice at tt_room). It also types out the second pole from the device capacitances and the two floors of the input window from VSG2 and VGS3.
 
 Threshold-shift grid
