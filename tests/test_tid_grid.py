@@ -308,18 +308,34 @@ def hand_shifted(text, dvn, dvp):
     return "\n".join(lines) + "\n"
 
 
+# probes of the hand-shifted deck, each summed over the device's fingers
+HAND_PROBES = (("xm1", "gm"), ("xm6", "gm"), ("xm5", "id"), ("xm2", "gds"), ("xm4", "gds"), ("xm6", "gds"), ("xm7", "gds"))
+
+
+def hand_figures(corner, folder, text, cell, pair):
+    """The tid table's columns from a follower run of a hand-shifted schematic whose input pair is of type pair.
+
+    M1, M2, M5 and M7 are of the pair's type and M4 and M6 of the other, and VDS1 and VDS5 are read from the pair's
+    rail, so a pfet pair gives VSD1 and VSD5.
+    """
+    model = {"n": NFET, "p": PFET}
+    other = "p" if pair == "n" else "n"
+    kinds = {"xm1": pair, "xm2": pair, "xm5": pair, "xm7": pair, "xm4": other, "xm6": other}
+    values = run_follower(folder, corner, text, cell=cell,
+                          devices=[(name, model[kinds[name]], quantity) for name, quantity in HAND_PROBES])
+    sign, rail = (1, 0.0) if pair == "n" else (-1, corner.vdd)
+    return {"dc_gain": values["gain"], "unity_gain_freq": values["unity"] / 1e6, "phase_margin": values["phase_margin"],
+            "supply_current": values["total"] * 1e6, "tail_current": values["xm5_id"] * 1e6,
+            "gm1": values["xm1_gm"] * 1e6, "gm6": values["xm6_gm"] * 1e6,
+            "vds1": sign * (values["v_n1"] - values["v_tail"]) * 1000, "vds5": sign * (values["v_tail"] - rail) * 1000,
+            **{f"gds{index}": values[f"xm{index}_gds"] * 1e9 for index in (2, 4, 6, 7)}}
+
+
 def second_simulation(corner, folder, dvn_mv, dvp_mv):
     text = hand_shifted(SCHEMATIC.read_text(), dvn_mv / 1000, dvp_mv / 1000)
     # one source a finger: 14 + 14 of the pair, 2 + 2 of the load, 8 of M6, and 2 + 6 + 24 of the sinks
     assert text.count("Vhand_") == 72
-    values = run_follower(folder, corner, text, devices=[("xm1", NFET, "gm"), ("xm6", PFET, "gm"), ("xm5", NFET, "id"),
-                                                         ("xm2", NFET, "gds"), ("xm4", PFET, "gds"), ("xm6", PFET, "gds"),
-                                                         ("xm7", NFET, "gds")])
-    return {"dc_gain": values["gain"], "unity_gain_freq": values["unity"] / 1e6, "phase_margin": values["phase_margin"],
-            "supply_current": values["total"] * 1e6, "tail_current": values["xm5_id"] * 1e6,
-            "gm1": values["xm1_gm"] * 1e6, "gm6": values["xm6_gm"] * 1e6,
-            "vds1": (values["v_n1"] - values["v_tail"]) * 1000, "vds5": values["v_tail"] * 1000,
-            **{f"gds{index}": values[f"xm{index}_gds"] * 1e9 for index in (2, 4, 6, 7)}}
+    return hand_figures(corner, folder, text, "opamp_nmos", "n")
 
 
 @pytest.mark.parametrize("which", ["worst", "zero"])
@@ -594,15 +610,9 @@ def dual_run(kit_files, corner, folder, netlist=DUAL):
 
 def dual_second_simulation(corner, folder, dvn_mv, dvp_mv):
     text = hand_shifted(DUAL.read_text(), dvn_mv / 1000, dvp_mv / 1000)
+    # one source a finger: 48 + 48 of the pair, 2 + 2 of the load, 16 of M6, 6 + 26 of the sources, and 2 each of M8 to M10
     assert text.count("Vhand_") == 154
-    values = run_follower(folder, corner, text, cell="opamp_pmos",
-                          devices=[("xm1", PFET, "gm"), ("xm6", NFET, "gm"), ("xm5", PFET, "id"), ("xm2", PFET, "gds"),
-                                   ("xm4", NFET, "gds"), ("xm6", NFET, "gds"), ("xm7", PFET, "gds")])
-    return {"dc_gain": values["gain"], "unity_gain_freq": values["unity"] / 1e6, "phase_margin": values["phase_margin"],
-            "supply_current": values["total"] * 1e6, "tail_current": values["xm5_id"] * 1e6,
-            "gm1": values["xm1_gm"] * 1e6, "gm6": values["xm6_gm"] * 1e6,
-            "vds1": (values["v_tail"] - values["v_n1"]) * 1000, "vds5": (corner.vdd - values["v_tail"]) * 1000,
-            **{f"gds{index}": values[f"xm{index}_gds"] * 1e9 for index in (2, 4, 6, 7)}}
+    return hand_figures(corner, folder, text, "opamp_pmos", "p")
 
 
 @pytest.mark.parametrize("point", [(0, 0), (50, 100)], ids=["unshifted", "least GB"])
