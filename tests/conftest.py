@@ -14,6 +14,19 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+def make_dry_run(target, *arguments):
+    """The commands that make would run for a target, none of them run.
+
+    The variables of an enclosing make (make test) are dropped, because a sub-make prints its directory and
+    inherits the caller's flags.
+    """
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    done = subprocess.run(["make", "-n", "--no-print-directory", target, "JOBS=3", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")

@@ -1,7 +1,6 @@
 """Crossing configuration and table."""
 
 import shutil
-import subprocess
 import tomllib
 
 import pytest
@@ -9,7 +8,7 @@ import pytest
 from tiara.sizing import corners as corner_list
 from tiara.views import crossings
 from tiara.views.crossings import CrossingError
-from conftest import ROOT
+from conftest import ROOT, make_dry_run
 
 CONFIG = ROOT / "signoff" / "crossings" / "opamp_nmos.toml"
 DUAL_CONFIG = ROOT / "signoff" / "crossings" / "opamp_pmos.toml"
@@ -261,10 +260,7 @@ def test_reference_without_common_mode_fails(tmp_path):
 
 # make crossings by block
 def dry_run(*arguments):
-    """The commands that make would run, none of them run."""
-    done = subprocess.run(["make", "-n", "crossings", "JOBS=3", *arguments], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    return done.stdout
+    return make_dry_run("crossings", *arguments)
 
 
 def test_make_crossings_keeps_the_nmos_pages():

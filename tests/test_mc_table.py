@@ -1,13 +1,12 @@
 """Monte Carlo offset table against hand values and bad inputs."""
 
-import subprocess
 
 import pytest
 
 from tiara.results import Spread, read_spreads
 from tiara.sizing import corners
 from tiara.views import mc
-from conftest import ROOT
+from conftest import make_dry_run
 
 HEADER = "row,where,value,unit,netlist\n"
 SAMPLES = 500
@@ -227,10 +226,7 @@ def test_unknown_block_has_no_corners(capsys):
 
 # make targets by block
 def dry_run(target, *arguments):
-    """The commands that make would run, none of them run."""
-    done = subprocess.run(["make", "-n", target, "JOBS=3", *arguments], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    return done.stdout
+    return make_dry_run(target, *arguments)
 
 
 def test_make_mc_keeps_the_nmos_run_on_the_layout():
