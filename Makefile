@@ -75,15 +75,14 @@ offset:
 	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --offset
 
 # 500 mismatch samples at every locked corner on the extracted layout, outside CI
-# A block without a layout yet (the dual) is run on its schematic, so it needs no build.
-SCHEMATIC_ONLY := opamp_pmos
-ON_SCHEMATIC := $(if $(filter $(BLOCK),$(SCHEMATIC_ONLY)), --schematic)
+# signoff sim takes the schematic of a configuration without a layout (the dual's, so far), and the
+# page names the netlist that the values were taken on.
 MC_SAMPLES := 500
 MC_OUT := build/mc/$(BLOCK)
 JOBS ?= $(shell nproc)
-mc: $(if $(ON_SCHEMATIC),,build)
+mc: build
 	corners=$$($(PYTHON) -m tiara.views.mc corners $(BLOCK)) && \
-	run="signoff sim signoff/$(BLOCK).toml offset --samples $(MC_SAMPLES) --corner $$corners -j $(JOBS)$(ON_SCHEMATIC)" && \
+	run="signoff sim signoff/$(BLOCK).toml offset --samples $(MC_SAMPLES) --corner $$corners -j $(JOBS)" && \
 	commit=$$(git describe --always --dirty --abbrev=7) && \
 	rm -rf $(MC_OUT) && \
 	{ $$run --out $(MC_OUT); status=$$?; } && \

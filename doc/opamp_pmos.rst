@@ -484,7 +484,7 @@ The inverting circuit holds both inputs at vcm, and it meets the distortion row 
 Input offset over 500 samples
 -----------------------------
 
-``make mc BLOCK=opamp_pmos`` runs the offset testbench on 500 mismatch samples at each of the fifteen locked corners and writes the page Input offset of opamp_pmos over 500 mismatch samples (``doc/mc_opamp_pmos.rst``). The dual has no layout yet, so the run is on the schematic, and the command line on that page says so. Every corner holds -8 to 8 mV at commit 012638b. Sigma is 1.225 to 1.254 mV, and the mean runs from -0.742 mV (ff_hot) to +0.187 mV (ss_cold), lower at the hot corners, so the least margin is 3.574 mV, at ff_hot (-4.426 to +2.941 mV). At tt_room the 500 samples give -3.815 to +3.534 mV, against -4.006 to +4.224 mV from signoff's 40.
+``make mc BLOCK=opamp_pmos`` runs the offset testbench on 500 mismatch samples at each of the fifteen locked corners and writes the page Input offset of opamp_pmos over 500 mismatch samples (``doc/mc_opamp_pmos.rst``). The dual has no layout yet, so signoff sim takes its schematic, and the page names the netlist that its values were taken on. Every corner holds -8 to 8 mV at commit 012638b. Sigma is 1.225 to 1.254 mV, and the mean runs from -0.742 mV (ff_hot) to +0.187 mV (ss_cold), lower at the hot corners, so the least margin is 3.574 mV, at ff_hot (-4.426 to +2.941 mV). At tt_room the 500 samples give -3.815 to +3.534 mV, against -4.006 to +4.224 mV from signoff's 40.
 
 Corner crossings
 ----------------

@@ -229,24 +229,16 @@ def dry_run(target, *arguments):
     return make_dry_run(target, *arguments)
 
 
-def test_make_mc_keeps_the_nmos_run_on_the_layout():
-    commands = dry_run("mc")
+@pytest.mark.parametrize("block", ["opamp_nmos", "opamp_pmos"])
+def test_make_mc_runs_each_block_through_its_configuration(block):
+    # the configuration, not the Makefile, decides whether a block runs on its layout or its schematic
+    commands = dry_run("mc", f"BLOCK={block}")
     print(commands)
     assert commands.startswith("python3 -m tiara.build --out build\n")
-    assert 'run="signoff sim signoff/opamp_nmos.toml offset --samples 500 --corner $corners -j 3" &&' in commands
-    assert "build/mc/opamp_nmos/spec/values.csv doc/mc_opamp_nmos.rst" in commands
-    assert "--schematic" not in commands and "opamp_pmos" not in commands
-
-
-def test_make_mc_runs_the_dual_on_its_schematic_without_a_build():
-    commands = dry_run("mc", "BLOCK=opamp_pmos")
-    print(commands)
-    assert "tiara.build" not in commands and "signoff extract" not in commands
-    assert ('run="signoff sim signoff/opamp_pmos.toml offset --samples 500 --corner $corners -j 3 --schematic" &&'
-            in commands)
-    assert "corners=$(python3 -m tiara.views.mc corners opamp_pmos)" in commands
-    assert "build/mc/opamp_pmos/spec/values.csv doc/mc_opamp_pmos.rst" in commands
-    assert "opamp_nmos" not in commands
+    assert f"corners=$(python3 -m tiara.views.mc corners {block})" in commands
+    assert f'run="signoff sim signoff/{block}.toml offset --samples 500 --corner $corners -j 3" &&' in commands
+    assert f"build/mc/{block}/spec/values.csv doc/mc_{block}.rst" in commands
+    assert "--schematic" not in commands
 
 
 @pytest.mark.parametrize("block", ["opamp_nmos", "opamp_pmos"])

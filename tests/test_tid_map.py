@@ -124,6 +124,9 @@ def test_dual_page_names_its_make_command(run):
     print(text.splitlines()[2])
     assert "rebuild with make tid BLOCK=opamp_pmos." in text
     assert "Made by ``make tid BLOCK=opamp_pmos`` at commit abc1234" in text
+    assert "Least VSD1 (mV)  Least VSD5 (mV)" in text and "VDS" not in text
+    assert "Least VDS1 (mV)  Least VDS5 (mV)" in tid_map.document("opamp_nmos", tid_map.read_run(run, corners.locked(), 35),
+                                                                  "signoff sim x", "abc1234")
 
 
 def test_command_refuses_a_bad_commit_or_run(run, tmp_path):

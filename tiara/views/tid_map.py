@@ -13,13 +13,16 @@ from matplotlib.patches import Rectangle
 
 from tiara.benches import tid
 from tiara.sizing import corners as corner_list
+from tiara.sizing import sizes
 from tiara.sizing.corners import CornerError
 from tiara.views.mc import TableError, add_run_options, check_run, make_command, row_min, rst_table
 
 POINTS_FILE = tid.POINTS_FILE
 COLUMNS = tid.FIELDS
-HEADER = ("Corner", "Least GB (MHz)", "at nfet, pfet (mV)", "Least gain (dB)", "at nfet, pfet (mV)",
-          "Least VDS1 (mV)", "Least VDS5 (mV)")
+HEADER = ("Corner", "Least GB (MHz)", "at nfet, pfet (mV)", "Least gain (dB)", "at nfet, pfet (mV)")
+
+# the vds1 and vds5 columns are read from the pair's rail, so a pfet pair's are VSD1 and VSD5
+HEADROOM = {"n": ("Least VDS1 (mV)", "Least VDS5 (mV)"), "p": ("Least VSD1 (mV)", "Least VSD5 (mV)")}
 SIZE = (9.0, 4.2)
 DPI = 100
 
@@ -101,7 +104,7 @@ def document(block, run, command, commit):
              "",
              f"Made by ``{make}`` at commit {commit}, which ran ``{command}`` on the schematic.",
              "",
-             *rst_table(HEADER, table_rows(run)),
+             *rst_table(HEADER + HEADROOM[sizes.BLOCKS[block]], table_rows(run)),
              "",
              f"The least unity-gain frequency is {frequency['unity_gain_freq']:.3f} MHz at {frequency_corner} "
              f"(nfet {frequency['dvn_mv']:+.0f} mV, pfet {frequency['dvp_mv']:+.0f} mV), against {frequency_row:g} MHz. "
