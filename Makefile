@@ -7,11 +7,14 @@ CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml signoff/opamp_pmos.to
 
 all: signoff
 
-# write every layout and netlist under build/, and the op-amp's netlist with its supply meshes joined
+# write every layout and netlist under build/, and each op-amp's netlist with its supply meshes joined
+OPAMPS := opamp_nmos opamp_pmos
 build:
 	$(PYTHON) -m tiara.build --out build
-	signoff extract signoff/extract/opamp_nmos.toml opamp_nmos --to build/magic
-	$(PYTHON) -m tiara.netlist.supplies build/magic/opamp_nmos.spice build/extracted/opamp_nmos.spice
+	for block in $(OPAMPS); do \
+		signoff extract signoff/extract/$$block.toml $$block --to build/magic || exit 1; \
+		$(PYTHON) -m tiara.netlist.supplies build/magic/$$block.spice build/extracted/$$block.spice || exit 1; \
+	done
 
 # characterise the lvt devices and the passives
 tables:
@@ -29,16 +32,16 @@ parts:
 sizing: tables parts
 	$(PYTHON) -m tiara.sizing $(BLOCK) --tables build/gmid --parts build/parts/$(BLOCK) --write cells/$(BLOCK).toml
 
-# set the sizing's parasitic budget against the extracted op-amp
+# set the sizing's parasitic budget against the extracted op-amp (BLOCK=opamp_nmos or opamp_pmos)
 budget: build parts
 	commit=$$(git describe --always --dirty --abbrev=7) && \
-	$(PYTHON) -m tiara.sizing.extracted opamp_nmos --write doc/opamp_nmos_budget.txt --commit $$commit
+	$(PYTHON) -m tiara.sizing.extracted $(BLOCK) --write doc/$(BLOCK)_budget.txt --commit $$commit
 
 # write the op-amp's instance table and its picture for the documents
 floorplan: build
 	commit=$$(git describe --always --dirty --abbrev=7) && \
-	$(PYTHON) -m tiara.views.floorplan doc/opamp_nmos_floorplan.rst --commit $$commit && \
-	$(PYTHON) -m tiara.views.layout_picture build/gds/opamp_nmos.gds doc/opamp_nmos_layout.png
+	$(PYTHON) -m tiara.views.floorplan $(BLOCK) doc/$(BLOCK)_floorplan.rst --commit $$commit && \
+	$(PYTHON) -m tiara.views.layout_picture build/gds/$(BLOCK).gds doc/$(BLOCK)_layout.png
 
 # refresh the committed netlists from a build
 cells: build
@@ -75,8 +78,8 @@ offset:
 	$(PYTHON) -m tiara.sizing opamp_nmos --tables build/gmid --offset
 
 # 500 mismatch samples at every locked corner on the extracted layout, outside CI
-# signoff sim takes the schematic of a configuration without a layout (the dual's, so far), and the
-# page names the netlist that the values were taken on.
+# signoff sim takes the schematic of a configuration without a layout, and the page names the netlist
+# that the values were taken on.
 MC_SAMPLES := 500
 MC_OUT := build/mc/$(BLOCK)
 JOBS ?= $(shell nproc)

@@ -2,6 +2,9 @@
 .include "{{ header }}"
 .include "{{ netlist }}"
 
+* solve with the KLU sparse solver, which halves the time on the extracted layout
+.option klu
+
 * unity-gain follower at the common-mode input
 vdd vdd 0 {vdd}
 vinp inp 0 {vcm}

@@ -2,6 +2,9 @@
 .include "{{ header }}"
 .include "{{ netlist }}"
 
+* solve with the KLU sparse solver, which halves the time on the extracted layout
+.option klu
+
 * unity-gain follower, loop broken at INN as in the ac bench
 vdd vdd 0 dc {vdd} ac 0
 vinp inp 0 dc {vcm} ac 0

@@ -1,5 +1,8 @@
 Follower and inverting unity-gain circuits of opamp_nmos: distortion, slew rate and settling
 
+* solve with the KLU sparse solver, which halves the time on the extracted layout
+.option klu
+
 vdd vdd 0 dc {vdd}
 vmid mid 0 dc {vcm}
 

@@ -60,8 +60,8 @@ def dual_parts_folder(tmp_path_factory):
     return out
 
 
-def signoff_config(folder, gds, schematic_path, extracted=None):
-    text = (f'kind = "analog"\nkit = "sky130"\nname = "test_{folder.name}"\n\n[library]\ncells = ["opamp_nmos"]\n'
+def signoff_config(folder, gds, schematic_path, extracted=None, cell="opamp_nmos"):
+    text = (f'kind = "analog"\nkit = "sky130"\nname = "test_{folder.name}"\n\n[library]\ncells = ["{cell}"]\n'
             f'layout = "{gds}"\nschematic = "{schematic_path}"\nparasitics = "rc"\n')
     if extracted:
         text += f'extracted = "{extracted}"\n'
@@ -76,13 +76,23 @@ def signoff(*arguments):
     return result
 
 
+def extract_opamp(built, folder, block):
+    """Magic's rc netlist of a built op-amp, and the same with its supply meshes joined."""
+    config = signoff_config(folder, built / "gds" / f"{block}.gds", ROOT / "cells" / f"{block}.spice", cell=block)
+    assert signoff("extract", config, block, "--to", folder / "magic").returncode == 0
+    full = folder / "magic" / f"{block}.spice"
+    joined = folder / "joined" / f"{block}.spice"
+    assert supplies.main([str(full), str(joined)]) == 0
+    return full, joined
+
+
 @pytest.fixture(scope="session")
 def extracted(built, tmp_path_factory):
     """Magic's rc netlist of the built op-amp, and the same with its supply meshes joined."""
-    folder = tmp_path_factory.mktemp("opamp_extracted")
-    config = signoff_config(folder, built / "gds" / "opamp_nmos.gds", ROOT / "cells" / "opamp_nmos.spice")
-    assert signoff("extract", config, "opamp_nmos", "--to", folder / "magic").returncode == 0
-    full = folder / "magic" / "opamp_nmos.spice"
-    joined = folder / "joined" / "opamp_nmos.spice"
-    assert supplies.main([str(full), str(joined)]) == 0
-    return full, joined
+    return extract_opamp(built, tmp_path_factory.mktemp("opamp_extracted"), "opamp_nmos")
+
+
+@pytest.fixture(scope="session")
+def dual_extracted(built, tmp_path_factory):
+    """Magic's rc netlist of the built dual, and the same with its supply meshes joined."""
+    return extract_opamp(built, tmp_path_factory.mktemp("dual_extracted"), "opamp_pmos")

@@ -211,33 +211,43 @@ def test_built_primitives_pass(built):
     assert f"checked in {len(files)} files" in result.stdout
 
 
-# the op-amp, flattened from its parts
+# the op-amps, flattened from their parts
 
-OPAMP_PARTS = ("pair", "load", "stage", "sinks")
+OPAMP_PARTS = {"opamp_nmos": ("pair", "load", "stage", "sinks"),
+               "opamp_pmos": ("pair", "load", "stage", "sinks", "reference")}
+
+# devices counted from the sizes: the NMOS op-amp's pair of 2 x 14 fingers and 4 end dummies, load of 4 fingers
+# and 2 dummies, M6 of 8 fingers, sources of 16 units of 2 fingers and 4 dummies; the dual's pair of 2 x 48 and 4,
+# load and reference of 4 and 2 each, M6 of 16, sources of 17 units, one dummy unit and 4 dummies
+OPAMP_COUNTS = {"opamp_nmos": "82 devices, 7 rings and 5 matched rows", "opamp_pmos": "168 devices, 8 rings and 6 matched rows"}
 
 
-def test_built_opamp_passes(built):
-    result = check(built / "gds" / "opamp_nmos.gds")
+@pytest.mark.parametrize("block", sorted(OPAMP_PARTS))
+def test_built_opamp_passes(built, block):
+    result = check(built / "gds" / f"{block}.gds")
     assert result.returncode == 0
-    assert "82 devices, 7 rings and 5 matched rows checked in 1 file" in result.stdout
+    assert f"{OPAMP_COUNTS[block]} checked in 1 file" in result.stdout
 
 
-@pytest.mark.parametrize("part", OPAMP_PARTS)
-def test_opamp_with_a_ring_cut_fails(built, tmp_path, part):
-    path = tmp_path / "opamp_nmos.gds"
-    shutil.copy(built / "gds" / "opamp_nmos.gds", path)
-    assert fault("remove_guard.py", path, "--cell", f"opamp_nmos_{part}").returncode == 0
+@pytest.mark.parametrize("block, part", [(block, part) for block, parts in OPAMP_PARTS.items() for part in parts])
+def test_opamp_with_a_ring_cut_fails(built, tmp_path, block, part):
+    path = tmp_path / f"{block}.gds"
+    shutil.copy(built / "gds" / f"{block}.gds", path)
+    assert fault("remove_guard.py", path, "--cell", f"{block}_{part}").returncode == 0
     result = check(path)
     assert result.returncode == 1
     assert lines_with(result, "guard ring missing around")
     assert not lines_with(result, "dummy missing")
 
 
-@pytest.mark.parametrize("part, end", [("pair", "left"), ("sinks", "right"), ("load", "left")])
-def test_opamp_with_a_dummy_dropped_fails(built, tmp_path, part, end):
-    path = tmp_path / "opamp_nmos.gds"
-    shutil.copy(built / "gds" / "opamp_nmos.gds", path)
-    assert fault("remove_dummy.py", path, "--cell", f"opamp_nmos_{part}", "--end", end).returncode == 0
+@pytest.mark.parametrize("block, part, end", [("opamp_nmos", "pair", "left"), ("opamp_nmos", "sinks", "right"),
+                                              ("opamp_nmos", "load", "left"), ("opamp_pmos", "pair", "right"),
+                                              ("opamp_pmos", "sinks", "left"), ("opamp_pmos", "load", "right"),
+                                              ("opamp_pmos", "reference", "left")])
+def test_opamp_with_a_dummy_dropped_fails(built, tmp_path, block, part, end):
+    path = tmp_path / f"{block}.gds"
+    shutil.copy(built / "gds" / f"{block}.gds", path)
+    assert fault("remove_dummy.py", path, "--cell", f"{block}_{part}", "--end", end).returncode == 0
     result = check(path)
     assert result.returncode == 1
     missing = lines_with(result, "dummy missing")
@@ -372,8 +382,12 @@ def test_pfet_row_in_ptap_ring_fails(built_copy):
 
 # end dummies
 
-@pytest.mark.parametrize("name", sorted(MATCHED_CELLS))
-@pytest.mark.parametrize("end", ["left", "right"])
+# mirror2_p's lower row ends on the right in the dummy unit that evens its 17 units, behind the end dummy
+DUMMY_UNIT_ENDS = {("mirror2_p", "right")}
+
+
+@pytest.mark.parametrize("name, end", [(name, end) for end in ("left", "right") for name in sorted(MATCHED_CELLS)
+                                       if (name, end) not in DUMMY_UNIT_ENDS])
 def test_removed_dummy_fails(built_copy, name, end):
     path = built_copy(MATCHED_CELLS[name])
     assert fault("remove_dummy.py", path, "--end", end).returncode == 0
@@ -382,6 +396,21 @@ def test_removed_dummy_fails(built_copy, name, end):
     missing = lines_with(result, "dummy missing")
     assert len(missing) == 1
     assert f"dummy missing at the {end} end of the row at y = " in missing[0]
+
+
+def test_dummy_unit_at_the_row_end_stands_as_a_dummy(built_copy):
+    path = built_copy(MATCHED_CELLS["mirror2_p"])
+
+    # the end dummy and then each finger of the dummy unit go; the row is short of a dummy only after all three
+    for removed in range(1, 4):
+        assert fault("remove_dummy.py", path, "--end", "right").returncode == 0
+        result = check(path)
+        missing = lines_with(result, "dummy missing")
+        if removed < 3:
+            assert result.returncode == 0 and not missing
+        else:
+            assert result.returncode == 1
+            assert len(missing) == 1 and "dummy missing at the right end of the row" in missing[0]
 
 
 def test_removed_dummy_names_the_lowest_row(built_copy):

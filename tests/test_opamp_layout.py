@@ -1,4 +1,4 @@
-"""Op-amp layout from the primitives: floorplan, wiring, labels, DRC and LVS at other sizes."""
+"""Op-amp layouts from the primitives: floorplan, wiring, labels, DRC and LVS at other sizes, for both op-amps."""
 
 import csv
 import dataclasses
@@ -16,9 +16,12 @@ from tiara.sizing import schematic, sizes
 from tiara.sizing.parts import parts
 from layout_reader import load
 
-PARTS = {"pair", "load", "stage", "sinks", "rz", "cc", "rref"}
+BLOCKS = ("opamp_nmos", "opamp_pmos")
+PARTS = {"opamp_nmos": {"pair", "load", "stage", "sinks", "rz", "cc", "rref"},
+         "opamp_pmos": {"pair", "load", "stage", "sinks", "reference", "rz", "cc", "rref"}}
 PORTS = {"VDD": "met2", "VSS": "met2", "INP": "met2", "INN": "met2", "OUT": "met2"}
-INNER = {"N1": "met3", "OUT1": "met3", "TAIL": "met3", "BIAS": "met3", "CZ": "met4"}
+INNER = {"opamp_nmos": {"N1": "met3", "OUT1": "met3", "TAIL": "met3", "BIAS": "met3", "CZ": "met4"},
+         "opamp_pmos": {"N1": "met3", "OUT1": "met3", "TAIL": "met3", "BIAS": "met3", "PBIAS": "met3", "CZ": "met4"}}
 WIRING = {"met1", "via", "met2", "via2", "met3", "via3", "met4"}
 PAD = 500
 
@@ -42,17 +45,30 @@ def top_labels(layout, top):
     return found
 
 
-@pytest.fixture(scope="module")
-def built_opamp(built):
-    layout, top = load(built / "gds" / "opamp_nmos.gds")
+def committed(block):
+    return sizes.read(schematic.sizes_path(block))
+
+
+def block_parts(block, chosen=None):
+    return parts(chosen or committed(block), block)
+
+
+@pytest.fixture(scope="module", params=BLOCKS)
+def built_opamp(built, request):
+    layout, top = load(built / "gds" / f"{request.param}.gds")
     return layout, top
+
+
+def block_of(top):
+    return top.name
 
 
 def test_parts_are_references(built_opamp):
     layout, top = built_opamp
+    block = block_of(top)
     names = sorted(layout.cell(instance.cell_index).name for instance in top.each_inst())
     print(names)
-    assert names == sorted(f"opamp_nmos_{part}" for part in PARTS)
+    assert names == sorted(f"{block}_{part}" for part in PARTS[block])
 
     # the top cell draws wiring only
     drawn = {name for name in kit.layers() if own_shapes(layout, top, name)}
@@ -63,7 +79,7 @@ def test_ports_and_inner_nets_are_labelled_on_their_metal(built_opamp):
     layout, top = built_opamp
     found = top_labels(layout, top)
     print(found)
-    assert {net: layer for net, (layer, _) in found.items()} == {**PORTS, **INNER}
+    assert {net: layer for net, (layer, _) in found.items()} == {**PORTS, **INNER[block_of(top)]}
     for net, (layer, point) in found.items():
         under = [box for box in own_shapes(layout, top, layer) if box.contains(point)]
         assert under, f"label {net} lies on no {layer} shape of the top cell"
@@ -105,25 +121,33 @@ def test_met1_stays_inside_the_parts(built_opamp):
             f"met1 at {box} lies outside every part"
 
 
-def test_other_sizes_move_both_views(tmp_path):
-    chosen = dataclasses.replace(sizes.read(schematic.SIZES), pair_fingers=10, stage_fingers=10, stage_units=11,
-                                 rz_count=6, cc_count=8)
-    gds, _ = opamp.write(parts(chosen), tmp_path)
-    spice = tmp_path / "opamp_nmos.spice"
-    spice.write_text(schematic.opamp_nmos(chosen).render())
-    config = signoff_config(tmp_path, gds, spice)
+OTHER_SIZES = {"opamp_nmos": dict(pair_fingers=10, stage_fingers=10, stage_units=11, rz_count=6, cc_count=8),
+               "opamp_pmos": dict(pair_fingers=40, stage_fingers=12, tail_units=4, stage_units=12, rz_count=6,
+                                  cc_count=8)}
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_other_sizes_move_both_views(tmp_path, block):
+    chosen = dataclasses.replace(committed(block), **OTHER_SIZES[block])
+    gds, _ = opamp.write(block_parts(block, chosen), tmp_path, chosen.polarity, block)
+    spice = tmp_path / f"{block}.spice"
+    spice.write_text(schematic.opamp(chosen, block).render())
+    config = signoff_config(tmp_path, gds, spice, cell=block)
     result = signoff("run", config, "--only", "drc,lvs", "--out", tmp_path / "signoff")
     assert result.returncode == 0
     assert "PASS  lvs" in result.stdout and "PASS  drc" in result.stdout
 
 
-def test_extraction_within_the_budget(extracted, parts_folder):
-    _, joined = extracted
-    result = subprocess.run([sys.executable, "-m", "tiara.sizing.extracted", "opamp_nmos", "--parts", str(parts_folder),
+@pytest.mark.parametrize("block, fixtures", [("opamp_nmos", ("extracted", "parts_folder")),
+                                             ("opamp_pmos", ("dual_extracted", "dual_parts_folder"))])
+def test_extraction_within_the_budget(request, block, fixtures):
+    (_, joined), parts_folder = (request.getfixturevalue(name) for name in fixtures)
+    result = subprocess.run([sys.executable, "-m", "tiara.sizing.extracted", block, "--parts", str(parts_folder),
                              "--netlist", str(joined)], cwd=ROOT, capture_output=True, text=True)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1] == "every net within its budget"
+    assert ("PBIAS " in result.stdout) is (block == "opamp_pmos")
 
 
 def test_joined_supplies_simulate_as_the_full_mesh(extracted, built, tmp_path):
@@ -153,14 +177,15 @@ def test_joined_supplies_simulate_as_the_full_mesh(extracted, built, tmp_path):
     assert joined["dc_gain"] == pytest.approx(full["dc_gain"], abs=0.1)
 
 
-def test_picture_and_instance_table(built, tmp_path):
-    png = layout_picture.draw(built / "gds" / "opamp_nmos.gds", tmp_path / "layout.png", 300, 350)
+@pytest.mark.parametrize("block", BLOCKS)
+def test_picture_and_instance_table(built, tmp_path, block):
+    png = layout_picture.draw(built / "gds" / f"{block}.gds", tmp_path / "layout.png", 300, 350)
     assert png.read_bytes().startswith(b"\x89PNG")
-    _, plan = opamp.opamp_nmos(parts(sizes.read(schematic.SIZES)))
+    _, plan = opamp.opamp(block_parts(block), committed(block).polarity, block)
     table = opamp.instance_table(plan, "abc1234", "test")
     print(table)
     assert table.startswith(".. Generated by test at commit abc1234")
-    assert sum(line.startswith(tuple(PARTS)) for line in table.splitlines()) == len(PARTS)
+    assert sum(line.startswith(tuple(PARTS[block])) for line in table.splitlines()) == len(PARTS[block])
 
 
 def test_picture_of_a_missing_layout_fails(tmp_path):
@@ -168,7 +193,45 @@ def test_picture_of_a_missing_layout_fails(tmp_path):
     assert not (tmp_path / "out.png").exists()
 
 
-def test_missing_part_is_refused():
-    found = [part for part in parts(sizes.read(schematic.SIZES)) if part.name != "rz"]
-    with pytest.raises(opamp.LayoutError, match="the parts lack rz"):
-        opamp.opamp_nmos(found)
+@pytest.mark.parametrize("block, part", [("opamp_nmos", "rz"), ("opamp_pmos", "reference")])
+def test_missing_part_is_refused(block, part):
+    found = [item for item in block_parts(block) if item.name != part]
+    with pytest.raises(opamp.LayoutError, match=f"the parts lack {part}"):
+        opamp.opamp(found, committed(block).polarity, block)
+
+
+def test_parts_of_the_other_polarity_are_refused():
+    # the dual's parts hold a reference the NMOS floorplan has no place for
+    with pytest.raises(opamp.LayoutError, match="the parts hold reference"):
+        opamp.opamp(block_parts("opamp_pmos"), "n")
+    with pytest.raises(opamp.LayoutError, match="the parts lack reference"):
+        opamp.opamp(block_parts("opamp_nmos"), "p")
+
+    # a p pair among the NMOS op-amp's other parts
+    dual_pair = next(item for item in block_parts("opamp_pmos") if item.name == "pair")
+    found = [dual_pair if item.name == "pair" else item for item in block_parts("opamp_nmos")]
+    with pytest.raises(opamp.LayoutError, match="the pair is p, not the polarity n"):
+        opamp.opamp(found, "n")
+    with pytest.raises(opamp.LayoutError, match="polarity 'x' is neither n nor p"):
+        opamp.opamp(block_parts("opamp_nmos"), "x")
+
+
+def test_dual_floorplan_keeps_the_rules(built):
+    _, plan = opamp.opamp(block_parts("opamp_pmos"), "p")
+    placed, outline = plan.placed, plan.outline
+    rings = {name: item.ring() for name, item in placed.items()}
+
+    # p parts under the VDD rail, the n row below them, passives on the VSS rail
+    assert rings["sinks"].y0 > rings["pair"].y1 > rings["pair"].y0
+    assert min(rings[name].y0 for name in ("reference", "load", "stage")) > max(rings["rref"].y1, rings["rz"].y1)
+    assert rings["pair"].y0 > max(rings[name].y1 for name in ("reference", "load", "stage"))
+    assert rings["rref"].y0 < 2 * opamp.RAIL and rings["cc"].y0 < 2 * opamp.RAIL
+    assert outline.y1 - rings["sinks"].y1 < opamp.RAIL
+
+    # OUT on the right edge, clear of the pair and OUT1 by the stage's width
+    trunks = opamp.trunk_columns(placed)
+    assert trunks["OUT"] - trunks["OUT1"] > rings["stage"].width
+    assert trunks["OUT1"] > rings["pair"].x1 and trunks["OUT1"] > rings["load"].x1
+    width, height = outline.width / 1000, outline.height / 1000
+    print(f"dual outline {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    assert width * height <= 15000

@@ -29,6 +29,7 @@ CELLS = {
     "mirror_p_min": lambda: mirror("mirror_p_min", "p", w=0.84, l=0.35, ratio=(1, 3)),
     "mirror3_n": lambda: mirror("mirror3_n", "n", w=2, l=2, ratio=(1, 3, 10)),
     "mirror2_n": lambda: mirror("mirror2_n", "n", w=2, l=2, ratio=(1, 3, 12), rows=2),
+    "mirror2_p": lambda: mirror("mirror2_p", "p", w=2, l=2, ratio=(1, 3, 13), rows=2),
     "mim_1p": lambda: mim("mim_1p", size=11, count=4),
     "res_200k": lambda: resistor("res_200k", length=19.135, count=10),
     "mim_min": lambda: mim("mim_min", size=2, count=1),
@@ -46,8 +47,14 @@ SCHEMATICS = {
 
 
 # layouts placed from the primitives at the same committed sizes
+def write_layout(name, out):
+    chosen = sizes.read(schematic.sizes_path(name))
+    return opamp.write(parts(chosen, name), out, chosen.polarity, name)[0]
+
+
 LAYOUTS = {
-    "opamp_nmos": lambda out: opamp.write(parts(sizes.read(schematic.SIZES)), out)[0],
+    "opamp_nmos": lambda out: write_layout("opamp_nmos", out),
+    "opamp_pmos": lambda out: write_layout("opamp_pmos", out),
 }
 
 

@@ -1,4 +1,4 @@
-"""NMOS-input op-amp layout from the primitives."""
+"""Op-amp layouts from the primitives: the NMOS-input op-amp and its PMOS-input dual."""
 
 import math
 from dataclasses import dataclass
@@ -14,6 +14,7 @@ ROW_GAP = 2000
 TRUNK_GAP = 1500
 TRUNK_PITCH = 1200
 LEFT = 1600
+DUAL_LEFT = 2200
 RAIL = 1200
 WIRE = 400
 TRUNK = 600
@@ -21,6 +22,7 @@ PAD = 500
 VIA_PITCH = 600
 LOAD_INSET = 4000
 VIA_CLEARANCE = 400
+PBIAS_X = 1200
 PLATE_OVERLAP = 1000
 
 DRAWING = {"met1_label": "met1", "met2_label": "met2", "met3_label": "met3", "met4_label": "met4"}
@@ -193,8 +195,10 @@ def free_x(start, stop, blocked, clearance=VIA_CLEARANCE, prefer=None):
 
 # Floorplan
 
-def place(found):
-    """Place every part: PMOS under the VDD rail, NMOS in the middle, passives over the VSS rail."""
+def place(found, polarity="n"):
+    """Place every part for the pair's polarity; the NMOS op-amp's floorplan is drawn here."""
+    if polarity == "p":
+        return place_dual(found)
     rw = ring_width()
     placed = {
         "rref": Placed(found["rref"], reflect=True),
@@ -234,17 +238,22 @@ def place(found):
 
 
 def trunk_columns(placed):
-    """x of each vertical trunk on met3."""
+    """x of each vertical trunk on met3; the dual's load may reach past its pair, and its rings share one column."""
     rw = ring_width()
-    out1 = placed["pair"].ring().x1 + TRUNK_GAP
+    dual = "reference" in placed
+    right = max(placed["pair"].ring().x1, placed["load"].ring().x1) if dual else placed["pair"].ring().x1
+    out1 = right + TRUNK_GAP
     plate = placed["cc"].port("BOT")
-    return {
+    columns = {
         "VDD": TRUNK // 2,
         "VSS": LEFT + rw // 2,
         "OUT1": out1,
         "TAIL": out1 + TRUNK_PITCH,
         "OUT": plate.x1 - TRUNK,
     }
+    if dual:
+        columns.update(VSS=DUAL_LEFT + rw // 2, RINGS=DUAL_LEFT + rw // 2, PBIAS=PBIAS_X)
+    return columns
 
 
 def check_floorplan(placed, trunks):
@@ -261,17 +270,97 @@ def check_floorplan(placed, trunks):
         raise LayoutError("Rz reaches the OUT trunk")
 
 
+def place_dual(found):
+    """Place the dual: its p sources under the VDD rail, the p pair below them, the n parts, passives over VSS.
+
+    The n parts share one row whose rings stand on a VSS strap; the p rings share the left column with the
+    n rings below them, each set on its own trunk.
+    """
+    rw = ring_width()
+    placed = {
+        "rref": Placed(found["rref"], reflect=True),
+        "cc": Placed(found["cc"]),
+        "rz": Placed(found["rz"], rotation=-90),
+        "reference": Placed(found["reference"]),
+        "load": Placed(found["load"], reflect=True),
+        "stage": Placed(found["stage"]),
+        "pair": Placed(found["pair"], reflect=True),
+        "sinks": Placed(found["sinks"], reflect=True),
+    }
+
+    # columns first: the pair and the sources on the left edge, the load beside the reference
+    for name in ("rref", "reference", "pair", "sinks"):
+        placed[name].move(x0=DUAL_LEFT)
+    placed["load"].move(x0=placed["reference"].ring().x1 + ROW_GAP)
+    placed["cc"].move(x1=placed["sinks"].ring().x1)
+    trunks = trunk_columns(placed)
+    placed["stage"].move(x0=trunks["OUT1"] + TRUNK_GAP)
+
+    # passives on the VSS rail, Rz above Cc with its first terminal under the OUT1 trunk
+    placed["rref"].move(y0=RAIL - rw)
+    placed["cc"].move(y0=RAIL - rw)
+    rz = placed["rz"]
+    rz.move(y0=placed["cc"].ring().y1 + ROW_GAP)
+    rz.shift(dx=trunks["OUT1"] - rz.port("P").center[0])
+
+    # n row on its strap, then the pair and the sources under the VDD rail
+    row = max(placed["rref"].ring().y1, rz.ring().y1) + ROW_GAP + RAIL - rw
+    for name in ("reference", "load", "stage"):
+        placed[name].move(y0=row)
+    placed["pair"].move(y0=max(placed[name].ring().y1 for name in ("reference", "load", "stage")) + ROW_GAP)
+    placed["sinks"].move(y0=placed["pair"].ring().y1 + ROW_GAP)
+    check_floorplan(placed, trunks)
+
+    outline = placed["rref"].outline()
+    for item in placed.values():
+        outline = outline.union(item.outline())
+    outline = Box(0, 0, outline.x1, placed["sinks"].ring().y1 - rw + RAIL)
+    return Floorplan(placed, outline)
+
+
 # Wiring
 
-def draw_supplies(cell, plan, trunks):
-    """Rails over the outer rings, left trunks down to the middle rings and Rref."""
-    placed, rw = plan.placed, ring_width()
-    width = plan.outline.x1
+def draw_rails(cell, plan):
+    """The VSS rail along the bottom edge and the VDD rail along the top, labelled at their left ends."""
+    width, top = plan.outline.x1, plan.outline.y1
     vss = add(cell, "met2", Box(0, 0, width, RAIL))
-    top = plan.outline.y1
     vdd = add(cell, "met2", Box(0, top - RAIL, width, top))
     label(cell, "met2_label", "VSS", Box(0, 0, 2 * RAIL, RAIL))
     label(cell, "met2_label", "VDD", Box(0, top - RAIL, 2 * RAIL, top))
+    return vss, vdd
+
+
+def ring_column(cell, x, rail_y, rings, rw, landings=()):
+    """A met3 trunk from a rail along a column of ring sides, with a via stack at each ring corner and a via2 on
+    each met2 landing."""
+    ends = [rail_y, *landings]
+    for ring, corners in rings:
+        for y in corners:
+            via1(cell, x, y)
+            via2(cell, x, y)
+            ends.append(y)
+    for y in (rail_y, *landings):
+        via2(cell, x, y)
+    vertical(cell, "met3", x, min(ends), max(ends), TRUNK)
+
+
+def draw_rref_supply(cell, placed, x, vdd):
+    """Rref's supply end out to the VDD trunk at the left edge and up to the rail."""
+    terminal = placed["rref"].port("P")
+    y = terminal.center[1]
+    via1(cell, terminal.center[0], y)
+    horizontal(cell, "met2", y, x, terminal.center[0])
+    via2(cell, x, y)
+    vertical(cell, "met3", x, y, vdd.center[1], TRUNK)
+    via2(cell, x, vdd.center[1])
+
+
+def draw_supplies(cell, plan, trunks):
+    """Rails over the outer rings, left trunks down to the middle rings and Rref."""
+    if "reference" in plan.placed:
+        return draw_dual_supplies(cell, plan, trunks)
+    placed, rw = plan.placed, ring_width()
+    vss, vdd = draw_rails(cell, plan)
 
     # ring sides under the rails
     for name in ("rref", "cc"):
@@ -286,27 +375,13 @@ def draw_supplies(cell, plan, trunks):
     add(cell, "met2", Box(source.x0, source.y0, source.x1, vdd.y0 + rw))
     via_row(cell, source)
 
-    # VSS trunk over the aligned left ring columns
-    x = trunks["VSS"]
-    vertical(cell, "met3", x, vss.center[1], placed["pair"].ring().y1 - rw // 2, TRUNK)
-    via2(cell, x, vss.center[1])
-    for name in ("rref", "sinks", "pair"):
-        ring = placed[name].ring()
-        # Rref's lower corner is on the rail already
-        corners = (ring.y1 - rw // 2,) if name == "rref" else (ring.y0 + rw // 2, ring.y1 - rw // 2)
-        for y in corners:
-            via1(cell, x, y)
-            via2(cell, x, y)
+    # VSS trunk over the aligned left ring columns; Rref's lower corner is on the rail already
+    rings = [placed[name].ring() for name in ("rref", "sinks", "pair")]
+    ring_column(cell, trunks["VSS"], vss.center[1], [(rings[0], (rings[0].y1 - rw // 2,))] +
+                [(ring, (ring.y0 + rw // 2, ring.y1 - rw // 2)) for ring in rings[1:]], rw)
 
     # Rref's supply end up the VDD trunk
-    terminal = placed["rref"].port("P")
-    x = trunks["VDD"]
-    y = terminal.center[1]
-    via1(cell, terminal.center[0], y)
-    horizontal(cell, "met2", y, x, terminal.center[0])
-    via2(cell, x, y)
-    vertical(cell, "met3", x, y, vdd.center[1], TRUNK)
-    via2(cell, x, vdd.center[1])
+    draw_rref_supply(cell, placed, trunks["VDD"], vdd)
 
     # Rz's ring up to the sinks' ring, since met3 must keep clear of the MiM below
     rz, sinks = placed["rz"].ring(), placed["sinks"].ring()
@@ -317,10 +392,55 @@ def draw_supplies(cell, plan, trunks):
     vertical(cell, "met3", x, rz.y1 - rw // 2, sinks.y0 + rw // 2, PAD)
 
 
+def draw_dual_supplies(cell, plan, trunks):
+    """The dual's rails, its two ring columns on the left edge, the n row's VSS strap and Rref's supply end."""
+    placed, rw = plan.placed, ring_width()
+    vss, vdd = draw_rails(cell, plan)
+
+    # ring sides under the rails
+    for name in ("rref", "cc"):
+        ring = placed[name].ring()
+        via_row(cell, Box(ring.x0, ring.y0, ring.x1, ring.y0 + rw))
+    ring = placed["sinks"].ring()
+    via_row(cell, Box(ring.x0, ring.y1 - rw, ring.x1, ring.y1))
+
+    # VSS strap under the n row, on the bottom sides of its rings
+    row = [placed[name].ring() for name in ("reference", "load", "stage")]
+    strap = add(cell, "met2", Box(row[0].x0, row[0].y0 + rw - RAIL, row[-1].x1, row[0].y0 + rw))
+    for ring in row:
+        via_row(cell, Box(ring.x0, ring.y0, ring.x1, ring.y0 + rw))
+
+    # source bar of the second stage down to the strap
+    source = placed["stage"].port("S")
+    add(cell, "met2", Box(source.x0, strap.y0, source.x1, source.y1))
+    via_row(cell, source)
+
+    # VSS column over Rref and the reference, VDD column over the pair and the sources
+    x = trunks["RINGS"]
+    rref, reference = placed["rref"].ring(), placed["reference"].ring()
+    ring_column(cell, x, vss.center[1], [(rref, (rref.y1 - rw // 2,)), (reference, (reference.y1 - rw // 2,))], rw,
+                landings=(strap.center[1],))
+    pair, sinks = placed["pair"].ring(), placed["sinks"].ring()
+    ring_column(cell, x, vdd.center[1], [(pair, (pair.y0 + rw // 2, pair.y1 - rw // 2)),
+                                         (sinks, (sinks.y0 + rw // 2,))], rw)
+
+    # Rref's supply end up the VDD trunk
+    draw_rref_supply(cell, placed, trunks["VDD"], vdd)
+
+    # Rz's ring up to the strap, since met3 must keep clear of the MiM below
+    rz = placed["rz"].ring()
+    x = rz.x1 - 2 * PAD
+    via1(cell, x, rz.y1 - rw // 2)
+    via2(cell, x, rz.y1 - rw // 2)
+    via2(cell, x, strap.center[1])
+    vertical(cell, "met3", x, rz.y1 - rw // 2, strap.center[1], PAD)
+
+
 def draw_signals(cell, plan, trunks):
     """Every signal net between the parts, with its label in the top cell."""
     placed = plan.placed
     pair, load, stage, sinks = (placed[name] for name in ("pair", "load", "stage", "sinks"))
+    dual = "reference" in placed
 
     # inputs out to the left edge
     for port, net in (("G1", "INN"), ("G2", "INP")):
@@ -328,7 +448,7 @@ def draw_signals(cell, plan, trunks):
         add(cell, "met2", Box(0, bar.y0, bar.x0 + PAD, bar.y1))
         label(cell, "met2_label", net, Box(0, bar.y0, 2 * PAD, bar.y1))
 
-    # N1 from the pair's drain bar up to the load's gate bar
+    # N1 from the pair's drain bar to the load's gate bar
     drain, gate = pair.port("D1"), load.port("IN")
     blocked = pair.vias("via", drain) + load.vias("via", gate)
     x = free_x(max(drain.x0, gate.x0) + PAD, min(drain.x1, gate.x1) - PAD, blocked)
@@ -337,7 +457,7 @@ def draw_signals(cell, plan, trunks):
     n1 = vertical(cell, "met3", x, drain.center[1], gate.center[1], PAD)
     label(cell, "met3_label", "N1", n1)
 
-    # OUT1 trunk from the load and the second-stage gate down to Rz
+    # OUT1 trunk from the pair, the load and the second-stage gate down to Rz
     x = trunks["OUT1"]
     drain, mirror_out = pair.port("D2"), load.port("OUT1")
     extend(cell, drain, x)
@@ -349,10 +469,12 @@ def draw_signals(cell, plan, trunks):
     via1(cell, x, terminal.center[1])
     for y in (drain.center[1], mirror_out.center[1], gate.center[1], terminal.center[1]):
         via2(cell, x, y)
-    out1 = vertical(cell, "met3", x, terminal.center[1], max(mirror_out.center[1], gate.center[1]), PAD)
-    label(cell, "met3_label", "OUT1", Box(out1.x0, drain.y1 + PAD, out1.x1, mirror_out.y0 - PAD))
+    top = max(drain.center[1], mirror_out.center[1], gate.center[1])
+    out1 = vertical(cell, "met3", x, terminal.center[1], top, PAD)
+    lower, upper = sorted((drain, mirror_out), key=lambda bar: bar.y0)
+    label(cell, "met3_label", "OUT1", Box(out1.x0, lower.y1 + PAD, out1.x1, upper.y0 - PAD))
 
-    # TAIL from the pair's source bar down to the M5 bar
+    # TAIL from the pair's source bar to the M5 bar
     x = trunks["TAIL"]
     source, sink = pair.port("S"), sinks.port("OUT1")
     extend(cell, source, x)
@@ -362,16 +484,29 @@ def draw_signals(cell, plan, trunks):
     tail = vertical(cell, "met3", x, sink.center[1], source.center[1], PAD)
     label(cell, "met3_label", "TAIL", tail)
 
-    # BIAS from Rref's end up to the sinks' gate bar
-    terminal, gate = placed["rref"].port("M"), sinks.port("IN")
-    x = free_x(terminal.center[0] - 4 * PAD, terminal.center[0] + 4 * PAD, sinks.vias("via", gate),
-               prefer=terminal.center[0])
+    # BIAS from Rref's end up to the gate bar of M8, beside the end or along the bar
+    diode = placed["reference"] if dual else sinks
+    terminal, gate = placed["rref"].port("M"), diode.port("IN")
+    start, stop = terminal.center[0] - 4 * PAD, terminal.center[0] + 4 * PAD
+    if stop < gate.x0 + PAD or start > gate.x1 - PAD:
+        start, stop = gate.x0 + PAD, gate.x1 - PAD
+    x = free_x(start, stop, diode.vias("via", gate), prefer=terminal.center[0])
     via1(cell, terminal.center[0], terminal.center[1])
     horizontal(cell, "met2", terminal.center[1], terminal.center[0], x)
     via2(cell, x, terminal.center[1])
     via2(cell, x, gate.center[1])
     bias = vertical(cell, "met3", x, terminal.center[1], gate.center[1], PAD)
     label(cell, "met3_label", "BIAS", bias)
+
+    # PBIAS from M9 up the left edge to the gate bar of M10, M5 and M7
+    if dual:
+        x = trunks["PBIAS"]
+        copy, gate = placed["reference"].port("OUT1"), sinks.port("IN")
+        for bar in (copy, gate):
+            extend(cell, bar, x)
+            via2(cell, x, bar.center[1])
+        pbias = vertical(cell, "met3", x, copy.center[1], gate.center[1], PAD)
+        label(cell, "met3_label", "PBIAS", pbias)
 
     # OUT trunk from M6 and M7 down onto the bottom plate of Cc
     x = trunks["OUT"]
@@ -381,7 +516,7 @@ def draw_signals(cell, plan, trunks):
     extend(cell, sink, x)
     via2(cell, x, drain.center[1])
     via2(cell, x, sink.center[1])
-    vertical(cell, "met3", x, plate.y1 - PLATE_OVERLAP, drain.center[1], TRUNK)
+    vertical(cell, "met3", x, plate.y1 - PLATE_OVERLAP, max(drain.center[1], sink.center[1]), TRUNK)
     label(cell, "met2_label", "OUT", Box(wire.x1 - 2 * PAD, wire.y0, wire.x1, wire.y1))
 
     # CZ from Rz's other end down to the nearest top plate of Cc on met4
@@ -400,15 +535,27 @@ def draw_signals(cell, plan, trunks):
     label(cell, "met4_label", "CZ", cz)
 
 
-def opamp_nmos(parts, block="opamp_nmos"):
-    """The op-amp's top cell from its parts (name and cell of each), as references; returns the cell and its floorplan."""
+BLOCK_NAMES = {"n": "opamp_nmos", "p": "opamp_pmos"}
+
+
+def opamp(parts, polarity="n", block=None):
+    """An op-amp's top cell from its parts (name and cell of each), as references, for the pair's polarity (n or p);
+    returns the cell and its floorplan."""
+    if polarity not in DEVICES:
+        raise LayoutError(f"polarity {polarity!r} is neither n nor p")
     found = {part.name: part for part in parts}
-    missing = sorted(set(DEVICES) - set(found))
+    missing = sorted(set(DEVICES[polarity]) - set(found))
     if missing:
         raise LayoutError(f"the parts lack {', '.join(missing)}")
-    plan = place(found)
+    extra = sorted(set(found) - set(DEVICES[polarity]))
+    if extra:
+        raise LayoutError(f"the parts hold {', '.join(extra)}, which the {polarity} op-amp does not place")
+    kind = found["pair"].subcircuit.parameters.get("kind")
+    if kind != polarity:
+        raise LayoutError(f"the pair is {kind}, not the polarity {polarity}")
+    plan = place(found, polarity)
     trunks = trunk_columns(plan.placed)
-    cell = gdstk.Cell(block)
+    cell = gdstk.Cell(block or BLOCK_NAMES[polarity])
     for item in plan.placed.values():
         cell.add(item.reference())
     draw_supplies(cell, plan, trunks)
@@ -416,10 +563,10 @@ def opamp_nmos(parts, block="opamp_nmos"):
     return cell, plan
 
 
-def write(parts, out, block="opamp_nmos"):
+def write(parts, out, polarity="n", block=None):
     """Write out/gds/BLOCK.gds with the top cell and every part under it."""
-    cell, plan = opamp_nmos(parts, block)
-    gds = out / "gds" / f"{block}.gds"
+    cell, plan = opamp(parts, polarity, block)
+    gds = out / "gds" / f"{cell.name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
@@ -429,8 +576,9 @@ def write(parts, out, block="opamp_nmos"):
 
 # Instance table
 
-DEVICES = {"pair": "M1, M2", "load": "M3 (diode), M4", "stage": "M6", "sinks": "M8 (diode), M5, M7",
-           "rz": "Rz", "cc": "Cc", "rref": "Rref"}
+SHARED = {"pair": "M1, M2", "load": "M3 (diode), M4", "stage": "M6", "rz": "Rz", "cc": "Cc", "rref": "Rref"}
+DEVICES = {"n": {**SHARED, "sinks": "M8 (diode), M5, M7"},
+           "p": {**SHARED, "sinks": "M10 (diode), M5, M7", "reference": "M8 (diode), M9"}}
 
 
 def orientation(item):
@@ -444,7 +592,8 @@ def instance_table(plan, commit, run):
     for name, item in plan.placed.items():
         ring = item.ring()
         corners = f"({ring.x0 / NM:.2f}, {ring.y0 / NM:.2f}) to ({ring.x1 / NM:.2f}, {ring.y1 / NM:.2f})"
-        rows.append((name, DEVICES[name], item.cell.name, corners, orientation(item)))
+        devices = DEVICES["p" if "reference" in plan.placed else "n"]
+        rows.append((name, devices[name], item.cell.name, corners, orientation(item)))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule_line = "  ".join("=" * width for width in widths)
     lines = [f".. Generated by {run} at commit {commit}; do not edit.", "", rule_line,

@@ -19,7 +19,7 @@ The NMOS-input op-amp is sized by code (`tiara.sizing`) from gm/Id tables that n
 
 The op-amp's layout (`tiara.layout.opamp`) places the same seven primitive instances as references in one top cell and draws only the wiring between them, so a change of size moves the layout and the schematic together. It is 82 um by 97 um. `signoff run signoff/opamp_nmos.toml` runs drc, lvs and pex on it and judges every row on the extracted netlist as well as on the schematic, with the out_short and guard_removed faults of the layout. `make build` extracts the layout with `signoff extract` and parasitics rc, and joins the pieces of VDD and VSS at their ports (`tiara.netlist.supplies`), because Magic's mesh of the supply rings makes every simulation about fifty times slower and changes no figure. The layout check (`python3 -m tiara.checks.layout`) runs on the flattened op-amp as on each primitive.
 
-The PMOS-input dual (`opamp_pmos`) is sized by the same code with the polarity as a parameter: a pfet_01v8_lvt pair in 8 um fingers with its n-well on VDD, an nfet load mirror and second stage, and pfet current sources on a pfet diode that an nfet copy of Iref feeds. The search also covers the pair's length and the load's length, and prints both floors of the input window (VSD5 and VSD1) at the worst grid point of every corner. `python -m tiara.sizing opamp_pmos` exits 1 while no size keeps the tail's floor on the threshold-shift grid at the slow cold corners, and prints the size that it keeps. `signoff run signoff/opamp_pmos.toml` signs off the dual's schematic `cells/opamp_pmos.spice` with the ac, bias, offset, tid and tran testbenches at the fifteen locked corners and the cc_third, tail_double and input_w_half faults. The dual has no layout yet, so that run ends `SIGNOFF OPEN`.
+The PMOS-input dual (`opamp_pmos`) is sized by the same code with the polarity as a parameter: a pfet_01v8_lvt pair in 8 um fingers with its n-well on VDD, an nfet load mirror and second stage, and pfet current sources on a pfet diode that an nfet copy of Iref feeds. The search also covers the pair's length and the load's length, and prints both floors of the input window (VSD5 and VSD1) at the worst grid point of every corner. `python -m tiara.sizing opamp_pmos` exits 1 while no size keeps the tail's floor on the threshold-shift grid at the slow cold corners, and prints the size that it keeps. The dual's layout is drawn by the same `tiara.layout.opamp` with the polarity as a parameter: the same instances with their types swapped, an nfet mirror that copies Iref (M8, M9), and the pfet sources M10, M5 and M7 in the two-row p mirror that `signoff/primitives.toml` signs off as mirror2_p. It is 91 um by 114 um. `signoff run signoff/opamp_pmos.toml` runs drc, lvs and pex on it, judges every row on its extracted netlist and on the schematic `cells/opamp_pmos.spice` with the ac, bias, offset, tid and tran testbenches at the fifteen locked corners, and plants the out_short, guard_removed, cc_third, tail_double and input_w_half faults. It ends `SIGNOFF OPEN` while a row of the dual stands in `signoff/pending`.
 
 The open items, with their reasons, are listed in `signoff/pending`.
 
@@ -38,14 +38,14 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make simulated` | runs each op-amp's ac and bias testbenches with `signoff sim` and prints the sizing's prediction against them at every corner (after `make tables`) |
 | `make decks` | writes the dual's testbenches in `benches/opamp_pmos/` from the NMOS-input op-amp's |
 | `make offset` | runs the op-amp's offset testbench on 40 mismatch samples at tt_room and prints the offset spread that the sizing predicts from the kit's mismatch coefficients against it (after `make tables`) |
-| `make mc` | runs the offset testbench on the extracted layout, 500 mismatch samples at each of the fifteen corners, on every core (`make mc JOBS=N` for fewer), and rewrites `doc/mc_opamp_nmos.rst`; `make mc BLOCK=opamp_pmos` rewrites `doc/mc_opamp_pmos.rst`, on the dual's schematic while its configuration has no layout |
+| `make mc` | runs the offset testbench on the extracted layout, 500 mismatch samples at each of the fifteen corners, on every core (`make mc JOBS=N` for fewer), and rewrites `doc/mc_opamp_nmos.rst`; `make mc BLOCK=opamp_pmos` rewrites `doc/mc_opamp_pmos.rst` from the dual's extracted layout |
 | `make compare` | runs the op-amp's ac, bias, offset, tid and tran testbenches on the schematic and on the extracted layout at every corner and rewrites `doc/opamp_nmos_compare.rst`, every row side by side with its change |
 | `make parasitics` | runs the ac and tran testbenches on the schematic, on the extracted layout and on three netlists between them (the schematic with the plate couplings, the layout without capacitors, the layout without junctions) and rewrites `doc/opamp_nmos_parasitics.rst` |
 | `make bode` | runs the ac testbench at tt_room and fs_hot and redraws `doc/opamp_nmos_bode.png` |
 | `make tid` | runs the tid testbench at every corner and rewrites the grid table, heat map and point table in `doc/`, named after the op-amp that `BLOCK` names |
 | `make crossings` | runs the ac testbench at every corner crossing and the start-up testbench, rewrites `doc/crossings_table.rst` and `doc/crossings_placement.txt`, and stops with an error while a crossing misses a row; it runs `make tables` and `make parts` first. With `BLOCK=opamp_pmos` it runs the dual's testbenches and writes `doc/opamp_pmos_crossings_table.rst` and `doc/opamp_pmos_crossings_placement.txt` |
-| `make budget` | prints the sizing's parasitic budget of each op-amp net against the capacitance extracted from the whole op-amp layout, and stops with an error while a net is over its budget |
-| `make floorplan` | rewrites the op-amp's instance table `doc/opamp_nmos_floorplan.rst` and its picture `doc/opamp_nmos_layout.png` (KLayout with the kit's layer colours) |
+| `make budget` | prints the sizing's parasitic budget of each op-amp net against the capacitance extracted from the whole op-amp layout, writes it to `doc/BLOCK_budget.txt` and stops with an error while a net is over its budget (`BLOCK=opamp_nmos` by default, or `BLOCK=opamp_pmos`) |
+| `make floorplan` | rewrites the op-amp's instance table `doc/BLOCK_floorplan.rst` and its picture `doc/BLOCK_layout.png` (KLayout with the kit's layer colours), for `BLOCK=opamp_nmos` by default or `BLOCK=opamp_pmos` |
 
 Sign-off compares the locked specification in `signoff/` with the one in `../shared/lock`, so keep the project beside that folder. A run's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. A run such as `signoff run signoff/opamp_pmos.toml` ends `SIGNOFF OPEN` while a row that it judges is still listed in `signoff/pending`, which lists those rows and everything else not built yet.
 
