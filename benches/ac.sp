@@ -1,8 +1,5 @@
 Unity-gain follower of opamp_nmos: operating point, loop gain, supply rejection and noise
 
-* solve with the KLU sparse solver, which halves the time on the extracted layout
-.option klu
-
 vdd vdd 0 dc {vdd} ac 0
 vinp inp 0 dc {vcm} ac 0
 xdut vdd 0 inp gate out opamp_nmos
