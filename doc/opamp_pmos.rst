@@ -3,7 +3,7 @@ PMOS-input dual
 
 opamp_pmos is the PMOS-input dual of the NMOS-input op-amp, with the same ports, load and rows. A pfet_01v8_lvt pair (M1, M2) with its n-well on VDD drives an nfet_01v8_lvt mirror (M3, M4), an nfet common-source stage (M6) drives the output, and Cc in series with Rz closes the Miller loop between the first-stage output OUT1 and OUT. The tail M5 and the output source M7 are pfets that hang from VDD. The block biases itself and has no bias pin and no power-down.
 
-Only the schematic exists so far. It is ``cells/opamp_pmos.spice``, written by ``tiara.sizing.schematic`` from the sizes in ``cells/opamp_pmos.toml``, one kit instance a finger as the generators will draw them. You instantiate it as any subcircuit::
+The schematic is ``cells/opamp_pmos.spice``, written by ``tiara.sizing.schematic`` from the sizes in ``cells/opamp_pmos.toml``, one kit instance a finger as the generators draw them. ``make build`` draws the layout ``build/gds/opamp_pmos.gds`` from the same sizes (see Layout) and writes its extracted netlist ``build/extracted/opamp_pmos.spice``. You instantiate either as any subcircuit::
 
     .include cells/opamp_pmos.spice
     xamp vdd 0 inp inn out opamp_pmos
@@ -261,7 +261,7 @@ At the crossings the model gives GB of 0.332 (sf_cold) to 0.900 MHz (fs_cold) at
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/opamp_pmos.toml`` runs the ac, bias, offset, tid and tran testbenches on the schematic at the fifteen locked corners (the offset on 40 fixed-seed mismatch samples at tt_room). The decks are the NMOS-input op-amp's with the cell renamed, written by ``make decks`` into ``benches/opamp_pmos/``. The bias and tid testbenches are the NMOS-input op-amp's commands with the cell's name as their argument, and they find the dual's devices by their nets (M5 with its gate on PBIAS and its channel between TAIL and VDD, for example). The run ends ``SIGNOFF OPEN`` at commit 209011a, because every row stands under its pending row until the layout exists. The rows it shares with the run at commit 95310d3 read the same to the printed digits.
+Before the layout existed, ``signoff run signoff/opamp_pmos.toml`` ran the ac, bias, offset, tid and tran testbenches on the schematic at the fifteen locked corners (the offset on 40 fixed-seed mismatch samples at tt_room). This section gives those figures. Now that the configuration names the layout, the same run judges every row on the extracted netlist (Results on the extracted layout, under Layout). The decks are the NMOS-input op-amp's with the cell renamed, written by ``make decks`` into ``benches/opamp_pmos/``. The bias and tid testbenches are the NMOS-input op-amp's commands with the cell's name as their argument, and they find the dual's devices by their nets (M5 with its gate on PBIAS and its channel between TAIL and VDD, for example). The run ends ``SIGNOFF OPEN`` at commit 209011a, because every row stands under its pending row until the layout exists. The rows it shares with the run at commit 95310d3 read the same to the printed digits.
 
 .. list-table:: Rows on the schematic (``signoff run signoff/opamp_pmos.toml`` at commit 209011a)
    :header-rows: 1
@@ -484,7 +484,7 @@ The inverting circuit holds both inputs at vcm, and it meets the distortion row 
 Input offset over 500 samples
 -----------------------------
 
-``make mc BLOCK=opamp_pmos`` runs the offset testbench on 500 mismatch samples at each of the fifteen locked corners and writes the page Input offset of opamp_pmos over 500 mismatch samples (``doc/mc_opamp_pmos.rst``). The dual has no layout yet, so signoff sim takes its schematic, and the page names the netlist that its values were taken on. Every corner holds -8 to 8 mV at commit 012638b. Sigma is 1.225 to 1.254 mV, and the mean runs from -0.742 mV (ff_hot) to +0.187 mV (ss_cold), lower at the hot corners, so the least margin is 3.574 mV, at ff_hot (-4.426 to +2.941 mV). At tt_room the 500 samples give -3.815 to +3.534 mV, against -4.006 to +4.224 mV from signoff's 40.
+``make mc BLOCK=opamp_pmos`` runs the offset testbench on 500 mismatch samples at each of the fifteen locked corners and writes the page Input offset of opamp_pmos over 500 mismatch samples (``doc/mc_opamp_pmos.rst``). The run at commit 012638b was made before the dual had a layout, so signoff sim took its schematic, and the page names the netlist that its values were taken on. Every corner holds -8 to 8 mV in that run. Sigma is 1.225 to 1.254 mV, and the mean runs from -0.742 mV (ff_hot) to +0.187 mV (ss_cold), lower at the hot corners, so the least margin is 3.574 mV, at ff_hot (-4.426 to +2.941 mV). At tt_room the 500 samples give -3.815 to +3.534 mV, against -4.006 to +4.224 mV from signoff's 40.
 
 Corner crossings
 ----------------
@@ -499,36 +499,142 @@ The placement's T_min search leaves out sf_cold_1v08_high, whose GB goes from 0.
 
 The start-up testbench holds 0.1 percent of vcm at fs_cold_1v08_high and ss_cold, and misses at ss_cold_1v08_high (+0.120 percent) and sf_cold_1v08_high (+0.205 percent). At both the output at 200 us equals the operating point within 0.0003 percent of vcm, so the follower has started. The miss is its offset at those crossings, 0.72 and 1.23 mV, where the tail has least voltage. Its cause has not been analysed yet.
 
+Layout
+------
+
+``tiara.layout.opamp`` draws the dual with the code that draws the NMOS-input op-amp, with the polarity as a parameter (``opamp(parts, "p")``). It places the eight primitive instances that the schematic writer netlists (``tiara.sizing.parts``) as references in the top cell ``opamp_pmos`` and draws only wires, vias and labels between them: the p pair in an n-well ring tied to VDD, the n load mirror and M6 in p-tap rings, the n mirror of M8 and M9, and the pfet sources M10, M5 and M7 in the two-row p mirror, in one n-well ring. That mirror holds 17 units (M10, three of M5 and thirteen of M7) and one dummy unit that evens its rows. The primitives library signs it off as mirror2_p (Primitives guide, mirror section) at the dual's ratio of 1:3:13.
+
+.. figure:: opamp_pmos_layout.png
+   :alt: Layout of opamp_pmos with the kit's layer colours
+   :width: 60%
+
+   The dual as drawn, with the implant, threshold and well layers hidden (``make floorplan BLOCK=opamp_pmos`` at commit COMMIT_FLOORPLAN).
+
+Floorplan
+~~~~~~~~~
+
+The floorplan is the NMOS-input op-amp's with the rows of the two kinds swapped about the pair. The pfet sources sit under the VDD rail, the pair below them, the n parts (the reference mirror, the load and M6) in one row below the pair, and the passives at the bottom over the VSS rail. The pair, the sources, the reference mirror and Rref share their left ring edge. The pair and the load are turned over so that their drain bars face each other, and the sources so that their output bars face the pair. The load sits beside the reference mirror under the pair, and reaches 3.6 um past the pair's right edge, so the OUT1 and TAIL trunks stand right of the load. M6 stands right of the OUT1 trunk, Rz above Cc with its OUT1 end under that trunk, and OUT runs down the right edge. The outline is 91.47 um by 113.50 um, 10,382 um2 (the stretch row allows 15,000 um2).
+
+.. include:: opamp_pmos_floorplan.rst
+
+Wiring
+~~~~~~
+
+The wiring rules are the NMOS-input op-amp's: met1 stays inside the parts, met2 runs across and met3 up and down, met4 carries only CZ, and no wire but the pair's own crosses the pair. The n row has no rail of its own. A met2 strap of 1.2 um runs under its three rings, on their bottom sides with a via every 0.6 um, and carries VSS to M6's source bar and, through a met3 riser, to the ring of Rz. One met3 trunk on the left ring edge joins the rail, Rref, the reference mirror and the strap on VSS, and a second one in the same column, above it, joins the pair and the sources to the VDD rail. PBIAS runs up the left edge on met3, between those trunks and the VDD trunk of Rref, from the output bar of M9 to the sources' gate bar. It crosses the input wires at right angles there. BIAS runs from the end of Rref on met2 to the gate bar of M8 and up on met3. N1 drops from the pair's D1 bar straight to the load's gate bar, OUT1 leaves the pair's D2 bar to the right and runs down past the load and the gate of M6 to Rz, and TAIL rises beside the pair to the M5 bar of the sources. OUT never runs beside OUT1 or an input: its trunk stands 27 um right of the OUT1 trunk.
+
+Every port is labelled on met2 in the top cell, and N1, OUT1, TAIL, BIAS and PBIAS on their met3 wires and CZ on its met4 wire. ``tests/test_opamp_layout.py`` runs the NMOS-input op-amp's layout tests on the dual too, checks the floorplan's rows and the outline's area, and draws the dual at other sizes (40 fingers a side in the pair, 12 in M6, 4 units of M5 and 12 of M7, 6 units of Rz and 8 of Cc) and runs drc and lvs on it against the schematic written from the same sizes.
+
+Extraction
+~~~~~~~~~~
+
+``signoff/opamp_pmos.toml`` gives the cell its layout with ``parasitics = "rc"`` and names ``build/extracted/opamp_pmos.spice`` as its extracted netlist. ``make build`` writes it as for the NMOS-input op-amp: ``signoff extract`` on ``signoff/extract/opamp_pmos.toml`` and ``python -m tiara.netlist.supplies``, which joins 494 pieces of VDD and VSS at their ports and drops the 12,075 resistors inside them (commit COMMIT_BUILD). The signal nets keep 1,142 resistors and the netlist 342 capacitors.
+
+The testbenches solve with ngspice's KLU solver (``.option klu``), apart from the ac testbench, whose noise analysis KLU does not support. On the dual's extracted netlist one tran run at tt_room took 98 s on one core with the default solver and 48 s with KLU, and read the same figures to four digits (thd 0.00554732 against 0.00554731 percent, slew rate 0.570091 against 0.570137 V/us). The tid deck of tt_room took 67 s against 46 s.
+
+Parasitics against the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make budget BLOCK=opamp_pmos`` sets the sizing's budget of each net against its capacitance in the extracted dual, as for the NMOS-input op-amp, with PBIAS as a ninth net. Every net is within its budget, so the layout was not routed again and the dual was not sized again.
+
+.. include:: opamp_pmos_budget.txt
+   :literal:
+
+PBIAS and OUT take the most routing, 11.2 and 11.0 fF, PBIAS for its trunk up the left edge. OUT1 takes 7.5 of its 15 fF.
+
+Results on the extracted layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row passes on the extracted layout at the fifteen locked corners, and all six faults are caught, in ``signoff run signoff/opamp_pmos.toml`` at commit efc0109, which ends SIGNOFF PASS. The table gives the worst figure of each row beside the schematic's from the run at commit 209011a (Figures on the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted layout
+     - Schematic
+   * - supply_current
+     - at most 8 uA
+     - 7.890 uA at ff_hot
+     - 7.903 uA at ff_hot
+   * - tail_current
+     - 0.79 to 1.53 uA
+     - 0.940 to 1.322 uA
+     - 0.942 to 1.324 uA
+   * - dc_gain
+     - at least 60 dB
+     - 61.80 dB at fs_hot
+     - 61.80 dB at fs_hot
+   * - unity_gain_freq
+     - at least 1 MHz
+     - 1.072 MHz at ss_hot
+     - 1.150 MHz at ss_hot
+   * - phase_margin
+     - at least 55 deg
+     - 59.12 deg at ss_hot
+     - 61.76 deg at ss_hot
+   * - input_offset
+     - within 8 mV (mean and 3 sigma of 40 samples)
+     - -3.114 to 3.458 mV at tt_room
+     - -4.006 to 4.224 mV at tt_room
+   * - tid_unity_gain_freq
+     - at least 0.5 MHz
+     - 0.521 MHz at sf_cold
+     - 0.561 MHz at sf_cold
+   * - tid_dc_gain
+     - at least 50 dB
+     - 60.39 dB at fs_hot
+     - 60.39 dB at fs_hot
+   * - tid_grid_points
+     - 35
+     - 35 at every corner
+     - 35 at every corner
+
+The layout costs 6.8 percent of GB at ss_hot and 7.1 percent of the grid's least GB at sf_cold, which keeps 4 percent above its row. The stretch rows read as on the schematic: thd 0.0150 percent at most, input_noise 84.5 nV/rtHz at most and the area 10,382 um2 meet theirs, and psrr (48.80 dB at sf_cold) and thd_follower (over 1 percent at five corners, 14.42 percent at sf_cold) stay listed in ``signoff/pending``. Every row at every corner of both netlists, with what moved each, is the work of the next release step.
+
+Layout check
+~~~~~~~~~~~~
+
+``python3 -m tiara.checks.layout build/gds/opamp_pmos.gds`` flattens the dual and finds 168 transistors, 8 rings and 6 matched rows (two of the pair, the load, the reference mirror and two of the sources), with no problem. ``tests/test_layout_check.py`` runs it on the built dual, on copies with the ring of the pair, the load, M6, the sources or the reference mirror removed, and on copies with an end dummy of the pair, the sources, the load or the reference mirror dropped. Each copy fails with its own message. The sources' lower row ends on the right in the dummy unit behind its end dummy, so on mirror2_p the check asks for a missing dummy only once the end dummy and both fingers of the dummy unit are gone, which that test also runs.
+
 Faults
 ------
 
-The faults patch the sizes or the generators that the schematic and the future layout both read, and each must fail its row on the schematic. All four are caught in ``signoff run signoff/opamp_pmos.toml`` at commit 95310d3.
+The dual has the NMOS-input op-amp's five faults. out_short and guard_removed plant their bug in the layout. The other three patch the sizes or the generators that the schematic and the layout both read, so ``make schematic build`` redraws both views and each fault must fail its row on the extracted netlist. All six are caught in ``signoff run signoff/opamp_pmos.toml`` at commit efc0109.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Patch
-     - Row it fails
+     - Check it fails
      - Reading
+   * - out_short
+     - a met1 strap from the drain bar of M6 (OUT) to its gate pad (OUT1), the NMOS-input op-amp's patch of ``tiara.layout.opamp`` (``tests/faults/out_short.patch``)
+     - lvs
+     - 10 nets in the layout against 11 in the schematic, OUT1 unmatched
+   * - guard_removed
+     - the tap ring of M6 deleted from the built GDS (``tests/faults/remove_guard.py``)
+     - the layout check
+     - guard ring missing
    * - cc_third
      - Cc cut from 9 units to 3 (``tests/faults/opamp_pmos/cc_third.patch``)
-     - phase_margin/schematic
-     - 20.8 to 24.3 deg at every corner
+     - phase_margin
+     - 17.93 to 21.62 deg at every corner
    * - tail_double
      - M5 given 6 units against the one of M10 (``tests/faults/opamp_pmos/tail_double.patch``)
-     - tail_current/schematic
-     - 1.704 to 2.645 uA at every corner
+     - tail_current
+     - 1.700 to 2.641 uA at every corner
    * - tail_double_supply
      - the same patch
-     - supply_current/schematic
-     - 7.548 to 9.224 uA, over 8 uA at twelve corners
+     - supply_current
+     - 7.533 to 9.208 uA, over 8 uA at eleven corners
    * - input_w_half
      - every second finger of M2 turned off in the pair generator (``tests/faults/input_w_half.patch``, shared with the NMOS-input op-amp)
-     - input_offset/schematic
-     - 24.66 to 33.78 mV (mean and three sigma)
+     - input_offset
+     - 24.99 to 33.31 mV (mean and three sigma)
 
-The out_short and guard_removed faults need the layout and stay under their pending rows.
+On the schematic, at commit 95310d3, cc_third read 20.8 to 24.3 deg and tail_double_supply was over 8 uA at twelve corners.
 
 CI time
 -------

@@ -182,7 +182,7 @@ mirror
 
 The sources, the bulk and the ring are one net (S), which is VSS for an NMOS mirror and VDD for a PMOS one. Every gate is strapped on met1 to a met2 bar below the row, and the diode's two gate heads are tied on met1 to its drain, which makes that bar the IN port. Each output has its own met2 bar above the row.
 
-With ``rows=2`` a long mirror is folded into two rows that face each other across one shared gate bar, so that it is about half as long. The one-row order is dealt out with its even slots to the top row and its odd slots to the bottom row. Because that order is symmetric about its middle, the two rows come out symmetric about the centre point of the array, and each output keeps its centroid there in both x and y. Units are then swapped between any two slots while the worst centroid error in x or y falls (1:3:12 ends within 0.17 of a unit). Each row ends in a shorted dummy finger, and an odd unit count leaves one shorted dummy unit at the end of the bottom row, so the rows stay equal. Each output has a met2 bar outward of each row, and a met1 riser beside the rows joins the two, the first output on the left and the second on the right. The op-amp's bias mirror of 1:3:12 units is drawn this way, 81 um long where one row would be 148 um.
+With ``rows=2`` a long mirror is folded into two rows that face each other across one shared gate bar, so that it is about half as long. The one-row order is dealt out with its even slots to the top row and its odd slots to the bottom row. Because that order is symmetric about its middle, the two rows come out symmetric about the centre point of the array, and each output keeps its centroid there in both x and y. Units are then swapped between any two slots while the worst centroid error in x or y falls (1:3:12 ends within 0.17 of a unit). Each row ends in a shorted dummy finger, and an odd unit count leaves one shorted dummy unit at the end of the bottom row, so the rows stay equal. Each output has a met2 bar outward of each row, and a met1 riser beside the rows joins the two, the first output on the left and the second on the right. The op-amp's bias mirror of 1:3:12 units is drawn this way, 81 um long where one row would be 148 um. So are the dual's pfet sources of 1:3:13 units, 89 um long with their dummy unit.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -277,8 +277,13 @@ Matched cells in the library
      - 1:3:12, unit 2 / 2
      - 362.1
      - 41.3
+   * - mirror2_p
+     - ``mirror``, p, two rows
+     - 1:3:13, unit 2 / 2, one dummy unit
+     - 405.5
+     - 97.5
 
-The figures are those of ``signoff run signoff/primitives.toml --only drc,lvs,pex`` at commit c8046de, which passed drc, lvs and pex for every cell. The mirror2_n row is from ``signoff run signoff/primitives.toml`` at commit bb06639, where it passed drc, lvs and pex too. The extracted pair_n puts 6.8 fF on D1 and 7.3 fF on D2, because the D2 bars are longer. The difference does not change the DC offset, but it is a small AC asymmetry to count where the pair drives a high impedance.
+The figures are those of ``signoff run signoff/primitives.toml --only drc,lvs,pex`` at commit c8046de, which passed drc, lvs and pex for every cell. The mirror2_n row is from ``signoff run signoff/primitives.toml`` at commit bb06639, where it passed drc, lvs and pex too, and the mirror2_p row from the same command at commit COMMIT_PRIMITIVES. mirror2_p is the p twin of mirror2_n at the ratio of the dual op-amp's pfet sources, whose 17 units leave one dummy unit at the right end of the lower row, in one n-well ring tied to S. The extracted pair_n puts 6.8 fF on D1 and 7.3 fF on D2, because the D2 bars are longer. The difference does not change the DC offset, but it is a small AC asymmetry to count where the pair drives a high impedance.
 
 mim
 ---

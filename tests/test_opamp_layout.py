@@ -150,11 +150,12 @@ def test_extraction_within_the_budget(request, block, fixtures):
     assert ("PBIAS " in result.stdout) is (block == "opamp_pmos")
 
 
-def test_joined_supplies_simulate_as_the_full_mesh(extracted, built, tmp_path):
+@pytest.mark.parametrize("block, fixture", [("opamp_nmos", "extracted"), ("opamp_pmos", "dual_extracted")])
+def test_joined_supplies_simulate_as_the_full_mesh(request, built, tmp_path, block, fixture):
     # second simulation: the ac bench at tt_room on Magic's whole rc netlist and on the joined one
     figures = {}
-    for name, netlist in zip(("full", "joined"), extracted):
-        text = (ROOT / "signoff" / "opamp_nmos.toml").read_text()
+    for name, netlist in zip(("full", "joined"), request.getfixturevalue(fixture)):
+        text = (ROOT / "signoff" / f"{block}.toml").read_text()
         for line, replacement in (('layout = "build/gds/{cell}.gds"', f'layout = "{built}/gds/{{cell}}.gds"'),
                                   ('extracted = "build/extracted/{cell}.spice"', f'extracted = "{netlist}"')):
             assert text.count(line) == 1, f"the configuration has no line {line}"

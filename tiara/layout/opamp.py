@@ -252,7 +252,8 @@ def trunk_columns(placed):
         "OUT": plate.x1 - TRUNK,
     }
     if dual:
-        columns.update(VSS=DUAL_LEFT + rw // 2, RINGS=DUAL_LEFT + rw // 2, PBIAS=PBIAS_X)
+        del columns["VSS"]
+        columns.update(RINGS=DUAL_LEFT + rw // 2, PBIAS=PBIAS_X)
     return columns
 
 
