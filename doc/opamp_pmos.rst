@@ -508,7 +508,7 @@ Layout
    :alt: Layout of opamp_pmos with the kit's layer colours
    :width: 60%
 
-   The dual as drawn, with the implant, threshold and well layers hidden (``make floorplan BLOCK=opamp_pmos`` at commit COMMIT_FLOORPLAN).
+   The dual as drawn, with the implant, threshold and well layers hidden (``make floorplan BLOCK=opamp_pmos`` at commit e6f2613).
 
 Floorplan
 ~~~~~~~~~
@@ -527,7 +527,18 @@ Every port is labelled on met2 in the top cell, and N1, OUT1, TAIL, BIAS and PBI
 Extraction
 ~~~~~~~~~~
 
-``signoff/opamp_pmos.toml`` gives the cell its layout with ``parasitics = "rc"`` and names ``build/extracted/opamp_pmos.spice`` as its extracted netlist. ``make build`` writes it as for the NMOS-input op-amp: ``signoff extract`` on ``signoff/extract/opamp_pmos.toml`` and ``python -m tiara.netlist.supplies``, which joins 494 pieces of VDD and VSS at their ports and drops the 12,075 resistors inside them (commit COMMIT_BUILD). The signal nets keep 1,142 resistors and the netlist 342 capacitors.
+``signoff/opamp_pmos.toml`` gives the cell its layout with ``parasitics = "rc"`` and names ``build/extracted/opamp_pmos.spice`` as its extracted netlist. ``make build`` writes it as for the NMOS-input op-amp: ``signoff extract`` on ``signoff/extract/opamp_pmos.toml`` and ``python -m tiara.netlist.supplies``, which joins 494 pieces of VDD and VSS at their ports and drops the 12,075 resistors inside them (``make build`` at commit e6f2613). The signal nets keep 1,142 resistors and the netlist 342 capacitors. ``tests/test_opamp_layout.py`` runs the ac testbench at tt_room on Magic's whole rc netlist and on the joined one, with the NMOS-input op-amp's tolerances. ``signoff sim`` of the ac testbench at tt_room on each, at commit e6f2613, read:
+
+=====================  ==========  ======
+Figure                 Whole mesh  Joined
+=====================  ==========  ======
+supply_current (uA)    7.3867      7.3867
+dc_gain (dB)           64.920      64.919
+unity_gain_freq (MHz)  1.2779      1.2782
+phase_margin (deg)     62.000      62.018
+psrr (dB)              76.537      76.555
+input_noise (nV/rtHz)  65.461      65.460
+=====================  ==========  ======
 
 The testbenches solve with ngspice's KLU solver (``.option klu``), apart from the ac testbench, whose noise analysis KLU does not support. On the dual's extracted netlist one tran run at tt_room took 98 s on one core with the default solver and 48 s with KLU, and read the same figures to four digits (thd 0.00554732 against 0.00554731 percent, slew rate 0.570091 against 0.570137 V/us). The tid deck of tt_room took 67 s against 46 s.
 

@@ -283,7 +283,7 @@ Matched cells in the library
      - 405.5
      - 97.5
 
-The figures are those of ``signoff run signoff/primitives.toml --only drc,lvs,pex`` at commit c8046de, which passed drc, lvs and pex for every cell. The mirror2_n row is from ``signoff run signoff/primitives.toml`` at commit bb06639, where it passed drc, lvs and pex too, and the mirror2_p row from the same command at commit COMMIT_PRIMITIVES. mirror2_p is the p twin of mirror2_n at the ratio of the dual op-amp's pfet sources, whose 17 units leave one dummy unit at the right end of the lower row, in one n-well ring tied to S. The extracted pair_n puts 6.8 fF on D1 and 7.3 fF on D2, because the D2 bars are longer. The difference does not change the DC offset, but it is a small AC asymmetry to count where the pair drives a high impedance.
+The figures are those of ``signoff run signoff/primitives.toml --only drc,lvs,pex`` at commit c8046de, which passed drc, lvs and pex for every cell. The mirror2_n row is from ``signoff run signoff/primitives.toml`` at commit bb06639, where it passed drc, lvs and pex too, and the mirror2_p row from the same command at commit e6f2613. mirror2_p is the p twin of mirror2_n at the ratio of the dual op-amp's pfet sources, whose 17 units leave one dummy unit at the right end of the lower row, in one n-well ring tied to S. The extracted pair_n puts 6.8 fF on D1 and 7.3 fF on D2, because the D2 bars are longer. The difference does not change the DC offset, but it is a small AC asymmetry to count where the pair drives a high impedance.
 
 mim
 ---
