@@ -195,20 +195,27 @@ def free_x(start, stop, blocked, clearance=VIA_CLEARANCE, prefer=None):
 
 # Floorplan
 
+# turn and flip of each part, in the order of the instance table: the NMOS op-amp's faces its PMOS row down to the
+# pair, and the dual turns over its pair, load and sources so that each pair of joined bars faces the other
+ORIENTATIONS = {
+    "n": {"rref": (0, True), "cc": (0, False), "rz": (-90, False), "sinks": (0, False), "pair": (0, False),
+          "load": (0, False), "stage": (0, True)},
+    "p": {"rref": (0, True), "cc": (0, False), "rz": (-90, False), "reference": (0, False), "load": (0, True),
+          "stage": (0, False), "pair": (0, True), "sinks": (0, True)},
+}
+
+
+def oriented(found, polarity):
+    """Every part at the origin, turned and flipped as its floorplan places it."""
+    return {name: Placed(found[name], rotation, reflect) for name, (rotation, reflect) in ORIENTATIONS[polarity].items()}
+
+
 def place(found, polarity="n"):
     """Place every part for the pair's polarity; the NMOS op-amp's floorplan is drawn here."""
     if polarity == "p":
         return place_dual(found)
     rw = ring_width()
-    placed = {
-        "rref": Placed(found["rref"], reflect=True),
-        "cc": Placed(found["cc"]),
-        "rz": Placed(found["rz"], rotation=-90),
-        "sinks": Placed(found["sinks"]),
-        "pair": Placed(found["pair"]),
-        "load": Placed(found["load"]),
-        "stage": Placed(found["stage"], reflect=True),
-    }
+    placed = oriented(found, "n")
 
     # bottom row on the VSS rail, left column aligned
     placed["rref"].move(x0=LEFT, y0=RAIL - rw)
@@ -229,12 +236,15 @@ def place(found, polarity="n"):
     placed["load"].move(x0=LEFT + LOAD_INSET, y0=placed["pair"].ring().y1 + ROW_GAP)
     placed["stage"].move(x0=trunks["TAIL"] + TRUNK_GAP, y1=placed["load"].ring().y1)
     check_floorplan(placed, trunks)
+    return enclose(placed, placed["load"].ring().y1 - rw + RAIL)
 
+
+def enclose(placed, top):
+    """The floorplan with its outline from the origin to the rightmost part and the top rail's edge."""
     outline = placed["rref"].outline()
     for item in placed.values():
         outline = outline.union(item.outline())
-    outline = Box(0, 0, outline.x1, placed["load"].ring().y1 - rw + RAIL)
-    return Floorplan(placed, outline)
+    return Floorplan(placed, Box(0, 0, outline.x1, top))
 
 
 def trunk_columns(placed):
@@ -278,16 +288,7 @@ def place_dual(found):
     n rings below them, each set on its own trunk.
     """
     rw = ring_width()
-    placed = {
-        "rref": Placed(found["rref"], reflect=True),
-        "cc": Placed(found["cc"]),
-        "rz": Placed(found["rz"], rotation=-90),
-        "reference": Placed(found["reference"]),
-        "load": Placed(found["load"], reflect=True),
-        "stage": Placed(found["stage"]),
-        "pair": Placed(found["pair"], reflect=True),
-        "sinks": Placed(found["sinks"], reflect=True),
-    }
+    placed = oriented(found, "p")
 
     # columns first: the pair and the sources on the left edge, the load beside the reference
     for name in ("rref", "reference", "pair", "sinks"):
@@ -311,12 +312,7 @@ def place_dual(found):
     placed["pair"].move(y0=max(placed[name].ring().y1 for name in ("reference", "load", "stage")) + ROW_GAP)
     placed["sinks"].move(y0=placed["pair"].ring().y1 + ROW_GAP)
     check_floorplan(placed, trunks)
-
-    outline = placed["rref"].outline()
-    for item in placed.values():
-        outline = outline.union(item.outline())
-    outline = Box(0, 0, outline.x1, placed["sinks"].ring().y1 - rw + RAIL)
-    return Floorplan(placed, outline)
+    return enclose(placed, placed["sinks"].ring().y1 - rw + RAIL)
 
 
 # Wiring
