@@ -601,7 +601,7 @@ Every row passes on the extracted layout at the fifteen locked corners, and all 
      - 35 at every corner
      - 35 at every corner
 
-The layout costs 6.8 percent of GB at ss_hot and 7.1 percent of the grid's least GB at sf_cold, which keeps 4 percent above its row. The stretch rows read as on the schematic: thd 0.0150 percent at most, input_noise 84.5 nV/rtHz at most and the area 10,382 um2 meet theirs, and psrr (48.80 dB at sf_cold) and thd_follower (over 1 percent at five corners, 14.42 percent at sf_cold) stay listed in ``signoff/pending``. Every row at every corner of both netlists, with what moved each, is the work of the next release step.
+The layout costs 6.8 percent of GB at ss_hot and 7.1 percent of the grid's least GB at sf_cold, which keeps 4 percent above its row. The stretch rows read as on the schematic: thd 0.0150 percent at most, input_noise 84.5 nV/rtHz at most and the area 10,382 um2 meet theirs, and psrr (48.80 dB at sf_cold) and thd_follower (over 1 percent at five corners, 14.42 percent at sf_cold) stay listed in ``signoff/pending``. A page that sets every row at every corner of both netlists side by side, with what moved each, is not written yet.
 
 Layout check
 ~~~~~~~~~~~~
@@ -687,3 +687,5 @@ The machine's speed varies. Two runs of ``.ci/run`` on clean clones, 2 cores eac
      - 52.2
 
 At the speed of the first run the same projection gives 34 minutes, and at the speed of the second it passes the 45 minutes of the budget. The tran testbench was the largest share of the NMOS op-amp's stage. In a ``signoff run signoff/opamp_nmos.toml`` pinned to 2 cores at commit e2ab890, which took 14.5 minutes, its fifteen runs took 1141 s together and 622 s from the first to the last, against 313 s and 167 s for the tid testbench. As the plan orders, its sine runs were shortened first. Each now ends two periods after one period of settling, which read the same figures in 28 percent less time (NMOS-input op-amp page, Transient testbench), and the dual's tran deck will be written from that deck. The next share is in the tests, whose three whole runs of the sizing command (the NMOS op-amp's twice, the dual's once) took 248 s together in a ``python -m pytest --durations=45`` run on 6 cores with the shortened sine runs, more than any other tests. The tests took 13.0 and 16.1 minutes in the two runs, against 8.1 minutes at commit c666c4e before the dual, because the gm/Id tables now hold the dual's fingers over wider voltage ranges and the dual's sizing command and its ngspice comparisons run in the tests.
+
+With the layout, the dual's stage runs every bench on the extracted netlist. ``.ci/run`` on a clean clone with 2 cores at commit f5bb191 took 47.2 minutes: installs 0.1, tests 22.5, build 0.3, opamp_nmos 8.1, opamp_pmos 15.7 and primitives 0.6 minutes. The dual's tid runs summed 11.6 minutes of it, against 4.7 for the NMOS-input op-amp's. That is under the 60-minute limit and over the plan's 45 minutes, so the largest shares are the next to shorten. Before that run the decks were moved to ngspice's KLU solver, which halved the dual's extracted tran run and cut its tid deck by a third (Extraction, under Layout).
