@@ -119,10 +119,11 @@ class Placed:
 
 @dataclass
 class Floorplan:
-    """The placed parts and the block's outline."""
+    """The placed parts, the block's outline and the pair's polarity."""
 
     placed: dict
     outline: Box
+    polarity: str = "n"
 
 
 # Wiring helpers
@@ -225,7 +226,7 @@ def place(found, polarity="n"):
     placed["cc"].move(x1=right, y0=RAIL - rw)
 
     # Rz above Cc, its first terminal under the OUT1 trunk
-    trunks = trunk_columns(placed)
+    trunks = trunk_columns(placed, "n")
     rz = placed["rz"]
     rz.move(y0=placed["cc"].ring().y1 + ROW_GAP)
     rz.shift(dx=trunks["OUT1"] - rz.port("P").center[0])
@@ -236,21 +237,21 @@ def place(found, polarity="n"):
     placed["load"].move(x0=LEFT + LOAD_INSET, y0=placed["pair"].ring().y1 + ROW_GAP)
     placed["stage"].move(x0=trunks["TAIL"] + TRUNK_GAP, y1=placed["load"].ring().y1)
     check_floorplan(placed, trunks)
-    return enclose(placed, placed["load"].ring().y1 - rw + RAIL)
+    return enclose(placed, placed["load"].ring().y1 - rw + RAIL, "n")
 
 
-def enclose(placed, top):
+def enclose(placed, top, polarity):
     """The floorplan with its outline from the origin to the rightmost part and the top rail's edge."""
     outline = placed["rref"].outline()
     for item in placed.values():
         outline = outline.union(item.outline())
-    return Floorplan(placed, Box(0, 0, outline.x1, top))
+    return Floorplan(placed, Box(0, 0, outline.x1, top), polarity)
 
 
-def trunk_columns(placed):
+def trunk_columns(placed, polarity):
     """x of each vertical trunk on met3; the dual's load may reach past its pair, and its rings share one column."""
     rw = ring_width()
-    dual = "reference" in placed
+    dual = polarity == "p"
     right = max(placed["pair"].ring().x1, placed["load"].ring().x1) if dual else placed["pair"].ring().x1
     out1 = right + TRUNK_GAP
     plate = placed["cc"].port("BOT")
@@ -295,7 +296,7 @@ def place_dual(found):
         placed[name].move(x0=DUAL_LEFT)
     placed["load"].move(x0=placed["reference"].ring().x1 + ROW_GAP)
     placed["cc"].move(x1=placed["sinks"].ring().x1)
-    trunks = trunk_columns(placed)
+    trunks = trunk_columns(placed, "p")
     placed["stage"].move(x0=trunks["OUT1"] + TRUNK_GAP)
 
     # passives on the VSS rail, Rz above Cc with its first terminal under the OUT1 trunk
@@ -312,7 +313,7 @@ def place_dual(found):
     placed["pair"].move(y0=max(placed[name].ring().y1 for name in ("reference", "load", "stage")) + ROW_GAP)
     placed["sinks"].move(y0=placed["pair"].ring().y1 + ROW_GAP)
     check_floorplan(placed, trunks)
-    return enclose(placed, placed["sinks"].ring().y1 - rw + RAIL)
+    return enclose(placed, placed["sinks"].ring().y1 - rw + RAIL, "p")
 
 
 # Wiring
@@ -354,7 +355,7 @@ def draw_rref_supply(cell, placed, x, vdd):
 
 def draw_supplies(cell, plan, trunks):
     """Rails over the outer rings, left trunks down to the middle rings and Rref."""
-    if "reference" in plan.placed:
+    if plan.polarity == "p":
         return draw_dual_supplies(cell, plan, trunks)
     placed, rw = plan.placed, ring_width()
     vss, vdd = draw_rails(cell, plan)
@@ -437,7 +438,7 @@ def draw_signals(cell, plan, trunks):
     """Every signal net between the parts, with its label in the top cell."""
     placed = plan.placed
     pair, load, stage, sinks = (placed[name] for name in ("pair", "load", "stage", "sinks"))
-    dual = "reference" in placed
+    dual = plan.polarity == "p"
 
     # inputs out to the left edge
     for port, net in (("G1", "INN"), ("G2", "INP")):
@@ -551,7 +552,7 @@ def opamp(parts, polarity="n", block=None):
     if kind != polarity:
         raise LayoutError(f"the pair is {kind}, not the polarity {polarity}")
     plan = place(found, polarity)
-    trunks = trunk_columns(plan.placed)
+    trunks = trunk_columns(plan.placed, polarity)
     cell = gdstk.Cell(block or BLOCK_NAMES[polarity])
     for item in plan.placed.values():
         cell.add(item.reference())
@@ -589,7 +590,7 @@ def instance_table(plan, commit, run):
     for name, item in plan.placed.items():
         ring = item.ring()
         corners = f"({ring.x0 / NM:.2f}, {ring.y0 / NM:.2f}) to ({ring.x1 / NM:.2f}, {ring.y1 / NM:.2f})"
-        devices = DEVICES["p" if "reference" in plan.placed else "n"]
+        devices = DEVICES[plan.polarity]
         rows.append((name, devices[name], item.cell.name, corners, orientation(item)))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule_line = "  ".join("=" * width for width in widths)
