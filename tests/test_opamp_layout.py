@@ -232,7 +232,7 @@ def test_parts_of_the_other_polarity_are_refused():
         opamp.opamp(block_parts("opamp_nmos"), "x")
 
 
-def test_dual_floorplan_keeps_the_rules(built):
+def test_dual_floorplan_keeps_the_rules():
     _, plan = opamp.opamp(block_parts("opamp_pmos"), "p")
     placed, outline = plan.placed, plan.outline
     rings = {name: item.ring() for name, item in placed.items()}

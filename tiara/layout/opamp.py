@@ -249,22 +249,19 @@ def enclose(placed, top, polarity):
 
 
 def trunk_columns(placed, polarity):
-    """x of each vertical trunk on met3; the dual's load may reach past its pair, and its rings share one column."""
+    """x of each vertical trunk on met3: OUT1 and TAIL right of the pair and the load, the ring column on the left edge."""
     rw = ring_width()
-    dual = polarity == "p"
-    right = max(placed["pair"].ring().x1, placed["load"].ring().x1) if dual else placed["pair"].ring().x1
-    out1 = right + TRUNK_GAP
+    out1 = max(placed["pair"].ring().x1, placed["load"].ring().x1) + TRUNK_GAP
     plate = placed["cc"].port("BOT")
     columns = {
         "VDD": TRUNK // 2,
-        "VSS": LEFT + rw // 2,
+        "RINGS": (DUAL_LEFT if polarity == "p" else LEFT) + rw // 2,
         "OUT1": out1,
         "TAIL": out1 + TRUNK_PITCH,
         "OUT": plate.x1 - TRUNK,
     }
-    if dual:
-        del columns["VSS"]
-        columns.update(RINGS=DUAL_LEFT + rw // 2, PBIAS=PBIAS_X)
+    if polarity == "p":
+        columns["PBIAS"] = PBIAS_X
     return columns
 
 
@@ -319,13 +316,29 @@ def place_dual(found):
 # Wiring
 
 def draw_rails(cell, plan):
-    """The VSS rail along the bottom edge and the VDD rail along the top, labelled at their left ends."""
-    width, top = plan.outline.x1, plan.outline.y1
+    """The VSS rail along the bottom edge over the rings of Rref and Cc, and the VDD rail along the top, labelled at
+    their left ends."""
+    width, top, rw = plan.outline.x1, plan.outline.y1, ring_width()
     vss = add(cell, "met2", Box(0, 0, width, RAIL))
     vdd = add(cell, "met2", Box(0, top - RAIL, width, top))
     label(cell, "met2_label", "VSS", Box(0, 0, 2 * RAIL, RAIL))
     label(cell, "met2_label", "VDD", Box(0, top - RAIL, 2 * RAIL, top))
+    for name in ("rref", "cc"):
+        ring = plan.placed[name].ring()
+        via_row(cell, Box(ring.x0, ring.y0, ring.x1, ring.y0 + rw))
     return vss, vdd
+
+
+def draw_rz_riser(cell, placed, y, onto_ring):
+    """Rz's ring up a met3 riser to a VSS ring side above it, or to a met2 strap, since met3 keeps clear of the MiM."""
+    rz, rw = placed["rz"].ring(), ring_width()
+    x = rz.x1 - 2 * PAD
+    via1(cell, x, rz.y1 - rw // 2)
+    via2(cell, x, rz.y1 - rw // 2)
+    if onto_ring:
+        via1(cell, x, y)
+    via2(cell, x, y)
+    vertical(cell, "met3", x, rz.y1 - rw // 2, y, PAD)
 
 
 def ring_column(cell, x, rail_y, rings, rw, landings=()):
@@ -360,10 +373,7 @@ def draw_supplies(cell, plan, trunks):
     placed, rw = plan.placed, ring_width()
     vss, vdd = draw_rails(cell, plan)
 
-    # ring sides under the rails
-    for name in ("rref", "cc"):
-        ring = placed[name].ring()
-        via_row(cell, Box(ring.x0, ring.y0, ring.x1, ring.y0 + rw))
+    # ring sides under the VDD rail
     for name in ("load", "stage"):
         ring = placed[name].ring()
         via_row(cell, Box(ring.x0, ring.y1 - rw, ring.x1, ring.y1))
@@ -375,19 +385,14 @@ def draw_supplies(cell, plan, trunks):
 
     # VSS trunk over the aligned left ring columns; Rref's lower corner is on the rail already
     rings = [placed[name].ring() for name in ("rref", "sinks", "pair")]
-    ring_column(cell, trunks["VSS"], vss.center[1], [(rings[0], (rings[0].y1 - rw // 2,))] +
+    ring_column(cell, trunks["RINGS"], vss.center[1], [(rings[0], (rings[0].y1 - rw // 2,))] +
                 [(ring, (ring.y0 + rw // 2, ring.y1 - rw // 2)) for ring in rings[1:]], rw)
 
     # Rref's supply end up the VDD trunk
     draw_rref_supply(cell, placed, trunks["VDD"], vdd)
 
-    # Rz's ring up to the sinks' ring, since met3 must keep clear of the MiM below
-    rz, sinks = placed["rz"].ring(), placed["sinks"].ring()
-    x = rz.x1 - 2 * PAD
-    for y in (rz.y1 - rw // 2, sinks.y0 + rw // 2):
-        via1(cell, x, y)
-        via2(cell, x, y)
-    vertical(cell, "met3", x, rz.y1 - rw // 2, sinks.y0 + rw // 2, PAD)
+    # Rz's ring up to the sinks' ring
+    draw_rz_riser(cell, placed, placed["sinks"].ring().y0 + rw // 2, onto_ring=True)
 
 
 def draw_dual_supplies(cell, plan, trunks):
@@ -395,10 +400,7 @@ def draw_dual_supplies(cell, plan, trunks):
     placed, rw = plan.placed, ring_width()
     vss, vdd = draw_rails(cell, plan)
 
-    # ring sides under the rails
-    for name in ("rref", "cc"):
-        ring = placed[name].ring()
-        via_row(cell, Box(ring.x0, ring.y0, ring.x1, ring.y0 + rw))
+    # ring side under the VDD rail
     ring = placed["sinks"].ring()
     via_row(cell, Box(ring.x0, ring.y1 - rw, ring.x1, ring.y1))
 
@@ -425,13 +427,8 @@ def draw_dual_supplies(cell, plan, trunks):
     # Rref's supply end up the VDD trunk
     draw_rref_supply(cell, placed, trunks["VDD"], vdd)
 
-    # Rz's ring up to the strap, since met3 must keep clear of the MiM below
-    rz = placed["rz"].ring()
-    x = rz.x1 - 2 * PAD
-    via1(cell, x, rz.y1 - rw // 2)
-    via2(cell, x, rz.y1 - rw // 2)
-    via2(cell, x, strap.center[1])
-    vertical(cell, "met3", x, rz.y1 - rw // 2, strap.center[1], PAD)
+    # Rz's ring up to the strap
+    draw_rz_riser(cell, placed, strap.center[1], onto_ring=False)
 
 
 def draw_signals(cell, plan, trunks):
