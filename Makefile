@@ -93,38 +93,38 @@ mc: build
 		--samples $(MC_SAMPLES) --commit $$commit --run "$$run" && \
 	exit $$status
 
-# every row at every corner on the schematic against the extracted layout, outside CI
+# every row at every corner on the schematic against the extracted layout (BLOCK=...), outside CI
 COMPARE_BENCHES := ac bias offset tid tran
-COMPARE_OUT := build/compare/opamp_nmos
+COMPARE_OUT := build/compare/$(BLOCK)
 compare: build
-	schematic_run="signoff sim signoff/opamp_nmos.toml $(COMPARE_BENCHES) --schematic -j $(JOBS)" && \
-	extracted_run="signoff sim signoff/opamp_nmos.toml $(COMPARE_BENCHES) -j $(JOBS)" && \
+	schematic_run="signoff sim signoff/$(BLOCK).toml $(COMPARE_BENCHES) --schematic -j $(JOBS)" && \
+	extracted_run="signoff sim signoff/$(BLOCK).toml $(COMPARE_BENCHES) -j $(JOBS)" && \
 	commit=$$(git describe --always --dirty --abbrev=7) && \
 	rm -rf $(COMPARE_OUT) && \
 	{ $$schematic_run --out $(COMPARE_OUT)/schematic; [ $$? -le 1 ]; } && \
 	{ $$extracted_run --out $(COMPARE_OUT)/extracted; [ $$? -le 1 ]; } && \
-	$(PYTHON) -m tiara.views.compare opamp_nmos $(COMPARE_OUT)/schematic/spec/values.csv \
-		$(COMPARE_OUT)/extracted/spec/values.csv doc/opamp_nmos_compare.rst --commit $$commit \
+	$(PYTHON) -m tiara.views.compare $(BLOCK) $(COMPARE_OUT)/schematic/spec/values.csv \
+		$(COMPARE_OUT)/extracted/spec/values.csv doc/$(BLOCK)_compare.rst --commit $$commit \
 		--schematic-run "$$schematic_run" --run "$$extracted_run"
 
 # split the extracted layout's change by kind of parasitic, outside CI
 PARASITICS_BENCHES := ac tran
-PARASITICS_OUT := build/parasitics/opamp_nmos
+PARASITICS_OUT := build/parasitics/$(BLOCK)
 parasitics: build
 	run="signoff sim CONFIG $(PARASITICS_BENCHES) [--schematic] -j $(JOBS)" && \
 	commit=$$(git describe --always --dirty --abbrev=7) && \
 	rm -rf $(PARASITICS_OUT) && \
-	$(PYTHON) -m tiara.views.parasitics netlists opamp_nmos build/extracted/opamp_nmos.spice $(PARASITICS_OUT)/netlists && \
-	for entry in signoff/opamp_nmos.toml:schematic:--schematic \
+	$(PYTHON) -m tiara.views.parasitics netlists $(BLOCK) build/extracted/$(BLOCK).spice $(PARASITICS_OUT)/netlists && \
+	for entry in signoff/$(BLOCK).toml:schematic:--schematic \
 			$(PARASITICS_OUT)/netlists/couplings.toml:couplings:--schematic \
 			$(PARASITICS_OUT)/netlists/no_capacitors.toml:no_capacitors:--schematic \
 			$(PARASITICS_OUT)/netlists/no_junctions.toml:no_junctions: \
-			signoff/opamp_nmos.toml:extracted: ; do \
+			signoff/$(BLOCK).toml:extracted: ; do \
 		set -- $$(echo "$$entry" | tr : ' '); \
 		signoff sim $$1 $(PARASITICS_BENCHES) $${3:-} -j $(JOBS) --out $(PARASITICS_OUT)/$$2; \
 		[ $$? -le 1 ] || exit 2; \
 	done && \
-	$(PYTHON) -m tiara.views.parasitics table opamp_nmos $(PARASITICS_OUT) doc/opamp_nmos_parasitics.rst \
+	$(PYTHON) -m tiara.views.parasitics table $(BLOCK) $(PARASITICS_OUT) doc/$(BLOCK)_parasitics.rst \
 		--commit $$commit --run "$$run"
 
 # plot the loop at tt_room and fs_hot
