@@ -484,7 +484,9 @@ The inverting circuit holds both inputs at vcm, and it meets the distortion row 
 Input offset over 500 samples
 -----------------------------
 
-``make mc BLOCK=opamp_pmos`` runs the offset testbench on 500 mismatch samples at each of the fifteen locked corners and writes the page Input offset of opamp_pmos over 500 mismatch samples (``doc/mc_opamp_pmos.rst``). The run at commit 012638b was made before the dual had a layout, so signoff sim took its schematic, and the page names the netlist that its values were taken on. Every corner holds -8 to 8 mV in that run. Sigma is 1.225 to 1.254 mV, and the mean runs from -0.742 mV (ff_hot) to +0.187 mV (ss_cold), lower at the hot corners, so the least margin is 3.574 mV, at ff_hot (-4.426 to +2.941 mV). At tt_room the 500 samples give -3.815 to +3.534 mV, against -4.006 to +4.224 mV from signoff's 40.
+``make mc BLOCK=opamp_pmos`` runs the offset testbench on the extracted layout, 500 mismatch samples at each of the fifteen locked corners, and writes the page Input offset of opamp_pmos over 500 mismatch samples (``doc/mc_opamp_pmos.rst``). Every corner holds -8 to 8 mV in the run at commit 6e380be. Sigma is 1.207 to 1.234 mV, and the mean runs from -0.681 mV (ff_hot) to +0.247 mV (ss_cold), lower at the hot corners, so the least margin is 3.690 mV, at ff_hot (-4.310 to +2.949 mV). At tt_room the 500 samples give -3.703 to +3.541 mV, against -3.114 to +3.458 mV from signoff's 40 on the same layout (``signoff run signoff/opamp_pmos.toml`` at commit efc0109).
+
+The run before the layout, at commit 012638b, took the schematic. There sigma was 1.225 to 1.254 mV, the mean -0.742 to +0.187 mV and the least margin 3.574 mV, at ff_hot. The two runs draw their samples in each netlist's own device order, so they are not the same samples: the layout's sigma is 1.4 to 1.6 percent lower and its mean 0.056 to 0.064 mV higher at every corner, within the spread of one set of 500 (about 3 percent of sigma, and 0.054 mV of the mean). The offset without mismatch, from the decks that ``signoff sim signoff/opamp_pmos.toml offset --samples 2`` wrote at commit 6e380be, with and without ``--schematic``, rerun with MC_MM_SWITCH and mismatch_factor set to 0, is -0.088 mV on the schematic and -0.086 mV on the extracted layout at tt_room, -0.688 and -0.686 mV at ff_hot, and +0.240 and +0.241 mV at ss_cold, so the wiring moves the systematic offset by 2 uV at most, and the 500-sample means on the layout lie within 0.01 mV of it.
 
 Corner crossings
 ----------------
