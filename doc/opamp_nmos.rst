@@ -217,7 +217,7 @@ The loop falls through the crossing and keeps falling, to -37 dB at 100 MHz and 
 Transient testbench
 ~~~~~~~~~~~~~~~~~~~
 
-The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL = cload each: the same follower as the ac testbench, and an inverting amplifier of unity gain with R1 = R2 = 1 Mohm, INP at vcm and the input sine fed through R1 to INN. This is the circuit in which the thesis studied (Total ionizing dose effects on operational amplifiers and their basic building blocks, sections 5.2 and 5.5) measures distortion. Both inputs stay at the common mode, and only the output swings. One ngspice process runs three transients, and the circuit that a run does not drive sits at vcm. The post script (``python3 -m tiara.benches.waveform``) reads the waveforms that the runs write into the run folder.
+The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL = cload each: the same follower as the ac testbench, and an inverting amplifier of unity gain with R1 = R2 = 1 Mohm, INP at vcm and the input sine fed through R1 to INN. This is the circuit in which the thesis studied (Total ionizing dose effects on operational amplifiers and their basic building blocks, sections 5.2 and 5.5) measures distortion. Both inputs stay at the common mode, and only the output swings. One ngspice process runs two transients: the step on the follower, while the inverting circuit sits at vcm, and the sine on both circuits at once, since they share only ideal sources. Until commit 6e380be the deck ran each sine alone and held the step for 100 us; on the dual's extracted layout at sf_cold and ss_cold both decks give the same six figures to four digits, and the new one took 26 s against 70 s (ngspice on one thread, four runs at once). The post script (``python3 -m tiara.benches.waveform``) reads the waveforms that the runs write into the run folder.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,7 @@ The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL 
      - as thd
      - %
    * - slew_rate
-     - follower, input step from vcm - 0.2 V to vcm + 0.2 V at 5 us and back at 105 us
+     - follower, input step from vcm - 0.2 V to vcm + 0.2 V at 5 us and back at 45 us
      - 10 to 90 percent of the output's own swing, slower edge
      - V/us
    * - settling_time
@@ -862,7 +862,7 @@ Every port is labelled on met2 in the top cell (VDD, VSS, INP, INN, OUT). N1, OU
 Extraction
 ~~~~~~~~~~
 
-``signoff/opamp_nmos.toml`` gives the cell its layout with ``parasitics = "rc"``. Magic's rc extraction splits the supply nets at every contact of every ring, source strap and rail via. On the op-amp it puts about 16,700 resistors on VDD and VSS, from 0.13 ohm to 9e14 ohm, against 526 on the signal nets. In a timed ngspice run of the tt_room deck of the ac testbench, which signoff wrote for the same layout before commit bb06639, the whole netlist took 79 s and the one with the supplies joined 1.5 s. The tran testbench, which runs three transients, and the tid testbench, which runs 35 points a corner, would not finish within the CI budget on the whole netlist. The joined supplies move the figures by 0.1 percent at most at tt_room (table below). ``make build`` therefore runs ``signoff extract`` on ``signoff/extract/opamp_nmos.toml``, which is Magic's rc extraction of the same layout, and ``python -m tiara.netlist.supplies`` joins every piece of VDD and VSS at its port and drops the resistors inside them. The result is ``build/extracted/opamp_nmos.spice``, which the configuration names as ``extracted``. Signoff still checks it against the schematic and against Magic's own capacitance in pex. It keeps all the capacitance (433.6 fF of wiring) and every resistor of the signal nets.
+``signoff/opamp_nmos.toml`` gives the cell its layout with ``parasitics = "rc"``. Magic's rc extraction splits the supply nets at every contact of every ring, source strap and rail via. On the op-amp it puts about 16,700 resistors on VDD and VSS, from 0.13 ohm to 9e14 ohm, against 526 on the signal nets. In a timed ngspice run of the tt_room deck of the ac testbench, which signoff wrote for the same layout before commit bb06639, the whole netlist took 79 s and the one with the supplies joined 1.5 s. The tran testbench, which then ran three transients, and the tid testbench, which runs 35 points a corner, would not finish within the CI budget on the whole netlist. The joined supplies move the figures by 0.1 percent at most at tt_room (table below). ``make build`` therefore runs ``signoff extract`` on ``signoff/extract/opamp_nmos.toml``, which is Magic's rc extraction of the same layout, and ``python -m tiara.netlist.supplies`` joins every piece of VDD and VSS at its port and drops the resistors inside them. The result is ``build/extracted/opamp_nmos.spice``, which the configuration names as ``extracted``. Signoff still checks it against the schematic and against Magic's own capacitance in pex. It keeps all the capacitance (433.6 fF of wiring) and every resistor of the signal nets.
 
 ``tests/test_opamp_layout.py`` runs the ac testbench at tt_room on Magic's whole rc netlist and on the joined one through ``signoff sim``, and asks for the same unity-gain frequency and supply current within 0.5 percent, phase margin within 0.5 deg and DC gain within 0.1 dB. In ``make test`` at commit bb06639 it read:
 
