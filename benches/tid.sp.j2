@@ -22,20 +22,24 @@ set numdgt = 10
 alter {{ source.device() }} dc = {{ point.shift(source.kind) }}
 {% endfor %}
 
-* read the shifts back
+* solve, and read in a plot of its own, where each let is quicker than in the op plot
 op
+set op_plot = $curplot
+setplot new
+
+* read the shifts back
 {% for source in sources %}
 let value = @{{ source.device() }}[dc]
 echo source_value {{ point.key }}:{{ source.device() }} $&value
-let value = v({{ source.shifted }}){{ " - v(%s)" % source.gate if source.gate != "0" else "" }}
+let value = {$op_plot}.v({{ source.shifted }}){{ " - {$op_plot}.v(%s)" % source.gate if source.gate != "0" else "" }}
 echo gate_shift {{ point.key }}:{{ source.device() }} $&value
 {% endfor %}
 
 * read the operating point
-let value = -i(vdd)
+let value = -{$op_plot}.i(vdd)
 echo point_value {{ point.key }}:supply_current $&value
 {% for sensor in sensors %}
-let value = i({{ sensor }})
+let value = {$op_plot}.i({{ sensor }})
 echo sensor_current {{ point.key }}:{{ sensor }} $&value
 {% endfor %}
 {% for device, quantity in probes %}
