@@ -37,14 +37,14 @@ def values_text(netlist, changes=None, drop=(), extra=()):
     return "\n".join(lines) + "\n"
 
 
-def write_page(tmp_path, schematic, extracted):
+def write_page(tmp_path, schematic, extracted, block="opamp_nmos"):
     paths = []
     for name, text in (("schematic", schematic), ("extracted", extracted)):
         path = tmp_path / f"{name}.csv"
         path.write_text(text)
         paths.append(str(path))
     out = tmp_path / "compare.rst"
-    code = compare.main(["opamp_nmos", *paths, str(out), "--commit", COMMIT, "--schematic-run", "sim schematic",
+    code = compare.main([block, *paths, str(out), "--commit", COMMIT, "--schematic-run", "sim schematic",
                          "--run", "sim extracted"])
     return code, out
 
@@ -61,6 +61,16 @@ def test_every_row_of_the_configuration_is_compared(tmp_path):
     assert "No row moved by more than 2 percent." in text
     assert "\narea " not in text and "Not compared: area, a figure of the drawn layout" in text
     assert f"commit {COMMIT}" in text and "``sim schematic``" in text and "``sim extracted``" in text
+
+
+@pytest.mark.parametrize("block, make", [("opamp_nmos", "make compare"), ("opamp_pmos", "make compare BLOCK=opamp_pmos")])
+def test_page_names_its_make_command(tmp_path, block, make):
+    # the dual's rows carry the same names and corners as the NMOS op-amp's
+    assert [row.name for row in compare.spec_rows(ROOT / "signoff" / f"{block}.toml", block)] == [row.name for row in rows()]
+    code, out = write_page(tmp_path, values_text("schematic"), values_text("layout"), block)
+    text = out.read_text()
+    assert code == 0
+    assert f"rebuild with {make}." in text and f"The tables of {block} were made by ``{make}`` at commit" in text
 
 
 def test_drawn_row_of_a_whole_run_is_left_out(tmp_path):

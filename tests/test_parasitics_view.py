@@ -133,9 +133,9 @@ def write_runs(tmp_path, changes=None):
         (folder / "values.csv").write_text(text)
 
 
-def table(tmp_path):
+def table(tmp_path, block="opamp_nmos"):
     out = tmp_path / "parasitics.rst"
-    code = parasitics.main(["table", "opamp_nmos", str(tmp_path), str(out), "--commit", COMMIT, "--run", "sim"])
+    code = parasitics.main(["table", block, str(tmp_path), str(out), "--commit", COMMIT, "--run", "sim"])
     return code, out.read_text() if out.exists() else ""
 
 
@@ -151,6 +151,15 @@ def test_change_span_by_hand(tmp_path, low, high):
     assert line.split()[4:] == ["+0.00"] * 3
     assert "\nsupply_current " in text and "\nslew_rate " in text
     assert "\ntail_current " not in text and "\ninput_offset " not in text and "\ntid_dc_gain " not in text
+
+
+@pytest.mark.parametrize("block, make", [("opamp_nmos", "make parasitics"),
+                                         ("opamp_pmos", "make parasitics BLOCK=opamp_pmos")])
+def test_page_names_its_make_command(tmp_path, block, make):
+    write_runs(tmp_path)
+    code, text = table(tmp_path, block)
+    assert code == 0
+    assert f"rebuild with {make}." in text and f"Made by ``{make}`` at commit {COMMIT}" in text
 
 
 def test_bad_runs_fail(tmp_path, capsys):
