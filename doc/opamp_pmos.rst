@@ -603,12 +603,58 @@ Every row passes on the extracted layout at the fifteen locked corners, and all 
      - 35 at every corner
      - 35 at every corner
 
-The layout costs 6.8 percent of GB at ss_hot and 7.1 percent of the grid's least GB at sf_cold, which keeps 4 percent above its row. The stretch rows read as on the schematic: thd 0.0150 percent at most, input_noise 84.5 nV/rtHz at most and the area 10,382 um2 meet theirs, and psrr (48.80 dB at sf_cold) and thd_follower (over 1 percent at five corners, 14.42 percent at sf_cold) stay listed in ``signoff/pending``. A page that sets every row at every corner of both netlists side by side, with what moved each, is not written yet.
+The layout costs 6.8 percent of GB at ss_hot and 7.1 percent of the grid's least GB at sf_cold, which keeps 4 percent above its row. The stretch rows read as on the schematic: thd 0.0150 percent at most, input_noise 84.5 nV/rtHz at most and the area 10,382 um2 meet theirs, and psrr (48.80 dB at sf_cold) and thd_follower (over 1 percent at five corners, 14.42 percent at sf_cold) stay listed in ``signoff/pending``. Schematic against extracted layout, below, sets every row at every corner of both netlists side by side and says what moved each.
 
 Layout check
 ~~~~~~~~~~~~
 
 ``python3 -m tiara.checks.layout build/gds/opamp_pmos.gds`` flattens the dual and finds 168 transistors, 8 rings and 6 matched rows (two of the pair, the load, the reference mirror and two of the sources), with no problem. ``tests/test_layout_check.py`` runs it on the built dual, on copies with the ring of the pair, the load, M6, the sources or the reference mirror removed, and on copies with an end dummy of the pair, the sources, the load or the reference mirror dropped. Each copy fails with its own message. The sources' lower row ends on the right in the dummy unit behind its end dummy, so on mirror2_p the check asks for a missing dummy only once the end dummy and both fingers of the dummy unit are gone, which that test also runs.
+
+Schematic against extracted layout
+----------------------------------
+
+``make compare BLOCK=opamp_pmos`` runs every bench that ``signoff run`` runs (ac, bias, offset, tid and tran) on the schematic and on the extracted layout at every locked corner, and ``python -m tiara.views.compare`` writes the tables below from the two ``spec/values.csv`` files, as for the NMOS-input op-amp (NMOS-input op-amp page, Schematic against extracted layout, which gives the command's rules and its tests). Every binding row passes on the extracted layout at every locked corner in the runs of the page, at commit 85d784d. The offset row is judged on 40 samples at tt_room, as sign-off judges it, and the 500-sample run on the extracted layout is in Input offset over 500 samples above.
+
+Parasitics by kind
+~~~~~~~~~~~~~~~~~~
+
+The change splits into the kinds of parasitic that the extraction adds, with the NMOS-input op-amp's three netlists between the schematic and the layout (NMOS-input op-amp page, Parasitics by kind): the schematic with the two couplings that the budget names at their extracted value (73.8 fF from CZ to OUT and 8.8 fF from OUT to OUT1), the extracted layout without its capacitor cards, and the extracted layout with the junctions of every fet set to zero. ``python -m tiara.views.parasitics netlists opamp_pmos build/extracted/opamp_pmos.spice build/parasitics/opamp_pmos/netlists`` wrote them at commit 85d784d.
+
+``make parasitics BLOCK=opamp_pmos`` does not finish on the dual. The tran testbench on the netlist without capacitors did not finish within signoff's limit of 30 minutes a run at tt_cold, tt_hot, ss_cold and ss_hot (at tt_room it took 3 minutes, against about half a minute on the extracted layout), so the table below was taken from runs of ``signoff sim`` made one by one at commit 85d784d: ``signoff sim CONFIG ac tran --schematic -j 4`` on the schematic and on the couplings, ``signoff sim build/parasitics/opamp_pmos/netlists/no_junctions.toml ac tran -j 3``, ``signoff sim build/parasitics/opamp_pmos/netlists/no_capacitors.toml ac --schematic -j 3``, and the extracted run of the page below. The netlist without capacitors has no tran column. Each cell is the change against the schematic in percent, least to greatest over the fifteen corners, worked out by a short script from the five ``spec/values.csv`` files and typed here.
+
+===============  ================================  ========================  =======================  ================
+Row              Schematic with the two couplings  Extracted, no capacitors  Extracted, no junctions  Extracted layout
+===============  ================================  ========================  =======================  ================
+supply_current   +0.00                             -0.20 to -0.17            -0.20 to -0.17           -0.20 to -0.17
+dc_gain          +0.00                             -0.00 to +0.00            -0.00 to +0.00           -0.00 to +0.00
+unity_gain_freq  -4.08 to -3.90                    -0.47 to -0.15            -6.47 to -6.18           -6.88 to -6.49
+phase_margin     +2.65 to +2.91                    -1.79 to -1.18            -2.34 to -2.15           -4.26 to -3.56
+psrr             -0.25 to +0.00                    -0.25 to +0.36            -0.46 to +0.25           -0.40 to +0.30
+thd              +1.04 to +5.61                    not run                   +1.75 to +5.66           +2.25 to +6.37
+thd_follower     +0.03 to +6.60                    not run                   -0.39 to +3.98           -0.75 to +3.75
+input_noise      +0.00                             +0.09 to +0.16            +0.10 to +0.16           +0.09 to +0.16
+slew_rate        -12.43 to -2.90                   not run                   -8.35 to -6.88           -10.73 to -8.40
+settling_time    -16.00 to +4.27                   not run                   +7.60 to +39.82          +9.05 to +47.52
+===============  ================================  ========================  =======================  ================
+
+What moved
+~~~~~~~~~~
+
+Eight rows moved by more than 2 percent. Each sentence names the columns of the table above that explain it.
+
+- unity_gain_freq falls 6.49 (fs_cold) to 6.88 percent (sf_cold). The 73.8 fF between the MiM plates adds 5.0 percent to the 1.474 pF of Cc, and the 8.8 fF between OUT and OUT1 another 0.6 percent of Miller capacitance, and the two couplings alone take 3.90 to 4.08 percent off the schematic. Without its junctions the extracted layout still loses 6.18 to 6.47 percent, and without its capacitors 0.47 percent at most, so the wiring capacitance, the plates included, makes the change.
+- phase_margin falls 3.56 to 4.26 percent, 2.39 to 2.64 deg. The couplings alone raise it by 2.65 to 2.91 percent, since GB falls and the second pole does not. The layout without junctions lowers it by 2.15 to 2.34 percent and the layout without capacitors by 1.18 to 1.79 percent, so the wiring capacitance on OUT1 and OUT and the layout's junctions each lower the second pole. The least margin is 59.12 deg at ss_hot, against 55.
+- input_offset moves by -18.2 and +22.3 percent at the two ends of its spread at tt_room, from -4.006 to +4.224 mV on the schematic to -3.114 to +3.457 mV on the layout. The two netlists list their devices in another order, so the 40 samples of sign-off draw other mismatch on each, and the sigma of 40 samples carries about 11 percent of spread of its own. Those sigmas, 1.372 and 1.095 mV, lie on either side of the 1.225 and 1.207 mV of 500 samples on each netlist, and the offset without mismatch differs by 2 uV (Input offset over 500 samples).
+- tid_unity_gain_freq falls 6.55 to 7.10 percent. It is the unity-gain frequency at the worst grid point, and it follows unity_gain_freq, which falls 6.49 to 6.88 percent at the unshifted point. At sf_cold it is 0.521 MHz on the layout, 4 percent above its row. The tid bench is not in the split.
+- thd rises 2.25 to 6.37 percent. The inverting circuit's distortion is the open-loop distortion divided by the loop gain at 10 kHz, which falls with GB, so it follows the columns of unity_gain_freq: 1.04 to 5.61 percent with the couplings alone and 1.75 to 5.66 percent without the junctions. The row stays under 0.015 percent against its 1 percent.
+- thd_follower moves by more than 2 percent at five corners, by 2.01 (ss_cold) to 3.75 percent (tt_cold). At ss_cold, tt_cold and sf_room the output leaves the input near the top of the sine, by 79, 37 and 25 mV at inputs of 0.94 to 1.0 V in the extracted run of the page, the clipping that Transient testbench above traces to the tail's voltage at sf_cold. At ss_hot and ff_room the figure is 0.03 to 0.04 percent, and a change of 3 percent there is about one part in 100,000 of the fundamental. It does not follow GB: the couplings alone move it by up to 6.60 percent (ss_room) and the full layout by -0.65 percent there, so the kinds do not add. The row misses 1 percent at the same five corners on both netlists (sf_cold, ss_cold, tt_cold, sf_room and fs_hot).
+- slew_rate falls 8.40 to 10.73 percent. The tail current charges Cc and what lies across it, and the tail current moves by 0.20 percent at most. The couplings alone take 2.90 to 4.79 percent off it (12.43 percent at sf_cold, where the rising step ends near the top of the input range), and the layout without junctions 6.88 to 8.35 percent.
+- settling_time rises 9.05 to 47.52 percent, after the slower edge and the lower GB. The layout without junctions lengthens it by 7.60 to 39.82 percent, and the couplings alone shorten it at nine corners (by up to 16.00 percent at tt_cold), where the added phase margin damps the ringing. The two largest changes are at ss_cold (2.414 to 3.561 us) and sf_cold (7.929 to 9.112 us), where the rising step ends at 0.8 V with little voltage left across the tail, so the output creeps into its 0.1 percent band and a small change in its approach moves the time a lot.
+
+Every row at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: opamp_pmos_compare.rst
 
 Faults
 ------
