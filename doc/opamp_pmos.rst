@@ -737,3 +737,5 @@ The machine's speed varies. Two runs of ``.ci/run`` on clean clones, 2 cores eac
 At the speed of the first run the same projection gives 34 minutes, and at the speed of the second it passes the 45 minutes of the budget. The tran testbench was the largest share of the NMOS op-amp's stage. In a ``signoff run signoff/opamp_nmos.toml`` pinned to 2 cores at commit e2ab890, which took 14.5 minutes, its fifteen runs took 1141 s together and 622 s from the first to the last, against 313 s and 167 s for the tid testbench. As the plan orders, its sine runs were shortened first. Each now ends two periods after one period of settling, which read the same figures in 28 percent less time (NMOS-input op-amp page, Transient testbench), and the dual's tran deck will be written from that deck. The next share is in the tests, whose three whole runs of the sizing command (the NMOS op-amp's twice, the dual's once) took 248 s together in a ``python -m pytest --durations=45`` run on 6 cores with the shortened sine runs, more than any other tests. The tests took 13.0 and 16.1 minutes in the two runs, against 8.1 minutes at commit c666c4e before the dual, because the gm/Id tables now hold the dual's fingers over wider voltage ranges and the dual's sizing command and its ngspice comparisons run in the tests.
 
 With the layout, the dual's stage runs every bench on the extracted netlist. ``.ci/run`` on a clean clone with 2 cores at commit f5bb191 took 47.2 minutes: installs 0.1, tests 22.5, build 0.3, opamp_nmos 8.1, opamp_pmos 15.7 and primitives 0.6 minutes. The dual's tid runs summed 11.6 minutes of it, against 4.7 for the NMOS-input op-amp's. That is under the 60-minute limit and over the plan's 45 minutes, so the largest shares are the next to shorten. Before that run the decks were moved to ngspice's KLU solver, which halved the dual's extracted tran run and cut its tid deck by a third (Extraction, under Layout).
+
+The two largest shares of the dual's stage were then shortened. The tran testbench runs its two sines in one transient and holds the step for 40 us (NMOS-input op-amp page, Transient testbench), and the tid testbench reads each point in a plot of its own, where each of its 553 reads a point is quicker than in the operating point's plot, which holds every node of the extracted netlist. On the dual's extracted layout at sf_cold the tid run took 42.6 s against 49.2 s (``signoff sim signoff/opamp_pmos.toml tid --corner sf_cold -j 1``, before and after commit 6dab658), with the same point table. ``.ci/run`` on a clean clone with 2 cores at commit 113089a took 38.4 minutes: installs 0.0, tests 19.6, build 0.3, opamp_nmos 6.0, opamp_pmos 11.8 and primitives 0.6 minutes, with the tid runs summed to 4.5 minutes for the NMOS-input op-amp and 10.0 for the dual, against 46.7 minutes at commit e0e5412 (tests 21.8, opamp_nmos 7.8, opamp_pmos 16.2).
