@@ -217,7 +217,7 @@ The loop falls through the crossing and keeps falling, to -37 dB at 100 MHz and 
 Transient testbench
 ~~~~~~~~~~~~~~~~~~~
 
-The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL = cload each: the same follower as the ac testbench, and an inverting amplifier of unity gain with R1 = R2 = 1 Mohm, INP at vcm and the input sine fed through R1 to INN. This is the circuit in which the thesis studied (Total ionizing dose effects on operational amplifiers and their basic building blocks, sections 5.2 and 5.5) measures distortion. Both inputs stay at the common mode, and only the output swings. One ngspice process runs two transients: the step on the follower, while the inverting circuit sits at vcm, and the sine on both circuits at once, since they share only ideal sources. Until commit 6e380be the deck ran each sine alone and held the step for 100 us; on the dual's extracted layout at sf_cold and ss_cold both decks give the same six figures to four digits, and the new one took 26 s against 70 s (ngspice on one thread, four runs at once). The post script (``python3 -m tiara.benches.waveform``) reads the waveforms that the runs write into the run folder.
+The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL = cload each: the same follower as the ac testbench, and an inverting amplifier of unity gain with R1 = R2 = 1 Mohm, INP at vcm and the input sine fed through R1 to INN. This is the circuit in which the thesis studied (Total ionizing dose effects on operational amplifiers and their basic building blocks, sections 5.2 and 5.5) measures distortion. Both inputs stay at the common mode, and only the output swings. One ngspice process runs two transients: the step on the follower, while the inverting circuit sits at vcm, and the sine on both circuits at once, since they share only ideal sources. Until commit 6e380be the deck ran each sine alone and held the step for 100 us; on the dual's extracted layout at sf_cold and ss_cold both decks give the same ten printed figures to four digits, and the new one took 26 s against 70 s (ngspice on one thread, four runs at once). The post script (``python3 -m tiara.benches.waveform``) reads the waveforms that the runs write into the run folder.
 
 .. list-table::
    :header-rows: 1
@@ -243,9 +243,9 @@ The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL 
      - from the input step until the output stays within 0.1 percent of its swing around its final level, slower edge
      - us
 
-Each sine run lasts three periods, one to settle and the two that the script reads, to save CI time. With five periods (commit e2ab890) and with three, ``signoff sim signoff/opamp_nmos.toml tran --corner tt_room,fs_cold,sf_cold --schematic -j 1`` printed every figure the same to its five printed digits, in 64 s and 46 s on one core.
+The sine run lasts three periods, one to settle and the two that the script reads, to save CI time. With five periods (commit e2ab890) and with three, ``signoff sim signoff/opamp_nmos.toml tran --corner tt_room,fs_cold,sf_cold --schematic -j 1`` printed every figure the same to its five printed digits, in 64 s and 46 s on one core.
 
-The script also prints each edge's figures (slew_rise, slew_fall, settling_rise, settling_fall). It exits non-zero, which voids the run, when a waveform file is missing or garbled or its columns are not the circuit's, when an input is not the deck's sine or step within 1 percent, when the follower's output moves by less than half the input, when an edge settles in the last fifth of its 100 us window, where settling is not decided, and when the inverting circuit's output fundamental is not the inverted input within 1 percent in size and 10 deg in phase. The script prints what this check saw as inverting_gain and inverting_lag, the degrees by which the output lags the inverted input. On the schematic they read 0.9971 to 0.9991 and 0.62 to 0.91 deg over the fifteen corners (``signoff run`` at commit 7cf0628).
+The script also prints each edge's figures (slew_rise, slew_fall, settling_rise, settling_fall). It exits non-zero, which voids the run, when a waveform file is missing or garbled or its columns are not the circuit's, when an input is not the deck's sine or step within 1 percent, when the follower's output moves by less than half the input, when an edge settles in the last fifth of its 40 us window, where settling is not decided, and when the inverting circuit's output fundamental is not the inverted input within 1 percent in size and 10 deg in phase. The script prints what this check saw as inverting_gain and inverting_lag, the degrees by which the output lags the inverted input. On the schematic they read 0.9971 to 0.9991 and 0.62 to 0.91 deg over the fifteen corners (``signoff run`` at commit 7cf0628).
 
 The figures are from ``signoff run signoff/opamp_nmos.toml`` at commit 7cf0628. All four are stretch rows, which gate nothing. slew_rate and settling_time have no limit.
 
