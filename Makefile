@@ -110,6 +110,9 @@ compare: build
 # split the extracted layout's change by kind of parasitic, outside CI
 PARASITICS_BENCHES := ac tran
 PARASITICS_OUT := build/parasitics/$(BLOCK)
+# The dual's tran bench on the netlist without capacitors does not finish within signoff's 30 minutes
+# a run at four corners, so it is left out there and the page says so.
+PARASITICS_NOT_RUN := $(if $(filter opamp_pmos,$(BLOCK)),no_capacitors:tran)
 parasitics: build
 	run="signoff sim CONFIG $(PARASITICS_BENCHES) [--schematic] -j $(JOBS)" && \
 	commit=$$(git describe --always --dirty --abbrev=7) && \
@@ -121,11 +124,15 @@ parasitics: build
 			$(PARASITICS_OUT)/netlists/no_junctions.toml:no_junctions: \
 			signoff/$(BLOCK).toml:extracted: ; do \
 		set -- $$(echo "$$entry" | tr : ' '); \
-		signoff sim $$1 $(PARASITICS_BENCHES) $${3:-} -j $(JOBS) --out $(PARASITICS_OUT)/$$2; \
+		benches=; \
+		for bench in $(PARASITICS_BENCHES); do \
+			case " $(PARASITICS_NOT_RUN) " in *" $$2:$$bench "*) ;; *) benches="$$benches $$bench" ;; esac; \
+		done; \
+		signoff sim $$1 $$benches $${3:-} -j $(JOBS) --out $(PARASITICS_OUT)/$$2; \
 		[ $$? -le 1 ] || exit 2; \
 	done && \
 	$(PYTHON) -m tiara.views.parasitics table $(BLOCK) $(PARASITICS_OUT) doc/$(BLOCK)_parasitics.rst \
-		--commit $$commit --run "$$run"
+		$(foreach item,$(PARASITICS_NOT_RUN),--not-run $(item)) --commit $$commit --run "$$run"
 
 # plot the loop at tt_room and fs_hot
 bode:

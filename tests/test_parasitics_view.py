@@ -133,10 +133,20 @@ def write_runs(tmp_path, changes=None):
         (folder / "values.csv").write_text(text)
 
 
-def table(tmp_path, block="opamp_nmos"):
+def table(tmp_path, block="opamp_nmos", extra=()):
     out = tmp_path / "parasitics.rst"
-    code = parasitics.main(["table", block, str(tmp_path), str(out), "--commit", COMMIT, "--run", "sim"])
+    code = parasitics.main(["table", block, str(tmp_path), str(out), *extra, "--commit", COMMIT, "--run", "sim"])
     return code, out.read_text() if out.exists() else ""
+
+
+TRAN_ROWS = ("thd", "thd_follower", "slew_rate", "settling_time")
+
+
+def drop_tran(tmp_path, run):
+    """Take the tran rows out of one run, as a run of the ac bench alone writes it."""
+    path = tmp_path / run / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if line.split(",")[0] not in TRAN_ROWS))
 
 
 @pytest.mark.parametrize("low, high", [("tt_room", "ss_hot"), ("ss_hot", "tt_room")])
@@ -160,6 +170,38 @@ def test_page_names_its_make_command(tmp_path, block, make):
     code, text = table(tmp_path, block)
     assert code == 0
     assert f"rebuild with {make}." in text and f"Made by ``{make}`` at commit {COMMIT}" in text
+
+
+def test_bench_not_run_reads_not_run(tmp_path):
+    write_runs(tmp_path, {("no_capacitors", "unity_gain_freq", "tt_room"): 9.7})
+    drop_tran(tmp_path, "no_capacitors")
+    code, text = table(tmp_path, "opamp_pmos", ["--not-run", "no_capacitors:tran"])
+    print(text)
+    lines = {line.split()[0]: line for line in text.splitlines() if line and line.split()[0] in TRAN_ROWS + ("unity_gain_freq",)}
+    assert code == 0
+    assert all(lines[row].split()[1:5] == ["+0.00", "not", "run", "+0.00"] for row in TRAN_ROWS)
+    assert lines["unity_gain_freq"].split()[1:5] == ["+0.00", "-3.00", "to", "+0.00"]
+    assert "Not run: the tran testbench on the netlist Extracted, no capacitors" in text
+
+
+def test_bench_missing_without_being_named_fails(tmp_path, capsys):
+    write_runs(tmp_path)
+    drop_tran(tmp_path, "no_capacitors")
+    code, _ = table(tmp_path)
+    assert code == 2 and "no values of row thd" in capsys.readouterr().err
+
+
+def test_bench_named_but_run_fails(tmp_path, capsys):
+    write_runs(tmp_path)
+    code, _ = table(tmp_path, extra=["--not-run", "no_capacitors:tran"])
+    assert code == 2 and "said not to run on no_capacitors" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("item", ["extracted:tran", "schematic:ac", "no_capacitors:noise", "no_capacitors"])
+def test_bad_not_run_fails(tmp_path, capsys, item):
+    write_runs(tmp_path)
+    code, _ = table(tmp_path, extra=["--not-run", item])
+    assert code == 2 and "is not RUN:BENCH" in capsys.readouterr().err
 
 
 def test_bad_runs_fail(tmp_path, capsys):

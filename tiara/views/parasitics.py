@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from tiara.netlist.extracted import ExtractedError
-from tiara.results import ResultError, read_row_values
+from tiara.results import ResultError, read_row_values, read_values
 from tiara.sizing.budget import COUPLING
 from tiara.sizing.extracted import read_netlist
 from tiara.views.compare import ROOT, CompareError, Pair, figures, signed_percent, spec_rows
@@ -151,8 +151,34 @@ def write_netlists(config, schematic, extracted, out):
     return texts
 
 
-def read_runs(block, folder, config):
-    """Each compared row's figure at each corner in every run of the study."""
+def not_run_pairs(items):
+    """The (run, bench) pairs that a table is told were not run; only a netlist between the ends may lack one."""
+    pairs = set()
+    variants = [name for name, _, _ in RUNS[1:-1]]
+    for item in items:
+        name, _, bench = item.partition(":")
+        if name not in variants or bench not in BENCHES:
+            raise StudyError(f"--not-run {item!r} is not RUN:BENCH with RUN in {variants} and BENCH in {list(BENCHES)}")
+        pairs.add((name, bench))
+    return pairs
+
+
+def holds(path, row):
+    """Whether a run's values file holds a row; a missing or garbled file fails."""
+    try:
+        read_values(path, row)
+    except ResultError as error:
+        if f"no values of row {row}" in str(error):
+            return False
+        raise StudyError(str(error)) from None
+    return True
+
+
+def read_runs(block, folder, config, not_run=frozenset()):
+    """Each compared row's figure at each corner in every run of the study.
+
+    A row of a (run, bench) pair in not_run is left out of that run, and must not be in it.
+    """
     rows = [row for row in spec_rows(config, block)
             if not row.spread and not row.layout_only and row.bench in BENCHES]
     if not rows:
@@ -162,6 +188,11 @@ def read_runs(block, folder, config):
         path = Path(folder) / name / "spec" / "values.csv"
         found = {}
         for row in rows:
+            if (name, row.bench) in not_run:
+                if holds(path, row.name):
+                    raise StudyError(f"{path}: row {row.name} is there, but its {row.bench} bench was said not to "
+                                     f"run on {name}")
+                continue
             try:
                 found[row.name] = figures(read_row_values(path, row.name, netlist), row, path)
             except (ResultError, CompareError) as error:
@@ -193,10 +224,16 @@ def document(block, rows, runs, run, commit):
         base = runs["schematic"][row.name]
         cells = [row.name]
         for name, _, _ in RUNS[1:]:
-            other = runs[name][row.name]
-            cells.append(change_span([Pair(where, base[where], other[where]) for where in base]))
+            other = runs[name].get(row.name)
+            cells.append("not run" if other is None else
+                         change_span([Pair(where, base[where], other[where]) for where in base]))
         table.append(tuple(cells))
     lines += rst_table(header, table)
+    skipped = [(title, bench) for name, _, title in RUNS for bench in BENCHES
+               if any(row.bench == bench and row.name not in runs[name] for row in rows)]
+    if skipped:
+        lines += [""] + [f"Not run: the {bench} testbench on the netlist {title}, whose cells read not run."
+                         for title, bench in skipped]
     return "\n".join(lines) + "\n"
 
 
@@ -211,6 +248,8 @@ def main(argv=None):
     table.add_argument("block")
     table.add_argument("runs", help="folder holding one signoff sim run folder a netlist")
     table.add_argument("out", help="reStructuredText fragment to write")
+    table.add_argument("--not-run", action="append", default=[], metavar="RUN:BENCH",
+                       help="a testbench that was not run on one of the netlists between the ends")
     add_run_options(table, "the signoff sim command run on each netlist")
     args = parser.parse_args(argv)
     config = ROOT / "signoff" / f"{args.block}.toml"
@@ -220,7 +259,7 @@ def main(argv=None):
             write_netlists(config, ROOT / "cells" / f"{args.block}.spice", args.extracted, args.out)
             return 0
         check_run(table, args)
-        rows, runs = read_runs(args.block, args.runs, config)
+        rows, runs = read_runs(args.block, args.runs, config, not_run_pairs(args.not_run))
         text = document(args.block, rows, runs, args.run.strip(), args.commit)
     except (StudyError, CompareError) as error:
         print(f"error: {error}", file=sys.stderr)
