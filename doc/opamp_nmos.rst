@@ -953,7 +953,7 @@ Every binding row passes on the extracted layout at every locked corner in the r
 Parasitics by kind
 ~~~~~~~~~~~~~~~~~~
 
-``make parasitics`` splits the change into the kinds of parasitic that the extraction adds. ``python -m tiara.views.parasitics netlists`` writes three netlists beside the two of the configuration: the schematic with the two couplings that the parasitic budget names (CZ to OUT and OUT1 to OUT) as capacitors of their extracted value, the extracted layout with every capacitor card dropped (its resistors and the fets' drain and source junctions stay), and the extracted layout with the ad, as, pd and ps of every fet set to zero (its wiring capacitance and resistors stay). The ac and tran benches run on each through ``signoff sim``. ``tests/test_parasitics_view.py`` sums the capacitor cards between CZ and OUT by hand (79.83 fF, against 79.84 fF read by the command) and runs the ac bench at tt_room on every netlist, where GB reads 1.49739 MHz on the schematic, 1.45137 MHz with the couplings, 1.49506 MHz without capacitors and 1.42046 MHz without junctions (``make test`` at commit ba187d7). It also gives the rewrites a fet without one of its junction values, a netlist without capacitors or fets, a coupling on a net the schematic lacks or of zero, and the table a garbled, a missing and a wrong-netlist run, each of which must fail.
+``make parasitics`` splits the change into the kinds of parasitic that the extraction adds. ``python -m tiara.views.parasitics netlists`` writes three netlists beside the two of the configuration: the schematic with the two couplings that the parasitic budget names (CZ to OUT and OUT1 to OUT) as capacitors of their extracted value, the extracted layout with every capacitor card dropped (its resistors and the fets' drain and source junctions stay), and the extracted layout with the ad, as, pd and ps of every fet set to zero (its wiring capacitance and resistors stay). The ac and tran benches run on each through ``signoff sim``. ``tests/test_parasitics_view.py`` sums the capacitor cards between CZ and OUT by hand (79.83 fF, against 79.84 fF read by the command) and runs the ac bench at tt_room on every netlist, where GB reads 1.49739 MHz on the schematic, 1.45137 MHz with the couplings, 1.49506 MHz without capacitors and 1.42046 MHz without junctions (``make test`` at commit ba187d7). It also gives the rewrites a fet without one of its junction values, a netlist without capacitors or fets, a coupling on a net the schematic lacks or of zero, and the table a garbled, a missing and a wrong-netlist run, each of which must fail. A bench that was not run on one of the three netlists between the ends is named to the table with ``--not-run RUN:BENCH``; its cells read not run, and the tests give it such a run, a run that lacks a bench without the option, a named bench that is there after all, and a name that is not one of those netlists or benches, the last three of which must fail.
 
 .. include:: opamp_nmos_parasitics.rst
 

@@ -618,24 +618,11 @@ Schematic against extracted layout
 Parasitics by kind
 ~~~~~~~~~~~~~~~~~~
 
-The change splits into the kinds of parasitic that the extraction adds, with the NMOS-input op-amp's three netlists between the schematic and the layout (NMOS-input op-amp page, Parasitics by kind): the schematic with the two couplings that the budget names at their extracted value (73.8 fF from CZ to OUT and 8.8 fF from OUT to OUT1), the extracted layout without its capacitor cards, and the extracted layout with the junctions of every fet set to zero. ``python -m tiara.views.parasitics netlists opamp_pmos build/extracted/opamp_pmos.spice build/parasitics/opamp_pmos/netlists`` wrote them at commit 85d784d.
+``make parasitics BLOCK=opamp_pmos`` splits the change into the kinds of parasitic that the extraction adds, with the NMOS-input op-amp's three netlists between the schematic and the layout (NMOS-input op-amp page, Parasitics by kind): the schematic with the two couplings that the budget names at their extracted value (73.8 fF from CZ to OUT and 8.8 fF from OUT to OUT1), the extracted layout without its capacitor cards, and the extracted layout with the junctions of every fet set to zero.
 
-``make parasitics BLOCK=opamp_pmos`` does not finish on the dual. The tran testbench on the netlist without capacitors did not finish within signoff's limit of 30 minutes a run at tt_cold, tt_hot, ss_cold and ss_hot (at tt_room it took 3 minutes, against about half a minute on the extracted layout), so the table below was taken from runs of ``signoff sim`` made one by one at commit 85d784d: ``signoff sim CONFIG ac tran --schematic -j 4`` on the schematic and on the couplings, ``signoff sim build/parasitics/opamp_pmos/netlists/no_junctions.toml ac tran -j 3``, ``signoff sim build/parasitics/opamp_pmos/netlists/no_capacitors.toml ac --schematic -j 3``, and the extracted run of the page below. The netlist without capacitors has no tran column. Each cell is the change against the schematic in percent, least to greatest over the fifteen corners, worked out by a short script from the five ``spec/values.csv`` files and typed here.
+On the dual the tran testbench leaves out the netlist without capacitors. There it did not finish within signoff's limit of 30 minutes a run at tt_cold, tt_hot, ss_cold and ss_hot (at tt_room it took 3 minutes, against about half a minute on the extracted layout), and the cause has not been found. The Makefile passes ``--not-run no_capacitors:tran`` to the table, whose cells of that column read not run for the tran rows, and the table fails if those rows are there after all or if another run lacks a row.
 
-===============  ================================  ========================  =======================  ================
-Row              Schematic with the two couplings  Extracted, no capacitors  Extracted, no junctions  Extracted layout
-===============  ================================  ========================  =======================  ================
-supply_current   +0.00                             -0.20 to -0.17            -0.20 to -0.17           -0.20 to -0.17
-dc_gain          +0.00                             -0.00 to +0.00            -0.00 to +0.00           -0.00 to +0.00
-unity_gain_freq  -4.08 to -3.90                    -0.47 to -0.15            -6.47 to -6.18           -6.88 to -6.49
-phase_margin     +2.65 to +2.91                    -1.79 to -1.18            -2.34 to -2.15           -4.26 to -3.56
-psrr             -0.25 to +0.00                    -0.25 to +0.36            -0.46 to +0.25           -0.40 to +0.30
-thd              +1.04 to +5.61                    not run                   +1.75 to +5.66           +2.25 to +6.37
-thd_follower     +0.03 to +6.60                    not run                   -0.39 to +3.98           -0.75 to +3.75
-input_noise      +0.00                             +0.09 to +0.16            +0.10 to +0.16           +0.09 to +0.16
-slew_rate        -12.43 to -2.90                   not run                   -8.35 to -6.88           -10.73 to -8.40
-settling_time    -16.00 to +4.27                   not run                   +7.60 to +39.82          +9.05 to +47.52
-===============  ================================  ========================  =======================  ================
+.. include:: opamp_pmos_parasitics.rst
 
 What moved
 ~~~~~~~~~~

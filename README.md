@@ -40,7 +40,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make offset` | runs the op-amp's offset testbench on 40 mismatch samples at tt_room and prints the offset spread that the sizing predicts from the kit's mismatch coefficients against it (after `make tables`) |
 | `make mc` | runs the offset testbench on the extracted layout, 500 mismatch samples at each of the fifteen corners, on every core (`make mc JOBS=N` for fewer), and rewrites `doc/mc_opamp_nmos.rst`; `make mc BLOCK=opamp_pmos` rewrites `doc/mc_opamp_pmos.rst` from the dual's extracted layout |
 | `make compare` | runs the op-amp's ac, bias, offset, tid and tran testbenches on the schematic and on the extracted layout at every corner and rewrites `doc/BLOCK_compare.rst`, every row side by side with its change |
-| `make parasitics` | runs the ac and tran testbenches on the schematic, on the extracted layout and on three netlists between them (the schematic with the plate couplings, the layout without capacitors, the layout without junctions) and rewrites `doc/BLOCK_parasitics.rst`; on the dual it does not finish, because the tran testbench on the netlist without capacitors does not finish within signoff's 30 minutes a run at four corners |
+| `make parasitics` | runs the ac and tran testbenches on the schematic, on the extracted layout and on three netlists between them (the schematic with the plate couplings, the layout without capacitors, the layout without junctions) and rewrites `doc/BLOCK_parasitics.rst`; on the dual the tran testbench leaves out the netlist without capacitors, where it does not finish within signoff's 30 minutes a run at four corners |
 | `make bode` | runs the ac testbench at tt_room and fs_hot and redraws `doc/opamp_nmos_bode.png` |
 | `make tid` | runs the tid testbench at every corner and rewrites the grid table, heat map and point table in `doc/`, named after the op-amp that `BLOCK` names |
 | `make crossings` | runs the ac testbench at every corner crossing and the start-up testbench, rewrites `doc/crossings_table.rst` and `doc/crossings_placement.txt`, and stops with an error while a crossing misses a row; it runs `make tables` and `make parts` first. With `BLOCK=opamp_pmos` it runs the dual's testbenches and writes `doc/opamp_pmos_crossings_table.rst` and `doc/opamp_pmos_crossings_placement.txt` |
