@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/opamp_nmos.toml signoff/opamp_pmos.toml
 
-.PHONY: all build cells schematic signoff tables parts sizing budget floorplan simulated decks offset mc compare parasitics bode tid crossings test install clean
+.PHONY: all build cells schematic signoff tables parts sizing budget floorplan simulated decks offset mc compare parasitics bode tid study crossings test install clean
 
 all: signoff
 
@@ -149,6 +149,27 @@ tid:
 	$(PYTHON) -m tiara.views.tid_map $(BLOCK) $(TID_OUT)/spec/tid doc/$(BLOCK)_tid_table.rst \
 		doc/$(BLOCK)_tid.png doc/$(BLOCK)_tid_points.csv --commit $$commit --run "$$run" && \
 	exit $$status
+
+# rank both op-amps on the threshold-shift grid of their extracted layouts, outside CI
+# Each run's command is written beside its folder for the page. The runs past the grid and at the other
+# common mode miss rows by design, so signoff sim's exit 1 goes on to the page.
+STUDY_OUT := build/study
+study: build
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	rm -rf $(STUDY_OUT) && \
+	for block in $(OPAMPS); do \
+		out=$(STUDY_OUT)/$$block && mkdir -p $$out && \
+		run="signoff sim signoff/$$block.toml tid -j $(JOBS)" && echo "$$run" > $$out/grid.run && \
+		{ $$run --out $$out/grid; [ $$? -le 1 ]; } && \
+		corners=$$($(PYTHON) -m tiara.study corners $$block $$out/grid) && \
+		run="signoff sim signoff/$$block.toml tid --corner $$corners $$($(PYTHON) -m tiara.study at past) -j $(JOBS)" && \
+		echo "$$run" > $$out/past.run && \
+		{ $$run --out $$out/past; [ $$? -le 1 ]; } || exit 2; \
+	done && \
+	run="signoff sim signoff/opamp_pmos.toml tid $$($(PYTHON) -m tiara.study at vcm) -j $(JOBS)" && \
+	echo "$$run" > $(STUDY_OUT)/opamp_pmos/vcm.run && \
+	{ $$run --out $(STUDY_OUT)/opamp_pmos/vcm; [ $$? -le 1 ]; } && \
+	$(PYTHON) -m tiara.study report $(STUDY_OUT) doc/study.rst --commit $$commit
 
 # run the ac bench at every corner crossing and the start-up, outside CI
 # signoff sim exits 1 on a missed row, so the table judges the runs and sets the exit status; the

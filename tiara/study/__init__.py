@@ -1,0 +1,1 @@
+"""Threshold-shift study of both op-amps."""
