@@ -82,7 +82,7 @@ The thirty-four misses fall into three groups. Each is listed, with its figures,
      - 8 uA
      - Iref also follows VDD, so the ratio to tt_room reaches 1.203 with nominal and 1.396 with low resistance
 
-None of these can be mended by the total alone. Raising the total to lift GB at the hot 1.08 V crossings takes the 1.32 V crossings further over 8 uA. The sizing command finds no total from 5 to 8 uA that meets 1 MHz at every crossing while it keeps p2/GB of 1.2 at the locked corners, so T_min is set on the locked corners alone (the NMOS-input op-amp page, Design point). At 1.32 V with low resistance a ratio of 1.396 allows a tt_room total of at most 8 / 1.396 = 5.73 uA, well under the T_min of 7.360 uA. The plan's Supply and resistor window section names the way past the supply term, a bias that does not follow VDD, which belongs to the study of release 0.4. No such attempt has been simulated for this page.
+None of these can be mended by the total alone. Raising the total to lift GB at the hot 1.08 V crossings takes the 1.32 V crossings further over 8 uA. The sizing command finds no total from 5 to 8 uA that meets 1 MHz at every crossing while it keeps p2/GB of 1.2 at the locked corners, so T_min is set on the locked corners alone (the NMOS-input op-amp page, Design point). At 1.32 V with low resistance a ratio of 1.396 allows a tt_room total of at most 8 / 1.396 = 5.73 uA, well under the T_min of 7.360 uA. The plan's Supply and resistor window section names the way past the supply term, a bias that does not follow VDD, which the plan leaves for after release 0.4. No such attempt has been simulated for this page.
 
 Start-up
 ~~~~~~~~

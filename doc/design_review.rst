@@ -187,7 +187,7 @@ Findings 10 to 14 were raised against the supply and resistor window, findings 1
      - At the NMOS op-amp's least gain point (sf_cold, nfet -100 mV, pfet +100 mV) the tail current rises 17 percent while the gain falls from 68.8 to 54.7 dB, so a study that splits only the change of gm1 names a tail-current change, where the cause is the loss of VDS1.
      - medium
      - The tid testbench is to print the gds of M2, M4, M6 and M7, found by their nets, and the study to split the change into transconductance and output-conductance parts, with headroom as a third answer.
-     - The tid testbench prints gds2, gds4, gds6 and gds7 at every point of both op-amps (commit 209011a). ``tests/test_tid_grid.py`` compares them with a second deck within 0.1 percent on each op-amp, and the gain typed out from them at fs_hot, gm1 / (gds2 + gds4) times gm6 / (gds6 + gds7), is 62.00 dB against 61.87 dB from the loop. The study's test on that point is planned for release 0.4.
+     - The tid testbench prints gds2, gds4, gds6 and gds7 at every point of both op-amps (commit 209011a). ``tests/test_tid_grid.py`` compares them with a second deck within 0.1 percent on each op-amp, and the gain typed out from them at fs_hot, gm1 / (gds2 + gds4) times gm6 / (gds6 + gds7), is 62.00 dB against 61.87 dB from the loop. ``make study`` at commit 8404c9f names headroom at that point on the extracted layout (the first stage's conductances -15.62 dB of the gain's -14.07 dB, the currents +2.56 dB), and ``tests/test_study.py`` requires that answer from that run's table (Threshold-shift study page).
    * - 32
      - One operating point and two loop AC runs took 0.254 s on the plan's review deck of the dual (240 fets with their gate sources) against 0.081 s on the NMOS schematic, 3.1 times as long, so the dual's grid on its extracted layout would take about 16 minutes on 2 cores, more than the plan gave the dual's whole stage.
      - medium

@@ -324,6 +324,8 @@ ngspice exits 0 when an ``alter`` names no device, when a measure fails and when
 
 The unity-gain frequency is least at nfet +50 mV at every corner. That shift lowers VGS8 and with it Iref, which every current of the block mirrors, so gm1 falls with it (14.13 to 13.15 uS at fs_hot). At a fixed nfet shift the pfet shift moves it by under 3 percent, except at sf_cold (11 percent). The DC gain is least at nfet -100 mV at the five cold corners, at tt_room, ss_room, ff_room, sf_room and fs_room, and at ss_hot and sf_hot, with pfet +100 mV at all of them but ff_room, fs_room and ss_hot. That is the combined case of the plan's headroom table: the tail node rises and the first-stage output falls, and VDS1 comes down to 88 mV at sf_cold, as the sizing's VDS1 check predicts for that point. At tt_hot, ff_hot and fs_hot the gain is least at nfet +50 mV with no pfet shift instead, the point of least current and lowest pfet threshold. The least VDS5 is 91 mV, at fs_cold. These figures are from the run of ``make tid`` at commit 7cf0628.
 
+On the extracted layout the least gain point is the same, 54.71 dB at sf_cold with nfet -100 mV and pfet +100 mV, against 68.78 dB at the unshifted point. The Threshold-shift study page splits that change by mechanism: the first stage's output conductance gives -15.62 dB of the -14.07 dB, nearly all of it through gds2 as VDS1 falls from 274 to 88 mV, while the higher tail and second-stage currents add +2.56 dB, so the point is one of headroom. Past the grid the gain first falls under 50 dB at nfet -125 mV with pfet +100 mV (46.16 dB), and GB holds 0.5 MHz at every point from nfet -200 to +100 mV and pfet 0 to +200 mV at sf_cold and fs_hot (``make study`` at commit 8404c9f).
+
 ``tests/test_tid_grid.py`` runs the testbench at fs_hot (``make test`` at commit 700ad92). A second deck, in which a test function types a source in series with every gate of the schematic (72 sources, one a finger) and writes the shifts by hand, gives 1.04462 MHz and 61.4607 dB at the worst point (nfet +50 mV, pfet 0), the same as the testbench, and the same operating data within 0.01 mV and 0.1 percent. At the unshifted point both read 1.13033 MHz, which is the ac testbench's figure at fs_hot. The output conductances agree within 0.1 percent too (gds2 106.704 nS, gds4 310.352 nS, gds6 867.072 nS and gds7 660.425 nS at the worst point), and at the unshifted point the gain typed out from them, gm1 / (gds2 + gds4) times gm6 / (gds6 + gds7), is 62.00 dB against the 61.87 dB of the loop (``make test`` at commit 209011a). A copy of the schematic with the fingers of M1, M2, M4, M5, M6 and M7 on separate net pieces, every second finger listed source first, reads the same as the copy listed drain first, within 0.1 mV and 0.1 percent. The extracted layout of ``make build`` lists 7 of the 14 fingers of M1, 7 of the 14 of M2, 1 of the 2 of M4, 3 of the 6 of M5, 4 of the 8 of M6 and 12 of the 24 of M7 source first. ``test_extracted_layout_with_swapped_fingers`` turns drain and source of all 68 read fingers, runs four grid points at fs_hot on both netlists, and requires the bench to count the turned fingers as the complement of Magic's and to read the same VDS1 and VDS5 within 0.1 mV and the same currents, gm, gds, GB and gain within 0.1 percent (run at commit 209011a). A netlist in which the gates of M7 are moved off BIAS fails, because the bench cannot find M7. Deliberate-bug patches in ``tests/faults`` are applied to a copy of the project, and each run fails:
 
 .. list-table::

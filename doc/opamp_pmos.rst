@@ -448,6 +448,8 @@ With about one thermal voltage across it (20.1 mV at -40 C), M5 leaves saturatio
 
 The DC gain is least at nfet +50 mV with no pfet shift at every corner, and least of all at fs_hot (60.39 dB), where the pfet is fastest and the nfet slowest. There VSD1 falls from 244 to 197 mV against the unshifted point, and gds2 rises from 638 to 719 nS while gm1 falls with Iref, so the first stage loses 1.4 dB. That point is the VSD1 side of the input window, which the sizing keeps above its 137 mV floor.
 
+On the extracted layout the Threshold-shift study page ranks the dual as the op-amp more affected by the grid: its least GB, 0.521 MHz at sf_cold with nfet +50 mV and pfet +100 mV, keeps 1.042 of its row, against 1.094 for the NMOS-input op-amp's least gain. The split names a tail-current change there, since the tail current's factor gives -7.62 dB of the -7.05 dB by which GB falls, with VSD5 at 22 mV. Past the grid GB first falls under 0.5 MHz at nfet +100 mV with pfet +100 mV (0.495 MHz), and at pfet +125 mV for every other nfet shift from -200 to +75 mV. At vcm = 0.4 V, which gates nothing, the tail has 150 mV or more at every corner, but the pair has less, and the gain at fs_hot falls under 50 dB at 6 of the 35 points (41.17 dB least, 49.83 dB at the unshifted point) through gds2 as VSD1 falls from 88 to 49 mV (``make study`` at commit 8404c9f).
+
 ``tests/test_tid_grid.py`` runs six points of the grid on the dual at sf_cold and compares the unshifted point and the point of least GB with a second deck, in which a test function types a source in series with every gate of the schematic (154 sources, one a finger). Every column agrees within 0.1 percent, 0.01 dB, 0.01 deg and 0.1 mV (``make test`` at commit 209011a). A copy of the schematic with every second finger of the six read devices listed source first reads the same as the copy listed drain first, and a schematic in which the sources of M4 are moved off VSS fails, because the testbench cannot find M4.
 
 Transient testbench

@@ -43,7 +43,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, the sky130A kit
 | `make parasitics` | runs the ac and tran testbenches on the schematic, on the extracted layout and on three netlists between them (the schematic with the plate couplings, the layout without capacitors, the layout without junctions) and rewrites `doc/BLOCK_parasitics.rst`; on the dual the tran testbench leaves out the netlist without capacitors, where it does not finish within signoff's 30 minutes a run at four corners |
 | `make bode` | runs the ac testbench at tt_room and fs_hot and redraws `doc/opamp_nmos_bode.png` |
 | `make tid` | runs the tid testbench at every corner and rewrites the grid table, heat map and point table in `doc/`, named after the op-amp that `BLOCK` names |
-| `make study` | runs the tid testbench of both op-amps on their extracted layouts at every corner, again past the specification's grid (nfet -200 to +100 mV, pfet 0 to +200 mV) at the corners of each op-amp's worst points, and the dual's at vcm = 0.4 V, then rewrites `doc/study.rst`, which ranks both op-amps by their worst grid point and names the mechanism there; it takes about 20 minutes on 8 cores and is not part of CI |
+| `make study` | runs the tid testbench of both op-amps on their extracted layouts at every corner, again past the specification's grid (nfet -200 to +100 mV, pfet 0 to +200 mV) at the corners of each op-amp's worst points, and the dual's at vcm = 0.4 V, then rewrites `doc/study.rst`, which ranks both op-amps by their worst grid point and names the mechanism there; it took 6.2 minutes on 8 cores at commit 8404c9f and is not part of CI |
 | `make crossings` | runs the ac testbench at every corner crossing and the start-up testbench, rewrites `doc/crossings_table.rst` and `doc/crossings_placement.txt`, and stops with an error while a crossing misses a row; it runs `make tables` and `make parts` first. With `BLOCK=opamp_pmos` it runs the dual's testbenches and writes `doc/opamp_pmos_crossings_table.rst` and `doc/opamp_pmos_crossings_placement.txt` |
 | `make budget` | prints the sizing's parasitic budget of each op-amp net against the capacitance extracted from the whole op-amp layout, writes it to `doc/BLOCK_budget.txt` and stops with an error while a net is over its budget (`BLOCK=opamp_nmos` by default, or `BLOCK=opamp_pmos`) |
 | `make floorplan` | rewrites the op-amp's instance table `doc/BLOCK_floorplan.rst` and its picture `doc/BLOCK_layout.png` (KLayout with the kit's layer colours), for `BLOCK=opamp_nmos` by default or `BLOCK=opamp_pmos` |
