@@ -133,6 +133,18 @@ def test_device_shares_add_up_to_the_stage_factors():
     assert shares["gds7"] > 0 > shares["gds2"]
 
 
+def test_headroom_names_the_device_that_lost_most_in_either_arrangement():
+    for rises, other, device in (({"gds2": 900.0, "gds6": 1500.0}, "gds6", "M2"),
+                                 ({"gds2": 230.0, "gds6": 3000.0}, "gds2", "M6")):
+        before, after = shifted(**rises)
+        split = mechanism.split("dc_gain", before, {**after, "dc_gain": 55.0})
+        text = report.cause_sentence("opamp_nmos", split)
+        print(text)
+        assert split.mechanism == "headroom"
+        assert f"through {device}, whose output conductance" in text
+        assert f"through M{other[3:]}," not in text
+
+
 def test_a_point_without_current_fails():
     before, after = shifted(tail_current=0.0)
     with pytest.raises(StudyError, match="tail_current"):
@@ -263,7 +275,10 @@ def test_thesis_order_both_ways():
             print(text)
             assert expected in text
             assert "Both op-amps hold every row at every point of the locked grid" in text
-    below = [worst_at("opamp_nmos", 0.98), worst_at("opamp_pmos", 1.04)]
+    at_row = [worst_at("opamp_nmos", 1.0), worst_at("opamp_pmos", 1.04)]
+    splits = {item.block: mechanism.split(item.figure, item.unshifted, item.point) for item in at_row}
+    assert "Both op-amps hold every row" in report.thesis_section(grid.rank(at_row), splits, past, bounds)[0]
+    below = [worst_at("opamp_nmos", 0.9999), worst_at("opamp_pmos", 1.04)]
     splits = {item.block: mechanism.split(item.figure, item.unshifted, item.point) for item in below}
     assert "Not every point of the locked grid holds its row" in report.thesis_section(grid.rank(below), splits, past,
                                                                                       bounds)[0]
