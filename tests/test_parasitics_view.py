@@ -197,6 +197,15 @@ def test_bench_named_but_run_fails(tmp_path, capsys):
     assert code == 2 and "said not to run on no_capacitors" in capsys.readouterr().err
 
 
+def test_garbled_run_of_a_bench_not_run_fails(tmp_path, capsys):
+    write_runs(tmp_path)
+    drop_tran(tmp_path, "no_capacitors")
+    path = tmp_path / "no_capacitors" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("row,where,value,unit,netlist", "row,where,value"))
+    code, _ = table(tmp_path, "opamp_pmos", ["--not-run", "no_capacitors:tran"])
+    assert code == 2 and "header" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("item", ["extracted:tran", "schematic:ac", "no_capacitors:noise", "no_capacitors"])
 def test_bad_not_run_fails(tmp_path, capsys, item):
     write_runs(tmp_path)

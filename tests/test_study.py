@@ -65,7 +65,7 @@ def shifted(**changes):
 # the NMOS op-amp's least gain point on its extracted layout
 def test_nmos_least_gain_point_is_headroom():
     rows = read_case("opamp_nmos_sf_cold")
-    worst = grid.least(rows, "dc_gain")
+    worst = tid_map.least(rows, "dc_gain")
     before = grid.unshifted(rows)
     split = mechanism.split("dc_gain", before, worst)
     print(f"gain {before['dc_gain']:.2f} -> {worst['dc_gain']:.2f} dB at {worst['dvn_mv']:+.0f}, {worst['dvp_mv']:+.0f}; "
@@ -159,7 +159,7 @@ def test_split_against_the_hand_figures():
     cc = 9 * (2.00e-15 * 8.9 ** 2 + 0.19e-15 * 4 * 8.9)
     assert report.miller_capacitance("opamp_pmos") == pytest.approx(cc, rel=1e-9)
     rows = read_case("opamp_pmos_sf_cold")
-    before, worst = grid.unshifted(rows), grid.least(rows, "unity_gain_freq")
+    before, worst = grid.unshifted(rows), tid_map.least(rows, "unity_gain_freq")
     for row in (before, worst):
         hand = row["gm1"] * 1e-6 / (2 * math.pi * cc) / 1e6
         print(f"{row['dvn_mv']:+.0f}, {row['dvp_mv']:+.0f}: gm1 {row['gm1']:.3f} uS, gm1/(2 pi Cc) {hand:.3f} MHz, "
@@ -223,7 +223,7 @@ def test_unshifted_point_missing_fails():
 def test_least_in_either_order():
     rows = point_rows("tt_room", low={(-100, 0): {"dc_gain": 60.0}, (50, 100): {"dc_gain": 59.0}})
     for order in (rows, rows[::-1]):
-        assert (grid.least(order, "dc_gain")["dvn_mv"], grid.least(order, "dc_gain")["dvp_mv"]) == (50, 100)
+        assert (tid_map.least(order, "dc_gain")["dvn_mv"], tid_map.least(order, "dc_gain")["dvp_mv"]) == (50, 100)
 
 
 # breaking points past the grid

@@ -57,6 +57,11 @@ def read_values(path, row):
     return values
 
 
+def has_row(path, row):
+    """Whether a spec/values.csv holds any value of a row; a missing or garbled file fails."""
+    return any(fields[0] == row for _, fields in _rows(path))
+
+
 def read_row_values(path, row, netlist):
     """A row's values at each place of a spec/values.csv, as {where: [values]}; all must be of one netlist."""
     found = {}

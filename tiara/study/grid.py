@@ -159,18 +159,11 @@ def unshifted(rows):
     raise StudyError(f"{rows[0]['corner'] if rows else 'a corner'} has no unshifted point")
 
 
-def least(rows, figure):
-    """The row with the least value of a figure; the first of equal ones."""
-    if not rows:
-        raise StudyError("no grid point to judge")
-    return min(rows, key=lambda row: row[figure])
-
-
 def worst_of(run, figure, bounds):
     """A figure's least point over every corner of a run, as a fraction of its row."""
     if not run.corners:
         raise StudyError(f"{run.block} {run.name}: no corner")
-    found = [Worst(run.block, corner, figure, bounds[figure], least(rows, figure), unshifted(rows))
+    found = [Worst(run.block, corner, figure, bounds[figure], tid_map.least(rows, figure), unshifted(rows))
              for corner, rows in run.corners.items()]
     return min(found, key=lambda item: item.fraction)
 

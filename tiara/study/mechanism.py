@@ -61,6 +61,11 @@ def gm_over_id(row, gm, current):
     return positive(row, gm) / current
 
 
+def gm_over_id1(row):
+    """gm/Id of M1, at half the tail current, in 1/V."""
+    return gm_over_id(row, "gm1", positive(row, "tail_current") / 2)
+
+
 def figure_ratio(figure, before, after):
     if figure == "dc_gain":
         return 10 ** ((after["dc_gain"] - before["dc_gain"]) / 20)
@@ -77,7 +82,7 @@ def parts(figure, before, after):
     """
     tail = [positive(row, "tail_current") / 2 for row in (before, after)]
     found = [Part("tail current, in gm1", "current", tail[1] / tail[0]),
-             Part("gm/Id of M1", "gm", gm_over_id(after, "gm1", tail[1]) / gm_over_id(before, "gm1", tail[0]))]
+             Part("gm/Id of M1", "gm", gm_over_id1(after) / gm_over_id1(before))]
     if figure == "unity_gain_freq":
         return tuple(found)
     stage = [second_stage(row) for row in (before, after)]

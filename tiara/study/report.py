@@ -7,6 +7,7 @@ from tiara import kit
 from tiara.sizing import schematic, sizes
 from tiara.study import grid, mechanism
 from tiara.study.grid import FIGURES, LABELS, UNITS, StudyError
+from tiara.views import tid_map
 from tiara.views.mc import rst_table
 
 BLOCKS = ("opamp_nmos", "opamp_pmos")
@@ -74,9 +75,7 @@ def figure_text(figure, value):
 
 
 def quantity(row, column):
-    if column == "gm_id1":
-        return row["gm1"] / (row["tail_current"] / 2)
-    return row[column]
+    return mechanism.gm_over_id1(row) if column == "gm_id1" else row[column]
 
 
 def runs_section(runs):
@@ -195,9 +194,9 @@ def past_section(run, bounds):
 def vcm_section(run, base, bounds):
     rows = []
     for corner, points in run.corners.items():
-        frequency, gain = grid.least(points, "unity_gain_freq"), grid.least(points, "dc_gain")
+        frequency, gain = tid_map.least(points, "unity_gain_freq"), tid_map.least(points, "dc_gain")
         rows.append((corner, f"{frequency['unity_gain_freq']:.3f}", point_text(frequency),
-                     f"{gain['dc_gain']:.2f}", point_text(gain), f"{grid.least(points, 'vds5')['vds5']:.0f}"))
+                     f"{gain['dc_gain']:.2f}", point_text(gain), f"{tid_map.least(points, 'vds5')['vds5']:.0f}"))
     worst = grid.worst_point(run, bounds)
     reference = grid.worst_point(base, bounds)
     split = mechanism.split(worst.figure, worst.unshifted, worst.point)

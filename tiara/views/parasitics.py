@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from tiara.netlist.extracted import ExtractedError
-from tiara.results import ResultError, read_row_values, read_values
+from tiara.results import ResultError, has_row, read_row_values
 from tiara.sizing.budget import COUPLING
 from tiara.sizing.extracted import read_netlist
 from tiara.views.compare import ROOT, CompareError, Pair, figures, signed_percent, spec_rows
@@ -163,17 +163,6 @@ def not_run_pairs(items):
     return pairs
 
 
-def holds(path, row):
-    """Whether a run's values file holds a row; a missing or garbled file fails."""
-    try:
-        read_values(path, row)
-    except ResultError as error:
-        if f"no values of row {row}" in str(error):
-            return False
-        raise StudyError(str(error)) from None
-    return True
-
-
 def read_runs(block, folder, config, not_run=frozenset()):
     """Each compared row's figure at each corner in every run of the study.
 
@@ -189,7 +178,11 @@ def read_runs(block, folder, config, not_run=frozenset()):
         found = {}
         for row in rows:
             if (name, row.bench) in not_run:
-                if holds(path, row.name):
+                try:
+                    present = has_row(path, row.name)
+                except ResultError as error:
+                    raise StudyError(str(error)) from None
+                if present:
                     raise StudyError(f"{path}: row {row.name} is there, but its {row.bench} bench was said not to "
                                      f"run on {name}")
                 continue
