@@ -217,7 +217,7 @@ The loop falls through the crossing and keeps falling, to -37 dB at 100 MHz and 
 Transient testbench
 ~~~~~~~~~~~~~~~~~~~
 
-The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL = cload each: the same follower as the ac testbench, and an inverting amplifier of unity gain with R1 = R2 = 1 Mohm, INP at vcm and the input sine fed through R1 to INN. This is the circuit in which the thesis studied (Total ionizing dose effects on operational amplifiers and their basic building blocks, sections 5.2 and 5.5) measures distortion. Both inputs stay at the common mode, and only the output swings. One ngspice process runs two transients: the step on the follower, while the inverting circuit sits at vcm, and the sine on both circuits at once, since they share only ideal sources. Until commit 6e380be the deck ran each sine alone and held the step for 100 us; on the dual's extracted layout at sf_cold and ss_cold both decks give the same ten printed figures to four digits, and the new one took 26 s against 70 s (ngspice on one thread, four runs at once). The post script (``python3 -m tiara.benches.waveform``) reads the waveforms that the runs write into the run folder.
+The tran testbench (``benches/tran.sp``) holds two copies of the op-amp with CL = cload each: the same follower as the ac testbench, and an inverting amplifier of unity gain with R1 = R2 = 1 Mohm, INP at vcm and the input sine fed through R1 to INN. It is the feedback circuit in which the thesis studied (Total ionizing dose effects on operational amplifiers and their basic building blocks, sections 5.2 and 5.5) measures distortion, with 1 Mohm in place of its 100 kohm. With 100 kohm the output sink carries the feedback current, and the op-amp misses the 1 percent row at fs_hot. Both inputs stay at the common mode, and only the output swings. One ngspice process runs two transients: the step on the follower, while the inverting circuit sits at vcm, and the sine on both circuits at once, since they share only ideal sources. Until commit 6e380be the deck ran each sine alone and held the step for 100 us; on the dual's extracted layout at sf_cold and ss_cold both decks give the same ten printed figures to four digits, and the new one took 26 s against 70 s (ngspice on one thread, four runs at once). The post script (``python3 -m tiara.benches.waveform``) reads the waveforms that the runs write into the run folder.
 
 .. list-table::
    :header-rows: 1

@@ -497,7 +497,7 @@ Corner crossings
 
 .. include:: opamp_pmos_crossings_table.rst
 
-In the run at commit 012638b two of the forty crossings hold every row, ff_hot_1v08_low and ff_room_high. The unity-gain frequency is under 1 MHz at all seven crossings at 1.08 V with high passives, from 0.335 MHz at sf_cold_1v08_high to 0.918 MHz at fs_cold_1v08_high, and the total is over 8 uA at ss_room_low (8.437 uA) and at all thirty crossings at 1.32 V (8.080 to 9.057 uA with nominal passives, 9.370 to 10.453 uA with low). DC gain (60.94 dB least, at fs_hot_1v08_high) and phase margin (56.1 deg least, at ff_hot_1v08_low) hold at every crossing. Each miss is listed with its figures under ``crossings:opamp_pmos`` in ``signoff/pending``.
+In the run at commit 012638b two of the forty crossings hold every row on the schematic, ff_hot_1v08_low and ff_room_high. The unity-gain frequency is under 1 MHz at all seven crossings at 1.08 V with high passives, from 0.335 MHz at sf_cold_1v08_high to 0.918 MHz at fs_cold_1v08_high, and the total is over 8 uA at ss_room_low (8.437 uA) and at all thirty crossings at 1.32 V (8.080 to 9.057 uA with nominal passives, 9.370 to 10.453 uA with low). On the schematic DC gain (60.94 dB least, at fs_hot_1v08_high) and phase margin (56.1 deg least, at ff_hot_1v08_low) hold at every crossing. On the extracted layout ff_hot_1v08_low misses the phase-margin row. Each miss is listed with its figures under ``crossings:opamp_pmos`` in ``signoff/pending``.
 
 The placement's T_min search leaves out sf_cold_1v08_high, whose GB goes from 0.264 to 0.288 MHz while its total goes from 3.653 to 4.543 uA (slope 0.40, where 0.5 is needed), and names it. The placement then finds no total from 5 to 8 uA on the model or with the simulated GB fed back, because every total leaves VSD5 at sf_cold between 19 and 25 mV at nfet -100 mV and pfet +100 mV, against the 80.4 mV floor (``build/crossings/opamp_pmos/placement.txt``). Over the locked corners and the crossings the simulated GB reads 0.929 to 0.969 times the model's.
 
